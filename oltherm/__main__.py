@@ -1,0 +1,5 @@
+import sys
+
+from oltherm.cli import main
+
+sys.exit(main())

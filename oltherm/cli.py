@@ -1,0 +1,98 @@
+"""The oltherm command."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from oltherm.cells import CELLS, sample_cells
+from oltherm.corners import fixed_corners, select
+from oltherm.kit import KitError
+from oltherm.stages import BUILD, StageFailed, cells_stage, default_jobs, liberty_stage, timed
+
+
+def _cells(args):
+    if args.cell:
+        unknown = [c for c in args.cell if c not in CELLS]
+        if unknown:
+            raise SystemExit(f"oltherm: no entry for {', '.join(unknown)}")
+        return args.cell
+    return sample_cells(args.sample)
+
+
+def _corners(args):
+    return select(fixed_corners(), args.corner)
+
+
+def cmd_cells(args):
+    with timed("cells"):
+        cells_stage(_cells(args), _corners(args), args.jobs, progress=not args.quiet)
+
+
+def cmd_liberty(args):
+    with timed("liberty"):
+        for path in liberty_stage(_cells(args), _corners(args)):
+            print(path)
+
+
+def cmd_all(args):
+    cmd_cells(args)
+    cmd_liberty(args)
+
+
+def cmd_point(args):
+    """Measure one point of one bench in a pool of one, bypassing no check."""
+    from oltherm.measure import Point
+    from oltherm.runs import Pool, measure_points
+
+    cell = CELLS[args.cell_name]
+    benches = {b.name: b for b in cell.benches()}
+    if args.bench not in benches:
+        raise SystemExit(f"oltherm: {args.cell_name} has benches {', '.join(benches)}")
+    point = Point(args.vdd, args.temp, args.slew, args.load)
+    with Pool(1, BUILD / "runs") as pool:
+        (result,) = pool.submit(measure_points, benches[args.bench], [point], str(BUILD / "cache")).result()
+    print(json.dumps(result, indent=1, sort_keys=True))
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="oltherm", description=__doc__)
+    sub = top.add_subparsers(dest="command", required=True)
+
+    def stage(name, fn, help_text):
+        p = sub.add_parser(name, help=help_text)
+        p.add_argument("--sample", help="a fixed sample of cells (ci)")
+        p.add_argument("--cell", action="append", help="a cell by name; repeat for more")
+        p.add_argument("--corner", action="append", help="a fixed corner by name; repeat for more")
+        p.add_argument("--jobs", type=int, default=default_jobs(), help="worker processes (default: one a core)")
+        p.add_argument("--quiet", action="store_true", help="no progress bar")
+        p.set_defaults(fn=fn)
+        return p
+
+    stage("cells", cmd_cells, "measure the cell tables at the fixed corners")
+    stage("liberty", cmd_liberty, "write one Liberty file a corner")
+    stage("all", cmd_all, "every built stage in order")
+
+    p = sub.add_parser("point", help="measure one point of one bench")
+    p.add_argument("cell_name")
+    p.add_argument("bench")
+    p.add_argument("--vdd", type=float, required=True)
+    p.add_argument("--temp", type=float, required=True)
+    p.add_argument("--slew", type=float, required=True, help="ns")
+    p.add_argument("--load", type=float, required=True, help="pF")
+    p.set_defaults(fn=cmd_point)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.fn(args)
+    except (StageFailed, KitError, KeyError, FileNotFoundError) as error:
+        print(f"oltherm: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

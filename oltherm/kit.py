@@ -1,0 +1,181 @@
+"""Paths into the IHP SG13G2 kit, the shipped Liberty header, the delay index, LEF areas and cell ports.
+
+The kit is found through PDK_ROOT and PDK, as its own .spiceinit expects. Only the header attributes
+and the lookup-table index are read from the shipped Liberty; no table value is taken from it.
+"""
+
+import os
+import re
+from dataclasses import dataclass
+from functools import cache
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+
+HEADER_NUMBERS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+HEADER_UNITS = (
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "leakage_power_unit",
+    "pulling_resistance_unit",
+)
+
+
+class KitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    root: Path
+    name: str
+
+    @property
+    def ngspice(self):
+        return self.root / self.name / "libs.tech" / "ngspice"
+
+    @property
+    def spiceinit(self):
+        return self.ngspice / ".spiceinit"
+
+    @property
+    def models(self):
+        return self.ngspice / "models"
+
+    @property
+    def stdcell(self):
+        return self.root / self.name / "libs.ref" / "sg13g2_stdcell"
+
+    @property
+    def netlist(self):
+        return self.stdcell / "spice" / "sg13g2_stdcell.spice"
+
+    @property
+    def lef(self):
+        return self.stdcell / "lef" / "sg13g2_stdcell.lef"
+
+    @property
+    def liberty(self):
+        return self.stdcell / "lib" / TYPICAL_LIBERTY
+
+    def env(self):
+        return {"PDK_ROOT": str(self.root), "PDK": self.name}
+
+
+def kit_from_env(environ=None):
+    """The kit named by PDK_ROOT and PDK; anything but ihp-sg13g2 or a missing folder is an error."""
+    environ = os.environ if environ is None else environ
+    root = environ.get("PDK_ROOT")
+    name = environ.get("PDK")
+    if not root or not name:
+        raise KitError("PDK_ROOT and PDK must be set (PDK=ihp-sg13g2)")
+    if name != KIT:
+        raise KitError(f"kit {name!r} is not supported; oltherm characterises {KIT}")
+    kit = Kit(Path(root), name)
+    for path in (kit.spiceinit, kit.models / "cornerMOSlv.lib", kit.netlist, kit.lef, kit.liberty):
+        if not path.is_file():
+            raise KitError(f"kit file missing: {path}")
+    return kit
+
+
+# shipped Liberty header
+
+def _header_text(path):
+    text = Path(path).read_text()
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    start = re.search(r"\blibrary\s*\(", text)
+    if not start:
+        raise KitError(f"{path}: no library group")
+
+    # the header is what precedes the first nested group
+    body = text[start.end():]
+    first_group = re.search(r"^\s*\w+\s*\([^)]*\)\s*\{", body, flags=re.M)
+    return body[: first_group.start()] if first_group else body
+
+
+@cache
+def liberty_header(path):
+    """Thresholds, slew derate and units of the kit's typical Liberty, each parsed or an error."""
+    head = _header_text(path)
+    header = {}
+    for name in HEADER_NUMBERS:
+        match = re.search(rf"^\s*{name}\s*:\s*([^;]+);", head, flags=re.M)
+        if not match:
+            raise KitError(f"{path}: header has no {name}")
+        try:
+            header[name] = float(match.group(1))
+        except ValueError:
+            raise KitError(f"{path}: {name} is not a number: {match.group(1)!r}") from None
+    for name in HEADER_UNITS:
+        match = re.search(rf'^\s*{name}\s*:\s*"(\d+(?:\.\d+)?)\s*([a-zA-Z]+)"\s*;', head, flags=re.M)
+        if not match:
+            raise KitError(f"{path}: header has no readable {name}")
+        header[name] = match.group(1) + match.group(2)
+    match = re.search(r"^\s*capacitive_load_unit\s*\(\s*(\d+)\s*,\s*(\w+)\s*\)\s*;", head, flags=re.M)
+    if not match:
+        raise KitError(f"{path}: header has no readable capacitive_load_unit")
+    header["capacitive_load_unit"] = (int(match.group(1)), match.group(2))
+
+    for edge in ("rise", "fall"):
+        lower = header[f"slew_lower_threshold_pct_{edge}"]
+        upper = header[f"slew_upper_threshold_pct_{edge}"]
+        if not 0 < lower < upper < 100:
+            raise KitError(f"{path}: slew thresholds {lower} and {upper} are not ordered")
+    if header["slew_derate_from_library"] <= 0:
+        raise KitError(f"{path}: slew derate must be positive")
+    if header["time_unit"] != "1ns" or header["capacitive_load_unit"] != (1, "pf"):
+        raise KitError(f"{path}: units {header['time_unit']}, {header['capacitive_load_unit']} are not ns and pF")
+    return header
+
+
+@cache
+def delay_index(path):
+    """Slew and load index of the kit's 7 by 7 delay template, in ns and pF."""
+    text = Path(path).read_text()
+    match = re.search(rf"lu_table_template\s*\(\s*{DELAY_TEMPLATE}\s*\)\s*\{{(.*?)\}}", text, flags=re.S)
+    if not match:
+        raise KitError(f"{path}: no lu_table_template {DELAY_TEMPLATE}")
+    group = match.group(1)
+    index = []
+    for n in (1, 2):
+        found = re.search(rf'index_{n}\s*\(\s*"([^"]+)"\s*\)', group)
+        if not found:
+            raise KitError(f"{path}: {DELAY_TEMPLATE} has no index_{n}")
+        index.append(tuple(float(v) for v in found.group(1).split(",")))
+    return tuple(index)
+
+
+@cache
+def lef_area(path, cell):
+    """Cell area in square micrometres from the MACRO SIZE of the kit's LEF."""
+    text = Path(path).read_text()
+    match = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, flags=re.S | re.M)
+    if not match:
+        raise KitError(f"{path}: no MACRO {cell}")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1), flags=re.M)
+    if not size:
+        raise KitError(f"{path}: MACRO {cell} has no SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+@cache
+def subckt_ports(path, cell):
+    """Port order of a cell's .subckt line in the kit's netlist."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return tuple(words[2:])
+    raise KitError(f"{path}: no .subckt {cell}")

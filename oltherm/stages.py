@@ -1,0 +1,194 @@
+"""The cell table and Liberty stages, and their time and run accounting."""
+
+import json
+import os
+import resource
+import sys
+import time
+from concurrent.futures import as_completed
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+from tqdm import tqdm
+
+from oltherm.cells import CELLS
+from oltherm.kit import delay_index, kit_from_env, lef_area, liberty_header
+from oltherm.liberty import write_library
+from oltherm.measure import FIXED_SLEW_NS, Point
+from oltherm.runs import Pool, measure_points
+from oltherm.tables import ArcTable, slowest
+
+BUILD = Path("build")
+
+
+class StageFailed(RuntimeError):
+    pass
+
+
+@contextmanager
+def timed(stage, log=sys.stderr):
+    """Log the wall and CPU time of a stage, the workers' CPU included."""
+    wall = time.monotonic()
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        yield
+    finally:
+        own_after = resource.getrusage(resource.RUSAGE_SELF)
+        children_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = sum(
+            after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+            for before, after in ((own, own_after), (children, children_after))
+        )
+        print(f"stage {stage}: wall {time.monotonic() - wall:.1f} s, cpu {cpu:.1f} s", file=log, flush=True)
+
+
+def cell_path(build, cell, corner):
+    return build / "cells" / cell / f"{corner}.json"
+
+
+def cells_stage(cells, corners, jobs, build=BUILD, progress=True):
+    """Measure every arc table and pin capacitance of the cells at the corners."""
+    kit = kit_from_env()
+    index = delay_index(kit.liberty)
+    cache = build / "cache"
+    work = []
+    for name in cells:
+        cell = CELLS[name]
+        for corner in corners:
+            for arc_number, arc in enumerate(cell.arcs):
+                for side, bench in enumerate(arc.benches):
+                    for row, slew in enumerate(index[0]):
+                        points = [Point(corner.vdd, corner.temp, slew, load) for load in index[1]]
+                        work.append(((name, corner.name, "arc", arc_number, side, row), bench, points))
+            for pin, bench in cell.capacitance_benches.items():
+                points = [Point(corner.vdd, corner.temp, FIXED_SLEW_NS, index[1][0])]
+                work.append(((name, corner.name, "cap", pin), bench, points))
+
+    results = {}
+    failures = []
+    with Pool(jobs, build / "runs") as pool:
+        futures = {pool.submit(measure_points, bench, points, str(cache)): tag for tag, bench, points in work}
+        bar = tqdm(as_completed(futures), total=len(futures), desc="cells", unit="job", disable=not progress)
+        for future in bar:
+            tag = futures[future]
+            try:
+                results[tag] = future.result()
+            except Exception as error:
+                failures.append((tag, error))
+                bar.write(f"failed {'/'.join(map(str, tag))}: {error}")
+
+    written = []
+    failed_pairs = {(tag[0], tag[1]) for tag, _ in failures}
+    totals = {"transients": 0, "cpu_s": 0.0, "measured_points": 0}
+    for name in cells:
+        cell = CELLS[name]
+        for corner in corners:
+            if (name, corner.name) in failed_pairs:
+                continue
+            data = assemble(cell, corner, index, results, lef_area(kit.lef, name))
+            for stats in data["runs"].values():
+                totals["transients"] += stats["transients"]
+                totals["cpu_s"] += stats["cpu_s"]
+                totals["measured_points"] += stats["measured_points"]
+            path = cell_path(build, name, corner.name)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+            written.append(path)
+
+    if totals["measured_points"]:
+        mean = totals["cpu_s"] / totals["transients"]
+        print(
+            f"cells: {totals['transients']} transients for {totals['measured_points']} uncached points, "
+            f"mean {mean:.2f} cpu s a transient",
+            file=sys.stderr,
+        )
+    if failures:
+        raise StageFailed(f"{len(failures)} jobs failed; no table was written for {sorted(failed_pairs)}")
+    return written
+
+
+def assemble(cell, corner, index, results, area):
+    """The cell's tables at one corner from the job results, with run counts for the report."""
+    arcs = []
+    runs = {}
+    for arc_number, arc in enumerate(cell.arcs):
+        sides = []
+        for side, bench in enumerate(arc.benches):
+            values = {q: np.zeros((len(index[0]), len(index[1]))) for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            stats = {"transients": 0, "cpu_s": 0.0, "measured_points": 0, "doublings": 0, "shifted": 0}
+            for row in range(len(index[0])):
+                for column, result in enumerate(results[(cell.name, corner.name, "arc", arc_number, side, row)]):
+                    measured = result["values"]
+                    values["cell_rise"][row][column] = measured["delay"]["rise"]
+                    values["cell_fall"][row][column] = measured["delay"]["fall"]
+                    values["rise_transition"][row][column] = measured["transition"]["rise"]
+                    values["fall_transition"][row][column] = measured["transition"]["fall"]
+                    _count(stats, result)
+            runs[bench.name] = stats
+            sides.append(ArcTable(index[0], index[1], values).check())
+        arcs.append(
+            {
+                "pin": arc.pin,
+                "related_pin": arc.related_pin,
+                "timing_type": arc.timing_type,
+                "timing_sense": arc.timing_sense,
+                "benches": [b.name for b in arc.benches],
+                "table": slowest(sides).to_json(),
+            }
+        )
+    capacitance = {}
+    for pin, bench in cell.capacitance_benches.items():
+        (result,) = results[(cell.name, corner.name, "cap", pin)]
+        capacitance[pin] = result["values"]
+        stats = {"transients": 0, "cpu_s": 0.0, "measured_points": 0, "doublings": 0, "shifted": 0}
+        _count(stats, result)
+        runs[bench.name] = stats
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "vdd": corner.vdd,
+        "temp": corner.temp,
+        "area": area,
+        "index_1": list(index[0]),
+        "index_2": list(index[1]),
+        "arcs": arcs,
+        "capacitance": capacitance,
+        "runs": runs,
+    }
+
+
+def _count(stats, result):
+    stats["doublings"] = max(stats["doublings"], result["doublings"])
+    stats["shifted"] += int(result["shifted"])
+    if not result.get("cached"):
+        stats["transients"] += result["runs"]
+        stats["cpu_s"] += result["cpu_s"]
+        stats["measured_points"] += 1
+
+
+def liberty_stage(cells, corners, build=BUILD):
+    """One Liberty file a corner from the cell tables; a missing table is an error."""
+    kit = kit_from_env()
+    header = liberty_header(kit.liberty)
+    index = delay_index(kit.liberty)
+    written = []
+    for corner in corners:
+        entries = []
+        for name in cells:
+            path = cell_path(build, name, corner.name)
+            if not path.is_file():
+                raise StageFailed(f"{path} is missing; run oltherm cells first")
+            data = json.loads(path.read_text())
+            if tuple(data["index_1"]) != index[0] or tuple(data["index_2"]) != index[1]:
+                raise StageFailed(f"{path} was measured on another index")
+            entries.append((CELLS[name], data))
+        path = build / "lib" / f"oltherm_{corner.name}.lib"
+        write_library(path, corner, header, index, entries)
+        written.append(path)
+    return written
+
+
+def default_jobs():
+    return len(os.sched_getaffinity(0))
