@@ -51,8 +51,17 @@ def cmd_point(args):
         raise SystemExit(f"oltherm: {args.cell_name} has benches {', '.join(benches)}")
     point = Point(args.vdd, args.temp, args.slew, args.load)
     with Pool(1, BUILD / "runs") as pool:
-        (result,) = pool.submit(measure_points, benches[args.bench], [point], str(BUILD / "cache")).result()
+        (result,) = pool.submit(measure_points, benches[args.bench], [point], str((BUILD / "cache").resolve())).result()
     print(json.dumps(result, indent=1, sort_keys=True))
+
+
+def cmd_pending(args):
+    from oltherm.pending import PendingError, check, report
+
+    try:
+        report(check(args.path), args.path)
+    except PendingError as error:
+        raise SystemExit(f"oltherm pending: {error}") from None
 
 
 def parser():
@@ -81,6 +90,10 @@ def parser():
     p.add_argument("--slew", type=float, required=True, help="ns")
     p.add_argument("--load", type=float, required=True, help="pF")
     p.set_defaults(fn=cmd_point)
+
+    p = sub.add_parser("pending", help="fail when signoff/pending is unreadable or names an accuracy check")
+    p.add_argument("path", nargs="?", default="signoff/pending")
+    p.set_defaults(fn=cmd_pending)
     return top
 
 

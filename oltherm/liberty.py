@@ -3,7 +3,7 @@
 from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS
 from oltherm.tables import QUANTITIES, ArcTable
 
-TEMPLATE = "oltherm_delay_7x7"
+TEMPLATE = "oltherm_delay"
 
 
 def number(value):

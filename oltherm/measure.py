@@ -5,7 +5,7 @@ after another, each after the previous ramp and a gap taken from an estimate of 
 and output transition. After the run every output must sit within 1 % of a rail before each edge and
 at the end; if one does not, the point is run again with every gap doubled, at most three times. A
 run that ngspice aborts with "timestep too small" is repeated once with every edge shifted by a fixed
-few picoseconds.
+few picoseconds and a slightly shorter step.
 """
 
 import hashlib
@@ -23,6 +23,9 @@ PF = 1e-12
 SETTLE_FRACTION = 0.01
 MAX_DOUBLINGS = 3
 SHIFT = 3e-12
+# The aborts came where ngspice's time points fell a hair short of a ramp's end corner, which a
+# shift of the edges alone did not always move; a shorter step on the retry did in every case seen.
+RETRY_STEP = 0.9
 # time of the first edge; off round times so that no PWL corner falls on one
 TOFF = 0.10317e-9
 # ramp of every edge that is not measured: the reference slew
@@ -84,7 +87,7 @@ def schedule(bench, point, header, doublings=0, shifted=False):
     delay, transition = estimate(point)
     scale = (1.2 / point.vdd) ** 2
     settle_gap = (delay + 3 * transition + 0.1 * NS) * 2**doublings
-    short_gap = 0.3 * NS * scale * 2**doublings
+    short_gap = 0.6 * NS * scale * 2**doublings
 
     t = TOFF + (SHIFT if shifted else 0.0)
     starts = []
@@ -107,10 +110,11 @@ def deck_params(bench, point, header, doublings=0, shifted=False):
     return params
 
 
-def time_step(point):
+def time_step(point, shifted=False):
     """A tenth of the expected output transition, so that linear interpolation of crossings holds."""
     _, transition = estimate(point)
-    return float(np.clip(transition / 10, 1.5e-12, 50e-12))
+    step = float(np.clip(transition / 10, 1.5e-12, 50e-12))
+    return step * RETRY_STEP if shifted else step
 
 
 def fmt(value):
@@ -243,16 +247,19 @@ def vectors_of(bench):
     return names
 
 
-def run_point(session, bench, bench_text, point, header, failed_dir):
-    """Measure one point, doubling the spacing until the outputs settle, with one shifted retry."""
-    doublings = 0
+def run_point(session, bench, bench_text, point, header, failed_dir, first_doublings=0):
+    """Measure one point, doubling the gaps until the outputs settle, with one shifted retry.
+
+    first_doublings starts from wider gaps, to show that wider ones no longer move the result.
+    """
+    doublings = first_doublings
     shifted = False
     runs = 0
     while True:
         runs += 1
         params = deck_params(bench, point, header, doublings, shifted)
         starts, stop = schedule(bench, point, header, doublings, shifted)
-        script = control_script(params, point.temp, time_step(point), stop)
+        script = control_script(params, point.temp, time_step(point, shifted), stop)
         deck = point_deck(bench_text, script)
         deck_path = failed_dir / f"{bench.name}.{hashlib.sha1(deck.encode()).hexdigest()[:12]}.sp"
         try:
@@ -268,7 +275,7 @@ def run_point(session, bench, bench_text, point, header, failed_dir):
 
         misses = unsettled(bench, waves, starts, stop, point.vdd)
         if misses:
-            if doublings == MAX_DOUBLINGS:
+            if doublings - first_doublings == MAX_DOUBLINGS:
                 failed_dir.mkdir(parents=True, exist_ok=True)
                 deck_path.write_text(deck)
                 pin, at, value = misses[0]

@@ -116,13 +116,22 @@ class Pool:
     def _dispatch(self):
         while True:
             with self._lock:
-                for worker in self._workers:
+                for index, worker in enumerate(self._workers):
                     if worker["job"] is None and self._queue:
                         future, fn, args = self._queue.popleft()
                         if not future.set_running_or_notify_cancel():
                             continue
+                        # A job that does not pickle, or a worker that died while idle, must fail
+                        # its future here; an exception would end this thread and hang every job.
+                        try:
+                            worker["conn"].send((fn, args))
+                        except Exception as error:
+                            future.set_exception(JobFailed(f"job not sent to the worker in {worker['folder']}: {error}"))
+                            if not worker["process"].is_alive():
+                                self.crashes += 1
+                                self._workers[index] = self._start()
+                            continue
                         worker["job"] = future
-                        worker["conn"].send((fn, args))
                 if self._closing and not self._queue and all(w["job"] is None for w in self._workers):
                     return
                 busy = [w for w in self._workers if w["job"] is not None]
@@ -208,26 +217,28 @@ def bench_text(bench, kit, header):
     return render(bench, kit, deck_params(bench, NOMINAL, header))
 
 
-def point_cache_key(bench, loaded, point, header):
+def point_cache_key(bench, loaded, point, header, first_doublings=0):
     """Key of a point: the bench key (session, include closure) and the deck of its first attempt."""
-    params = deck_params(bench, point, header)
-    _, stop = schedule(bench, point, header)
+    params = deck_params(bench, point, header, first_doublings)
+    _, stop = schedule(bench, point, header, first_doublings)
     script = control_script(params, point.temp, time_step(point), stop)
     return point_key(loaded["key"], point_deck(loaded["text"], script))
 
 
-def measure_points(bench, points, cache_dir):
+def measure_points(bench, points, cache_dir, first_doublings=0):
     """Job: one bench, several points, each from the cache or from ngspice."""
+    if not Path(cache_dir).is_absolute():
+        raise ValueError(f"cache folder {cache_dir} must be absolute: workers run in their own folders")
     session = worker_session()
     header = liberty_header(session.kit.liberty)
     loaded = session.load(bench.name, bench_text(bench, session.kit, header))
     results = []
     for point in points:
-        key = point_cache_key(bench, loaded, point, header)
+        key = point_cache_key(bench, loaded, point, header, first_doublings)
         result = cache_get(cache_dir, key)
         if result is None:
             before = os.times()
-            result = run_point(session, bench, loaded["text"], point, header, session.folder / "failed")
+            result = run_point(session, bench, loaded["text"], point, header, session.folder / "failed", first_doublings)
             cache_put(cache_dir, key, result)
             after = os.times()
             result["cpu_s"] = round(after.user + after.system - before.user - before.system, 3)
@@ -236,6 +247,14 @@ def measure_points(bench, points, cache_dir):
             result["cached"] = True
         results.append(result)
     return results
+
+
+def run_script(name, text, script, stop, vectors=()):
+    """Job: a control script on a bench given as text; its meas values and the named vectors."""
+    session = worker_session()
+    meas, waves, _ = session.run({"name": name, "text": text}, script, stop, vectors)
+    session.drop_plots()
+    return meas, waves
 
 
 def worker_status():

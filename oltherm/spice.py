@@ -144,7 +144,8 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.lines = []
         self.exited = None
-        self.benches = {}
+        self.current = None
+        self.keys = {}
 
         # run folder: the kit's .spiceinit plus one thread a run
         self.spiceinit = spiceinit_text(self.kit)
@@ -230,29 +231,42 @@ class Session:
         return hashlib.sha256((self.base_key + digest_files(files)).encode()).hexdigest()
 
     def load(self, name, text):
-        """Source a bench once and keep it; later calls only select it."""
-        if name in self.benches:
-            self._select(name)
-            return self.benches[name]
+        """Make a bench the one loaded circuit, sourcing it unless it already is.
+
+        ngspice keeps one internal deck for alterparam and reset: with three circuits loaded, reset
+        on an older one re-created the last sourced bench in its place. So a session holds exactly
+        one bench, and a switch removes it and sources the next.
+        """
         text = f"{TITLE_PREFIX}{name}\n" + text.split("\n", 1)[1]
+        if self.current is not None and self.current["name"] == name and self.current["text"] == text:
+            return self.current
+        while self.current is not None or self._circuits():
+            self.command("remcirc")
+            self.current = None
         path = self.folder / f"{name}.cir"
         path.write_text(text)
         output = self.command(f"source {path}")
         if any(ERROR_TEXT.search(line) for line in output):
             raise SpiceError("bench did not load", deck=path, output=output)
-        self.benches[name] = {"path": path, "key": self.bench_key(text), "text": text}
-        self._select(name)
-        return self.benches[name]
+        if name not in self.keys or self.keys[name][0] != text:
+            self.keys[name] = (text, self.bench_key(text))
+        self.current = {"name": name, "path": path, "key": self.keys[name][1], "text": text}
+        self._expect(name)
+        return self.current
 
-    def _select(self, name):
-        title = f"{TITLE_PREFIX}{name}"
-        listing = self.command("setcirc")
-        for line in listing:
+    def _circuits(self):
+        """Titles of the loaded circuits, newest first."""
+        titles = []
+        for line in self.command("setcirc"):
             words = line.replace("Current", "").split(None, 1)
-            if len(words) == 2 and words[0].isdigit() and words[1].strip().lower() == title.lower():
-                self.command(f"setcirc {words[0]}")
-                return
-        raise SpiceError(f"bench {name} is not loaded", output=listing)
+            if len(words) == 2 and words[0].isdigit():
+                titles.append(words[1].strip().lower())
+        return titles
+
+    def _expect(self, name):
+        titles = self._circuits()
+        if titles != [f"{TITLE_PREFIX}{name}".lower()]:
+            raise SpiceError(f"expected bench {name} alone, ngspice holds {titles}")
 
     def run(self, bench, script, stop, vectors=(), deck=None):
         """Run a point's control script on a loaded bench; return its meas values and vectors.
@@ -273,6 +287,7 @@ class Session:
         bad = [line for line in output if ERROR_TEXT.search(line)]
         if bad:
             raise SpiceError(f"ngspice reported: {bad[0].strip()}", deck=deck, output=output)
+        self._expect(bench["name"])
 
         plot = self.lib.ngSpice_CurPlot()
         if plot == before or plot is None or plot.startswith(b"const"):

@@ -17,7 +17,7 @@ from oltherm.kit import delay_index, kit_from_env, lef_area, liberty_header
 from oltherm.liberty import write_library
 from oltherm.measure import FIXED_SLEW_NS, Point
 from oltherm.runs import Pool, measure_points
-from oltherm.tables import ArcTable, slowest
+from oltherm.tables import ArcTable, slowest, table_index
 
 BUILD = Path("build")
 
@@ -51,17 +51,18 @@ def cell_path(build, cell, corner):
 def cells_stage(cells, corners, jobs, build=BUILD, progress=True):
     """Measure every arc table and pin capacitance of the cells at the corners."""
     kit = kit_from_env()
-    index = delay_index(kit.liberty)
-    cache = build / "cache"
+    index = table_index(delay_index(kit.liberty))
+    # workers run inside their own run folders, so the cache path must not be relative
+    cache = (build / "cache").resolve()
     work = []
     for name in cells:
         cell = CELLS[name]
         for corner in corners:
             for arc_number, arc in enumerate(cell.arcs):
+                # a whole table is one job: a switch of bench costs the worker a fresh source
                 for side, bench in enumerate(arc.benches):
-                    for row, slew in enumerate(index[0]):
-                        points = [Point(corner.vdd, corner.temp, slew, load) for load in index[1]]
-                        work.append(((name, corner.name, "arc", arc_number, side, row), bench, points))
+                    points = [Point(corner.vdd, corner.temp, s, c) for s in index[0] for c in index[1]]
+                    work.append(((name, corner.name, "arc", arc_number, side), bench, points))
             for pin, bench in cell.capacitance_benches.items():
                 points = [Point(corner.vdd, corner.temp, FIXED_SLEW_NS, index[1][0])]
                 work.append(((name, corner.name, "cap", pin), bench, points))
@@ -118,8 +119,10 @@ def assemble(cell, corner, index, results, area):
         for side, bench in enumerate(arc.benches):
             values = {q: np.zeros((len(index[0]), len(index[1]))) for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
             stats = {"transients": 0, "cpu_s": 0.0, "measured_points": 0, "doublings": 0, "shifted": 0}
+            table = results[(cell.name, corner.name, "arc", arc_number, side)]
             for row in range(len(index[0])):
-                for column, result in enumerate(results[(cell.name, corner.name, "arc", arc_number, side, row)]):
+                for column in range(len(index[1])):
+                    result = table[row * len(index[1]) + column]
                     measured = result["values"]
                     values["cell_rise"][row][column] = measured["delay"]["rise"]
                     values["cell_fall"][row][column] = measured["delay"]["fall"]
@@ -172,7 +175,7 @@ def liberty_stage(cells, corners, build=BUILD):
     """One Liberty file a corner from the cell tables; a missing table is an error."""
     kit = kit_from_env()
     header = liberty_header(kit.liberty)
-    index = delay_index(kit.liberty)
+    index = table_index(delay_index(kit.liberty))
     written = []
     for corner in corners:
         entries = []

@@ -4,6 +4,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+# Between 1 fF and 23.4 fF the output transition bends: on the kit's index, linear interpolation
+# put CLK to Q_N fall at 1.5 V, 25 C, 12.2 fF 7 % below ngspice. Two loads there hold the midpoints.
+ADDED_LOADS = (0.005, 0.012)
+
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # each transition goes with the delay of the same output edge
 PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
@@ -41,6 +45,12 @@ class ArcTable:
             tuple(data["index_2"]),
             {name: np.asarray(data[name], dtype=float) for name in QUANTITIES},
         ).check()
+
+
+def table_index(kit_index):
+    """The kit's slew and load index with the added loads, so that every kit entry is measured."""
+    slews, loads = kit_index
+    return tuple(slews), tuple(sorted(set(loads) | set(ADDED_LOADS)))
 
 
 def slowest(tables):

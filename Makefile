@@ -1,0 +1,38 @@
+# oltherm: the venv, the main job and the test command
+PYTHON ?= python3.11
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PDK_ROOT
+
+VENV := .venv
+BIN := $(VENV)/bin
+INSTALLED := $(VENV)/.installed
+
+# pip keeps its cache under build/, so that CI can run with an empty HOME
+export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+TIMED = /usr/bin/time -f 'stage $(1): wall %e s, cpu %U s user + %S s system'
+QUIET := $(if $(CI),--quiet)
+
+.PHONY: all venv check
+
+all: $(INSTALLED)
+	$(BIN)/oltherm all $(QUIET)
+
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install -e '.[test]'
+	touch $@
+
+# signoff's verdict and the guard are both reported before either can fail the target
+check: $(INSTALLED)
+	$(call TIMED,pytest) $(BIN)/pytest -q
+	$(BIN)/oltherm all --sample ci $(QUIET)
+	@status=0; \
+	$(call TIMED,signoff) signoff run signoff/oltherm.toml || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	$(BIN)/oltherm pending || status=1; \
+	exit $$status
