@@ -81,7 +81,7 @@ temperature T in degrees Celsius, the slew in ns and the load in pF, the estimat
    * - settle gap, after a measured edge or an edge that may switch an output
      - d + 3 t + 0.1 ns
    * - short gap, after every other edge (it covers set-up and hold)
-     - 0.3 ns * (1.2 / VDD)^2
+     - 0.6 ns * (1.2 / VDD)^2
 
 The first edge starts at 0.10317 ns, so that no PWL corner falls on a round time. After the run,
 every output of the cell, loaded or open, must lie within 1 % of VDD from a rail 1 ps before each
@@ -103,7 +103,14 @@ A point is a control script on the loaded bench. It sets every parameter with ``
 (supply, both ramp times, load and the start of every edge), calls ``reset``, sets the temperature
 with ``option temp`` and runs ``tran``. The temperature is set after ``reset``, because it is lost
 when given before. A run that ngspice aborts with "timestep too small" is repeated once with every
-edge shifted by 3 ps, and the retry is recorded with the point. A second abort fails the point.
+edge shifted by 3 ps and the step shortened by a tenth, and the retry is recorded with the point. A
+second abort fails the point. The step change is there because the aborts came where ngspice's time
+points fell a hair short of a ramp's end corner, and a shift of the edges alone left some of them.
+
+A worker holds one bench at a time. ngspice keeps a single internal deck for ``alterparam`` and
+``reset``, and with three circuits loaded, ``reset`` on an older one re-created the last sourced
+bench in its place. So a switch of bench removes the loaded circuit and sources the next, and a job
+is one bench's whole table at one corner, which keeps switches rare.
 
 Delay and transition
 ~~~~~~~~~~~~~~~~~~~~

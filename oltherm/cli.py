@@ -51,7 +51,8 @@ def cmd_point(args):
         raise SystemExit(f"oltherm: {args.cell_name} has benches {', '.join(benches)}")
     point = Point(args.vdd, args.temp, args.slew, args.load)
     with Pool(1, BUILD / "runs") as pool:
-        (result,) = pool.submit(measure_points, benches[args.bench], [point], str((BUILD / "cache").resolve())).result()
+        job = (measure_points, benches[args.bench], [point], str((BUILD / "cache").resolve()), args.doublings)
+        (result,) = pool.submit(*job).result()
     print(json.dumps(result, indent=1, sort_keys=True))
 
 
@@ -89,6 +90,7 @@ def parser():
     p.add_argument("--temp", type=float, required=True)
     p.add_argument("--slew", type=float, required=True, help="ns")
     p.add_argument("--load", type=float, required=True, help="pF")
+    p.add_argument("--doublings", type=int, default=0, help="start with the gaps doubled this often")
     p.set_defaults(fn=cmd_point)
 
     p = sub.add_parser("pending", help="fail when signoff/pending is unreadable or names an accuracy check")

@@ -93,8 +93,15 @@ def kit_from_env(environ=None):
 
 # shipped Liberty header
 
+def _read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise KitError(f"{path}: cannot be read ({error.strerror})") from None
+
+
 def _header_text(path):
-    text = Path(path).read_text()
+    text = _read(path)
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
     start = re.search(r"\blibrary\s*\(", text)
     if not start:
@@ -144,7 +151,7 @@ def liberty_header(path):
 @cache
 def delay_index(path):
     """Slew and load index of the kit's 7 by 7 delay template, in ns and pF."""
-    text = Path(path).read_text()
+    text = _read(path)
     match = re.search(rf"lu_table_template\s*\(\s*{DELAY_TEMPLATE}\s*\)\s*\{{(.*?)\}}", text, flags=re.S)
     if not match:
         raise KitError(f"{path}: no lu_table_template {DELAY_TEMPLATE}")
@@ -161,7 +168,7 @@ def delay_index(path):
 @cache
 def lef_area(path, cell):
     """Cell area in square micrometres from the MACRO SIZE of the kit's LEF."""
-    text = Path(path).read_text()
+    text = _read(path)
     match = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, flags=re.S | re.M)
     if not match:
         raise KitError(f"{path}: no MACRO {cell}")
@@ -174,7 +181,7 @@ def lef_area(path, cell):
 @cache
 def subckt_ports(path, cell):
     """Port order of a cell's .subckt line in the kit's netlist."""
-    for line in Path(path).read_text().splitlines():
+    for line in _read(path).splitlines():
         words = line.split()
         if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return tuple(words[2:])

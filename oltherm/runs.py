@@ -126,7 +126,8 @@ class Pool:
                         try:
                             worker["conn"].send((fn, args))
                         except Exception as error:
-                            future.set_exception(JobFailed(f"job not sent to the worker in {worker['folder']}: {error}"))
+                            message = f"job not sent to the worker in {worker['folder']}: {error}"
+                            future.set_exception(JobFailed(message))
                             if not worker["process"].is_alive():
                                 self.crashes += 1
                                 self._workers[index] = self._start()
@@ -160,16 +161,17 @@ class Pool:
         if message is not None and message[0] == "ok":
             future.set_result(message[1])
             return
-        if message is None:
-            future.set_exception(WorkerCrashed(f"worker in {worker['folder']} died during its job"))
-        else:
-            future.set_exception(JobFailed(f"{message[1]}: {message[2]}"))
+        # the worker is replaced before the caller hears of the failure
         if message is None or message[0] == "dead":
             worker["process"].join(timeout=None)
             self.crashes += 1
             with self._lock:
                 index = self._workers.index(worker)
                 self._workers[index] = self._start()
+        if message is None:
+            future.set_exception(WorkerCrashed(f"worker in {worker['folder']} died during its job"))
+        else:
+            future.set_exception(JobFailed(f"{message[1]}: {message[2]}"))
 
     def shutdown(self):
         with self._lock:

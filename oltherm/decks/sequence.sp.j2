@@ -1,7 +1,7 @@
 * {{ bench.name }}
 .lib cornerMOSlv.lib mos_tt
 .include {{ netlist }}
-* trapezoidal integration aborted at the end corners of slow ramps under small steps
+* gear: trapezoidal integration aborted more often at the end corners of slow ramps under small steps
 .option method=gear
 
 .param vdd={{ params.vdd }} tramp={{ params.tramp }} tfix={{ params.tfix }} cl={{ params.cl }}

@@ -1,0 +1,11 @@
+* inverter whose VSS is held by two sources, a voltage source loop that gives a singular matrix
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+
+vvdd VDD 0 1.2
+vvss VSS 0 0
+vloop VSS 0 0
+vin A 0 pwl(0 0 1n 0 1.1n 1.2)
+xdut Y A VDD VSS sg13g2_inv_1
+cload Y 0 10f
+.end

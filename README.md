@@ -4,21 +4,21 @@ oltherm characterises the IHP SG13G2 low-voltage devices and a set of sg13g2_std
 
 ## Set-up
 
-On a fresh machine of the project's kind, two commands set up everything that the kit and the tools below do not already provide:
+On a fresh machine with the kit and the tools below, two commands set up and run everything:
 
 ```sh
-apt-get install -y --no-install-recommends python3.11 python3.11-venv make time
-make venv
+make
+make check
 ```
-
-`make venv` creates `.venv` with `python3.11 -m venv` and installs the package with its test extras (`pip install -e '.[test]'`). Give another interpreter with `make PYTHON=...`. pip keeps its cache in `build/pip-cache` rather than under HOME.
 
 | command | what it does |
 |---|---|
-| `make` | sets up `.venv` if needed, then runs `oltherm all`, every built cell at every fixed corner, and writes `build/lib/oltherm_CORNER.lib` |
+| `make` | creates `.venv` with `python3.11 -m venv`, installs the package with its test extras (`pip install -e '.[test]'`), then runs the main job `oltherm all` for every built cell at every fixed corner and writes `build/lib/oltherm_CORNER.lib` |
 | `make check` | the test command: `pytest -q`, `oltherm all --sample ci`, `signoff run signoff/oltherm.toml`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
 
-The Makefile sets `PDK=ihp-sg13g2` and takes `PDK_ROOT` from the environment (default `/opt/pdk`). The kit code refuses any other kit, so set `PDK=ihp-sg13g2` yourself when you run `oltherm` outside make. `make check` logs the wall and CPU time of pytest, of each oltherm stage and of `signoff`, and must finish within 60 minutes on 2 cores. It fails when any step fails, when `signoff` ends in FAIL (exit 1) or ERROR (exit 2), or when the guard finds an accuracy check on the pending list. CI runs `bash .ci/run`, which installs the Debian packages above where they are missing, checks that ngspice, libngspice and `signoff` are there, runs `make check` with Debian's `/usr/bin/python3.11` and prints the total wall time.
+Give another interpreter with `make PYTHON=...`. pip keeps its cache in `build/pip-cache` rather than under HOME.
+
+The Makefile sets `PDK=ihp-sg13g2` and takes `PDK_ROOT` from the environment (default `/opt/pdk`). The kit code refuses any other kit, so set `PDK=ihp-sg13g2` yourself when you run `oltherm` outside make. `make check` logs the wall and CPU time of pytest, of each oltherm stage and of `signoff`, and must finish within 60 minutes on 2 cores. It fails when any step fails, when `signoff` ends in FAIL (exit 1) or ERROR (exit 2), or when the guard finds an accuracy check on the pending list. CI runs `bash .ci/run`, which installs the Debian packages it uses (python3.11, python3.11-venv, make, time) where they are missing, checks that ngspice, libngspice and `signoff` are there, runs `make check` with Debian's `/usr/bin/python3.11` and prints the total wall time.
 
 ## Sign-off
 
