@@ -69,8 +69,9 @@ First review
      - The gaps come from a delay estimate of the point. Every output must settle within 1 % of a
        rail before each edge and at the end, and a point is rerun with doubled gaps at most three
        times.
-     - Built. The settle run in the closing note passed the settle check, but doubling the gaps
-       moved some delays by more than 0.1 %, so this finding stays open.
+     - Built. The settle run below, and ``tests/test_spacing.py`` in every CI run. The flip-flop
+       and the latch's GATE to Q arc meet the 0.1 %. The latch's D to Q arc does not, for a reason
+       of the cell itself (row 16), and its case stands as a listed miss.
    * - 8
      - A found supply near 1.20 V would name fixed corners again, a two-cell mean differs from the
        six-cell mean, and the cell tables need the found supply first.
@@ -112,11 +113,68 @@ First review
        ``.tran 2p``, and ran with the corner at 6.003 ns.
      - medium
      - Edges start off round times, and an abort of this kind reruns the point once with every edge
-       shifted by 3 ps. The benches now also use ``.option method=gear``, because trapezoidal
-       integration aborted at the end corners of slow ramps under 1.5 ps to 2 ps steps and a 3 ps
-       shift did not cure those cases. The shifted retry stays as the fallback.
-     - Built. In the session test file a case with the 6.0 ns corner and ``.tran 2p`` must raise on
-       the first try and give the shifted run's value on the retry.
+       shifted by 3 ps and the step shortened by a tenth. A ramp's end corner that sits about 2e-22 s
+       after one of ngspice's evenly spaced time points aborts, and a shift moves the ramp's start
+       with its end, so the shift alone left such cases (a kit grid point, 0.6408 ns at 1 fF, still
+       aborted with the edges shifted by -3, 1.6, 3 and 6 ps). The benches also use
+       ``.option method=gear``, under which these aborts were rarer than under trapezoidal
+       integration (one in 1542 points of the CI sample).
+     - Built. ``tests/test_corner_abort.py``: the case deck aborts on its first try and the retry
+       equals a direct run of the retry's deck. A second abort fails the point.
+
+Later findings
+--------------
+
+These came up while the first two cells were built, and each changed the plan or the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 14
+     - ngspice keeps one internal deck for ``alterparam`` and ``reset``. With three benches loaded in
+       a worker, ``reset`` on the oldest re-created the last sourced bench in its place and printed
+       "No internal deck available", so 121 of 128 jobs of the first six-corner run failed.
+     - high
+     - A worker holds one bench. A switch removes it and sources the next, every run checks that
+       ngspice holds the expected bench alone, and a job is a whole table of one bench at one corner.
+     - ``tests/test_session.py``, three benches in turn in one worker, each equal to its first run.
+   * - 15
+     - On the kit's 7 by 7 index, signoff's between-point check put CLK to Q_N fall of
+       sg13g2_dfrbp_1 at 12.2 fF 7.1 % (1.5 V, 25 C) and 6.6 % (1.5 V, 125 C) below ngspice,
+       because the output transition bends between 1 fF and 23.4 fF.
+     - high
+     - Loads of 5 fF and 12 fF are added to every table. A sweep of that arc at 1.5 V, 25 C put
+       the midpoints of the new intervals within about 2 % of linear. The slew axis was within 1 %.
+     - ``signoff run``, arcs check, one point between entries for each table.
+   * - 16
+     - In sg13g2_dlhq_1 the feedback stack is off while GATE is high, and its inner nodes float
+       (net8 at 1.41 V and net9 at -0.21 V at 1.2 V, 25 C) and relax by leakage. The D to Q delay
+       moves by 0.11 % to 0.23 % for each doubling of the time since GATE rose, so the 0.1 % of
+       finding 7 is not met for that arc.
+     - low
+     - None: it is the cell's own history effect, two orders below the 5 % bound, and the bench
+       places D a settle gap after GATE, which a user's design does not fix either.
+     - ``tests/test_spacing.py``, the D to Q case, a listed miss (strict xfail).
+   * - 17
+     - Loading both outputs of sg13g2_dfrbp_1 with the table's load moved Q's delay by 2.7 %
+       against a 1 fF load on Q_N (235.5 ps and 242.1 ps at 1.2 V, 25 C, 0.1 ns, 10 fF).
+     - medium
+     - Each output has its own bench, with the other output open, because a Liberty table's load is
+       the load on its own pin.
+     - ``signoff run``, arcs check, whose reruns of both outputs agree within the bound.
+   * - 18
+     - ``signoff`` refused ``signoff/pending`` rows keyed ``oltherm:unbuilt:ITEM``, because a row
+       under the configuration's NAME must name one of its checks.
+     - low
+     - The rows of parts not built yet are keyed ``oltherm_plan:unbuilt:ITEM``, which signoff takes
+       as the project's own, and ``oltherm pending`` guards them.
+     - ``tests/test_pending.py`` and every ``signoff run``.
 
 Second review (issue 5)
 -----------------------
@@ -133,8 +191,11 @@ Second review (issue 5)
      - Not built. ``oltherm_plan:unbuilt:constraint-arcs``
    * - 2
      - Input capacitance was taken from the supply current.
-     - Fixed. The cells integrate, for each edge, the current of the voltage source that drives the
-       pin. A test that compares the result with a second simulation is being added.
+     - Held: at 1.2 V, 25 C the supply's charge over the CLK edges of sg13g2_dfrbp_1 gave 17.5 fF
+       (rise) and 8.7 fF (fall), the pin's own source 3.75 fF for both. Fixed. The cells integrate,
+       for each edge, the current of the voltage source that drives the pin. ``tests/test_capacitance.py`` compares CLK of sg13g2_dfrbp_1 with a second bench that
+       charges it through 20 kOhm (within 3 %, and the 50 % time of that edge within a factor that
+       catches a factor of 2).
    * - 3
      - The only sign-off run covers two of the six cells.
      - Not built. ``oltherm_plan:unbuilt:full-signoff`` asks for a second configuration with all
@@ -151,13 +212,14 @@ Second review (issue 5)
        there gets its own pair of corners) stands in
        ``oltherm_plan:unbuilt:found-supply-corners``.
 
-Closing note: settle run
-------------------------
+Settle run
+----------
 
-We ran both arcs of sg13g2_dfrbp_1 and of sg13g2_dlhq_1 at 0.80 V and -40 C, at the reference point
-(0.1 ns, 10 fF) and at the largest grid point (2.5074 ns, 0.3 pF), with the measurement code of the
-cell tables. Every point passed the settle check on its first run, with no doubling. Each point was
-then run once more with every gap doubled, and the table gives the change of the delay in percent.
+Both arcs of sg13g2_dfrbp_1 and of sg13g2_dlhq_1 were run at 0.80 V and -40 C, at the reference
+point (0.1 ns, 10 fF) and at the largest grid point (2.5074 ns, 0.3 pF), once as the tables run them
+and once with every gap doubled (``oltherm point CELL BENCH --vdd 0.8 --temp -40 --slew S --load C``
+with ``--doublings 0`` and ``--doublings 1``, at commit d9ec35c on 2026-12-19). Every point passed the
+settle check on its first run. The table gives the change of the delay in percent.
 
 .. list-table::
    :header-rows: 1
@@ -169,28 +231,28 @@ then run once more with every gap doubled, and the table gives the change of the
      - output fall
    * - sg13g2_dfrbp_1, CLK to Q
      - reference
-     - -0.125
-     - -0.068
+     - -0.002
+     - -0.002
    * - sg13g2_dfrbp_1, CLK to Q
      - largest
      - 0.000
+     - -0.001
+   * - sg13g2_dfrbp_1, CLK to Q_N
+     - reference
+     - -0.003
+     - -0.003
+   * - sg13g2_dfrbp_1, CLK to Q_N
+     - largest
+     - -0.001
+     - 0.000
+   * - sg13g2_dlhq_1, GATE to Q
+     - reference
+     - +0.018
+     - +0.010
+   * - sg13g2_dlhq_1, GATE to Q
+     - largest
      - +0.001
-   * - sg13g2_dfrbp_1, CLK to Q_N
-     - reference
-     - -0.079
-     - -0.140
-   * - sg13g2_dfrbp_1, CLK to Q_N
-     - largest
      - 0.000
-     - 0.000
-   * - sg13g2_dlhq_1, GATE to Q
-     - reference
-     - +0.028
-     - +0.013
-   * - sg13g2_dlhq_1, GATE to Q
-     - largest
-     - -0.005
-     - -0.004
    * - sg13g2_dlhq_1, D to Q
      - reference
      - +0.158
@@ -200,9 +262,6 @@ then run once more with every gap doubled, and the table gives the change of the
      - +0.039
      - +0.034
 
-At the largest point no delay moved by more than 0.04 %. At the reference point four of the eight
-delays moved by more than the 0.1 % that the review asked for, at most 0.16 % (about 1 ps). A 1.5 ps
-time step gave the same changes, so the step is not the cause. Doubling one kind of gap at a time
-showed where the change comes from. In sg13g2_dfrbp_1 it is the short gaps ahead of the clock edges
-(0.675 ns at 0.80 V), and in the D to Q bench of sg13g2_dlhq_1 it is the settle gap after GATE
-rises. Finding 7 stays open until these gaps are lengthened and the run is repeated.
+A first version with a short gap of 0.3 ns at 1.2 V moved the flip-flop's delays by up to 0.14 %,
+because D changed too close to the clock edge at 0.80 V. The short gap is now 0.6 ns at 1.2 V, which
+is 1.35 ns at 0.80 V. The latch's D to Q change is row 16.

@@ -97,7 +97,8 @@ class Pool:
 
     def _start(self):
         self._serial += 1
-        folder = self.runs_dir / f"worker{self._serial}"
+        # the pool's pid keeps run folders apart when several oltherm commands share build/
+        folder = self.runs_dir / f"pool{os.getpid()}-worker{self._serial}"
         parent, child = self._context.Pipe()
         process = self._context.Process(target=_worker_main, args=(child, str(folder)), daemon=True)
         process.start()

@@ -5,6 +5,7 @@ from dataclasses import replace
 import pytest
 
 from conftest import CASES, CLK_TO_Q, REFERENCE
+from oltherm.cells import CELLS
 from oltherm.runs import JobFailed, measure_points, run_script, worker_status
 
 pytestmark = pytest.mark.spice
@@ -114,3 +115,22 @@ def test_worker_runs_one_thread_and_cpu_stays_near_wall(pool, tmp_path):
 
     assert pool.submit(worker_status).result()["threads"] == 1
     assert result["cpu_s"] <= 1.15 * wall
+
+
+@pytest.mark.spice
+def test_switching_among_three_benches_keeps_each_result(pool, tmp_path):
+    """With three circuits loaded, ngspice's reset re-created the last sourced one; each switch re-sources."""
+    benches = [
+        CLK_TO_Q,
+        CELLS["sg13g2_dlhq_1"].arcs[0].benches[0],
+        CELLS["sg13g2_dlhq_1"].arcs[1].benches[0],
+    ]
+    first = {}
+    for bench in benches + benches[:1]:
+        # a fresh cache each time, so that every result is simulated
+        cache = tmp_path / f"cache{len(first)}-{bench.name}"
+        (result,) = pool.submit(measure_points, bench, [REFERENCE], str(cache)).result()
+        assert not result["cached"]
+        first.setdefault(bench.name, result["values"])
+        assert result["values"] == first[bench.name]
+    assert first[benches[1].name] != first[benches[2].name]
