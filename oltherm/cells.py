@@ -60,7 +60,6 @@ class Cell:
     functions: dict
     arcs: tuple
     capacitance_benches: dict = field(default_factory=dict)
-    unbuilt_arcs: tuple = ()
 
     def benches(self):
         seen = {}
@@ -135,12 +134,6 @@ DFRBP_1 = Cell(
         "D": capacitance_bench("sg13g2_dfrbp_1", "D", {"CLK": 0, "RESET_B": 1}, ("Q", "Q_N")),
         "RESET_B": capacitance_bench("sg13g2_dfrbp_1", "RESET_B", {"CLK": 0, "D": 0}, ("Q", "Q_N")),
     },
-    unbuilt_arcs=(
-        "RESET_B to Q and Q_N (clear)",
-        "setup and hold of D to CLK",
-        "recovery and removal of RESET_B to CLK",
-        "minimum pulse width of CLK and RESET_B",
-    ),
 )
 
 
@@ -199,10 +192,6 @@ DLHQ_1 = Cell(
         "D": capacitance_bench("sg13g2_dlhq_1", "D", {"GATE": 0}, ("Q",), _STORE_ZERO),
         "GATE": capacitance_bench("sg13g2_dlhq_1", "GATE", {"D": 0}, ("Q",), _STORE_ZERO),
     },
-    unbuilt_arcs=(
-        "setup and hold of D to GATE falling",
-        "minimum pulse width of GATE",
-    ),
 )
 
 
@@ -211,9 +200,6 @@ CELLS = {cell.name: cell for cell in (DFRBP_1, DLHQ_1)}
 SAMPLES = {
     "ci": ("sg13g2_dfrbp_1", "sg13g2_dlhq_1"),
 }
-
-# cells of the specification that have no entry yet
-UNBUILT_CELLS = ("sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1", "sg13g2_lgcp_1")
 
 
 def sample_cells(sample):

@@ -9,7 +9,6 @@ few picoseconds and a slightly shorter step.
 """
 
 import hashlib
-import json
 from dataclasses import dataclass
 
 import numpy as np
@@ -291,7 +290,3 @@ def run_point(session, bench, bench_text, point, header, failed_dir, first_doubl
         else:
             values = measure_delays(bench, waves, starts, point.vdd, header)
         return {"values": values, "doublings": doublings, "shifted": shifted, "stop": stop, "runs": runs}
-
-
-def dumps(result):
-    return json.dumps(result, sort_keys=True)
