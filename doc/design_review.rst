@@ -2,9 +2,11 @@ Design review
 =============
 
 The design review of the first plan found most of the faults below (the first two came up while
-the plan was drafted, and the last one after the review), and the plan was fixed for each of them. This table follows each fix into the repository. It names the test or run that covers a
-finding whose part is built, and the row of ``signoff/pending`` for a part that is not built yet.
-The second table holds the cases of the second review (issue 5).
+the plan was drafted, and the last one after the review), and the plan was fixed for each of them.
+This table follows each fix into the repository. It names the test or run that covers a finding
+whose part is built, and the row of ``signoff/pending`` for a part that is not built yet. Later
+tables hold the findings made while the cells and the devices were built, and the cases of the
+second review (issue 5).
 
 First review
 ------------
@@ -31,22 +33,27 @@ First review
      - high
      - The checks render the benches with their own ``.temp`` and ``.param`` lines and run a fresh
        ``ngspice -b`` with no cache.
-     - Not built. ``oltherm_plan:unbuilt:fault-drop_temperature``
+     - Built. The planted fault ``drop_temperature`` (``signoff run``, faults check) removes the
+       temperature from the device point scripts, and ``oltherm check unseen`` fails with Id errors up
+       to 66 %.
    * - 3
      - Linear interpolation of the Id table at 0.425 V, -30 C was 22 % high for the nMOS, and
        log-bilinear still 4 % low, so the clean build would fail its own gate.
      - high
      - ``ln|Id|`` is interpolated with a cubic in both axes on a 25 mV grid, and the unseen supplies
        lie at the grid's midpoints.
-     - Not built. ``oltherm_plan:unbuilt:device-sweeps``, ``oltherm_plan:unbuilt:unseen-id``
+     - Built. ``tests/test_interpolation.py`` holds the cubic on a table whose corners all differ
+       and on a subthreshold table, where bilinear Id is over 3 % off. ``oltherm check unseen`` gives
+       worst Id errors of -0.07 % (nMOS) and -0.09 % (pMOS) at the unseen points.
    * - 4
      - The kit's pMOS threshold bends by about 6 mV from its chord over -40 C to 125 C, so any
        straight line of equation 4 leaves about 3 mV at some temperature.
      - high
      - The fits use the Id table's temperatures with a 1 mV VGS step and are held against the
-       unseen temperatures. The method note will report the bend.
-     - Not built. ``oltherm_plan:unbuilt:threshold-mobility-fits``,
-       ``oltherm_plan:unbuilt:unseen-threshold``
+       unseen temperatures. The method note reports the bend (6.1 mV at 50 C) and the spread under a
+       halved step and a tighter ``reltol`` (0.0002 mV).
+     - Built. ``oltherm check unseen`` gives worst residuals of -0.30 mV (nMOS) and +2.63 mV (pMOS,
+       40 C), and ``tests/test_judging.py`` holds a 3.01 mV case that must fail.
    * - 5
      - libngspice returned 0 for a ``tran`` that printed "singular matrix", and a ``meas`` then read
        a value from the broken plot.
@@ -94,7 +101,9 @@ First review
      - medium
      - Temperatures enter the fits in kelvin, and KT1 and Ute are compared with hand values from
        two direct extractions.
-     - Not built. ``oltherm_plan:unbuilt:threshold-mobility-fits``
+     - Built. ``tests/test_device_checks.py`` holds KT1 and Ute within 5 % of hand values from
+       direct extractions at -40 C and 125 C, and shows that a doubled value and a fit in degrees
+       Celsius (-0.018 V) miss. ``oltherm check unseen`` makes the same comparison on every run.
    * - 11
      - ngspice ignores ``OMP_NUM_THREADS`` and ran two busy threads, so a pool with a worker a core
        ran twice as many threads as cores.
@@ -176,6 +185,56 @@ These came up while the first two cells were built, and each changed the plan or
        as the project's own, and ``oltherm pending`` guards them.
      - ``tests/test_pending.py`` and every ``signoff run``.
 
+Device stages
+-------------
+
+These came up while the device stages were built. The device stages added two benches, a sweep job
+that caches one DC sweep an entry, the shared bisection, the cubic interpolation, the unseen check
+and a check of the device supply. We read the change again for failing cases. The rows are
+numbered D1 on, apart from the numbers of the plan's own review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - The first ``oltherm ztc --devices`` failed with ``KeyError: 'vmn#branch'``. Both bisections
+       probe 0.50 V and 1.50 V with the same deck, so they share its cache key, but each saved only
+       its own device's current, and the pMOS probe read the nMOS entry.
+     - medium
+     - A cache entry of a device bench holds the current of every device of the bench.
+     - ``tests/test_device_checks.py``, whose build runs both bisections in one pool on one cache.
+   * - D2
+     - The alpha-power model's supply lies 33 mV (nMOS) and 73 mV (pMOS) above the bisection's. Its
+       threshold shift comes from 50 mV drain bias and its mobility from 0.3 V overdrive, while the
+       bisection's devices are in saturation at VDS = VDD.
+     - low
+     - None. The model is the second method and is reported beside the bisection. The bisection's
+       supply is held against direct runs either side of it.
+     - ``oltherm check device-supply``, ``reports/devices.md``.
+   * - D3
+     - The interpolated Id table was -0.07 % (nMOS) and -0.09 % (pMOS) off at 1.1375 V, against
+       -0.01 % or less elsewhere. ngspice's default ``reltol`` leaves a step in the current between
+       1.125 V and 1.15 V, which ``reltol=1e-5`` removes.
+     - low
+     - None. The error is 50 times below the 5 % bound. The benches write their ``reltol``, and the
+       method note gives the spread.
+     - The spread runs of the method note.
+   * - D4
+     - A figure of the device report that no check re-ran could be wrong by a factor of 2 or a
+       swapped sense (the device supply, the direction at 1.2 V).
+     - medium
+     - ``oltherm check device-supply`` runs each found supply plus and minus 10 mV and 1.2 V in
+       fresh ``ngspice -b`` decks. The changes either side must have the signs of the bracket's ends,
+       and the table's change at 1.2 V must agree within 0.2 percentage points.
+     - ``tests/test_device_checks.py``: a supply moved by 50 mV, a swapped sense and a table 0.21
+       points off at 1.2 V each fail.
+
 Second review (issue 5)
 -----------------------
 
@@ -208,9 +267,10 @@ Second review (issue 5)
    * - 5
      - The found-supply library carries one voltage, but the 1 % check used each cell's own found
        supply.
-     - Not built. The rule (the check runs at the written corner's voltage, and a cell that misses
-       there gets its own pair of corners) stands in
-       ``oltherm_plan:unbuilt:found-supply-corners``.
+     - Not built. The rule stands in ``oltherm_plan:unbuilt:found-supply-check``. The check runs at
+       each cell's own supply and at the shared one, and a cell over 1 % at the shared supply stays
+       in the library and is listed by name with its figure. No per-cell pair of corners is written,
+       because ``signoff`` judges every listed cell at every corner of a configuration.
 
 Settle run
 ----------

@@ -1,13 +1,131 @@
 Method
 ======
 
-This note describes how oltherm measures one point of a cell table and an input pin capacitance.
-A point is a supply, a temperature, an input slew and a load. Each point is one transient run in
-a libngspice session, and a cell's tables at a corner hold one point for each slew and load of
-the index described under Tables.
+This note describes how oltherm measures the devices and fits them to the equations of
+"Reversed Temperature-Dependent Propagation Delay Characteristics in Nanometer CMOS Circuits"
+(section II), and how it measures one point of a cell table and an input pin capacitance.
+
+Devices
+-------
+
+The devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with W = 1 um, L = 0.13 um and one finger,
+from section ``mos_tt`` of ``cornerMOSlv.lib``. Both sit in each of two benches, and every sweep is
+a DC sweep in the worker's libngspice session. A point script calls ``reset``, sets the temperature
+with ``option temp`` and runs the sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - bench
+     - circuit
+     - sweep
+   * - Id table
+     - each device diode-connected to one supply through its own ammeter, the nMOS source and bulk
+       on ground, the pMOS source and bulk on the supply, so that abs(VGS) = abs(VDS) = VDD
+     - VDD from 0.30 V to 1.50 V in 25 mV steps, at -40, -15, 0, 25, 50, 75, 100 and 125 C
+   * - linear sweeps
+     - source and bulk on ground, the drain at 50 mV (nMOS) or -50 mV (pMOS), one gate source with
+       the pMOS gate driven inverted through a unity voltage-controlled source
+     - abs(VGS) from 0 V to 1.5 V in 1 mV steps, at the same temperatures
+
+Both benches carry ``.option reltol`` (ngspice's default of 1e-3 unless asked otherwise). The Id
+table is interpolated in ``ln|Id|`` with a cubic in both axes, because Id grows exponentially below
+threshold.
+
+Threshold voltage
+~~~~~~~~~~~~~~~~~
+
+The threshold is extracted by linear extrapolation at the transconductance peak (ELR) from each
+linear sweep. gm is taken by central differences on the 1 mV grid. A parabola through the five
+points around the largest gm gives the gate voltage and gm of the peak, and the tangent of Id there
+meets zero current at Vt + VDS/2::
+
+   Vt = VGS_peak - Id(VGS_peak) / gm_peak - VDS / 2
+
+The peak lies at 0.887 V (nMOS) and 0.752 V (pMOS) at 25 C. The constant-current threshold, at
+100 nA times W/L (769 nA), is extracted beside it by log-linear interpolation and is written to
+``fits.json`` with its own fit. It sits about 95 mV (nMOS) and 20 mV (pMOS) below the ELR value. The
+pMOS threshold is handled as a signed (negative) voltage.
+
+The threshold is regressed linearly on T/T0 - 1, with T and T0 = 298.15 K (25 C) in kelvin, over the
+eight temperatures of the Id table. The intercept is Vt(T0), and the slope is stored as KT1 with the
+sign that equation 3 (nMOS) or equation 4 (pMOS) gives it, so KT1 is negative for both devices. One
+function evaluates both equations from the stored values::
+
+   Vt(T) = Vt(T0) + s * KT1 * (T / T0 - 1),   s = +1 (nMOS), -1 (pMOS)
+
+``oltherm check unseen`` extracts the threshold the same way from fresh ``ngspice -b`` runs at -30,
+40, 90 and 115 C, which no table or fit sees, and holds the fit's prediction within 3 mV of them.
+
+The pMOS threshold of the kit's PSP model bends with temperature. Its largest departure from the
+chord between -40 C and 125 C is 6.1 mV, at 50 C, so any straight line of equation 4 leaves about
+3 mV somewhere. The fit's residuals at the table's own temperatures reach -3.47 mV and -3.48 mV at
+-40 C and 125 C, which no bound judges. At the unseen temperatures they are -2.12, +2.63, +0.66 and
+-2.06 mV. The nMOS threshold bends by at most 0.8 mV, and its unseen residuals stay within 0.31 mV.
+
+To see how much the residuals owe to the extraction's resolution, the device stages and the unseen
+check were run again with the gate step halved to 0.5 mV, with ``reltol`` tightened to 1e-5, and
+with both (``oltherm devices --build build/study/NAME --vgs-step 0.0005 --reltol 1e-5``, then
+``oltherm fits`` and ``oltherm check unseen`` on the same folder, at commit 4091976 with this
+change uncommitted, on 2026-12-20). The directly extracted thresholds moved by at most 0.0008 mV and
+the unseen residuals by at most 0.0002 mV, so the worst residuals stayed at -0.30 mV (nMOS, 40 C)
+and +2.63 mV (pMOS, 40 C). The pMOS residual is the bend of the model, not noise of the extraction.
+The tighter ``reltol`` did move the worst unseen Id error, from -0.07 % (nMOS) and -0.09 % (pMOS) at
+1.1375 V to -0.01 %, because the default tolerance leaves a small step in the current between
+1.125 V and 1.15 V. Both are far inside the 5 % bound, so the tables keep the default.
+
+KT1 and Ute are each held against a hand value from two direct extractions at -40 C and 125 C in
+the unseen check, within 5 %. For KT1 the hand value is T0 (Vt(125 C) - Vt(-40 C)) / 165 K with the
+sign of equation 3 or 4. A fit against temperatures in degrees Celsius would keep every residual but
+give -0.018 V instead of -0.214 V for the nMOS.
+
+Mobility
+~~~~~~~~
+
+The mobility exponent Ute of equation 5 comes from the linear-region current at a fixed overdrive
+abs(VGS) = abs(Vt(T)) + 0.3 V, read from the 1 mV sweep at each temperature. At fixed overdrive and
+VDS the current is proportional to the mobility, so mu(T)/mu(T0) is the current normalised to
+25 C, and Ute is the slope of ln(mu/mu0) against ln(T/T0). The hand value is
+ln(mu(125 C)/mu(-40 C)) / ln(398.15 K / 233.15 K).
+
+The degradation bracket of equation 5 depends on (Vgsteff + 2 Vt(T)) / TOXE. The fixed overdrive
+holds Vgsteff, but Vt still falls with temperature, so the field term is 19.0 % (nMOS) and 21.6 %
+(pMOS) larger at -40 C than at 125 C. Part of the degradation's change is therefore folded into
+Ute, and the regression's intercept (-0.024 nMOS, -0.003 pMOS in ln) shows the curvature this
+leaves.
+
+Device supply
+~~~~~~~~~~~~~
+
+``oltherm ztc --devices`` bisects, for each device, the change 100 (Id(125 C) - Id(25 C)) / Id(25 C)
+at abs(VGS) = abs(VDS) = VDD on 0.50 V to 1.50 V. It probes both ends, halves the bracket nine
+times (below 2 mV) and returns the probed supply with the smallest change, with every probe. Each
+probe is two single-point DC sweeps in the session.
+
+As a second method, an alpha-power law ln Id = ln K + alpha ln(VDD - Va) is fitted to the 25 C
+curve from 0.2 V above the ELR threshold up to 1.5 V, and the fitted threshold shift and mobility
+exponent move it to 125 C::
+
+   Id(VDD, T) = K (T / T0)^Ute (VDD - Va - dVt(T))^alpha
+   VDD = Va + dVt(125 C) / (1 - r),   r = (398.15 K / 298.15 K)^(-Ute / alpha)
+
+where dVt is the change of abs(Vt). This model takes its threshold shift at 50 mV drain bias and its
+mobility at 0.3 V overdrive, while the devices of the bisection are in saturation at VDS = VDD, so
+it lands 30 mV to 80 mV above the bisection (``reports/devices.md``). ``oltherm check device-supply``
+holds the bisection's supply against fresh ``ngspice -b`` runs 10 mV either side of it, whose changes
+must have the signs of the bracket's ends, and the Id table's change at 1.2 V against a direct run
+within 0.2 percentage points.
+
+Cells
+-----
+
+A point of a cell table is a supply, a temperature, an input slew and a load. Each point is one
+transient run in a libngspice session, and a cell's tables at a corner hold one point for each slew
+and load of the index described under Tables.
 
 Benches
--------
+~~~~~~~
 
 A bench is a sequence of input edges. The deck template renders the sequence as one PWL source for
 each input, and the measurement reads the same sequence, so the two cannot drift apart. Each edge
@@ -47,7 +165,7 @@ and for every table entry and output edge the slowest delay is written together 
 transition. Each arc of the two cells built so far has one bench.
 
 Ramps and loads
-~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^
 
 Every input edge is a straight ramp. Its rail-to-rail time is::
 
@@ -62,7 +180,7 @@ while Q is measured, and Q while Q_N is measured) is left open, because the load
 Liberty table is the load on its own pin.
 
 Gaps and settling
-~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^
 
 The gaps come from a rough estimate of the point's own delay d and output transition t, because
 delay grows about threefold from 1.5 V at 125 C to 0.8 V at -40 C. With VDD in volts, the
@@ -92,7 +210,7 @@ with every gap doubled, at most three times, and then it fails and its deck is k
 run folder.
 
 Simulation
-~~~~~~~~~~
+^^^^^^^^^^
 
 Each bench carries ``.option method=gear``, because trapezoidal integration aborted with "timestep
 too small" at the end corners of slow ramps under steps of 1.5 ps to 2 ps. The transient step is a
@@ -113,7 +231,7 @@ bench in its place. So a switch of bench removes the loaded circuit and sources 
 is one bench's whole table at one corner, which keeps switches rare.
 
 Delay and transition
-~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^
 
 The delay runs from the input's crossing of its delay threshold to the output's crossing of its
 delay threshold, both 50 % of VDD in the kit's header. The transition is the time between the
@@ -122,7 +240,7 @@ between the simulator's time points. Every delay and transition must be a positi
 table is not written.
 
 Pin capacitance
----------------
+~~~~~~~~~~~~~~~
 
 Each input pin has a bench in which the pin alone rises and then falls at the reference slew, while
 the other inputs hold fixed levels and every output is open.
@@ -156,7 +274,7 @@ divided by VDD, is the pin's rise or fall capacitance. Liberty gets ``rise_capac
 ``fall_capacitance`` and their mean as ``capacitance``, measured at every corner.
 
 Tables
-------
+~~~~~~
 
 The delay and transition tables hold every entry of the kit's 7 by 7 slew and load index
 (``TIMING_DELAY_7x7ds1``, 0.0186 ns to 2.5074 ns and 0.001 pF to 0.3 pF), so that a comparison with
@@ -167,7 +285,7 @@ at every point of the index at each corner, and the Liberty writer gives the sam
 template of its own.
 
 Unseen delay points
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 The delay tables are to be held against direct ngspice runs at points that no table saw. OpenSTA and
 other timing tools read a Liberty table by bilinear interpolation between its entries, so the slew

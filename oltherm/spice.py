@@ -268,11 +268,12 @@ class Session:
         if titles != [f"{TITLE_PREFIX}{name}".lower()]:
             raise SpiceError(f"expected bench {name} alone, ngspice holds {titles}")
 
-    def run(self, bench, script, stop, vectors=(), deck=None):
+    def run(self, bench, script, stop, vectors=(), deck=None, scale="time"):
         """Run a point's control script on a loaded bench; return its meas values and vectors.
 
-        The last line of the script must be the analysis. Raises SpiceError with the deck path on
-        any error text, a missing or short plot, or a vector that is not there.
+        The last line of the script must be the analysis, whose scale vector (time for a transient,
+        v-sweep for a DC sweep of a voltage source) must reach stop. Raises SpiceError with the deck
+        path on any error text, a missing or short plot, or a vector that is not there.
         """
         self.load(bench["name"], bench["text"])
         before = self.lib.ngSpice_CurPlot()
@@ -292,17 +293,19 @@ class Session:
         plot = self.lib.ngSpice_CurPlot()
         if plot == before or plot is None or plot.startswith(b"const"):
             raise SpiceError("the analysis made no new plot", deck=deck, output=output)
-        time = self.vector("time")
-        if time is None or len(time) < 2 or time[-1] < stop * (1 - 1e-5):
-            reached = "nothing" if time is None or len(time) == 0 else f"{time[-1]:.4g} s"
-            raise SpiceError(f"the plot stops at {reached}, short of {stop:.4g} s", deck=deck, output=output)
+        axis = self.vector(scale)
+        # a transient needs two time points; a DC sweep may be a single point
+        least = 2 if scale == "time" else 1
+        if axis is None or len(axis) < least or axis[-1] < stop * (1 - 1e-5):
+            reached = "nothing" if axis is None or len(axis) == 0 else f"{axis[-1]:.4g}"
+            raise SpiceError(f"the plot's {scale} stops at {reached}, short of {stop:.4g}", deck=deck, output=output)
 
         meas = {}
         for line in output:
             match = MEAS_LINE.match(line)
             if match:
                 meas[match.group(1).lower()] = float(match.group(2))
-        waves = {"time": time}
+        waves = {scale: axis}
         for name in vectors:
             data = self.vector(name)
             if data is None:
@@ -353,3 +356,34 @@ def batch_run(deck_text, folder, kit=None):
         if match:
             meas[match.group(1).lower()] = float(match.group(2))
     return meas
+
+
+def read_wrdata(path, names):
+    """Columns of a file that wrdata wrote with wr_singlescale and wr_vecnames set.
+
+    The header must name exactly the scale and the vectors asked for, and every row must hold one
+    finite number a column; anything else raises, so no garbled or cut file is read as data.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: wrdata file is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise SpiceError(f"{path}: wrdata file is empty")
+    header = lines[0].split()
+    if [h.lower() for h in header] != [n.lower() for n in names]:
+        raise SpiceError(f"{path}: columns are {header}, expected {list(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SpiceError(f"{path} line {number}: not a number: {line.strip()!r}") from None
+        if len(values) != len(names) or not all(np.isfinite(values)):
+            raise SpiceError(f"{path} line {number}: expected {len(names)} finite numbers: {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise SpiceError(f"{path}: wrdata file holds no row")
+    columns = np.array(rows).T
+    return {name: column for name, column in zip(names, columns)}

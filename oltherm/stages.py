@@ -1,4 +1,4 @@
-"""The cell table and Liberty stages, and their time and run accounting."""
+"""The device, cell table and Liberty stages, and their time and run accounting."""
 
 import json
 import os
@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 from tqdm import tqdm
 
+from oltherm import devices as dev
 from oltherm.cells import CELLS
 from oltherm.kit import delay_index, kit_from_env, lef_area, liberty_header
 from oltherm.liberty import write_library
@@ -195,3 +196,71 @@ def liberty_stage(cells, corners, build=BUILD):
 
 def default_jobs():
     return len(os.sched_getaffinity(0))
+
+
+# devices
+
+def device_paths(build):
+    folder = build / "devices"
+    return {
+        "id": folder / "id.csv",
+        "linear": folder / "linear.csv",
+        "settings": folder / "sweeps.json",
+        "fits": folder / "fits.json",
+        "ztc": folder / "ztc.json",
+    }
+
+
+def devices_stage(jobs, settings=dev.Settings(), build=BUILD):
+    """The Id table and the linear sweeps of both devices at every table temperature."""
+    paths = device_paths(build)
+    cache = (build / "cache").resolve()
+    with Pool(min(jobs, 2), build / "runs") as pool:
+        id_job = pool.submit(dev.sweep_job, "id", settings, dev.id_sweeps(), str(cache))
+        linear_job = pool.submit(dev.sweep_job, "linear", settings, dev.linear_sweeps(settings), str(cache))
+        try:
+            id_results, linear_results = id_job.result(), linear_job.result()
+        except Exception as error:
+            raise StageFailed(f"device sweeps failed: {error}") from None
+
+    table = {d: [dev.magnitudes(r, dev.ID_VECTORS, d) for r in id_results] for d in dev.DEVICES}
+    linear = {}
+    for device in dev.DEVICES:
+        linear[device] = {}
+        for sweep, result in zip(dev.linear_sweeps(settings), linear_results):
+            linear[device][sweep.temp] = (sweep.grid(), dev.magnitudes(result, dev.LINEAR_VECTORS, device))
+    dev.write_id_table(paths["id"], table)
+    dev.write_linear(paths["linear"], linear)
+    dev.write_json(paths["settings"], {"generated": "by oltherm devices", **settings.to_json()})
+    return [paths["id"], paths["linear"], paths["settings"]]
+
+
+def fits_stage(build=BUILD):
+    """Thresholds, KT1, Ute and the model's supply of both devices from the sweeps."""
+    paths = device_paths(build)
+    linear = dev.read_linear(paths["linear"])
+    table = dev.read_id_table(paths["id"])
+    result = {
+        "generated": "by oltherm fits",
+        "t0_k": dev.T0,
+        "overdrive_v": dev.OVERDRIVE,
+        "devices": {d: dev.device_fits(d, linear[d], table[d]) for d in dev.DEVICES},
+    }
+    dev.write_json(paths["fits"], result)
+    return result
+
+
+def device_supply_stage(jobs, build=BUILD):
+    """The supply at which each device's |Id| is equal at 25 C and 125 C, by bisection."""
+    paths = device_paths(build)
+    settings = dev.read_settings(paths["settings"])
+    cache = (build / "cache").resolve()
+    with Pool(min(jobs, len(dev.DEVICES)), build / "runs") as pool:
+        futures = {d: pool.submit(dev.supply_job, d, settings, str(cache)) for d in dev.DEVICES}
+        try:
+            found = {d: future.result() for d, future in futures.items()}
+        except Exception as error:
+            raise StageFailed(f"device supply failed: {error}") from None
+    result = {"generated": "by oltherm ztc --devices", "devices": found}
+    dev.write_json(paths["ztc"], result)
+    return result

@@ -1,8 +1,10 @@
-"""Delay and transition tables of an arc, and the choice of the slowest side state."""
+"""Delay and transition tables of an arc, the choice of the slowest side state, and the cubic
+interpolation of the supply and temperature tables."""
 
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
 
 # Between 1 fF and 23.4 fF the output transition bends: on the kit's index, linear interpolation
 # put CLK to Q_N fall at 1.5 V, 25 C, 12.2 fF 7 % below ngspice. Two loads there hold the midpoints.
@@ -69,3 +71,32 @@ def slowest(tables):
         values[delay] = np.take_along_axis(delays, pick[None], axis=0)[0]
         values[transition] = np.take_along_axis(transitions, pick[None], axis=0)[0]
     return ArcTable(first.index_1, first.index_2, values).check()
+
+
+class GridCubic:
+    """Cubic interpolation in both axes of a table on a rectangular grid, through every entry.
+
+    The Id table is given as ln|Id| and the delay table as the delay itself. A point outside the
+    grid raises, because the tables are never extrapolated.
+    """
+
+    def __init__(self, axis_1, axis_2, values):
+        self.axis_1 = np.asarray(axis_1, dtype=float)
+        self.axis_2 = np.asarray(axis_2, dtype=float)
+        values = np.asarray(values, dtype=float)
+        for name, axis in (("axis 1", self.axis_1), ("axis 2", self.axis_2)):
+            if axis.ndim != 1 or len(axis) < 4:
+                raise ValueError(f"{name} needs at least 4 points for a cubic, has {axis.size}")
+            if not np.all(np.diff(axis) > 0):
+                raise ValueError(f"{name} is not strictly increasing")
+        if values.shape != (len(self.axis_1), len(self.axis_2)):
+            raise ValueError(f"values are {values.shape}, axes are {len(self.axis_1)} by {len(self.axis_2)}")
+        if not np.all(np.isfinite(values)):
+            raise ValueError("table holds a value that is not finite")
+        self._spline = RectBivariateSpline(self.axis_1, self.axis_2, values, kx=3, ky=3, s=0)
+
+    def __call__(self, x, y):
+        for name, axis, value in (("axis 1", self.axis_1, x), ("axis 2", self.axis_2, y)):
+            if not axis[0] <= value <= axis[-1]:
+                raise ValueError(f"{value:g} lies outside {name}, {axis[0]:g} to {axis[-1]:g}")
+        return float(self._spline(x, y)[0, 0])

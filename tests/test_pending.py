@@ -32,6 +32,7 @@ def pending(tmp_path, *lines):
         "oltherm:check:paths  path 3 is 12 % off",
         "oltherm_plan:check:paths  under another NAME",
         "oltherm:check:found-supply  1.4 % at 125 C",
+        "oltherm:check:device-supply  the crossing lies 12 mV off",
         "oltherm:check:*  every own check",
         "oltherm:check  every own check",
         "oltherm:ARCS:x  upper case",

@@ -1,4 +1,4 @@
-"""Rendering of the SPICE deck templates."""
+"""Rendering of the SPICE deck templates of the cell and device benches."""
 
 from pathlib import Path
 
@@ -49,3 +49,9 @@ def render(bench, kit, params, direct=False, temp=None, step=None, stop=None, me
         stop=stop,
         meas=list(meas),
     )
+
+
+def render_device(bench, values, direct=False, temp=None, control=()):
+    """A device bench (id or linear); with direct=True it carries its own .temp and .control."""
+    template = _env.get_template(f"device_{bench}.sp.j2")
+    return template.render(direct=direct, temp=temp, control=list(control), **values)

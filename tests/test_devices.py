@@ -1,0 +1,200 @@
+import math
+
+import numpy as np
+import pytest
+
+from oltherm import devices as dev
+
+VDS = 0.05
+
+
+# threshold extraction
+
+def cubic_knee(vgs, v1=0.5, beta=2e-4, gamma=1e-3):
+    """A current whose gm = beta - gamma (VGS - v1)^2 peaks at v1, where the current is zero."""
+    x = np.asarray(vgs) - v1
+    return beta * x - gamma * x**3 / 3
+
+
+def test_elr_is_the_tangent_at_the_gm_peak_less_half_vds():
+    vgs = np.arange(0.0, 1.0005, 0.001)
+    # by hand: the tangent at the peak is beta (VGS - v1), which meets zero at v1
+    assert dev.elr_threshold(vgs, cubic_knee(vgs), VDS) == pytest.approx(0.5 - VDS / 2, abs=1e-6)
+    assert dev.elr_threshold(vgs, cubic_knee(vgs, v1=0.4321), VDS) == pytest.approx(0.4321 - VDS / 2, abs=1e-6)
+
+
+def test_elr_with_the_peak_at_the_end_of_the_sweep_raises():
+    vgs = np.arange(0.0, 0.4, 0.001)
+    with pytest.raises(dev.DeviceDataError, match="end of the sweep"):
+        dev.elr_threshold(vgs, cubic_knee(vgs))
+
+
+def test_elr_of_a_short_or_broken_sweep_raises():
+    with pytest.raises(dev.DeviceDataError):
+        dev.elr_threshold([0.1, 0.2, 0.3], [1.0, 2.0, 3.0])
+    vgs = np.arange(0.0, 1.0, 0.001)
+    current = cubic_knee(vgs)
+    current[300] = np.nan
+    with pytest.raises(dev.DeviceDataError, match="finite"):
+        dev.elr_threshold(vgs, current)
+
+
+def test_constant_current_threshold_by_hand():
+    vgs = np.arange(0.0, 1.0005, 0.001)
+    # 100 mV a decade from 1 nA at 0 V: 769.2 nA at 0.1 * log10(769.2)
+    current = 1e-9 * 10 ** (vgs / 0.1)
+    assert dev.cc_threshold(vgs, current) == pytest.approx(0.1 * math.log10(100e-9 / 0.13 / 1e-9), abs=1e-6)
+    with pytest.raises(dev.DeviceDataError, match="cross"):
+        dev.cc_threshold(vgs, current * 1e3)
+
+
+# equations 3 to 5
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_fit_returns_the_line_it_was_given_through_equation_3_or_4(device):
+    polarity = dev.POLARITY[device]
+    slope = -0.2 * polarity  # |Vt| falls with temperature for both devices
+    temps = dev.TEMPS
+    thresholds = [polarity * 0.5 + slope * dev.reduced(t) for t in temps]
+    fit = dev.fit_threshold(device, temps, thresholds)
+
+    assert fit["vt0"] == pytest.approx(polarity * 0.5)
+    # KT1 is negative for both: equation 4 carries the minus sign of the pMOS
+    assert fit["kt1"] == pytest.approx(-0.2)
+    for t in (-30.0, 40.0, 90.0, 115.0):
+        assert dev.threshold(fit, device, t) == pytest.approx(polarity * 0.5 + slope * dev.reduced(t))
+
+
+def test_reduced_temperature_is_in_kelvin():
+    assert dev.reduced(25.0) == 0
+    assert dev.reduced(125.0) == pytest.approx(100 / 298.15)
+
+
+def test_hand_kt1_and_ute_by_hand():
+    # 0.1 V over 165 K times 298.15 K
+    assert dev.hand_kt1("nmos", 0.6, 0.5) == pytest.approx(-298.15 * 0.1 / 165)
+    assert dev.hand_kt1("pmos", -0.6, -0.5) == pytest.approx(-298.15 * 0.1 / 165)
+    ratio = (398.15 / 233.15) ** -1.5
+    assert dev.hand_ute(1.0, ratio) == pytest.approx(-1.5)
+
+
+def test_mobility_exponent_of_a_power_law():
+    temps = dev.TEMPS
+    ratios = [(dev.kelvin(t) / dev.T0) ** -0.8 for t in temps]
+    fit = dev.fit_mobility(temps, ratios)
+    assert fit["ute"] == pytest.approx(-0.8)
+    assert fit["intercept"] == pytest.approx(0, abs=1e-12)
+
+
+def test_alpha_power_fit_recovers_its_parameters():
+    vdd = np.array(dev.ID_VDD)
+    current = 3e-4 * np.clip(vdd - 0.42, 1e-3, None) ** 1.6
+    fit = dev.fit_alpha_power(vdd, current, vt=0.45)
+    assert fit["alpha"] == pytest.approx(1.6, rel=1e-4)
+    assert fit["va"] == pytest.approx(0.42, abs=1e-5)
+    assert fit["from_v"] == pytest.approx(0.65)
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_predicted_supply_makes_the_model_currents_equal(device):
+    polarity = dev.POLARITY[device]
+    fit = {"vt0": polarity * 0.5, "kt1": -0.21}
+    alpha = {"va": 0.45, "alpha": 1.5}
+    ute = -0.8
+    supply = dev.predicted_supply(device, fit, alpha, ute)
+
+    # by hand: |Vt| falls by 0.21 * 100 / 298.15 = 70.4 mV, r = (398.15 / 298.15)^(0.8 / 1.5) = 1.1668
+    shift = -0.21 * 100 / 298.15
+    ratio = (398.15 / 298.15) ** (0.8 / 1.5)
+    assert supply == pytest.approx(0.45 + shift / (1 - ratio))
+    assert supply == pytest.approx(0.872, abs=0.001)
+
+    def model(vdd, temp_c):
+        shift_t = polarity * (dev.threshold(fit, device, temp_c) - fit["vt0"])
+        return (dev.kelvin(temp_c) / dev.T0) ** ute * (vdd - alpha["va"] - shift_t) ** alpha["alpha"]
+
+    assert model(supply, 125.0) == pytest.approx(model(supply, 25.0), rel=1e-9)
+    # below the supply the hot device is the stronger one, above it the weaker
+    assert model(supply - 0.05, 125.0) > model(supply - 0.05, 25.0)
+    assert model(supply + 0.05, 125.0) < model(supply + 0.05, 25.0)
+
+
+# files
+
+def write_table(path, value=lambda device, t, v: 1e-6 * (1 + v) * (2 if device == "pmos" else 1)):
+    table = {d: [[value(d, t, v) for v in dev.ID_VDD] for t in dev.TEMPS] for d in dev.DEVICES}
+    dev.write_id_table(path, table)
+    return table
+
+
+def test_id_table_reads_back_what_was_written(tmp_path):
+    table = write_table(tmp_path / "id.csv")
+    read = dev.read_id_table(tmp_path / "id.csv")
+    for device in dev.DEVICES:
+        assert np.allclose(read[device], table[device], rtol=1e-9)
+
+
+@pytest.mark.parametrize(
+    "damage, message",
+    [
+        (lambda lines: lines[:-1], "lacks 1 points"),
+        (lambda lines: lines + [lines[5]], "twice"),
+        (lambda lines: [lines[0].replace("id_a", "ids")] + lines[1:], "header"),
+        (lambda lines: lines[:7] + [lines[7].rsplit(",", 1)[0] + ",abc"] + lines[8:], "not a number"),
+        (lambda lines: lines[:7] + [lines[7].rsplit(",", 1)[0] + ",nan"] + lines[8:], "not finite"),
+        (lambda lines: lines[:7] + [lines[7].rsplit(",", 1)[0] + ",-1e-6"] + lines[8:], "not positive"),
+        (lambda lines: lines[:1] + [lines[1].replace(",0.3,", ",0.31,")] + lines[2:], "grid"),
+        (lambda lines: lines[:7] + [lines[7].split(",", 1)[1]] + lines[8:], "cannot read"),
+        (lambda lines: lines[:1], "lacks"),
+        (lambda lines: [], "header"),
+    ],
+    ids=["short", "duplicate", "header", "text", "nan", "negative", "off-grid", "no-device", "empty", "no-header"],
+)
+def test_garbled_id_table_raises(tmp_path, damage, message):
+    path = tmp_path / "id.csv"
+    write_table(path)
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
+    with pytest.raises(dev.DeviceDataError, match=message):
+        dev.read_id_table(path)
+
+
+def test_missing_files_raise(tmp_path):
+    for reader in (dev.read_id_table, dev.read_linear, dev.read_settings, dev.read_fits):
+        with pytest.raises(dev.DeviceDataError, match="missing"):
+            reader(tmp_path / "nothing")
+
+
+def write_linear(path, step=0.001):
+    vgs = np.arange(0.0, 1.0 + step / 2, step)
+    sweeps = {d: {t: (vgs, 1e-9 * 10 ** (vgs / 0.1)) for t in dev.TEMPS} for d in dev.DEVICES}
+    dev.write_linear(path, sweeps)
+
+
+def test_linear_sweeps_with_uneven_steps_or_a_missing_temperature_raise(tmp_path):
+    path = tmp_path / "linear.csv"
+    write_linear(path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100] + lines[101:]) + "\n")
+    with pytest.raises(dev.DeviceDataError, match="not even"):
+        dev.read_linear(path)
+    path.write_text("\n".join(line for line in lines if ",125," not in line) + "\n")
+    with pytest.raises(dev.DeviceDataError, match="no linear sweep"):
+        dev.read_linear(path)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("{", "not JSON"),
+        ('{"devices": {"nmos": {"vt0": 0.5, "kt1": -0.2, "ute": -0.8}}}', "not a number"),
+        ('{"devices": {"nmos": {"vt0": 0.5, "kt1": "x", "ute": -0.8}, "pmos": {}}}', "kt1"),
+        ('{"devices": {"nmos": {"vt0": 0.5, "kt1": true, "ute": -0.8}, "pmos": {}}}', "kt1"),
+        ("[]", "no devices"),
+    ],
+    ids=["cut", "pmos-missing", "string", "boolean", "list"],
+)
+def test_garbled_fits_raise(tmp_path, text, message):
+    path = tmp_path / "fits.json"
+    path.write_text(text)
+    with pytest.raises(dev.DeviceDataError, match=message):
+        dev.read_fits(path)
