@@ -67,13 +67,13 @@ chord between -40 C and 125 C is 6.1 mV, at 50 C, so any straight line of equati
 To see how much the residuals owe to the extraction's resolution, the device stages and the unseen
 check were run again with the gate step halved to 0.5 mV, with ``reltol`` tightened to 1e-5, and
 with both (``oltherm devices --build build/study/NAME --vgs-step 0.0005 --reltol 1e-5``, then
-``oltherm fits`` and ``oltherm check unseen`` on the same folder, at commit 4091976 with this
-change uncommitted, on 2026-12-20). The directly extracted thresholds moved by at most 0.0008 mV and
-the unseen residuals by at most 0.0002 mV, so the worst residuals stayed at -0.30 mV (nMOS, 40 C)
-and +2.63 mV (pMOS, 40 C). The pMOS residual is the bend of the model, not noise of the extraction.
-The tighter ``reltol`` did move the worst unseen Id error, from -0.07 % (nMOS) and -0.09 % (pMOS) at
-1.1375 V to -0.01 %, because the default tolerance leaves a small step in the current between
-1.125 V and 1.15 V. Both are far inside the 5 % bound, so the tables keep the default.
+``oltherm fits`` and ``oltherm check unseen`` on the same folder, at commit 9ed4a70 on 2026-12-20).
+The directly extracted thresholds moved by at most 0.0008 mV and the unseen residuals by at most
+0.0002 mV, so the worst residuals stayed at -0.30 mV (nMOS, 40 C) and +2.63 mV (pMOS, 40 C). The
+pMOS residual is the bend of the model, not noise of the extraction. The tighter ``reltol`` did move
+the worst unseen Id error, from -0.07 % (nMOS) and -0.09 % (pMOS) at 1.1375 V to -0.01 %, because
+the default tolerance leaves a small step in the current between 1.125 V and 1.15 V. Both are far
+inside the 5 % bound, so the tables keep the default.
 
 KT1 and Ute are each held against a hand value from two direct extractions at -40 C and 125 C in
 the unseen check, within 5 %. For KT1 the hand value is T0 (Vt(125 C) - Vt(-40 C)) / 165 K with the

@@ -11,7 +11,6 @@ import math
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from oltherm import devices as dev
 from oltherm.spice import SpiceError, batch_run, read_wrdata
@@ -176,6 +175,7 @@ def unseen_check(build, jobs):
             f"{worst_id['temp_c']:g} C; worst threshold residual {worst_vt['residual_mv']:+.2f} mV at {worst_vt['temp_c']:g} C",
             file=sys.stderr,
         )
+    result["ngspice_runs"] = len(points) + len(sweep_temps)
     return _verdict(build, "unseen", result, failures)
 
 
@@ -247,6 +247,7 @@ def device_supply_check(build, jobs, nominal=1.2):
             f"at {nominal} V table {stated:+.3f} %, direct {direct:+.3f} %",
             file=sys.stderr,
         )
+    result["ngspice_runs"] = len(calls)
     return _verdict(build, "device_supply", result, failures)
 
 
@@ -258,7 +259,7 @@ def _verdict(build, name, result, failures):
     path.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
     if failures:
         raise CheckFailed(f"check {name.replace('_', '-')}: FAIL\n" + "\n".join(failures))
-    print(f"check {name.replace('_', '-')}: pass ({path})", file=sys.stderr)
+    print(f"check {name.replace('_', '-')}: pass, {result['ngspice_runs']} ngspice -b runs ({path})", file=sys.stderr)
     return result
 
 

@@ -147,6 +147,9 @@ def run_sweeps(session, bench, text, sweeps, cache_dir):
             session.drop_plots()
             result = {name: waves[name].tolist() for name in vectors}
             cache_put(cache_dir, key, result)
+            result["cached"] = False
+        else:
+            result["cached"] = True
         results.append(result)
     return results
 
@@ -202,15 +205,22 @@ def _grid_index(grid, value):
     return hits[0] if hits else None
 
 
-def write_id_table(path, table):
+def _write_rows(path, columns, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(ID_COLUMNS)
-        for device in DEVICES:
-            for t, temp in enumerate(TEMPS):
-                for v, vdd in enumerate(ID_VDD):
-                    writer.writerow([device, num(temp), num(vdd), num(table[device][t][v])])
+        writer.writerow(columns)
+        writer.writerows(rows)
+
+
+def write_id_table(path, table):
+    rows = (
+        [device, num(temp), num(vdd), num(table[device][t][v])]
+        for device in DEVICES
+        for t, temp in enumerate(TEMPS)
+        for v, vdd in enumerate(ID_VDD)
+    )
+    _write_rows(path, ID_COLUMNS, rows)
 
 
 def read_id_table(path):
@@ -232,15 +242,13 @@ def read_id_table(path):
 
 
 def write_linear(path, sweeps):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(LINEAR_COLUMNS)
-        for device in DEVICES:
-            for temp in TEMPS:
-                vgs, current = sweeps[device][temp]
-                for gate, value in zip(vgs, current):
-                    writer.writerow([device, num(temp), num(gate), num(LINEAR_VDS), num(value)])
+    rows = (
+        [device, num(temp), num(gate), num(LINEAR_VDS), num(value)]
+        for device in DEVICES
+        for temp in TEMPS
+        for gate, value in zip(*sweeps[device][temp])
+    )
+    _write_rows(path, LINEAR_COLUMNS, rows)
 
 
 def read_linear(path):
@@ -474,14 +482,18 @@ def supply_job(device, settings, cache_dir, bracket=BRACKET):
     """Job: bisect the change of |Id| from 25 C to 125 C at |VGS| = |VDS| = VDD for its zero."""
     session = worker_session()
     text = bench_text("id", settings)
+    runs = []
 
     def change(vdd):
         sweeps = [Sweep(t, "vvdd", vdd, vdd, ID_STEP) for t in (T0_C, HOT_C)]
-        cold, hot = (magnitudes(r, ID_VECTORS, device)[0] for r in run_sweeps(session, "id", text, sweeps, cache_dir))
+        results = run_sweeps(session, "id", text, sweeps, cache_dir)
+        runs.extend(not r["cached"] for r in results)
+        cold, hot = (magnitudes(r, ID_VECTORS, device)[0] for r in results)
         return 100 * (hot - cold) / cold
 
     crossing = bisect_supply(change, *bracket)
     return {
+        "ngspice_runs": sum(runs),
         "supply_v": crossing.supply,
         "change_pct": crossing.change,
         "probes": [{"vdd_v": v, "change_pct": c} for v, c in crossing.probes],

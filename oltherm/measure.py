@@ -13,7 +13,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from oltherm.decks import render
 from oltherm.spice import SessionDead, SpiceError
 
 NS = 1e-9

@@ -223,6 +223,10 @@ def devices_stage(jobs, settings=dev.Settings(), build=BUILD):
         except Exception as error:
             raise StageFailed(f"device sweeps failed: {error}") from None
 
+    results = id_results + linear_results
+    ran = sum(not r["cached"] for r in results)
+    print(f"devices: {ran} DC sweeps run, {len(results) - ran} from the cache", file=sys.stderr)
+
     table = {d: [dev.magnitudes(r, dev.ID_VECTORS, d) for r in id_results] for d in dev.DEVICES}
     linear = {}
     for device in dev.DEVICES:
@@ -261,6 +265,8 @@ def device_supply_stage(jobs, build=BUILD):
             found = {d: future.result() for d, future in futures.items()}
         except Exception as error:
             raise StageFailed(f"device supply failed: {error}") from None
+    ran = sum(entry["ngspice_runs"] for entry in found.values())
+    print(f"ztc-devices: {ran} single-point DC sweeps run, the rest from the cache", file=sys.stderr)
     result = {"generated": "by oltherm ztc --devices", "devices": found}
     dev.write_json(paths["ztc"], result)
     return result

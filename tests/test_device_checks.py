@@ -1,5 +1,4 @@
 import json
-import math
 import shutil
 
 import numpy as np
@@ -8,6 +7,7 @@ import pytest
 from oltherm import checks
 from oltherm import devices as dev
 from oltherm.cli import main
+from oltherm.runs import JobFailed
 from oltherm.stages import device_supply_stage, devices_stage, fits_stage
 
 pytestmark = pytest.mark.spice
@@ -177,3 +177,13 @@ def test_device_supply_check_fails_on_a_table_off_at_1p2_V(copy_of):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(checks.CheckFailed, match="table's change at 1.2 V"):
         checks.device_supply_check(copy_of, 2)
+
+
+def test_a_sweep_that_stops_short_fails_and_caches_nothing(pool, tmp_path):
+    cache = tmp_path / "cache"
+    # 0.07 V steps end at 1.49 V, short of the 1.5 V asked for
+    short = dev.Sweep(25.0, "vvdd", 0.3, 1.5, 0.07)
+    with pytest.raises(JobFailed, match="short of 1.5"):
+        pool.submit(dev.sweep_job, "id", dev.Settings(), [short], str(cache)).result()
+    assert not cache.exists() or not any(cache.rglob("*.json"))
+    assert any((tmp_path / "runs").rglob("failed/device_id.*.sp"))

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from oltherm import devices as dev
+from oltherm.spice import SpiceError, read_wrdata
 
 VDS = 0.05
 
@@ -198,3 +199,46 @@ def test_garbled_fits_raise(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(dev.DeviceDataError, match=message):
         dev.read_fits(path)
+
+
+# wrdata files of the direct runs
+
+
+NAMES = ["v-sweep", "i(vdn)", "i(vdp)"]
+
+
+def wrdata(path, rows, header=" v-sweep         i(vdn)          i(vdp)"):
+    path.write_text("\n".join([header] + rows) + "\n")
+    return path
+
+
+def test_wrdata_reads_its_columns(tmp_path):
+    path = wrdata(tmp_path / "w.txt", [" 0.0e+00 -1.0e-13  2.0e-13", " 1.0e-03 -1.1e-13  2.1e-13"])
+    columns = read_wrdata(path, NAMES)
+    assert columns["v-sweep"].tolist() == [0.0, 1e-3]
+    assert columns["i(vdp)"].tolist() == [2e-13, 2.1e-13]
+
+
+@pytest.mark.parametrize(
+    "rows, header, message",
+    [
+        ([" 0.0 1.0"], None, "finite numbers"),
+        ([" 0.0 1.0 abc"], None, "not a number"),
+        ([" 0.0 1.0 nan"], None, "finite numbers"),
+        ([], None, "no row"),
+        ([" 0.0 1.0 2.0"], " v-sweep i(vdn)", "columns"),
+    ],
+    ids=["short-row", "text", "nan", "header-only", "wrong-header"],
+)
+def test_garbled_wrdata_raises(tmp_path, rows, header, message):
+    path = wrdata(tmp_path / "w.txt", rows, *([header] if header else []))
+    with pytest.raises(SpiceError, match=message):
+        read_wrdata(path, NAMES)
+
+
+def test_missing_or_empty_wrdata_raises(tmp_path):
+    with pytest.raises(SpiceError, match="missing"):
+        read_wrdata(tmp_path / "none.txt", NAMES)
+    (tmp_path / "empty.txt").write_text("\n")
+    with pytest.raises(SpiceError, match="empty"):
+        read_wrdata(tmp_path / "empty.txt", NAMES)

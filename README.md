@@ -59,7 +59,7 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | own checks | `oltherm check` | `checks/*.json` | `unseen` and `device-supply` |
 | reports | `oltherm report` | `reports/*.png`, and the committed `reports/devices.md` | the device report |
 
-`oltherm all` runs the built stages in order (devices, fits, ztc --devices, cells, liberty). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm check` runs every own check, or those named (`unseen`, `device-supply`), each against fresh `ngspice -b` runs, and fails on a miss. `oltherm point CELL BENCH` measures one point, and `oltherm pending` is the pending guard. The cell supply, the found-supply corners, the constraint arcs and the other four cells are not built yet, and each has its row in `signoff/pending`.
+`oltherm all` runs the built stages in order (devices, fits, ztc --devices, cells, liberty). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm check` runs every own check, or those named (`unseen`, `device-supply`), each against fresh `ngspice -b` runs, and fails on a miss. `oltherm report` rewrites the committed `reports/devices.md` from the device stages and checks, so commit it after a change that moves its figures. `oltherm point CELL BENCH` measures one point, and `oltherm pending` is the pending guard. The cell supply, the found-supply corners, the constraint arcs and the other four cells are not built yet, and each has its row in `signoff/pending`.
 
 ## Layout
 
