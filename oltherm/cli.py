@@ -7,7 +7,7 @@ from pathlib import Path
 
 from oltherm.cells import CELLS, sample_cells
 from oltherm.corners import fixed_corners, select
-from oltherm.devices import RELTOL, VGS_STEP, DeviceDataError
+from oltherm.devices import RELTOL, VGS_STEP, DeviceDataError, Settings
 from oltherm.kit import KitError
 from oltherm.stages import (
     BUILD,
@@ -36,8 +36,6 @@ def _corners(args):
 
 
 def cmd_devices(args):
-    from oltherm.devices import Settings
-
     with timed("devices"):
         for path in devices_stage(args.jobs, Settings(args.vgs_step, args.reltol), args.build):
             print(path)
@@ -56,6 +54,10 @@ def cmd_fits(args):
 def cmd_ztc(args):
     if not args.devices:
         raise SystemExit("oltherm ztc: only --devices is built; the cell supply is on signoff/pending")
+    device_supply(args)
+
+
+def device_supply(args):
     with timed("ztc-devices"):
         result = device_supply_stage(args.jobs, args.build)
     for device, found in result["devices"].items():
@@ -103,8 +105,7 @@ def cmd_liberty(args):
 def cmd_all(args):
     cmd_devices(args)
     cmd_fits(args)
-    args.devices = True
-    cmd_ztc(args)
+    device_supply(args)
     cmd_cells(args)
     cmd_liberty(args)
 
