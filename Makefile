@@ -1,5 +1,5 @@
 # oltherm: the venv, the main job and the test command
-PYTHON ?= python3.11
+PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PDK_ROOT
@@ -23,7 +23,7 @@ all: $(INSTALLED)
 venv: $(INSTALLED)
 
 $(INSTALLED): pyproject.toml
-	$(PYTHON) -m venv $(VENV)
+	$(PYTHON) -m venv --clear $(VENV)
 	$(BIN)/python -m pip install -e '.[test]'
 	touch $@
 

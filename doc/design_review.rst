@@ -85,8 +85,10 @@ First review
      - medium
      - The corners are tt_ztc_25C and tt_ztc_125C, the cell supply stage runs before the cell
        tables, and only a full run writes the found supply.
-     - Not built. ``oltherm_plan:unbuilt:found-supply-corners``,
-       ``oltherm_plan:unbuilt:cell-supplies``
+     - Built. ``tests/test_supply.py`` shows that supplies whose midpoint is 1.20 V still name
+       tt_ztc_25C and tt_ztc_125C. ``oltherm all`` runs ``ztc --cells`` before ``cells``, and every
+       CI run (``oltherm all --sample ci`` from a clean clone) characterises at the committed supply
+       and compares its cells' own supplies with the full run's.
    * - 9
      - The cache key left out ``.spiceinit``, the OSDI files and nested includes, so a rebuilt
        model would replay old results.
@@ -262,15 +264,98 @@ Second review (issue 5)
    * - 4
      - Unseen delay points were to be checked with cubic interpolation, while OpenSTA interpolates
        linearly between table entries.
-     - Not built. The bilinear rule stands in ``oltherm_plan:unbuilt:unseen-delay`` and in the
-       method note, section "Unseen delay points".
+     - Built. The VDD and temperature tables, which only our own code reads, are cubic and are held
+       against direct runs by ``oltherm check unseen`` (method note, "Supply and temperature
+       tables"). The Liberty slew and load tables are judged bilinear by ``signoff``'s runs between
+       entries.
    * - 5
      - The found-supply library carries one voltage, but the 1 % check used each cell's own found
        supply.
-     - Not built. The rule stands in ``oltherm_plan:unbuilt:found-supply-check``. The check runs at
-       each cell's own supply and at the shared one, and a cell over 1 % at the shared supply stays
-       in the library and is listed by name with its figure. No per-cell pair of corners is written,
-       because ``signoff`` judges every listed cell at every corner of a configuration.
+     - Built. ``oltherm check found-supply`` runs each cell at its own supply and at the shared one.
+       A cell over 1 % at the shared supply stays in the library and must be listed by name with its
+       figure. No per-cell pair of corners is written, because ``signoff`` judges every listed cell
+       at every corner of a configuration. ``tests/test_found_supply.py`` has the 1.01 % and 0.99 %
+       cases at both supplies.
+
+Cell supply
+-----------
+
+The cell supply added the sweep over VDD and temperature, the cell bisection, the generated
+found-supply files, the found-supply corners and two checks. The first table follows the rows of
+the plan's review that this part builds, by their number in ``design-review.md``. The second holds
+what we found while building it, numbered C1 on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - plan row
+     - case
+     - covered by
+   * - 8
+     - A found supply near 1.20 V names fixed corners again, and the cell tables need the supply
+       first.
+     - Row 8 above.
+   * - 18
+     - The 1 % check at each cell's own supply passes a cell far from the shared supply.
+     - ``oltherm check found-supply`` at both supplies in every CI run, and the 1.01 % and 0.99 %
+       cases of ``tests/test_found_supply.py``.
+   * - 19
+     - The mean of the cells' supplies leaves an outlier far from the shared supply.
+     - ``tests/test_supply.py``: the midpoint of unequal supplies in both orders, and half-way values.
+   * - 22
+     - A per-cell pair of corners would be judged with every cell of the configuration.
+     - No per-cell pair is written. ``oltherm check found-supply`` requires the row
+       ``oltherm_plan:found-supply-shared:CELL`` with its figure for a cell over 1 % at the shared
+       supply, and ``tests/test_found_supply.py`` has those cases.
+   * - 24
+     - The sample's 2 mV check read a file that no stage wrote.
+     - A full run writes ``reports/found_supply.json``, and ``tests/test_supply.py`` has a sample
+       cell 2.01 mV off and one missing from that file, both of which fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - The CI sample holds every built cell today. A run judged full by its cells would rewrite the
+       committed found supply in every CI run, and the 2 mV comparison would never run.
+     - medium
+     - A run is a full one only when it has no ``--sample`` and no ``--cell``.
+     - Every CI run, whose ``oltherm all --sample ci`` log shows the comparison.
+   * - C2
+     - The plan's fault build, ``oltherm ztc --cells --sample fault``, names no sample, and a sample
+       run with the wrong-end bisection stops at its 2 mV comparison (0.80 V against 1.17 V) before
+       the 1 % check sees the fault.
+     - low
+     - The fault's build is a full run of the cell supply, which rewrites the copy's found-supply
+       files, so that ``oltherm check found-supply`` must catch the fault by its 1 % bound.
+     - ``signoff run``, faults check, ``bisection_wrong_end``.
+   * - C3
+     - In binary floating point (1.13 + 1.14) / 2 is 1.1349999999999998, which rounds to 1.13 V,
+       and Python's ``round`` takes the exact half-way 1.125 to 1.12 V.
+     - low
+     - The midpoint is taken in decimal and rounded half-way up.
+     - ``tests/test_supply.py``, the half-way cases.
+   * - C4
+     - A job that failed printed the last 12 lines of ngspice's output and a traceback, and a
+       measurement that failed after a clean run named no deck.
+     - low
+     - A failed job ends its stage in one line with the first failure's deck, which is written
+       for a failed measurement too.
+     - ``tests/test_cli.py``, a bench that asks for the wrong edge.
+   * - C5
+     - The direct runs of the checks share the bench's schedule and time step with the session, so
+       a fault in either would reach both the tables and the reference.
+     - low
+     - None yet. The schedule is checked by the settle test and the time step by the 5 ps study of
+       the plan's review. A direct run with a step of its own would cost a second run a point.
+     - The settle run below, and ``tests/test_spacing.py``.
 
 Settle run
 ----------

@@ -284,11 +284,81 @@ CLK to Q_N fall of sg13g2_dfrbp_1 at 1.5 V, 25 C and 12.2 fF 7 % below ngspice. 
 at every point of the index at each corner, and the Liberty writer gives the same index to a
 template of its own.
 
-Unseen delay points
-~~~~~~~~~~~~~~~~~~~
+Supply and temperature tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The delay tables are to be held against direct ngspice runs at points that no table saw. OpenSTA and
-other timing tools read a Liberty table by bilinear interpolation between its entries, so the slew
-and load tables must be checked the same way, bilinear between the written Liberty entries. The same
-bilinear error also chooses where points are added to the index. The tables over VDD and
-temperature, which only our own code reads, stay cubic in both axes.
+``oltherm sweep`` measures each cell's clock-to-Q arc (CLK to Q of sg13g2_dfrbp_1, GATE to Q of
+sg13g2_dlhq_1) at the reference point, a 0.1 ns input slew and 10 fF on the output, on VDD from
+0.80 V to 1.50 V in 50 mV steps at the eight temperatures of the Id table. Each point is the same
+session run as a table point, through the worker pool and the cache, and gives the rising and the
+falling delay. Where an arc has several side states, each edge takes the slowest. The cell's delay
+is the mean of the two edges, and the change is 100 (d(125 C) - d(25 C)) / d(25 C) in percent.
+
+The table is interpolated with a cubic in both axes on the delay itself, through every entry, and is
+never extrapolated. ``oltherm check unseen`` holds the rising, falling and mean delay against fresh
+``ngspice -b`` runs at 0.875, 1.025, 1.275 and 1.475 V (the midpoints of sweep intervals) and at
+-30, 40, 90 and 115 C, where the bound is 5 % or 2 ps, whichever is larger. The direct deck renders
+the same bench template with its own ``.temp`` line and ``meas`` lines that search each edge from
+its start time. The Liberty slew and load tables are a different matter: a timing tool reads them
+bilinearly between entries, so they are judged by ``signoff``'s runs between entries, not by a
+cubic.
+
+Cell supply
+~~~~~~~~~~~
+
+``oltherm ztc --cells`` bisects each cell's change on 0.80 V to 1.50 V with the bisection of the
+device supply (nine halvings, every probe kept in ``build/cells/ztc.json``). Each probe is a
+reference-point run at 25 C and at 125 C, so the sweep's supplies at 0.80 V, 1.15 V and 1.50 V come
+from the cache. A cell whose change keeps one sign over the bracket has no found supply. Its entry
+holds both ends and their changes, and it must stand in ``signoff/pending`` with them.
+
+The library has one found-supply pair of corners, tt_ztc_25C and tt_ztc_125C, at the shared supply.
+As in the paper's Table V, that is the midpoint of the lowest and the highest own supply, rounded to
+10 mV with half-way values rounded up. The midpoint is taken in decimal, because in binary floating
+point (1.13 + 1.14) / 2 is 1.1349999999999998, which would round down. A run with no ``--sample`` or ``--cell`` writes it into
+``signoff/found_supply.toml`` and each own supply into ``reports/found_supply.json``. A sample run
+reads both and fails when one of its cells lands more than 2 mV from the committed supply. The CI
+sample holds every built cell today, so a run is a full one by its command line, not by its cells,
+or CI would rewrite the committed supply and never compare it.
+
+``oltherm check found-supply`` runs each cell at 25 C and 125 C in fresh ``ngspice -b`` decks, at
+its own found supply and at the shared supply. A change above 1 % at the own supply fails the check
+unless the cell stands in ``signoff/pending`` under ``oltherm_plan:found-supply:CELL`` with its
+figure. A cell above 1 % at the shared supply keeps its tables in the library, because they are
+right, and must stand there under ``oltherm_plan:found-supply-shared:CELL`` with its figure. A row
+of a cell that is within 1 % fails the check until it is removed.
+
+A run of the sample at commit 5146fd9 with this change, on 2026-12-20, gave these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - sg13g2_dfrbp_1
+     - sg13g2_dlhq_1
+   * - change at 0.80 V, sweep
+     - -16.16 %
+     - -14.59 %
+   * - change at 1.20 V, sweep
+     - +0.27 %
+     - +1.10 %
+   * - change at 1.50 V, sweep
+     - +5.09 %
+     - +5.81 %
+   * - own found supply
+     - 1.1869 V
+     - 1.1445 V
+   * - change there, direct runs
+     - -0.01 %
+     - -0.01 %
+   * - change at the shared 1.17 V, direct runs
+     - -0.36 %
+     - +0.51 %
+   * - worst unseen delay error
+     - -0.027 % (-0.14 ps)
+     - +0.035 % (+0.05 ps)
+
+Both cells are reversed below their own supply and normal above it, as the paper describes. The
+unseen delay errors are two orders below the bound, because the delay is smooth in both axes and the
+direct runs use the session's time step.

@@ -30,6 +30,11 @@ class Crossing:
     halvings: int
 
 
+def change_pct(cold, hot):
+    """The relative change from 25 C to 125 C in percent."""
+    return 100 * (hot - cold) / cold
+
+
 def halvings_for(low, high, resolution=RESOLUTION):
     """Halvings that bring the bracket below the resolution: 9 for both 0.5 to 1.5 V and 0.8 to 1.5 V."""
     if not high > low:

@@ -59,7 +59,16 @@ class Cell:
     state: tuple
     functions: dict
     arcs: tuple
+    # (pin, related pin) of the clock-to-Q arc whose reference-point delay gives the cell's supply
+    clock_to_q: tuple
     capacitance_benches: dict = field(default_factory=dict)
+
+    def reference_arc(self):
+        pin, related = self.clock_to_q
+        found = [arc for arc in self.arcs if (arc.pin, arc.related_pin) == (pin, related)]
+        if len(found) != 1:
+            raise ValueError(f"{self.name}: {len(found)} arcs from {related} to {pin}, not one")
+        return found[0]
 
     def benches(self):
         seen = {}
@@ -129,6 +138,7 @@ DFRBP_1 = Cell(
         Arc("Q", "CLK", "rising_edge", "non_unate", (_flop_clock_to_q("sg13g2_dfrbp_1", "Q", False),)),
         Arc("Q_N", "CLK", "rising_edge", "non_unate", (_flop_clock_to_q("sg13g2_dfrbp_1", "Q_N", True),)),
     ),
+    clock_to_q=("Q", "CLK"),
     capacitance_benches={
         "CLK": capacitance_bench("sg13g2_dfrbp_1", "CLK", {"D": 0, "RESET_B": 1}, ("Q", "Q_N")),
         "D": capacitance_bench("sg13g2_dfrbp_1", "D", {"CLK": 0, "RESET_B": 1}, ("Q", "Q_N")),
@@ -188,6 +198,7 @@ DLHQ_1 = Cell(
         Arc("Q", "GATE", "rising_edge", "non_unate", (_latch_gate_to_q("sg13g2_dlhq_1"),)),
         Arc("Q", "D", "combinational", "positive_unate", (_latch_data_to_q("sg13g2_dlhq_1"),)),
     ),
+    clock_to_q=("Q", "GATE"),
     capacitance_benches={
         "D": capacitance_bench("sg13g2_dlhq_1", "D", {"GATE": 0}, ("Q",), _STORE_ZERO),
         "GATE": capacitance_bench("sg13g2_dlhq_1", "GATE", {"D": 0}, ("Q",), _STORE_ZERO),

@@ -1,4 +1,4 @@
-"""Own checks that hold the device models against fresh ngspice -b runs.
+"""Own checks that hold the device and delay tables and the found supplies against fresh ngspice -b runs.
 
 Every direct run renders a bench with its own .temp and .param lines and runs it in a fresh
 ngspice -b with num_threads=1 and no cache, so that a fault in the session, the point scripts or the
@@ -13,10 +13,21 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from oltherm import devices as dev
+from oltherm import supply as sup
+from oltherm.bisect import change_pct
+from oltherm.cells import CELLS
+from oltherm.corners import CornerError, found_corners
+from oltherm.decks import render
+from oltherm.kit import kit_from_env, liberty_header
+from oltherm.measure import MAX_DOUBLINGS, NS, SETTLE_LEAD, deck_params, fmt, schedule, settled, thresholds, time_step
+from oltherm.pending import PENDING, parse
 from oltherm.spice import SpiceError, batch_run, read_wrdata
 from oltherm.tables import GridCubic
 
 ID_ERROR_PCT = 5.0
+DELAY_ERROR_PCT = 5.0
+DELAY_ERROR_PS = 2.0
+FOUND_CHANGE_PCT = 1.0
 RESIDUAL_MV = 3.0
 HAND_PCT = 5.0
 # a stated change and a direct one may differ by this many percentage points
@@ -44,10 +55,6 @@ def misses(records, key, limit):
 
 def deviation_pct(value, reference):
     return 100 * (value - reference) / reference
-
-
-def change_pct(cold, hot):
-    return 100 * (hot - cold) / cold
 
 
 def direction(change):
@@ -111,6 +118,16 @@ def _parallel(jobs, calls):
 # unseen points
 
 def unseen_check(build, jobs):
+    """The Id and delay tables and the threshold fits at the unseen points against direct runs."""
+    result, failures = unseen_devices(build, jobs)
+    delays, delay_failures = unseen_delays(build, jobs)
+    result["cells"] = delays
+    result["limits"].update(delay_error_pct=DELAY_ERROR_PCT, delay_error_ps=DELAY_ERROR_PS)
+    result["ngspice_runs"] += delays["ngspice_runs"]
+    return _verdict(build, "unseen", result, failures + delay_failures)
+
+
+def unseen_devices(build, jobs):
     """Id table and threshold fit at the unseen points against direct runs; KT1 and Ute by hand."""
     folder = build / "devices"
     settings = dev.read_settings(folder / "sweeps.json")
@@ -176,7 +193,125 @@ def unseen_check(build, jobs):
             file=sys.stderr,
         )
     result["ngspice_runs"] = len(points) + len(sweep_temps)
-    return _verdict(build, "unseen", result, failures)
+    return result, failures
+
+
+def delay_error(table_ns, direct_ns):
+    """Error of a table delay against a direct one: percent, picoseconds, and whether it is in bound."""
+    error_ps = 1e3 * (table_ns - direct_ns)
+    bound_ps = max(DELAY_ERROR_PCT / 100 * 1e3 * direct_ns, DELAY_ERROR_PS)
+    return {"error_pct": deviation_pct(table_ns, direct_ns), "error_ps": error_ps, "within": abs(error_ps) <= bound_ps}
+
+
+def table_cells(build):
+    """The cells that have a delay table under build/cells; none is an error."""
+    paths = sorted((build / "cells").glob("*/vdd_temp.csv"))
+    if not paths:
+        raise CheckFailed(f"no delay table under {build / 'cells'}; run oltherm sweep first")
+    unknown = [p.parent.name for p in paths if p.parent.name not in CELLS]
+    if unknown:
+        raise CheckFailed(f"delay tables of cells with no entry: {', '.join(unknown)}")
+    return [p.parent.name for p in paths]
+
+
+def unseen_delays(build, jobs):
+    """The delay tables, cubic in VDD and temperature, at the unseen points against direct runs."""
+    kit = kit_from_env()
+    header = liberty_header(kit.liberty)
+    cells = table_cells(build)
+    tables = {}
+    for name in cells:
+        try:
+            tables[name] = sup.read_sweep(build / "cells" / name / "vdd_temp.csv")
+        except sup.CellDataError as error:
+            raise CheckFailed(str(error)) from None
+    runs = _folder(build / "checks" / "runs", "unseen_delay")
+    points = [(t, v) for t in sup.UNSEEN_TEMPS for v in sup.UNSEEN_VDD]
+    direct = reference_delays(cells, points, runs, jobs, kit, header)
+
+    result = {"ngspice_runs": sum(len(CELLS[n].reference_arc().benches) for n in cells) * len(points)}
+    failures = []
+    for name in cells:
+        cubic = {q: GridCubic(sup.SWEEP_TEMPS, sup.SWEEP_VDD, tables[name][f"{q}_ns"]) for q in ("rise", "fall", "mean")}
+        records = []
+        for temp, vdd in points:
+            for quantity in ("rise", "fall", "mean"):
+                table_ns, direct_ns = cubic[quantity](temp, vdd), direct[(name, temp, vdd)][f"{quantity}_ns"]
+                records.append(
+                    {"temp_c": temp, "vdd_v": vdd, "delay": quantity, "table_ns": table_ns, "direct_ns": direct_ns,
+                     **delay_error(table_ns, direct_ns)}
+                )
+        worst_record = worst(records, "error_pct")
+        result[name] = {"points": records, "worst": worst_record}
+        for record in records:
+            if not record["within"]:
+                failures.append(
+                    f"{name} {record['delay']} delay at {record['vdd_v']:g} V, {record['temp_c']:g} C is "
+                    f"{record['error_pct']:+.2f} % ({record['error_ps']:+.2f} ps) off"
+                )
+        print(
+            f"check unseen: {name} worst delay error {worst_record['error_pct']:+.3f} % ({worst_record['error_ps']:+.3f} ps, "
+            f"{worst_record['delay']}) at {worst_record['vdd_v']:g} V, {worst_record['temp_c']:g} C",
+            file=sys.stderr,
+        )
+    return result, failures
+
+
+# direct runs of the cells
+
+def direct_delays(bench, point, folder, kit, header):
+    """Rise and fall delay in ns of a delay bench at one point from a fresh ngspice -b deck.
+
+    The deck carries its own .temp line and meas lines. The output must sit at the other rail before
+    each measured edge; if it does not, the gaps are doubled, at most three times.
+    """
+    th = thresholds(header)
+    output, related = bench.output.lower(), bench.related.lower()
+    for doublings in range(MAX_DOUBLINGS + 1):
+        starts, stop = schedule(bench, point, header, doublings)
+        meas = []
+        for index, out_dir in bench.measured:
+            in_dir = "rise" if bench.edges[index].level else "fall"
+            before = starts[index] - SETTLE_LEAD
+            meas += [
+                f"meas tran before_{out_dir} find v({output}) at={fmt(before)}",
+                f"meas tran delay_{out_dir} trig v({related}) val={fmt(th['input'][in_dir] * point.vdd)} td={fmt(before)} "
+                f"{in_dir}=1 targ v({output}) val={fmt(th['output'][out_dir] * point.vdd)} td={fmt(starts[index])} {out_dir}=1",
+            ]
+        deck = render(
+            bench, kit, deck_params(bench, point, header, doublings), direct=True, temp=point.temp,
+            step=time_step(point), stop=stop, meas=meas,
+        )
+        values = batch_run(deck, folder / f"{bench.name}_d{doublings}", kit)
+        missing = [name for name in ("before_rise", "before_fall", "delay_rise", "delay_fall") if name not in values]
+        if missing:
+            raise CheckFailed(f"{folder}: ngspice printed no {', '.join(missing)}")
+        at_rail = settled(values["before_rise"], point.vdd) == 0 and settled(values["before_fall"], point.vdd) == 1
+        if at_rail:
+            delays = {edge: values[f"delay_{edge}"] / NS for edge in ("rise", "fall")}
+            if not all(value > 0 for value in delays.values()):
+                raise CheckFailed(f"{folder}: a delay of {bench.name} is not positive: {delays}")
+            return delays
+    raise CheckFailed(f"{folder}: {bench.output} of {bench.name} is not at the other rail before an edge after {MAX_DOUBLINGS} doublings")
+
+
+def reference_delays(cells, points, folder, jobs, kit, header):
+    """Slowest rise and fall over the side states, and their mean, for each (cell, temp, vdd), by direct runs."""
+    calls, keys = [], []
+    for name in cells:
+        for bench in CELLS[name].reference_arc().benches:
+            for temp, vdd in points:
+                where = folder / f"{name}_{temp:g}C_{vdd:.4f}V"
+                calls.append((direct_delays, bench, sup.reference_point(vdd, temp), where, kit, header))
+                keys.append((name, temp, vdd))
+    try:
+        delays = _parallel(jobs, calls)
+    except SpiceError as error:
+        raise CheckFailed(f"a direct run failed: {str(error).splitlines()[0]}") from None
+    grouped = {}
+    for key, value in zip(keys, delays):
+        grouped.setdefault(key, []).append({"values": {"delay": value}})
+    return {key: sup.slowest_edges(results) for key, results in grouped.items()}
 
 
 # the device supply and the direction at 1.2 V
@@ -251,6 +386,132 @@ def device_supply_check(build, jobs, nominal=1.2):
     return _verdict(build, "device_supply", result, failures)
 
 
+# the 1 % check at the found supplies
+
+def read_cell_ztc(path):
+    """Each cell's entry of ztc.json: a found supply with its change, or the ends of a bracket with none."""
+    if not path.is_file():
+        raise CheckFailed(f"{path} is missing; run oltherm ztc --cells first")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CheckFailed(f"{path}: not JSON ({error})") from None
+    cells = data.get("cells") if isinstance(data, dict) else None
+    if not isinstance(cells, dict) or not cells:
+        raise CheckFailed(f"{path}: no cells")
+    entries = {}
+    for name, entry in cells.items():
+        if name not in CELLS or not isinstance(entry, dict):
+            raise CheckFailed(f"{path}: {name} is no cell of the table, or its entry is not an object")
+        try:
+            if "no_crossing" in entry:
+                ends = entry["no_crossing"]
+                entries[name] = {"no_crossing": {end: dev.number(ends.get(end), "change_pct", f"{path} {name} {end}") for end in ("low", "high")}}
+            else:
+                entries[name] = {key: dev.number(entry, key, f"{path} {name}") for key in ("supply_v", "change_pct")}
+        except (dev.DeviceDataError, AttributeError) as error:
+            raise CheckFailed(f"{path}: {name}: {error}") from None
+    return entries
+
+
+def figure(change):
+    return f"{change:+.2f} %"
+
+
+def pending_rows(path):
+    """Row key and reason of every row of the pending file; a missing or unreadable file fails."""
+    if not path.is_file():
+        raise CheckFailed(f"{path} is missing")
+    rows, problems = parse(path.read_text())
+    if problems:
+        raise CheckFailed(f"{path} line {problems[0][0]}: {problems[0][1]}")
+    return {row.key: row.reason for row in rows}
+
+
+def judge_found_supply(records, no_crossing, rows, limit=FOUND_CHANGE_PCT):
+    """Failures of the 1 % check, given the direct changes and the pending rows.
+
+    A cell over the limit at its own supply, or at the shared supply, must stand in the pending list
+    under its own key with its figure; a cell with no found supply must stand there with both ends'
+    changes. A row of a cell that is within the limit must go.
+    """
+    failures = []
+
+    def listed(key, figures, what):
+        reason = rows.get(key)
+        if reason is None:
+            failures.append(f"{what}, and {key} is not in signoff/pending")
+        elif not all(f in reason for f in figures):
+            failures.append(f"{what}, and the row {key} does not give {' and '.join(figures)}")
+
+    for record in records:
+        name = record["cell"]
+        for scope, key in (("own", f"oltherm_plan:found-supply:{name}"), ("shared", f"oltherm_plan:found-supply-shared:{name}")):
+            change = record[f"{scope}_change_pct"]
+            if not math.isfinite(change):
+                failures.append(f"{name}: the change at the {scope} supply is {change}")
+            elif abs(change) <= limit:
+                if key in rows:
+                    failures.append(f"{name}: {figure(change)} at the {scope} supply is within {limit:g} %, so {key} must go")
+            else:
+                listed(key, [figure(change)], f"{name}: {figure(change)} at the {scope} supply {record[f'{scope}_v']:.4f} V exceeds {limit:g} %")
+    for name, ends in no_crossing.items():
+        listed(
+            f"oltherm_plan:found-supply:{name}",
+            [figure(ends["low"]), figure(ends["high"])],
+            f"{name} has no found supply ({figure(ends['low'])} and {figure(ends['high'])} at the bracket's ends)",
+        )
+    return failures
+
+
+def found_supply_check(build, jobs, pending=PENDING, found_toml=sup.FOUND_SUPPLY_TOML):
+    """The change from 25 C to 125 C by direct runs at each cell's own found supply and at the shared one."""
+    entries = read_cell_ztc(build / "cells" / "ztc.json")
+    try:
+        shared = found_corners(found_toml)[0].vdd
+    except (CornerError, FileNotFoundError) as error:
+        raise CheckFailed(str(error)) from None
+    rows = pending_rows(pending)
+    found = {name: e for name, e in entries.items() if "no_crossing" not in e}
+    no_crossing = {name: e["no_crossing"] for name, e in entries.items() if "no_crossing" in e}
+
+    kit = kit_from_env()
+    header = liberty_header(kit.liberty)
+    runs = _folder(build / "checks" / "runs", "found_supply")
+    supplies = sorted({e["supply_v"] for e in found.values()} | {shared})
+    points = [(t, v) for v in supplies for t in (sup.COLD_C, sup.HOT_C)]
+    direct = {}
+    for name in found:
+        mine = [(t, v) for t, v in points if v in (found[name]["supply_v"], shared)]
+        direct.update(reference_delays([name], mine, runs, jobs, kit, header))
+
+    records = []
+    for name, entry in sorted(found.items()):
+        record = {"cell": name, "own_v": entry["supply_v"], "bisection_change_pct": entry["change_pct"], "shared_v": shared}
+        for scope, vdd in (("own", entry["supply_v"]), ("shared", shared)):
+            cold, hot = direct[(name, sup.COLD_C, vdd)], direct[(name, sup.HOT_C, vdd)]
+            record[f"{scope}_change_pct"] = change_pct(cold["mean_ns"], hot["mean_ns"])
+            record[f"{scope}_delay_25c"] = cold
+            record[f"{scope}_delay_125c"] = hot
+        records.append(record)
+        print(
+            f"check found-supply: {name} own supply {record['own_v']:.4f} V change {figure(record['own_change_pct'])}, "
+            f"shared supply {shared:.2f} V change {figure(record['shared_change_pct'])}",
+            file=sys.stderr,
+        )
+    for name, ends in no_crossing.items():
+        print(f"check found-supply: {name} has no found supply ({figure(ends['low'])} and {figure(ends['high'])} at the ends)", file=sys.stderr)
+
+    result = {
+        "limits": {"change_pct": FOUND_CHANGE_PCT},
+        "shared_v": shared,
+        "cells": records,
+        "no_crossing": no_crossing,
+        "ngspice_runs": sum(len(CELLS[r["cell"]].reference_arc().benches) * (2 if r["own_v"] == shared else 4) for r in records),
+    }
+    return _verdict(build, "found_supply", result, judge_found_supply(records, no_crossing, rows))
+
+
 def _verdict(build, name, result, failures):
     result["verdict"] = "fail" if failures else "pass"
     result["failures"] = failures
@@ -263,4 +524,4 @@ def _verdict(build, name, result, failures):
     return result
 
 
-CHECKS = {"unseen": unseen_check, "device-supply": device_supply_check}
+CHECKS = {"unseen": unseen_check, "device-supply": device_supply_check, "found-supply": found_supply_check}

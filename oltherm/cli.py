@@ -2,25 +2,103 @@
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
 from oltherm.cells import CELLS, sample_cells
-from oltherm.corners import fixed_corners, select
+from oltherm.corners import CornerError, all_corners, select
 from oltherm.devices import RELTOL, VGS_STEP, DeviceDataError, Settings
-from oltherm.kit import KitError
+from oltherm.kit import KitError, extrapolated
+from oltherm.runs import JobFailed
 from oltherm.stages import (
     BUILD,
     StageFailed,
+    cell_supply_stage,
     cells_stage,
     default_jobs,
     device_supply_stage,
     devices_stage,
     fits_stage,
     liberty_stage,
+    sweep_stage,
     timed,
 )
+from oltherm.supply import CellDataError
 
+
+class Parser(argparse.ArgumentParser):
+    """Refuses a bad command line in one line, with exit 2."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+# values of the command line
+
+def _number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
+    return value
+
+
+def supply(text):
+    value = _number(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"a supply of {text} V is not above zero")
+    return value
+
+
+def temperature(text):
+    return _number(text)
+
+
+def slew(text):
+    value = _number(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"a slew of {text} ns is not above zero")
+    return value
+
+
+def load(text):
+    value = _number(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"a load of {text} pF is negative")
+    return value
+
+
+def positive(text):
+    value = _number(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text} is not above zero")
+    return value
+
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is below 1")
+    return value
+
+
+def doublings(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{text} is negative")
+    return value
+
+
+# stages
 
 def _cells(args):
     if args.cell:
@@ -31,8 +109,13 @@ def _cells(args):
     return sample_cells(args.sample)
 
 
+def _full(args):
+    """A run over every built cell, as opposed to a sample or chosen cells."""
+    return not args.sample and not args.cell
+
+
 def _corners(args):
-    return select(fixed_corners(), args.corner)
+    return select(all_corners(), args.corner)
 
 
 def cmd_devices(args):
@@ -52,9 +135,10 @@ def cmd_fits(args):
 
 
 def cmd_ztc(args):
-    if not args.devices:
-        raise SystemExit("oltherm ztc: only --devices is built; the cell supply is on signoff/pending")
-    device_supply(args)
+    if args.devices:
+        device_supply(args)
+    if args.cells:
+        cell_supply(args)
 
 
 def device_supply(args):
@@ -62,6 +146,24 @@ def device_supply(args):
         result = device_supply_stage(args.jobs, args.build)
     for device, found in result["devices"].items():
         print(f"{device}: {found['supply_v']:.4f} V, change {found['change_pct']:+.4f} %, {len(found['probes'])} probes")
+
+
+def cell_supply(args):
+    with timed("ztc-cells"):
+        result = cell_supply_stage(_cells(args), args.jobs, args.build, full=_full(args))
+    for name, entry in result["cells"].items():
+        if "no_crossing" in entry:
+            low, high = entry["no_crossing"]["low"], entry["no_crossing"]["high"]
+            print(f"{name}: no found supply, {low['change_pct']:+.3f} % at {low['vdd_v']:.2f} V and {high['change_pct']:+.3f} % at {high['vdd_v']:.2f} V")
+        else:
+            print(f"{name}: {entry['supply_v']:.4f} V, change {entry['change_pct']:+.4f} %, {len(entry['probes'])} probes")
+    print(f"shared supply {result['shared_v']:.2f} V")
+
+
+def cmd_sweep(args):
+    with timed("sweep"):
+        for path in sweep_stage(_cells(args), args.jobs, args.build, progress=not args.quiet):
+            print(path)
 
 
 def cmd_check(args):
@@ -76,7 +178,7 @@ def cmd_check(args):
         with timed(f"check {name}"):
             try:
                 CHECKS[name](args.build, args.jobs)
-            except (CheckFailed, DeviceDataError) as error:
+            except (CheckFailed, DeviceDataError, CellDataError, KitError) as error:
                 print(f"oltherm: {error}", file=sys.stderr)
                 failed.append(name)
     if failed:
@@ -84,11 +186,15 @@ def cmd_check(args):
 
 
 def cmd_report(args):
-    from oltherm.report import device_report
+    from oltherm.report import ReportError, cell_report, device_report
 
     with timed("report"):
-        for path in device_report(args.build):
-            print(path)
+        try:
+            paths = device_report(args.build) + cell_report(args.build)
+        except ReportError as error:
+            raise StageFailed(str(error)) from None
+    for path in paths:
+        print(path)
 
 
 def cmd_cells(args):
@@ -106,6 +212,8 @@ def cmd_all(args):
     cmd_devices(args)
     cmd_fits(args)
     device_supply(args)
+    cmd_sweep(args)
+    cell_supply(args)
     cmd_cells(args)
     cmd_liberty(args)
 
@@ -120,9 +228,14 @@ def cmd_point(args):
     if args.bench not in benches:
         raise SystemExit(f"oltherm: {args.cell_name} has benches {', '.join(benches)}")
     point = Point(args.vdd, args.temp, args.slew, args.load)
-    with Pool(1, BUILD / "runs") as pool:
-        job = (measure_points, benches[args.bench], [point], str((BUILD / "cache").resolve()), args.doublings)
+    note = extrapolated(args.temp)
+    if note:
+        print(f"oltherm point: {note}", file=sys.stderr)
+    with Pool(1, args.build / "runs") as pool:
+        job = (measure_points, benches[args.bench], [point], str((args.build / "cache").resolve()), args.doublings)
         (result,) = pool.submit(*job).result()
+    if note:
+        result["model_extrapolation"] = note
     print(json.dumps(result, indent=1, sort_keys=True))
 
 
@@ -136,61 +249,72 @@ def cmd_pending(args):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="oltherm", description=__doc__)
+    top = Parser(prog="oltherm", description=__doc__)
     sub = top.add_subparsers(dest="command", required=True)
 
     def common(name, fn, help_text):
         p = sub.add_parser(name, help=help_text)
         p.add_argument("--build", type=Path, default=BUILD, help="build folder (default: build)")
-        p.add_argument("--jobs", type=int, default=default_jobs(), help="worker processes (default: one a core)")
+        p.add_argument("--jobs", type=count, default=default_jobs(), help="worker processes (default: one a core)")
         p.set_defaults(fn=fn)
         return p
 
     def sweeps(p):
-        p.add_argument("--vgs-step", type=float, default=VGS_STEP, help="gate step of the linear sweeps, V")
-        p.add_argument("--reltol", type=float, default=RELTOL, help="ngspice reltol of the device benches")
+        p.add_argument("--vgs-step", type=positive, default=VGS_STEP, help="gate step of the linear sweeps, V")
+        p.add_argument("--reltol", type=positive, default=RELTOL, help="ngspice reltol of the device benches")
 
-    def stage(name, fn, help_text):
-        p = common(name, fn, help_text)
+    def cell_choice(p):
         p.add_argument("--sample", help="a fixed sample of cells (ci)")
         p.add_argument("--cell", action="append", help="a cell by name; repeat for more")
-        p.add_argument("--corner", action="append", help="a fixed corner by name; repeat for more")
         p.add_argument("--quiet", action="store_true", help="no progress bar")
+        return p
+
+    def stage(name, fn, help_text):
+        p = cell_choice(common(name, fn, help_text))
+        p.add_argument("--corner", action="append", help="a corner by name, fixed or found-supply; repeat for more")
         return p
 
     sweeps(common("devices", cmd_devices, "the Id table and the linear sweeps of both devices"))
     common("fits", cmd_fits, "thresholds, KT1, Ute and the model's supply from the device sweeps")
-    p = common("ztc", cmd_ztc, "the supply at which |Id| is equal at 25 C and 125 C, by bisection")
-    p.add_argument("--devices", action="store_true", help="of each device")
+    cell_choice(common("sweep", cmd_sweep, "the reference-point delay of each cell over VDD and temperature"))
+    p = cell_choice(common("ztc", cmd_ztc, "the supply at which |Id| or the mean delay is equal at 25 C and 125 C"))
+    group = p.add_argument_group("what to bisect (one at least)")
+    group.add_argument("--devices", action="store_true", help="each device's |Id|")
+    group.add_argument("--cells", action="store_true", help="each cell's mean clock-to-Q delay; with no --sample or --cell, every built cell")
     p = common("check", cmd_check, "own checks against fresh ngspice -b runs (default: all)")
-    p.add_argument("names", nargs="*", help="unseen, device-supply")
-    common("report", cmd_report, "the device report: reports/devices.md and plots under build/reports")
-    stage("cells", cmd_cells, "measure the cell tables at the fixed corners")
+    p.add_argument("names", nargs="*", help="unseen, device-supply, found-supply")
+    common("report", cmd_report, "reports/devices.md, reports/cells.md and plots under build/reports")
+    stage("cells", cmd_cells, "measure the cell tables at the fixed and found-supply corners")
     stage("liberty", cmd_liberty, "write one Liberty file a corner")
     sweeps(stage("all", cmd_all, "every built stage in order"))
 
     p = sub.add_parser("point", help="measure one point of one bench")
-    p.add_argument("cell_name")
+    p.add_argument("cell_name", choices=sorted(CELLS))
     p.add_argument("bench")
-    p.add_argument("--vdd", type=float, required=True)
-    p.add_argument("--temp", type=float, required=True)
-    p.add_argument("--slew", type=float, required=True, help="ns")
-    p.add_argument("--load", type=float, required=True, help="pF")
-    p.add_argument("--doublings", type=int, default=0, help="start with the gaps doubled this often")
+    p.add_argument("--vdd", type=supply, required=True, help="V")
+    p.add_argument("--temp", type=temperature, required=True, help="C; outside -40 C to 125 C the models extrapolate")
+    p.add_argument("--slew", type=slew, required=True, help="ns")
+    p.add_argument("--load", type=load, required=True, help="pF")
+    p.add_argument("--doublings", type=doublings, default=0, help="start with the gaps doubled this often")
+    p.add_argument("--build", type=Path, default=BUILD, help="build folder (default: build)")
     p.set_defaults(fn=cmd_point)
 
-    p = sub.add_parser("pending", help="fail when signoff/pending is unreadable or names an accuracy check")
+    p = sub.add_parser("pending", help="fail when signoff/pending is unreadable, names an accuracy check or misses a strict xfail")
     p.add_argument("path", nargs="?", default="signoff/pending")
     p.set_defaults(fn=cmd_pending)
     return top
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
+    top = parser()
+    args = top.parse_args(argv)
+    if args.command == "ztc" and not (args.devices or args.cells):
+        top.error("ztc needs --devices, --cells or both")
     try:
         args.fn(args)
-    except (StageFailed, KitError, DeviceDataError, KeyError, FileNotFoundError) as error:
-        print(f"oltherm: {error}", file=sys.stderr)
+    except (StageFailed, JobFailed, KitError, DeviceDataError, CellDataError, CornerError, KeyError, FileNotFoundError) as error:
+        text = str(error).strip().splitlines()
+        print(f"oltherm: {text[0] if text else type(error).__name__}", file=sys.stderr)
         return 1
     return 0
 

@@ -13,6 +13,8 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+# the temperatures the kit's device models are made for; outside them a result is extrapolated
+MODEL_TEMPS_C = (-40.0, 125.0)
 
 HEADER_NUMBERS = (
     "input_threshold_pct_rise",
@@ -36,6 +38,14 @@ HEADER_UNITS = (
 
 class KitError(RuntimeError):
     pass
+
+
+def extrapolated(temp_c):
+    """A note for a temperature outside the models' range, or None."""
+    low, high = MODEL_TEMPS_C
+    if low <= temp_c <= high:
+        return None
+    return f"{temp_c:g} C lies outside the models' {low:g} C to {high:g} C: model extrapolation"
 
 
 @dataclass(frozen=True)

@@ -284,8 +284,13 @@ def run_point(session, bench, bench_text, point, header, failed_dir, first_doubl
             doublings += 1
             continue
 
-        if bench.output is None:
-            values = measure_capacitance(bench, waves, starts, stop, point.vdd)
-        else:
-            values = measure_delays(bench, waves, starts, point.vdd, header)
+        try:
+            if bench.output is None:
+                values = measure_capacitance(bench, waves, starts, stop, point.vdd)
+            else:
+                values = measure_delays(bench, waves, starts, point.vdd, header)
+        except MeasureError as error:
+            failed_dir.mkdir(parents=True, exist_ok=True)
+            deck_path.write_text(deck)
+            raise MeasureError(f"{error} (deck {deck_path})") from None
         return {"values": values, "doublings": doublings, "shifted": shifted, "stop": stop, "runs": runs}

@@ -13,10 +13,12 @@ import numpy as np
 from tqdm import tqdm
 
 from oltherm import devices as dev
+from oltherm import supply as sup
 from oltherm.cells import CELLS
 from oltherm.kit import delay_index, kit_from_env, lef_area, liberty_header
 from oltherm.liberty import write_library
 from oltherm.measure import FIXED_SLEW_NS, Point
+from oltherm.provenance import run_name
 from oltherm.runs import Pool, measure_points
 from oltherm.tables import ArcTable, slowest, table_index
 
@@ -25,6 +27,34 @@ BUILD = Path("build")
 
 class StageFailed(RuntimeError):
     pass
+
+
+def first_line(error):
+    """The first line of an error's text; a SpiceError's first line names its deck."""
+    text = str(error).strip()
+    return text.splitlines()[0] if text else type(error).__name__
+
+
+def run_jobs(pool, work, desc, progress):
+    """Submit (tag, fn, args) jobs; the results by tag, and (tag, one-line error) of each failed job."""
+    futures = {pool.submit(fn, *args): tag for tag, fn, args in work}
+    results, failures = {}, []
+    bar = tqdm(as_completed(futures), total=len(futures), desc=desc, unit="job", disable=not progress)
+    for future in bar:
+        tag = futures[future]
+        try:
+            results[tag] = future.result()
+        except Exception as error:
+            failures.append((tag, first_line(error)))
+            bar.write(f"failed {'/'.join(map(str, tag))}: {first_line(error)}", file=sys.stderr)
+    return results, failures
+
+
+def failed_jobs(failures):
+    """One line: how many jobs failed, and the first of them with its deck."""
+    tag, text = sorted(failures, key=lambda f: tuple(map(str, f[0])))[0]
+    more = f" and {len(failures) - 1} more" if len(failures) > 1 else ""
+    return f"{len(failures)} jobs failed, first {'/'.join(map(str, tag))}: {text}{more}"
 
 
 @contextmanager
@@ -68,18 +98,9 @@ def cells_stage(cells, corners, jobs, build=BUILD, progress=True):
                 points = [Point(corner.vdd, corner.temp, FIXED_SLEW_NS, index[1][0])]
                 work.append(((name, corner.name, "cap", pin), bench, points))
 
-    results = {}
-    failures = []
     with Pool(jobs, build / "runs") as pool:
-        futures = {pool.submit(measure_points, bench, points, str(cache)): tag for tag, bench, points in work}
-        bar = tqdm(as_completed(futures), total=len(futures), desc="cells", unit="job", disable=not progress)
-        for future in bar:
-            tag = futures[future]
-            try:
-                results[tag] = future.result()
-            except Exception as error:
-                failures.append((tag, error))
-                bar.write(f"failed {'/'.join(map(str, tag))}: {error}")
+        submitted = [(tag, measure_points, (bench, points, str(cache))) for tag, bench, points in work]
+        results, failures = run_jobs(pool, submitted, "cells", progress)
 
     written = []
     failed_pairs = {(tag[0], tag[1]) for tag, _ in failures}
@@ -107,7 +128,8 @@ def cells_stage(cells, corners, jobs, build=BUILD, progress=True):
             file=sys.stderr,
         )
     if failures:
-        raise StageFailed(f"{len(failures)} jobs failed; no table was written for {sorted(failed_pairs)}")
+        pairs = ", ".join(f"{c}/{k}" for c, k in sorted(failed_pairs))
+        raise StageFailed(f"{failed_jobs(failures)}; no table was written for {pairs}")
     return written
 
 
@@ -270,3 +292,82 @@ def device_supply_stage(jobs, build=BUILD):
     result = {"generated": "by oltherm ztc --devices", "devices": found}
     dev.write_json(paths["ztc"], result)
     return result
+
+
+# the cell supply
+
+def sweep_path(build, cell):
+    return build / "cells" / cell / "vdd_temp.csv"
+
+
+def cell_ztc_path(build):
+    return build / "cells" / "ztc.json"
+
+
+def sweep_stage(cells, jobs, build=BUILD, progress=True):
+    """The reference-point delay of each cell over the sweep's supplies and temperatures."""
+    cache = (build / "cache").resolve()
+    work = [
+        ((name, bench.name, temp), sup.sweep_job, (bench, temp, str(cache)))
+        for name in cells
+        for bench in CELLS[name].reference_arc().benches
+        for temp in sup.SWEEP_TEMPS
+    ]
+    with Pool(jobs, build / "runs") as pool:
+        results, failures = run_jobs(pool, work, "sweep", progress)
+    if failures:
+        raise StageFailed(failed_jobs(failures))
+
+    written = []
+    ran = 0
+    for name in cells:
+        by_bench = {(bench, temp): points for (cell, bench, temp), points in results.items() if cell == name}
+        ran += sum(sup._uncached(points) for points in by_bench.values())
+        path = sweep_path(build, name)
+        sup.write_sweep(path, sup.sweep_table(CELLS[name], by_bench))
+        written.append(path)
+    print(f"sweep: {ran} transients run, the rest from the cache", file=sys.stderr)
+    return written
+
+
+def cell_supply_stage(cells, jobs, build=BUILD, full=False, toml_path=sup.FOUND_SUPPLY_TOML, json_path=sup.FOUND_SUPPLY_JSON):
+    """Each cell's own supply by bisection; a full run writes the shared supply, a sample run compares.
+
+    A sample run fails when a cell's own supply lies more than 2 mV from the full run's, after
+    ztc.json is written.
+    """
+    cache = (build / "cache").resolve()
+    work = [((name,), sup.supply_job, (name, str(cache))) for name in cells]
+    with Pool(min(jobs, len(cells)), build / "runs") as pool:
+        results, failures = run_jobs(pool, work, "ztc", progress=False)
+    if failures:
+        raise StageFailed(failed_jobs(failures))
+
+    entries = {name: results[(name,)] for name in cells}
+    ran = sum(entry["ngspice_runs"] for entry in entries.values())
+    print(f"ztc-cells: {ran} transients run, the rest from the cache", file=sys.stderr)
+    result = {
+        "generated": f"by oltherm ztc --cells ({'every built cell' if full else 'a sample'})",
+        "reference": {"slew_ns": sup.REFERENCE_SLEW_NS, "load_pf": sup.REFERENCE_LOAD_PF},
+        "cells": entries,
+    }
+
+    failures = []
+    if full:
+        commit, date = run_name()
+        vdd, record = sup.found_supply_record(entries, commit, date)
+        found, _ = sup.found_supplies(entries)
+        toml_path.parent.mkdir(parents=True, exist_ok=True)
+        toml_path.write_text(sup.found_supply_toml(vdd, found, commit, date))
+        dev.write_json(json_path, record)
+        result["shared_v"] = vdd
+        print(f"ztc-cells: shared supply {vdd:.2f} V written to {toml_path} and {json_path}", file=sys.stderr)
+    else:
+        committed = sup.read_found_supply_json(json_path)
+        result["committed"], failures = sup.compare_with_committed(entries, committed)
+        result["shared_v"] = committed["shared_v"]
+    dev.write_json(cell_ztc_path(build), result)
+    if failures:
+        raise StageFailed("the sample's supplies differ from the committed ones: " + "; ".join(failures))
+    return result
+

@@ -98,13 +98,23 @@ def test_ute_equals_its_hand_value_from_direct_extractions(device_build, direct_
 
 # the checks on a clean build, and on missing or garbled inputs
 
-def test_unseen_check_passes_and_writes_its_result(copy_of):
-    result = checks.unseen_check(copy_of, 2)
-    written = json.loads((copy_of / "checks" / "unseen.json").read_text())
-    assert written["verdict"] == result["verdict"] == "pass"
+def test_unseen_device_points_pass(copy_of):
+    # the delay half needs the cells' sweep, which this build does not make; CI runs the whole check
+    result, failures = checks.unseen_devices(copy_of, 2)
+    assert failures == []
     for device in dev.DEVICES:
-        assert len(written[device]["id"]) == 16
-        assert len(written[device]["threshold"]) == 4
+        assert len(result[device]["id"]) == 16
+        assert len(result[device]["threshold"]) == 4
+
+
+@pytest.mark.parametrize("damage", ["no table", "garbled table", "unknown cell"])
+def test_unseen_check_fails_without_a_sound_delay_table(copy_of, damage):
+    folder = copy_of / "cells" / ("nokit_dff_1" if damage == "unknown cell" else "sg13g2_dfrbp_1")
+    if damage != "no table":
+        folder.mkdir(parents=True)
+        (folder / "vdd_temp.csv").write_text("vdd_v,temp_c,rise_ns,fall_ns,mean_ns\n0.8,-40,0.7,fast,0.7\n")
+    with pytest.raises(checks.CheckFailed):
+        checks.unseen_check(copy_of, 2)
 
 
 @pytest.mark.parametrize("name", ["id.csv", "fits.json", "sweeps.json"])

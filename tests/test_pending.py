@@ -3,15 +3,56 @@ from pathlib import Path
 import pytest
 
 from oltherm.cli import main
-from oltherm.pending import PendingError, check
+from oltherm.pending import PendingError, check, xfails
 
 ROOT = Path(__file__).resolve().parents[1]
+KEY = "oltherm_plan:xfail:spacing-dlhq_1-d_to_q"
+ROW = f"{KEY}  doubling the gaps moves the D to Q delay by 0.15 %"
+STRICT = ("strict=True,", f'reason="{KEY}: "', '"net8 and net9 relax by leakage",')
+
+
+@pytest.fixture(autouse=True)
+def project(tmp_path, monkeypatch):
+    """Each test runs in a small project whose one test file has no xfail."""
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "tests").mkdir()
+    write_test(tmp_path, "test_plain.py", "def test_plain():", "    assert True")
 
 
 def pending(tmp_path, *lines):
     path = tmp_path / "pending"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def write_test(tmp_path, name, *lines):
+    path = tmp_path / "tests" / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def marked(tmp_path, *marker):
+    """A test file with one parametrised case under the given xfail marker."""
+    return write_test(
+        tmp_path,
+        "test_marked.py",
+        "import pytest",
+        "",
+        "",
+        "@pytest.mark.parametrize(",
+        '    "gap",',
+        "    [",
+        "        pytest.param(",
+        "            2.0,",
+        "            marks=pytest.mark.xfail(",
+        *(f"                {line}" for line in marker),
+        "            ),",
+        "        ),",
+        "    ],",
+        ")",
+        "def test_gap(gap):",
+        "    assert gap < 1",
+    )
 
 
 # each rule and a row just past it
@@ -138,5 +179,119 @@ def test_command_exits_one_with_a_message(tmp_path):
     assert "is missing" in str(caught.value.code)
 
 
+def test_command_names_an_unlisted_xfail(tmp_path):
+    marked(tmp_path, *STRICT)
+    path = pending(tmp_path, "oltherm:unbuilt:a  reason a")
+    with pytest.raises(SystemExit) as caught:
+        main(["pending", str(path)])
+    assert f"{KEY} has no row" in str(caught.value.code)
+
+
+# strict xfails and their rows
+
+def test_strict_xfail_with_its_row_passes(tmp_path):
+    marked(tmp_path, *STRICT)
+    (found,) = xfails()
+    assert found.file == Path("tests/test_marked.py")
+    assert found.line == 9
+    assert found.strict
+    assert found.key == KEY
+    assert [row.key for row in check(pending(tmp_path, ROW))] == [KEY]
+
+
+def test_strict_xfail_without_a_row_fails(tmp_path):
+    marked(tmp_path, *STRICT)
+    with pytest.raises(PendingError, match=f"tests/test_marked.py line 9: strict xfail {KEY} has no row"):
+        check(pending(tmp_path, "oltherm:unbuilt:a  reason a"))
+
+
+def test_row_without_an_xfail_fails(tmp_path):
+    with pytest.raises(PendingError, match=f"line 2: {KEY} has no strict xfail"):
+        check(pending(tmp_path, "oltherm:unbuilt:a  reason a", ROW))
+
+
+@pytest.mark.parametrize(
+    "marker",
+    [
+        (f'reason="{KEY}: leakage",',),
+        ("strict=False,", f'reason="{KEY}: leakage",'),
+        ("strict=STRICT,", f'reason="{KEY}: leakage",'),
+        ('strict="True",', f'reason="{KEY}: leakage",'),
+    ],
+)
+def test_xfail_that_is_not_strict_fails(tmp_path, marker):
+    marked(tmp_path, *marker)
+    with pytest.raises(PendingError, match="tests/test_marked.py line 9: xfail without strict=True"):
+        check(pending(tmp_path, ROW))
+
+
+@pytest.mark.parametrize(
+    "line, lines",
+    [
+        (3, ("@pytest.mark.xfail", "def test_bare():", "    pass")),
+        (4, ("def test_called():", f'    pytest.xfail("{KEY}: at run time")')),
+    ],
+)
+def test_xfail_outside_a_strict_marker_fails(tmp_path, line, lines):
+    write_test(tmp_path, "test_other.py", "import pytest", "", *lines)
+    with pytest.raises(PendingError, match=f"tests/test_other.py line {line}: xfail"):
+        check(pending(tmp_path, "oltherm:unbuilt:a  reason a"))
+
+
+@pytest.mark.parametrize(
+    "reason",
+    [
+        None,
+        '"net8 and net9 relax by leakage"',
+        f'"{KEY} net8 and net9 relax by leakage"',
+        f'"{KEY}:"',
+        f'"{KEY}: "',
+        '"oltherm:xfail:spacing-dlhq_1-d_to_q: another NAME"',
+        '"oltherm_plan:xfail:: no item"',
+        f'f"{KEY}: {{GAP}}"',
+        "REASON",
+    ],
+)
+def test_reason_without_a_key_fails(tmp_path, reason):
+    marked(tmp_path, "strict=True,", *([f"reason={reason},"] if reason else []))
+    with pytest.raises(PendingError, match="tests/test_marked.py line 9: the xfail reason must"):
+        check(pending(tmp_path, ROW))
+
+
+@pytest.mark.parametrize(
+    "text",
+    ["def test_gap(:\n    pass\n", "import pytest\n\x00\n", "\tdef test_indented():\n    pass\n"],
+)
+def test_garbled_test_file_fails(tmp_path, text):
+    (tmp_path / "tests" / "test_garbled.py").write_text(text)
+    with pytest.raises(PendingError, match="tests/test_garbled.py line [0-9]+: does not parse"):
+        check(pending(tmp_path, "oltherm:unbuilt:a  reason a"))
+
+
+def test_folder_without_test_files_fails(tmp_path):
+    (tmp_path / "tests" / "test_plain.py").unlink()
+    (tmp_path / "tests" / "conftest.py").write_text("import pytest\n")
+    with pytest.raises(PendingError, match="tests holds no test_"):
+        check(pending(tmp_path, "oltherm:unbuilt:a  reason a"))
+    with pytest.raises(PendingError, match="absent holds no test_"):
+        xfails(tmp_path / "absent")
+
+
+def test_every_xfail_fault_is_named(tmp_path):
+    marked(tmp_path, 'reason="leakage",')
+    write_test(tmp_path, "test_garbled.py", "def test_gap(:")
+    with pytest.raises(PendingError) as caught:
+        check(pending(tmp_path, "oltherm:arcs:x  slow"))
+    message = str(caught.value)
+    assert "pending line 1: oltherm:arcs:x names" in message
+    assert "test_garbled.py line 1: does not parse" in message
+    assert "test_marked.py line 9: xfail without strict=True" in message
+    assert "test_marked.py line 9: the xfail reason must" in message
+
+
+# the repository
+
 def test_committed_pending_passes():
-    check(ROOT / "signoff" / "pending")
+    rows = check(ROOT / "signoff" / "pending", ROOT / "tests")
+    assert KEY in {row.key for row in rows}
+    assert KEY in {xfail.key for xfail in xfails(ROOT / "tests")}

@@ -17,7 +17,8 @@ BENCHES = [
         id="dlhq_1-d_to_q",
         marks=pytest.mark.xfail(
             strict=True,
-            reason="net8 and net9 of the disabled feedback stack float past the rails while GATE is high "
+            reason="oltherm_plan:xfail:spacing-dlhq_1-d_to_q: "
+            "net8 and net9 of the disabled feedback stack float past the rails while GATE is high "
             "and relax by leakage, so the delay moves about 0.15 % for each doubling of the time since GATE rose",
         ),
     ),

@@ -1,0 +1,253 @@
+"""The cell half of the method: the reference-point delay over supply and temperature, and the cell supply.
+
+Each cell's delay is the mean of the rising and falling clock-to-Q delay at the reference point
+(a 0.1 ns clock ramp and 10 fF on the output). The sweep measures it on the VDD and temperature grid
+through the worker pool, and the bisection finds the supply at which it is equal at 25 C and 125 C.
+A run over every built cell writes the shared supply, the midpoint of the lowest and highest found
+supply, into the generated signoff/found_supply.toml and reports/found_supply.json.
+"""
+
+import csv
+import json
+import math
+from decimal import ROUND_HALF_UP, Decimal
+from pathlib import Path
+
+import numpy as np
+
+from oltherm import devices as dev
+from oltherm.bisect import RESOLUTION, NoCrossing, bisect_supply, change_pct
+from oltherm.cells import CELLS
+from oltherm.corners import FOUND_NAMES, found_pair
+from oltherm.measure import Point
+from oltherm.runs import measure_points
+
+REFERENCE_SLEW_NS = 0.1
+REFERENCE_LOAD_PF = 0.01
+
+SWEEP_VDD = tuple(round(0.80 + 0.05 * k, 4) for k in range(15))
+SWEEP_TEMPS = dev.TEMPS
+UNSEEN_VDD = (0.875, 1.025, 1.275, 1.475)
+UNSEEN_TEMPS = dev.UNSEEN_TEMPS
+
+COLD_C = 25.0
+HOT_C = 125.0
+BRACKET = (0.80, 1.50)
+ROUNDING_V = Decimal("0.01")
+# a sample cell's own supply may lie this far from the full run's
+SAMPLE_MV = 2.0
+
+SWEEP_COLUMNS = ("vdd_v", "temp_c", "rise_ns", "fall_ns", "mean_ns")
+FOUND_SUPPLY_TOML = Path("signoff/found_supply.toml")
+FOUND_SUPPLY_JSON = Path("reports/found_supply.json")
+
+
+class CellDataError(RuntimeError):
+    """A cell file that is missing, garbled or incomplete, or a supply that cannot be taken."""
+
+
+def reference_point(vdd, temp):
+    return Point(vdd, temp, REFERENCE_SLEW_NS, REFERENCE_LOAD_PF)
+
+
+def slowest_edges(results):
+    """Rise and fall delay of the slowest side state of each edge, and their mean, in ns."""
+    if not results:
+        raise CellDataError("no side state to choose from")
+    rise = max(r["values"]["delay"]["rise"] for r in results)
+    fall = max(r["values"]["delay"]["fall"] for r in results)
+    return {"rise_ns": rise, "fall_ns": fall, "mean_ns": (rise + fall) / 2}
+
+
+def _uncached(results):
+    return sum(r["runs"] for r in results if not r["cached"])
+
+
+# the sweep
+
+def sweep_job(bench, temp, cache_dir):
+    """Job: one bench of a cell's clock-to-Q arc at one temperature, over the sweep's supplies."""
+    return measure_points(bench, [reference_point(v, temp) for v in SWEEP_VDD], cache_dir)
+
+
+def sweep_table(cell, results):
+    """Rows of the VDD and temperature table from the jobs' results, keyed (bench name, temp)."""
+    rows = []
+    for temp in SWEEP_TEMPS:
+        per_bench = [results[(bench.name, temp)] for bench in cell.reference_arc().benches]
+        for k, vdd in enumerate(SWEEP_VDD):
+            rows.append({"vdd_v": vdd, "temp_c": temp, **slowest_edges([points[k] for points in per_bench])})
+    return rows
+
+
+def write_sweep(path, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(SWEEP_COLUMNS)
+        for row in rows:
+            writer.writerow([f"{row[c]:.10g}" for c in SWEEP_COLUMNS])
+
+
+def read_sweep(path):
+    """The rise, fall and mean delay as arrays [temperature][VDD] on the sweep's grid, in ns."""
+    path = Path(path)
+    if not path.is_file():
+        raise CellDataError(f"{path} is missing; run oltherm sweep first")
+    table = {q: np.full((len(SWEEP_TEMPS), len(SWEEP_VDD)), np.nan) for q in SWEEP_COLUMNS[2:]}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or tuple(header) != SWEEP_COLUMNS:
+            raise CellDataError(f"{path}: header is {header}, expected {list(SWEEP_COLUMNS)}")
+        for number, row in enumerate(reader, start=2):
+            try:
+                vdd, temp, rise, fall, mean = (float(word) for word in row)
+            except ValueError:
+                raise CellDataError(f"{path} line {number}: cannot read {row}") from None
+            t, v = dev._grid_index(SWEEP_TEMPS, temp), dev._grid_index(SWEEP_VDD, vdd)
+            if t is None or v is None:
+                raise CellDataError(f"{path} line {number}: {vdd} V, {temp} C is not on the sweep's grid")
+            if not all(math.isfinite(x) and x > 0 for x in (rise, fall, mean)):
+                raise CellDataError(f"{path} line {number}: a delay is not a positive number")
+            if abs(mean - (rise + fall) / 2) > 1e-9 * mean:
+                raise CellDataError(f"{path} line {number}: mean {mean} is not the mean of {rise} and {fall}")
+            if not np.isnan(table["mean_ns"][t][v]):
+                raise CellDataError(f"{path} line {number}: {vdd} V, {temp} C is given twice")
+            for name, value in zip(SWEEP_COLUMNS[2:], (rise, fall, mean)):
+                table[name][t][v] = value
+    missing = int(np.isnan(table["mean_ns"]).sum())
+    if missing:
+        raise CellDataError(f"{path} lacks {missing} points of the grid")
+    return table
+
+
+# the cell supply by bisection
+
+def supply_job(cell_name, cache_dir, bracket=BRACKET):
+    """Job: bisect the change of the mean delay from 25 C to 125 C for its zero; every probe is kept."""
+    benches = CELLS[cell_name].reference_arc().benches
+    ran = []
+    delays = {}
+
+    def change(vdd):
+        means = {}
+        for temp in (COLD_C, HOT_C):
+            results = [measure_points(bench, [reference_point(vdd, temp)], cache_dir)[0] for bench in benches]
+            ran.append(_uncached(results))
+            means[temp] = slowest_edges(results)
+        delays[vdd] = means
+        return change_pct(means[COLD_C]["mean_ns"], means[HOT_C]["mean_ns"])
+
+    entry = {"bracket_v": list(bracket), "resolution_v": RESOLUTION}
+    try:
+        crossing = bisect_supply(change, *bracket)
+    except NoCrossing as error:
+        entry["no_crossing"] = {
+            "low": {"vdd_v": error.low[0], "change_pct": error.low[1]},
+            "high": {"vdd_v": error.high[0], "change_pct": error.high[1]},
+        }
+        entry["ngspice_runs"] = sum(ran)
+        return entry
+    entry.update(
+        supply_v=crossing.supply,
+        change_pct=crossing.change,
+        halvings=crossing.halvings,
+        ngspice_runs=sum(ran),
+        probes=[
+            {"vdd_v": v, "change_pct": c, "delay_25c": delays[v][COLD_C], "delay_125c": delays[v][HOT_C]}
+            for v, c in crossing.probes
+        ],
+    )
+    return entry
+
+
+def shared_supply(supplies):
+    """The midpoint of the lowest and highest supply, rounded to 10 mV, half-way values upwards."""
+    supplies = list(supplies)
+    if not supplies:
+        raise CellDataError("no cell has a found supply, so there is no shared supply")
+    for value in supplies:
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise CellDataError(f"found supply {value!r} is not a positive number")
+    middle = (Decimal(repr(min(supplies))) + Decimal(repr(max(supplies)))) / 2
+    return float((middle / ROUNDING_V).quantize(Decimal(1), rounding=ROUND_HALF_UP) * ROUNDING_V)
+
+
+def found_supplies(cells_entry):
+    """Own supplies of the cells that have one, and the no-crossing entries of those that have none."""
+    found = {name: e["supply_v"] for name, e in cells_entry.items() if "supply_v" in e}
+    none = {name: e["no_crossing"] for name, e in cells_entry.items() if "no_crossing" in e}
+    return found, none
+
+
+# the generated files of a full run
+
+def found_supply_toml(vdd, found, commit, date):
+    lowest, highest = min(found, key=found.get), max(found, key=found.get)
+    lines = [
+        f"# Generated by `oltherm ztc --cells` from commit {commit} on {date}. Do not edit; a full run rewrites it.",
+        f"# The shared found supply {vdd:.2f} V is the midpoint of the lowest ({lowest}, {found[lowest]:.4f} V) and",
+        f"# the highest ({highest}, {found[highest]:.4f} V) of {len(found)} cells' own found supplies, rounded to 10 mV.",
+    ]
+    for corner in found_pair(vdd):
+        lines += ["", "[[corner]]", f'name = "{corner.name}"', f'process = "{corner.process}"', f"vdd = {vdd:.2f}", f"temp = {corner.temp:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def found_supply_record(cells_entry, commit, date):
+    found, none = found_supplies(cells_entry)
+    vdd = shared_supply(found.values())
+    record = {
+        "generated": f"by oltherm ztc --cells from commit {commit} on {date}; do not edit",
+        "bracket_v": list(BRACKET),
+        "resolution_v": RESOLUTION,
+        "reference": {"slew_ns": REFERENCE_SLEW_NS, "load_pf": REFERENCE_LOAD_PF},
+        "cells": {name: {"supply_v": found[name], "change_pct": cells_entry[name]["change_pct"]} for name in sorted(found)},
+        "no_crossing": dict(sorted(none.items())),
+        "lowest_v": min(found.values()),
+        "highest_v": max(found.values()),
+        "shared_v": vdd,
+        "corners": list(FOUND_NAMES.values()),
+    }
+    return vdd, record
+
+
+def read_found_supply_json(path=FOUND_SUPPLY_JSON):
+    path = Path(path)
+    if not path.is_file():
+        raise CellDataError(f"{path} is missing; a full run of oltherm ztc --cells writes it")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CellDataError(f"{path}: not JSON ({error})") from None
+    cells = data.get("cells") if isinstance(data, dict) else None
+    if not isinstance(cells, dict) or not isinstance(data.get("no_crossing"), dict):
+        raise CellDataError(f"{path}: no cells or no_crossing")
+    for name, entry in cells.items():
+        dev.number(entry, "supply_v", f"{path} {name}")
+    dev.number(data, "shared_v", str(path))
+    return data
+
+
+def compare_with_committed(cells_entry, committed):
+    """Each sample cell's own supply against the full run's: (records, failures)."""
+    records, failures = [], []
+    for name, entry in cells_entry.items():
+        if "no_crossing" in entry:
+            if name not in committed["no_crossing"]:
+                failures.append(f"{name} has no found supply, but the full run found one")
+            continue
+        if name not in committed["cells"]:
+            failures.append(f"{name} is not in the full run's found supplies")
+            continue
+        full = committed["cells"][name]["supply_v"]
+        off_mv = 1e3 * (entry["supply_v"] - full)
+        records.append({"cell": name, "supply_v": entry["supply_v"], "committed_v": full, "off_mv": off_mv})
+        if not abs(off_mv) <= SAMPLE_MV:
+            failures.append(
+                f"{name}: own supply {entry['supply_v']:.4f} V lies {off_mv:+.2f} mV from the committed "
+                f"{full:.4f} V, more than {SAMPLE_MV:g} mV"
+            )
+    return records, failures

@@ -1,0 +1,98 @@
+import dataclasses
+import re
+
+import pytest
+
+from oltherm import cli
+from oltherm.kit import extrapolated
+from oltherm.measure import Point
+from oltherm.runs import measure_points
+from oltherm.stages import StageFailed, failed_jobs, run_jobs
+
+from conftest import CLK_TO_Q
+
+POINT = ["point", "sg13g2_dfrbp_1", "sg13g2_dfrbp_1.clk_to_q"]
+GOOD = {"--vdd": "1.2", "--temp": "25", "--slew": "0.1", "--load": "0.01"}
+
+
+def _point_args(**changed):
+    values = dict(GOOD, **{f"--{k}": v for k, v in changed.items()})
+    return POINT + [word for pair in values.items() for word in pair]
+
+
+@pytest.mark.parametrize(
+    "changed, says",
+    [
+        ({"vdd": "0"}, "a supply of 0 V is not above zero"),
+        ({"vdd": "-1.2"}, "a supply of -1.2 V is not above zero"),
+        ({"slew": "-0.1"}, "a slew of -0.1 ns is not above zero"),
+        ({"load": "-0.001"}, "a load of -0.001 pF is negative"),
+        ({"temp": "warm"}, "'warm' is not a number"),
+        ({"temp": "nan"}, "'nan' is not a finite number"),
+    ],
+)
+def test_bad_value_is_refused_in_one_line_with_exit_2(capsys, changed, says):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(_point_args(**changed))
+    assert stop.value.code == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and says in err
+
+
+@pytest.mark.parametrize("argv", [["ztc"], ["sweep", "--jobs", "0"], ["devices", "--reltol", "-1e-3"]])
+def test_other_bad_command_lines_are_refused_in_one_line(capsys, argv):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(argv)
+    assert stop.value.code == 2
+    assert capsys.readouterr().err.count("\n") == 1
+
+
+def test_a_zero_load_is_a_value_not_an_error():
+    args = cli.parser().parse_args(_point_args(load="0"))
+    assert args.load == 0.0
+
+
+@pytest.mark.parametrize("temp, flagged", [(150.0, True), (-41.0, True), (125.0, False), (-40.0, False), (25.0, False)])
+def test_model_extrapolation_flag(temp, flagged):
+    note = extrapolated(temp)
+    assert (note is not None) is flagged
+    if flagged:
+        assert "model extrapolation" in note
+
+
+def test_failed_stage_ends_in_one_line_with_exit_1(monkeypatch, capsys):
+    def fail(*args, **kwargs):
+        raise StageFailed("1 jobs failed, first x: deck /tmp/x.sp\nngspice said more")
+
+    monkeypatch.setattr(cli, "cells_stage", fail)
+    assert cli.main(["cells", "--sample", "ci", "--corner", "tt_1p20V_25C"]) == 1
+    err = capsys.readouterr().err
+    assert err == "oltherm: 1 jobs failed, first x: deck /tmp/x.sp\n"
+
+
+def test_failed_jobs_line_names_the_first_failure_and_counts_the_rest():
+    failures = [(("b", "tt"), "MeasureError: late (deck /b.sp)"), (("a", "tt"), "MeasureError: early (deck /a.sp)")]
+    assert failed_jobs(failures) == "2 jobs failed, first a/tt: MeasureError: early (deck /a.sp) and 1 more"
+
+
+@pytest.mark.spice
+def test_job_that_fails_its_measurement_names_its_deck_in_one_line(pool, tmp_path):
+    # the Q edges are asked in the wrong order, so Q is at the wrong rail before the first measured edge
+    wrong = dataclasses.replace(CLK_TO_Q, name="wrong_sense", measured=((2, "fall"), (5, "rise")))
+    point = Point(1.2, 25.0, 0.1, 0.01)
+    results, failures = run_jobs(pool, [(("wrong_sense",), measure_points, (wrong, [point], str(tmp_path / "cache")))], "test", False)
+    assert results == {} and len(failures) == 1
+    text = failures[0][1]
+    assert "\n" not in text
+    deck = re.search(r"\(deck (\S+)\)", text)
+    assert deck and deck.group(1).endswith(".sp")
+    assert not (tmp_path / "cache").exists()
+
+
+@pytest.mark.parametrize(
+    "argv, full",
+    [(["ztc", "--cells"], True), (["ztc", "--cells", "--sample", "ci"], False), (["ztc", "--cells", "--cell", "sg13g2_dfrbp_1"], False)],
+)
+def test_a_run_is_full_by_its_command_line_not_by_its_cells(argv, full):
+    # the CI sample holds every built cell, and must still be a sample run
+    assert cli._full(cli.parser().parse_args(argv)) is full
