@@ -186,11 +186,14 @@ def cmd_check(args):
 
 
 def cmd_report(args):
+    from oltherm.provenance import run_name
     from oltherm.report import ReportError, cell_report, device_report
 
+    # named before the first report is written, which would make the tree look changed
+    run = run_name()
     with timed("report"):
         try:
-            paths = device_report(args.build) + cell_report(args.build)
+            paths = device_report(args.build, run=run) + cell_report(args.build, run=run)
         except ReportError as error:
             raise StageFailed(str(error)) from None
     for path in paths:

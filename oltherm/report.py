@@ -46,7 +46,7 @@ def plot_device(path, device, table, supply):
     plt.close(figure)
 
 
-def device_report(build, out=REPORTS):
+def device_report(build, out=REPORTS, run=None):
     folder = build / "devices"
     table = dev.read_id_table(folder / "id.csv")
     fits = dev.read_json(folder / "fits.json", "oltherm fits")["devices"]
@@ -60,7 +60,7 @@ def device_report(build, out=REPORTS):
         plot_device(picture, device, table[device], found[device]["supply_v"])
         pictures.append(picture)
 
-    commit, date = run_name()
+    commit, date = run or run_name()
     rows = {
         "supply by bisection (V)": lambda d: f"{found[d]['supply_v']:.4f}",
         "change there, 25 C to 125 C (%)": lambda d: f"{found[d]['change_pct']:+.3f}",
@@ -105,7 +105,7 @@ def device_report(build, out=REPORTS):
     return [path] + pictures
 
 
-def cell_report(build, out=REPORTS):
+def cell_report(build, out=REPORTS, run=None):
     """The cell supply of each cell: its own, the shared one, and the changes there by direct runs."""
     found = _checked(dev.read_json(build / "checks" / "found_supply.json", "oltherm check found-supply"), "found_supply.json")
     unseen = _checked(dev.read_json(build / "checks" / "unseen.json", "oltherm check unseen"), "unseen.json")
@@ -136,7 +136,7 @@ def cell_report(build, out=REPORTS):
         "change at 1.2 V, sweep table (%)": lambda n: f"{nominal[n]:+.2f}",
         "worst unseen delay error (%)": worst,
     }
-    commit, date = run_name()
+    commit, date = run or run_name()
     lines = [
         "# Cells",
         "",
