@@ -328,7 +328,7 @@ figure. A cell above 1 % at the shared supply keeps its tables in the library, b
 right, and must stand there under ``oltherm_plan:found-supply-shared:CELL`` with its figure. A row
 of a cell that is within 1 % fails the check until it is removed.
 
-A run of the sample at commit c32b19c on 2026-12-20 (`oltherm sweep`, `oltherm ztc --cells` and `oltherm check`) gave these figures.
+A run of the sample at commit c32b19c on 2026-12-20 (``oltherm sweep``, ``oltherm ztc --cells`` and ``oltherm check``) gave these figures.
 
 .. list-table::
    :header-rows: 1
