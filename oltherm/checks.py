@@ -390,12 +390,10 @@ def device_supply_check(build, jobs, nominal=1.2):
 
 def read_cell_ztc(path):
     """Each cell's entry of ztc.json: a found supply with its change, or the ends of a bracket with none."""
-    if not path.is_file():
-        raise CheckFailed(f"{path} is missing; run oltherm ztc --cells first")
     try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CheckFailed(f"{path}: not JSON ({error})") from None
+        data = dev.read_json(path, "oltherm ztc --cells")
+    except dev.DeviceDataError as error:
+        raise CheckFailed(str(error)) from None
     cells = data.get("cells") if isinstance(data, dict) else None
     if not isinstance(cells, dict) or not cells:
         raise CheckFailed(f"{path}: no cells")

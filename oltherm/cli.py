@@ -46,11 +46,15 @@ def _number(text):
     return value
 
 
-def supply(text):
+def _above_zero(text, what):
     value = _number(text)
     if not value > 0:
-        raise argparse.ArgumentTypeError(f"a supply of {text} V is not above zero")
+        raise argparse.ArgumentTypeError(f"{what} is not above zero")
     return value
+
+
+def supply(text):
+    return _above_zero(text, f"a supply of {text} V")
 
 
 def temperature(text):
@@ -58,10 +62,7 @@ def temperature(text):
 
 
 def slew(text):
-    value = _number(text)
-    if not value > 0:
-        raise argparse.ArgumentTypeError(f"a slew of {text} ns is not above zero")
-    return value
+    return _above_zero(text, f"a slew of {text} ns")
 
 
 def load(text):
@@ -72,30 +73,25 @@ def load(text):
 
 
 def positive(text):
-    value = _number(text)
-    if not value > 0:
-        raise argparse.ArgumentTypeError(f"{text} is not above zero")
+    return _above_zero(text, text)
+
+
+def _whole(text, least):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < least:
+        raise argparse.ArgumentTypeError(f"{text} is below {least}")
     return value
 
 
 def count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text} is below 1")
-    return value
+    return _whole(text, 1)
 
 
 def doublings(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if value < 0:
-        raise argparse.ArgumentTypeError(f"{text} is negative")
-    return value
+    return _whole(text, 0)
 
 
 # stages

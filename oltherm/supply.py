@@ -8,7 +8,6 @@ supply, into the generated signoff/found_supply.toml and reports/found_supply.js
 """
 
 import csv
-import json
 import math
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
@@ -215,13 +214,7 @@ def found_supply_record(cells_entry, commit, date):
 
 
 def read_found_supply_json(path=FOUND_SUPPLY_JSON):
-    path = Path(path)
-    if not path.is_file():
-        raise CellDataError(f"{path} is missing; a full run of oltherm ztc --cells writes it")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CellDataError(f"{path}: not JSON ({error})") from None
+    data = dev.read_json(path, "a full oltherm ztc --cells")
     cells = data.get("cells") if isinstance(data, dict) else None
     if not isinstance(cells, dict) or not isinstance(data.get("no_crossing"), dict):
         raise CellDataError(f"{path}: no cells or no_crossing")
