@@ -350,12 +350,15 @@ what we found while building it, numbered C1 on.
        for a failed measurement too.
      - ``tests/test_cli.py``, a bench that asks for the wrong edge.
    * - C5
-     - The direct runs of the checks share the bench's schedule and time step with the session, so
-       a fault in either would reach both the tables and the reference.
+     - The direct runs of the checks shared the bench's schedule and time step with the session, so
+       a fault in either would reach both the tables and the reference. With half the step, the
+       direct fall delays came out up to 0.27 % (0.38 ps at 1.475 V) below the session's, which
+       the shared step had hidden.
      - low
-     - None yet. The schedule is checked by the settle test and the time step by the 5 ps study of
-       the plan's review. A direct run with a step of its own would cost a second run a point.
-     - The settle run below, and ``tests/test_spacing.py``.
+     - The direct cell runs take half the session's time step. The schedule stays shared, and the
+       settle check before every edge guards it.
+     - ``oltherm check unseen`` and ``oltherm check found-supply`` in every CI run, and the settle run
+       below.
 
 Settle run
 ----------

@@ -28,6 +28,9 @@ ID_ERROR_PCT = 5.0
 DELAY_ERROR_PCT = 5.0
 DELAY_ERROR_PS = 2.0
 FOUND_CHANGE_PCT = 1.0
+# The direct cell runs take half the session's time step, so that a fault in the step that the
+# tables use cannot reach their reference unchanged.
+DIRECT_STEP = 0.5
 RESIDUAL_MV = 3.0
 HAND_PCT = 5.0
 # a stated change and a direct one may differ by this many percentage points
@@ -262,8 +265,9 @@ def unseen_delays(build, jobs):
 def direct_delays(bench, point, folder, kit, header):
     """Rise and fall delay in ns of a delay bench at one point from a fresh ngspice -b deck.
 
-    The deck carries its own .temp line and meas lines. The output must sit at the other rail before
-    each measured edge; if it does not, the gaps are doubled, at most three times.
+    The deck carries its own .temp line and meas lines, and half the session's time step. The output
+    must sit at the other rail before each measured edge; if it does not, the gaps are doubled, at
+    most three times.
     """
     th = thresholds(header)
     output, related = bench.output.lower(), bench.related.lower()
@@ -280,7 +284,7 @@ def direct_delays(bench, point, folder, kit, header):
             ]
         deck = render(
             bench, kit, deck_params(bench, point, header, doublings), direct=True, temp=point.temp,
-            step=time_step(point), stop=stop, meas=meas,
+            step=DIRECT_STEP * time_step(point), stop=stop, meas=meas,
         )
         values = batch_run(deck, folder / f"{bench.name}_d{doublings}", kit)
         missing = [name for name in ("before_rise", "before_fall", "delay_rise", "delay_fall") if name not in values]
