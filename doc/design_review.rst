@@ -352,8 +352,8 @@ what we found while building it, numbered C1 on.
    * - C5
      - The direct runs of the checks shared the bench's schedule and time step with the session, so
        a fault in either would reach both the tables and the reference. With half the step, the
-       direct fall delays came out up to 0.27 % (0.38 ps at 1.475 V) below the session's, which
-       the shared step had hidden.
+       direct fall delays came out up to 0.27 % (up to 0.96 ps) below the session's, which the
+       shared step had hidden.
      - low
      - The direct cell runs take half the session's time step. The schedule stays shared, and the
        settle check before every edge guards it.

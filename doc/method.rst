@@ -298,8 +298,8 @@ The table is interpolated with a cubic in both axes on the delay itself, through
 never extrapolated. ``oltherm check unseen`` holds the rising, falling and mean delay against fresh
 ``ngspice -b`` runs at 0.875, 1.025, 1.275 and 1.475 V (the midpoints of sweep intervals) and at
 -30, 40, 90 and 115 C, where the bound is 5 % or 2 ps, whichever is larger. The direct deck renders
-the same bench template with its own ``.temp`` line and ``meas`` lines that search each edge from
-its start time. The Liberty slew and load tables are a different matter: a timing tool reads them
+the same bench template with its own ``.temp`` line, half the session's time step and ``meas``
+lines that search each edge from its start time. The Liberty slew and load tables are a different matter: a timing tool reads them
 bilinearly between entries, so they are judged by ``signoff``'s runs between entries, not by a
 cubic.
 
@@ -328,7 +328,7 @@ figure. A cell above 1 % at the shared supply keeps its tables in the library, b
 right, and must stand there under ``oltherm_plan:found-supply-shared:CELL`` with its figure. A row
 of a cell that is within 1 % fails the check until it is removed.
 
-A run of the sample at commit c32b19c on 2026-12-20 (``oltherm sweep``, ``oltherm ztc --cells`` and ``oltherm check``) gave these figures.
+A run of the sample at commit aa4a668 on 2026-12-20 (``oltherm all --sample ci`` and ``oltherm check``) gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -350,15 +350,17 @@ A run of the sample at commit c32b19c on 2026-12-20 (``oltherm sweep``, ``olther
      - 1.1869 V
      - 1.1445 V
    * - change there, direct runs
-     - -0.01 %
-     - -0.01 %
+     - -0.05 %
+     - -0.09 %
    * - change at the shared 1.17 V, direct runs
-     - -0.36 %
-     - +0.51 %
+     - -0.41 %
+     - +0.45 %
    * - worst unseen delay error
-     - -0.027 % (-0.14 ps)
-     - +0.035 % (+0.05 ps)
+     - +0.22 % (+0.34 ps, fall)
+     - +0.27 % (+0.38 ps, fall)
 
 Both cells are reversed below their own supply and normal above it, as the paper describes. The
-unseen delay errors are two orders below the bound, because the delay is smooth in both axes and the
-direct runs use the session's time step.
+direct runs take half the session's time step. With the same step they agreed with the table within
+0.035 %, so most of the unseen error is the step's, which lengthens the fall delay by up to about
+0.3 % (0.96 ps at 0.875 V, 115 C). The same step moves a change by up to 0.1 percentage points, which is why
+the direct change at each own supply is not exactly the bisection's.
