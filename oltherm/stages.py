@@ -322,7 +322,7 @@ def sweep_stage(cells, jobs, build=BUILD, progress=True):
     ran = 0
     for name in cells:
         by_bench = {(bench, temp): points for (cell, bench, temp), points in results.items() if cell == name}
-        ran += sum(sup._uncached(points) for points in by_bench.values())
+        ran += sum(sup.uncached_runs(points) for points in by_bench.values())
         path = sweep_path(build, name)
         sup.write_sweep(path, sup.sweep_table(CELLS[name], by_bench))
         written.append(path)

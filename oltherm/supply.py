@@ -58,7 +58,7 @@ def slowest_edges(results):
     return {"rise_ns": rise, "fall_ns": fall, "mean_ns": (rise + fall) / 2}
 
 
-def _uncached(results):
+def uncached_runs(results):
     return sum(r["runs"] for r in results if not r["cached"])
 
 
@@ -134,7 +134,7 @@ def supply_job(cell_name, cache_dir, bracket=BRACKET):
         means = {}
         for temp in (COLD_C, HOT_C):
             results = [measure_points(bench, [reference_point(vdd, temp)], cache_dir)[0] for bench in benches]
-            ran.append(_uncached(results))
+            ran.append(uncached_runs(results))
             means[temp] = slowest_edges(results)
         delays[vdd] = means
         return change_pct(means[COLD_C]["mean_ns"], means[HOT_C]["mean_ns"])
