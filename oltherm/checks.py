@@ -18,6 +18,7 @@ from oltherm.bisect import change_pct
 from oltherm.cells import CELLS
 from oltherm.corners import CornerError, found_corners
 from oltherm.decks import render
+from oltherm.files import DataError, number, read_json
 from oltherm.kit import kit_from_env, liberty_header
 from oltherm.measure import MAX_DOUBLINGS, NS, SETTLE_LEAD, deck_params, fmt, schedule, settled, thresholds, time_step
 from oltherm.pending import PENDING, parse
@@ -230,9 +231,9 @@ def unseen_delays(build, jobs):
             raise CheckFailed(str(error)) from None
     runs = _folder(build / "checks" / "runs", "unseen_delay")
     points = [(t, v) for t in sup.UNSEEN_TEMPS for v in sup.UNSEEN_VDD]
-    direct = reference_delays(cells, points, runs, jobs, kit, header)
+    direct, ran = reference_delays([(n, t, v) for n in cells for t, v in points], runs, jobs, kit, header)
 
-    result = {"ngspice_runs": sum(len(CELLS[n].reference_arc().benches) for n in cells) * len(points)}
+    result = {"ngspice_runs": ran}
     failures = []
     for name in cells:
         cubic = {q: GridCubic(sup.SWEEP_TEMPS, sup.SWEEP_VDD, tables[name][f"{q}_ns"]) for q in ("rise", "fall", "mean")}
@@ -299,15 +300,17 @@ def direct_delays(bench, point, folder, kit, header):
     raise CheckFailed(f"{folder}: {bench.output} of {bench.name} is not at the other rail before an edge after {MAX_DOUBLINGS} doublings")
 
 
-def reference_delays(cells, points, folder, jobs, kit, header):
-    """Slowest rise and fall over the side states, and their mean, for each (cell, temp, vdd), by direct runs."""
+def reference_delays(cases, folder, jobs, kit, header):
+    """Slowest rise and fall over the side states, and their mean, for each (cell, temp, vdd) by direct runs.
+
+    Returns the delays by case and the number of ngspice -b runs.
+    """
     calls, keys = [], []
-    for name in cells:
+    for name, temp, vdd in cases:
         for bench in CELLS[name].reference_arc().benches:
-            for temp, vdd in points:
-                where = folder / f"{name}_{temp:g}C_{vdd:.4f}V"
-                calls.append((direct_delays, bench, sup.reference_point(vdd, temp), where, kit, header))
-                keys.append((name, temp, vdd))
+            where = folder / f"{name}_{temp:g}C_{vdd:.4f}V"
+            calls.append((direct_delays, bench, sup.reference_point(vdd, temp), where, kit, header))
+            keys.append((name, temp, vdd))
     try:
         delays = _parallel(jobs, calls)
     except SpiceError as error:
@@ -315,7 +318,7 @@ def reference_delays(cells, points, folder, jobs, kit, header):
     grouped = {}
     for key, value in zip(keys, delays):
         grouped.setdefault(key, []).append({"values": {"delay": value}})
-    return {key: sup.slowest_edges(results) for key, results in grouped.items()}
+    return {key: sup.slowest_edges(results) for key, results in grouped.items()}, len(calls)
 
 
 # the device supply and the direction at 1.2 V
@@ -395,8 +398,8 @@ def device_supply_check(build, jobs, nominal=1.2):
 def read_cell_ztc(path):
     """Each cell's entry of ztc.json: a found supply with its change, or the ends of a bracket with none."""
     try:
-        data = dev.read_json(path, "oltherm ztc --cells")
-    except dev.DeviceDataError as error:
+        data = read_json(path, "oltherm ztc --cells")
+    except DataError as error:
         raise CheckFailed(str(error)) from None
     cells = data.get("cells") if isinstance(data, dict) else None
     if not isinstance(cells, dict) or not cells:
@@ -408,10 +411,10 @@ def read_cell_ztc(path):
         try:
             if "no_crossing" in entry:
                 ends = entry["no_crossing"]
-                entries[name] = {"no_crossing": {end: dev.number(ends.get(end), "change_pct", f"{path} {name} {end}") for end in ("low", "high")}}
+                entries[name] = {"no_crossing": {end: number(ends.get(end), "change_pct", f"{path} {name} {end}") for end in ("low", "high")}}
             else:
-                entries[name] = {key: dev.number(entry, key, f"{path} {name}") for key in ("supply_v", "change_pct")}
-        except (dev.DeviceDataError, AttributeError) as error:
+                entries[name] = {key: number(entry, key, f"{path} {name}") for key in ("supply_v", "change_pct")}
+        except (DataError, AttributeError) as error:
             raise CheckFailed(f"{path}: {name}: {error}") from None
     return entries
 
@@ -480,12 +483,8 @@ def found_supply_check(build, jobs, pending=PENDING, found_toml=sup.FOUND_SUPPLY
     kit = kit_from_env()
     header = liberty_header(kit.liberty)
     runs = _folder(build / "checks" / "runs", "found_supply")
-    supplies = sorted({e["supply_v"] for e in found.values()} | {shared})
-    points = [(t, v) for v in supplies for t in (sup.COLD_C, sup.HOT_C)]
-    direct = {}
-    for name in found:
-        mine = [(t, v) for t, v in points if v in (found[name]["supply_v"], shared)]
-        direct.update(reference_delays([name], mine, runs, jobs, kit, header))
+    cases = [(n, t, v) for n, e in found.items() for v in sorted({e["supply_v"], shared}) for t in (sup.COLD_C, sup.HOT_C)]
+    direct, ran = reference_delays(cases, runs, jobs, kit, header)
 
     records = []
     for name, entry in sorted(found.items()):
@@ -509,7 +508,7 @@ def found_supply_check(build, jobs, pending=PENDING, found_toml=sup.FOUND_SUPPLY
         "shared_v": shared,
         "cells": records,
         "no_crossing": no_crossing,
-        "ngspice_runs": sum(len(CELLS[r["cell"]].reference_arc().benches) * (2 if r["own_v"] == shared else 4) for r in records),
+        "ngspice_runs": ran,
     }
     return _verdict(build, "found_supply", result, judge_found_supply(records, no_crossing, rows))
 

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from oltherm.cells import CELLS, sample_cells
 from oltherm.corners import CornerError, all_corners, select
-from oltherm.devices import RELTOL, VGS_STEP, DeviceDataError, Settings
+from oltherm.devices import RELTOL, VGS_STEP, Settings
+from oltherm.files import DataError
 from oltherm.kit import KitError, extrapolated
 from oltherm.runs import JobFailed
 from oltherm.stages import (
@@ -24,7 +25,6 @@ from oltherm.stages import (
     sweep_stage,
     timed,
 )
-from oltherm.supply import CellDataError
 
 
 class Parser(argparse.ArgumentParser):
@@ -174,7 +174,7 @@ def cmd_check(args):
         with timed(f"check {name}"):
             try:
                 CHECKS[name](args.build, args.jobs)
-            except (CheckFailed, DeviceDataError, CellDataError, KitError) as error:
+            except (CheckFailed, DataError, KitError) as error:
                 print(f"oltherm: {error}", file=sys.stderr)
                 failed.append(name)
     if failed:
@@ -311,7 +311,7 @@ def main(argv=None):
         top.error("ztc needs --devices, --cells or both")
     try:
         args.fn(args)
-    except (StageFailed, JobFailed, KitError, DeviceDataError, CellDataError, CornerError, KeyError, FileNotFoundError) as error:
+    except (StageFailed, JobFailed, KitError, DataError, CornerError, KeyError, FileNotFoundError) as error:
         text = str(error).strip().splitlines()
         print(f"oltherm: {text[0] if text else type(error).__name__}", file=sys.stderr)
         return 1

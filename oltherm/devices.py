@@ -6,9 +6,7 @@ device diode-connected so that |VGS| = |VDS| = VDD, and the linear sweeps step t
 slope over T/T0 - 1, in kelvin, gives KT1, and the current at a fixed overdrive gives Ute.
 """
 
-import csv
 import hashlib
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,8 +14,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from oltherm.bisect import bisect_supply
+from oltherm import files
+from oltherm.bisect import bisect_supply, change_pct
 from oltherm.decks import render_device
+from oltherm.files import DataError, grid_index, read_rows, write_rows
 from oltherm.measure import point_deck, point_key
 from oltherm.runs import cache_get, cache_put, worker_session
 from oltherm.spice import SpiceError
@@ -63,7 +63,7 @@ ID_COLUMNS = ("device", "temp_c", "vdd_v", "id_a")
 LINEAR_COLUMNS = ("device", "temp_c", "vgs_v", "vds_v", "id_a")
 
 
-class DeviceDataError(RuntimeError):
+class DeviceDataError(DataError):
     """A device file that is missing, garbled or incomplete, or an extraction that cannot be made."""
 
 
@@ -180,37 +180,10 @@ def magnitudes(result, vectors, device):
 # files
 
 def _rows(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise DeviceDataError(f"{path} is missing; run oltherm devices first")
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None or tuple(header) != columns:
-            raise DeviceDataError(f"{path}: header is {header}, expected {list(columns)}")
-        for number, row in enumerate(reader, start=2):
-            if len(row) != len(columns) or row[0] not in DEVICES:
-                raise DeviceDataError(f"{path} line {number}: cannot read {row}")
-            try:
-                values = [float(word) for word in row[1:]]
-            except ValueError:
-                raise DeviceDataError(f"{path} line {number}: not a number in {row}") from None
-            if not all(math.isfinite(v) for v in values):
-                raise DeviceDataError(f"{path} line {number}: a value is not finite in {row}")
-            yield number, row[0], values
-
-
-def _grid_index(grid, value):
-    hits = [k for k, g in enumerate(grid) if abs(g - value) <= 1e-9]
-    return hits[0] if hits else None
-
-
-def _write_rows(path, columns, rows):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(columns)
-        writer.writerows(rows)
+    for number, (device,), values in read_rows(path, columns, "oltherm devices", DeviceDataError, labels=1):
+        if device not in DEVICES:
+            raise DeviceDataError(f"{path} line {number}: {device!r} is no device")
+        yield number, device, values
 
 
 def write_id_table(path, table):
@@ -220,14 +193,14 @@ def write_id_table(path, table):
         for t, temp in enumerate(TEMPS)
         for v, vdd in enumerate(ID_VDD)
     )
-    _write_rows(path, ID_COLUMNS, rows)
+    write_rows(path, ID_COLUMNS, rows)
 
 
 def read_id_table(path):
     """|Id| of each device as an array [temperature][VDD] on the table's grid."""
     table = {device: np.full((len(TEMPS), len(ID_VDD)), np.nan) for device in DEVICES}
     for number, device, (temp, vdd, current) in _rows(path, ID_COLUMNS):
-        t, v = _grid_index(TEMPS, temp), _grid_index(ID_VDD, vdd)
+        t, v = grid_index(TEMPS, temp), grid_index(ID_VDD, vdd)
         if t is None or v is None:
             raise DeviceDataError(f"{path} line {number}: {temp} C, {vdd} V is not on the table's grid")
         if not np.isnan(table[device][t][v]):
@@ -248,14 +221,14 @@ def write_linear(path, sweeps):
         for temp in TEMPS
         for gate, value in zip(*sweeps[device][temp])
     )
-    _write_rows(path, LINEAR_COLUMNS, rows)
+    write_rows(path, LINEAR_COLUMNS, rows)
 
 
 def read_linear(path):
     """The linear sweeps of each device and table temperature as (|VGS|, |Id|) arrays."""
     found = {device: {} for device in DEVICES}
     for number, device, (temp, vgs, vds, current) in _rows(path, LINEAR_COLUMNS):
-        if _grid_index(TEMPS, temp) is None:
+        if grid_index(TEMPS, temp) is None:
             raise DeviceDataError(f"{path} line {number}: {temp} C is not a table temperature")
         if abs(vds - LINEAR_VDS) > 1e-9 or not current > 0:
             raise DeviceDataError(f"{path} line {number}: |VDS| {vds} V or |Id| {current} A is wrong")
@@ -275,19 +248,8 @@ def read_linear(path):
     return sweeps
 
 
-def write_json(path, data):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-
-
-def read_json(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise DeviceDataError(f"{path} is missing; run {what} first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DeviceDataError(f"{path}: not JSON ({error})") from None
+def read_json(path, stage):
+    return files.read_json(path, stage, DeviceDataError)
 
 
 def read_settings(path):
@@ -298,11 +260,8 @@ def read_settings(path):
         raise DeviceDataError(f"{path}: no readable vgs_step_v and reltol") from None
 
 
-def number(data, key, path):
-    value = data.get(key) if isinstance(data, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DeviceDataError(f"{path}: {key} is {value!r}, not a number")
-    return float(value)
+def number(data, key, where):
+    return files.number(data, key, where, DeviceDataError)
 
 
 def read_fits(path):
@@ -489,7 +448,7 @@ def supply_job(device, settings, cache_dir, bracket=BRACKET):
         results = run_sweeps(session, "id", text, sweeps, cache_dir)
         runs.extend(not r["cached"] for r in results)
         cold, hot = (magnitudes(r, ID_VECTORS, device)[0] for r in results)
-        return 100 * (hot - cold) / cold
+        return change_pct(cold, hot)
 
     crossing = bisect_supply(change, *bracket)
     return {

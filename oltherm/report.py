@@ -9,6 +9,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from oltherm import devices as dev  # noqa: E402
 from oltherm import supply as sup  # noqa: E402
+from oltherm.bisect import change_pct  # noqa: E402
+from oltherm.files import read_json  # noqa: E402
 from oltherm.provenance import run_name  # noqa: E402
 
 REPORTS = Path("reports")
@@ -49,10 +51,10 @@ def plot_device(path, device, table, supply):
 def device_report(build, out=REPORTS, run=None):
     folder = build / "devices"
     table = dev.read_id_table(folder / "id.csv")
-    fits = dev.read_json(folder / "fits.json", "oltherm fits")["devices"]
-    found = dev.read_json(folder / "ztc.json", "oltherm ztc --devices")["devices"]
-    unseen = _checked(dev.read_json(build / "checks" / "unseen.json", "oltherm check unseen"), "unseen.json")
-    supply = _checked(dev.read_json(build / "checks" / "device_supply.json", "oltherm check device-supply"), "device_supply.json")
+    fits = read_json(folder / "fits.json", "oltherm fits")["devices"]
+    found = read_json(folder / "ztc.json", "oltherm ztc --devices")["devices"]
+    unseen = _checked(read_json(build / "checks" / "unseen.json", "oltherm check unseen"), "unseen.json")
+    supply = _checked(read_json(build / "checks" / "device_supply.json", "oltherm check device-supply"), "device_supply.json")
 
     pictures = []
     for device in dev.DEVICES:
@@ -107,9 +109,9 @@ def device_report(build, out=REPORTS, run=None):
 
 def cell_report(build, out=REPORTS, run=None):
     """The cell supply of each cell: its own, the shared one, and the changes there by direct runs."""
-    found = _checked(dev.read_json(build / "checks" / "found_supply.json", "oltherm check found-supply"), "found_supply.json")
-    unseen = _checked(dev.read_json(build / "checks" / "unseen.json", "oltherm check unseen"), "unseen.json")
-    ztc = dev.read_json(build / "cells" / "ztc.json", "oltherm ztc --cells")
+    found = _checked(read_json(build / "checks" / "found_supply.json", "oltherm check found-supply"), "found_supply.json")
+    unseen = _checked(read_json(build / "checks" / "unseen.json", "oltherm check unseen"), "unseen.json")
+    ztc = read_json(build / "cells" / "ztc.json", "oltherm ztc --cells")
     records = {r["cell"]: r for r in found["cells"]}
     names = sorted(set(records) | set(found["no_crossing"]))
     if not names or any(name not in unseen.get("cells", {}) for name in names):
@@ -119,7 +121,7 @@ def cell_report(build, out=REPORTS, run=None):
         table = sup.read_sweep(build / "cells" / name / "vdd_temp.csv")
         column = sup.SWEEP_VDD.index(1.2)
         cold, hot = (table["mean_ns"][sup.SWEEP_TEMPS.index(t)][column] for t in (sup.COLD_C, sup.HOT_C))
-        nominal[name] = 100 * (hot - cold) / cold
+        nominal[name] = change_pct(cold, hot)
 
     def own(name, key, text):
         return text.format(records[name][key]) if name in records else "none"

@@ -15,6 +15,7 @@ from tqdm import tqdm
 from oltherm import devices as dev
 from oltherm import supply as sup
 from oltherm.cells import CELLS
+from oltherm.files import write_json
 from oltherm.kit import delay_index, kit_from_env, lef_area, liberty_header
 from oltherm.liberty import write_library
 from oltherm.measure import FIXED_SLEW_NS, Point
@@ -257,7 +258,7 @@ def devices_stage(jobs, settings=dev.Settings(), build=BUILD):
             linear[device][sweep.temp] = (sweep.grid(), dev.magnitudes(result, dev.LINEAR_VECTORS, device))
     dev.write_id_table(paths["id"], table)
     dev.write_linear(paths["linear"], linear)
-    dev.write_json(paths["settings"], {"generated": "by oltherm devices", **settings.to_json()})
+    write_json(paths["settings"], {"generated": "by oltherm devices", **settings.to_json()})
     return [paths["id"], paths["linear"], paths["settings"]]
 
 
@@ -272,7 +273,7 @@ def fits_stage(build=BUILD):
         "overdrive_v": dev.OVERDRIVE,
         "devices": {d: dev.device_fits(d, linear[d], table[d]) for d in dev.DEVICES},
     }
-    dev.write_json(paths["fits"], result)
+    write_json(paths["fits"], result)
     return result
 
 
@@ -290,7 +291,7 @@ def device_supply_stage(jobs, build=BUILD):
     ran = sum(entry["ngspice_runs"] for entry in found.values())
     print(f"ztc-devices: {ran} single-point DC sweeps run, the rest from the cache", file=sys.stderr)
     result = {"generated": "by oltherm ztc --devices", "devices": found}
-    dev.write_json(paths["ztc"], result)
+    write_json(paths["ztc"], result)
     return result
 
 
@@ -355,18 +356,17 @@ def cell_supply_stage(cells, jobs, build=BUILD, full=False, toml_path=sup.FOUND_
     failures = []
     if full:
         commit, date = run_name()
-        vdd, record = sup.found_supply_record(entries, commit, date)
-        found, _ = sup.found_supplies(entries)
+        record = sup.found_supply_record(entries, commit, date)
         toml_path.parent.mkdir(parents=True, exist_ok=True)
-        toml_path.write_text(sup.found_supply_toml(vdd, found, commit, date))
-        dev.write_json(json_path, record)
-        result["shared_v"] = vdd
-        print(f"ztc-cells: shared supply {vdd:.2f} V written to {toml_path} and {json_path}", file=sys.stderr)
+        toml_path.write_text(sup.found_supply_toml(record))
+        write_json(json_path, record)
+        result["shared_v"] = record["shared_v"]
+        print(f"ztc-cells: shared supply {record['shared_v']:.2f} V written to {toml_path} and {json_path}", file=sys.stderr)
     else:
         committed = sup.read_found_supply_json(json_path)
         result["committed"], failures = sup.compare_with_committed(entries, committed)
         result["shared_v"] = committed["shared_v"]
-    dev.write_json(cell_ztc_path(build), result)
+    write_json(cell_ztc_path(build), result)
     if failures:
         raise StageFailed("the sample's supplies differ from the committed ones: " + "; ".join(failures))
     return result
