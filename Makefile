@@ -27,13 +27,15 @@ $(INSTALLED): pyproject.toml
 	$(BIN)/python -m pip install -e '.[test]'
 	touch $@
 
-# the own checks, the report, signoff's verdict and the guard all run before any can fail the target
+# the own checks, the report, the direction check that reads it, signoff's verdict and the guard all
+# run before any can fail the target
 check: $(INSTALLED)
 	$(call TIMED,pytest) $(BIN)/pytest -q
 	$(BIN)/oltherm all --sample ci $(QUIET)
 	@status=0; \
-	$(BIN)/oltherm check || status=1; \
+	$(BIN)/oltherm check unseen device-supply found-supply || status=1; \
 	$(BIN)/oltherm report || status=1; \
+	$(BIN)/oltherm check direction || status=1; \
 	$(call TIMED,signoff) signoff run signoff/oltherm.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	$(BIN)/oltherm pending || status=1; \

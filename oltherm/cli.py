@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import shlex
 import sys
 from pathlib import Path
 
@@ -23,6 +24,7 @@ from oltherm.stages import (
     fits_stage,
     liberty_stage,
     sweep_stage,
+    swept_cells,
     timed,
 )
 
@@ -158,7 +160,7 @@ def cell_supply(args):
 
 def cmd_sweep(args):
     with timed("sweep"):
-        for path in sweep_stage(_cells(args), args.jobs, args.build, progress=not args.quiet):
+        for path in sweep_stage(_cells(args), args.jobs, args.build, progress=not args.quiet, extra=getattr(args, "temp", None) or ()):
             print(path)
 
 
@@ -183,15 +185,22 @@ def cmd_check(args):
 
 def cmd_report(args):
     from oltherm.provenance import run_name
-    from oltherm.report import ReportError, cell_report, device_report
+    from oltherm.report import ReportError, cell_report, device_report, publish
+    from oltherm.supply import extra_temperatures
 
     # named before the first report is written, which would make the tree look changed
     run = run_name()
+    extra = extra_temperatures(args.temp or ())
+    if extra:
+        with timed("sweep"):
+            sweep_stage(swept_cells(args.build), args.jobs, args.build, progress=not args.quiet, extra=extra, grid=False)
     with timed("report"):
         try:
-            paths = device_report(args.build, run=run) + cell_report(args.build, run=run)
+            paths = device_report(args.build, run=run) + cell_report(args.build, run=run, command=shlex.join(["oltherm", *args.argv]))
         except ReportError as error:
             raise StageFailed(str(error)) from None
+    if args.publish:
+        paths += publish(paths)
     for path in paths:
         print(path)
 
@@ -275,14 +284,18 @@ def parser():
 
     sweeps(common("devices", cmd_devices, "the Id table and the linear sweeps of both devices"))
     common("fits", cmd_fits, "thresholds, KT1, Ute and the model's supply from the device sweeps")
-    cell_choice(common("sweep", cmd_sweep, "the reference-point delay of each cell over VDD and temperature"))
+    p = cell_choice(common("sweep", cmd_sweep, "the reference-point delay of each cell over VDD and temperature"))
+    p.add_argument("--temp", type=temperature, action="append", help="C, a temperature beside the grid's; repeat for more")
     p = cell_choice(common("ztc", cmd_ztc, "the supply at which |Id| or the mean delay is equal at 25 C and 125 C"))
     group = p.add_argument_group("what to bisect (one at least)")
     group.add_argument("--devices", action="store_true", help="each device's |Id|")
     group.add_argument("--cells", action="store_true", help="each cell's mean clock-to-Q delay; with no --sample or --cell, every built cell")
     p = common("check", cmd_check, "own checks against fresh ngspice -b runs (default: all)")
-    p.add_argument("names", nargs="*", help="unseen, device-supply, found-supply")
-    common("report", cmd_report, "reports/devices.md, reports/cells.md and plots under build/reports")
+    p.add_argument("names", nargs="*", help="unseen, device-supply, found-supply, direction (after oltherm report)")
+    p = common("report", cmd_report, "devices.md, cells.md and their plots under build/reports")
+    p.add_argument("--temp", type=temperature, action="append", help="C, sweep every swept cell at this temperature too; repeat for more")
+    p.add_argument("--publish", action="store_true", help="copy the Markdown reports to reports/, where they are committed")
+    p.add_argument("--quiet", action="store_true", help="no progress bar")
     stage("cells", cmd_cells, "measure the cell tables at the fixed and found-supply corners")
     stage("liberty", cmd_liberty, "write one Liberty file a corner")
     sweeps(stage("all", cmd_all, "every built stage in order"))
@@ -307,6 +320,7 @@ def parser():
 def main(argv=None):
     top = parser()
     args = top.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     if args.command == "ztc" and not (args.devices or args.cells):
         top.error("ztc needs --devices, --cells or both")
     try:

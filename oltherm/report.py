@@ -1,4 +1,9 @@
-"""The device and cell reports: Id against VDD at each temperature as PNG, and short committed summaries."""
+"""The device and cell reports in Markdown, with their plots, under build/reports.
+
+The cell report holds the delay changes in the layout of the paper's Tables I to V, the change and
+the slowest temperature against VDD, and the delay curves. `oltherm check direction` reads it back and
+reruns what it states, so its tables are written through oltherm.markdown and its labels here.
+"""
 
 from pathlib import Path
 
@@ -11,9 +16,27 @@ from oltherm import devices as dev  # noqa: E402
 from oltherm import supply as sup  # noqa: E402
 from oltherm.bisect import change_pct  # noqa: E402
 from oltherm.files import read_json  # noqa: E402
+from oltherm.kit import extrapolated  # noqa: E402
+from oltherm.markdown import table  # noqa: E402
 from oltherm.provenance import run_name  # noqa: E402
+from oltherm.tables import GridCubic  # noqa: E402
 
 REPORTS = Path("reports")
+NOMINAL_V = 1.2
+# the supplies at which the direction check reruns the change against VDD, and the slowest temperature
+CHECKED_V = (0.90, 1.20, 1.50)
+SLOWEST_CHECKED_V = (0.90, 1.50)
+
+TITLE_NOMINAL = "Tables I and II: delay change at the nominal supply"
+TITLE_FOUND = "Tables III and IV: delay change at each cell's found supply"
+TITLE_SPREAD = "Table V: delay change at the lowest, highest and midpoint found supply"
+TITLE_CURVE = "Delay change against VDD"
+TITLE_SLOWEST = "Slowest temperature against VDD"
+TITLE_DIRECT = "Found supply by direct runs"
+ROW_SUPPLY = "supply (V)"
+ROW_DELAY = "average delay (ns)"
+ROW_CHANGE = "delay change (%)"
+SPREAD_ROWS = ("lowest found supply", "highest found supply", "midpoint, rounded to 10 mV")
 STAGES = ("oltherm devices", "oltherm fits", "oltherm ztc --devices", "oltherm check unseen", "oltherm check device-supply")
 CELL_STAGES = ("oltherm sweep", "oltherm ztc --cells", "oltherm check unseen", "oltherm check found-supply")
 
@@ -48,7 +71,7 @@ def plot_device(path, device, table, supply):
     plt.close(figure)
 
 
-def device_report(build, out=REPORTS, run=None):
+def device_report(build, out=None, run=None):
     folder = build / "devices"
     table = dev.read_id_table(folder / "id.csv")
     fits = read_json(folder / "fits.json", "oltherm fits")["devices"]
@@ -101,65 +124,257 @@ def device_report(build, out=REPORTS, run=None):
         f"The plots of Id against VDD at each temperature are {' and '.join(f'`{p.as_posix()}`' for p in pictures)}.",
         "",
     ]
+    out = out or build / "reports"
     out.mkdir(parents=True, exist_ok=True)
     path = out / "devices.md"
     path.write_text("\n".join(lines))
     return [path] + pictures
 
 
-def cell_report(build, out=REPORTS, run=None):
-    """The cell supply of each cell: its own, the shared one, and the changes there by direct runs."""
+# labels and temperatures as the cell report states them
+
+def direction_label(change):
+    """Normal for a positive change from 25 C to 125 C, reversed for a negative one."""
+    if change > 0:
+        return "normal"
+    if change < 0:
+        return "reversed"
+    return "none"
+
+
+def change_text(change):
+    return f"{change:+.2f} {direction_label(change)}"
+
+
+def temperature_text(temp):
+    """A temperature in C, flagged where the models extrapolate."""
+    return f"{temp:g} (model extrapolation)" if extrapolated(temp) else f"{temp:g}"
+
+
+def temperature_label(temp):
+    return f"{temp:g} C, model extrapolation" if extrapolated(temp) else f"{temp:g} C"
+
+
+# what the cell report is made of
+
+def mean_at(sweep, vdd, temp):
+    return float(sweep["mean_ns"][sup.SWEEP_TEMPS.index(temp)][sup.SWEEP_VDD.index(vdd)])
+
+
+def curve_changes(sweep):
+    """The change from 25 C to 125 C at each supply of the sweep."""
+    return [change_pct(mean_at(sweep, v, sup.COLD_C), mean_at(sweep, v, sup.HOT_C)) for v in sup.SWEEP_VDD]
+
+
+def interpolated_change(sweep, vdd):
+    """The change at a supply between the sweep's, cubic in VDD along the 25 C and 125 C rows."""
+    cubic = GridCubic(sup.SWEEP_TEMPS, sup.SWEEP_VDD, sweep["mean_ns"])
+    return change_pct(cubic(sup.COLD_C, vdd), cubic(sup.HOT_C, vdd))
+
+
+def slowest_temperatures(sweep, extra):
+    """The temperature of the largest mean delay at each supply of the sweep, extra temperatures included."""
+    temps = list(sup.SWEEP_TEMPS) + list(extra)
+    slowest = []
+    for v in range(len(sup.SWEEP_VDD)):
+        delays = [float(row[v]) for row in sweep["mean_ns"]] + [float(extra[t]["mean_ns"][v]) for t in extra]
+        slowest.append(sup.slowest_temperature(temps, delays))
+    return slowest
+
+
+def found_entry(ztc, name):
+    """Supply, delays at 25 C and 125 C and change of a cell's found supply from its probe, or None."""
+    entry = ztc["cells"].get(name)
+    if entry is None:
+        raise ReportError(f"build/cells/ztc.json has no entry for {name}")
+    if "no_crossing" in entry:
+        return None
+    probes = [p for p in entry.get("probes", []) if p.get("vdd_v") == entry.get("supply_v")]
+    if len(probes) != 1:
+        raise ReportError(f"build/cells/ztc.json: {name} has no probe at its found supply")
+    probe = probes[0]
+    return {
+        "supply_v": entry["supply_v"],
+        "cold_ns": probe["delay_25c"]["mean_ns"],
+        "hot_ns": probe["delay_125c"]["mean_ns"],
+        "change_pct": entry["change_pct"],
+    }
+
+
+# plots
+
+def plot_delays(path, name, sweep, extra, found):
+    figure, axis = plt.subplots(figsize=(7, 4.5))
+    temps = list(sup.SWEEP_TEMPS)
+    colours = plt.cm.coolwarm([k / (len(temps) - 1) for k in range(len(temps))])
+    for row, temp, colour in zip(sweep["mean_ns"], temps, colours):
+        axis.plot(sup.SWEEP_VDD, [1e3 * d for d in row], color=colour, label=temperature_label(temp))
+    for temp, rows in extra.items():
+        axis.plot(sup.SWEEP_VDD, [1e3 * d for d in rows["mean_ns"]], color="black", linestyle="--", label=temperature_label(temp))
+    if found:
+        axis.axvline(found["supply_v"], color="black", linestyle=":", linewidth=1, label=f"found supply {found['supply_v']:.4f} V")
+    axis.set_xlabel("VDD (V)")
+    axis.set_ylabel("average clock-to-Q delay (ps)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title(f"{name}, {sup.REFERENCE_SLEW_NS:g} ns clock slew, {1e3 * sup.REFERENCE_LOAD_PF:g} fF", fontsize=9)
+    _save(figure, path)
+
+
+def plot_changes(path, curves, founds, shared_v):
+    figure, axis = plt.subplots(figsize=(7, 4.5))
+    for name, changes in curves.items():
+        line = axis.plot(sup.SWEEP_VDD, changes, marker=".", label=name)[0]
+        if founds[name]:
+            axis.plot([founds[name]["supply_v"]], [founds[name]["change_pct"]], marker="o", color=line.get_color(), fillstyle="none")
+    axis.axhline(0, color="grey", linewidth=0.8)
+    axis.axvline(shared_v, color="black", linestyle=":", linewidth=1, label=f"shared found supply {shared_v:.2f} V")
+    axis.text(0.02, 0.96, "normal (slower when hot)", transform=axis.transAxes, fontsize=7, va="top")
+    axis.text(0.98, 0.04, "reversed (slower when cold)", transform=axis.transAxes, fontsize=7, ha="right")
+    axis.set_xlabel("VDD (V)")
+    axis.set_ylabel("delay change from 25 C to 125 C (%)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="center right")
+    axis.set_title("circles: each cell's own found supply", fontsize=9)
+    _save(figure, path)
+
+
+def _save(figure, path):
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+# the cell report
+
+def cell_report(build, out=None, run=None, command="oltherm report", found_json=sup.FOUND_SUPPLY_JSON):
+    """reports/cells.md under build/: the paper's tables, the curves against VDD and the found-supply checks."""
     found = _checked(read_json(build / "checks" / "found_supply.json", "oltherm check found-supply"), "found_supply.json")
     unseen = _checked(read_json(build / "checks" / "unseen.json", "oltherm check unseen"), "unseen.json")
     ztc = read_json(build / "cells" / "ztc.json", "oltherm ztc --cells")
+    library = sup.read_found_supply_json(found_json)
     records = {r["cell"]: r for r in found["cells"]}
     names = sorted(set(records) | set(found["no_crossing"]))
     if not names or any(name not in unseen.get("cells", {}) for name in names):
         raise ReportError("the found-supply and unseen checks do not cover the same cells")
-    nominal = {}
+    sweeps = {n: sup.read_sweep(build / "cells" / n / "vdd_temp.csv") for n in names}
+    extras = {}
     for name in names:
-        table = sup.read_sweep(build / "cells" / name / "vdd_temp.csv")
-        column = sup.SWEEP_VDD.index(1.2)
-        cold, hot = (table["mean_ns"][sup.SWEEP_TEMPS.index(t)][column] for t in (sup.COLD_C, sup.HOT_C))
-        nominal[name] = change_pct(cold, hot)
+        path = build / "cells" / name / "vdd_temp_extra.csv"
+        extras[name] = sup.read_extra_sweep(path) if path.exists() else {}
+    founds = {n: found_entry(ztc, n) for n in names}
+    curves = {n: curve_changes(sweeps[n]) for n in names}
+    out = out or build / "reports"
 
-    def own(name, key, text):
-        return text.format(records[name][key]) if name in records else "none"
+    lines = ["# Cells", "", "Generated by `oltherm report`; edit the generator, not this file."]
+    commit, date = run or run_name()
+    scope = "every built cell" if "every built cell" in str(ztc.get("generated")) else "a sample"
+    lines += [
+        f"Written by `{command}` at commit {commit} on {date}, from the build that `oltherm sweep`, "
+        f"`oltherm ztc --cells` (over {scope}), `oltherm check unseen` and "
+        f"`oltherm check found-supply` left. The supplies of Table V are the full run's in {found_json.as_posix()}, "
+        f"generated {library.get('generated', 'with no origin recorded')}.",
+        "",
+        f"The delay is the paper's average delay, the mean of the rising and falling clock-to-Q delay at 50 % of the "
+        f"swing, with a {sup.REFERENCE_SLEW_NS:g} ns clock ramp and {1e3 * sup.REFERENCE_LOAD_PF:g} fF on the output. "
+        "The change is 100 (d(125 C) - d(25 C)) / d(25 C). A positive change is labelled normal and a negative one "
+        "reversed, as in the specification.",
+        "",
+    ]
+
+    nominal = [
+        [ROW_SUPPLY, ""] + [f"{NOMINAL_V:.2f}" for _ in names],
+        [ROW_DELAY, f"{sup.COLD_C:g}"] + [f"{mean_at(sweeps[n], NOMINAL_V, sup.COLD_C):.4f}" for n in names],
+        [ROW_DELAY, f"{sup.HOT_C:g}"] + [f"{mean_at(sweeps[n], NOMINAL_V, sup.HOT_C):.4f}" for n in names],
+        [ROW_CHANGE, ""] + [change_text(curves[n][sup.SWEEP_VDD.index(NOMINAL_V)]) for n in names],
+    ]
+    lines += table(TITLE_NOMINAL, ["figure", "temp (C)"] + names, nominal)
+
+    def own(name, text):
+        return text(founds[name]) if founds[name] else "none"
+
+    at_found = [
+        [ROW_SUPPLY, ""] + [own(n, lambda f: f"{f['supply_v']:.4f}") for n in names],
+        [ROW_DELAY, f"{sup.COLD_C:g}"] + [own(n, lambda f: f"{f['cold_ns']:.4f}") for n in names],
+        [ROW_DELAY, f"{sup.HOT_C:g}"] + [own(n, lambda f: f"{f['hot_ns']:.4f}") for n in names],
+        [ROW_CHANGE, ""] + [own(n, lambda f: change_text(f["change_pct"])) for n in names],
+    ]
+    lines += table(TITLE_FOUND, ["figure", "temp (C)"] + names, at_found)
+
+    spread = []
+    for label, key, digits in zip(SPREAD_ROWS, ("lowest_v", "highest_v", "shared_v"), (4, 4, 2)):
+        vdd = library[key]
+        spread.append([label, f"{vdd:.{digits}f}"] + [change_text(interpolated_change(sweeps[n], vdd)) for n in names])
+    lines += table(TITLE_SPREAD, [ROW_CHANGE, ROW_SUPPLY] + names, spread)
+
+    lines += [
+        "The 1.20 V figures come from the sweep table (build/cells/CELL/vdd_temp.csv), and the found-supply figures from "
+        "the bisection's own runs at that supply (build/cells/ztc.json). Table V interpolates the sweep table cubically "
+        "in VDD along its 25 C and 125 C rows. A cell with no found supply between "
+        f"{sup.BRACKET[0]:.2f} V and {sup.BRACKET[1]:.2f} V shows none.",
+        "",
+    ]
+
+    lines += table(TITLE_CURVE, ["VDD (V)"] + names, [[f"{v:.2f}"] + [change_text(curves[n][k]) for n in names] for k, v in enumerate(sup.SWEEP_VDD)])
+    slowest = {n: slowest_temperatures(sweeps[n], extras[n]) for n in names}
+    lines += table(TITLE_SLOWEST, ["VDD (V)"] + names, [[f"{v:.2f}"] + [temperature_text(slowest[n][k]) for n in names] for k, v in enumerate(sup.SWEEP_VDD)])
+    temps = sorted(set(sup.SWEEP_TEMPS) | {t for n in names for t in extras[n]})
+    lines += [
+        "The slowest temperature is the one of the largest average delay among "
+        f"{', '.join(f'{t:g} C' + (' (model extrapolation)' if extrapolated(t) else '') for t in temps)}. "
+        "Where the dependence is reversed the slowest temperature can lie inside the range, so corners of independent "
+        "supply and temperature extremes do not bound the delay. A temperature outside the models' -40 C to 125 C is "
+        "model extrapolation and is flagged wherever it appears.",
+        "",
+    ]
 
     def worst(name):
         w = unseen["cells"][name]["worst"]
         return f"{w['error_pct']:+.3f} ({w['delay']}) at {w['vdd_v']:g} V, {w['temp_c']:g} C"
 
-    rows = {
-        "own found supply, by bisection (V)": lambda n: own(n, "own_v", "{:.4f}"),
-        "change there, bisection (%)": lambda n: f"{ztc['cells'][n]['change_pct']:+.3f}" if n in records else "none",
-        "change there, direct runs (%)": lambda n: own(n, "own_change_pct", "{:+.3f}"),
-        "change at the shared supply, direct runs (%)": lambda n: own(n, "shared_change_pct", "{:+.3f}"),
-        "change at 1.2 V, sweep table (%)": lambda n: f"{nominal[n]:+.2f}",
-        "worst unseen delay error (%)": worst,
-    }
-    commit, date = run or run_name()
-    lines = [
-        "# Cells",
-        "",
-        "Generated by `oltherm report`; edit the generator, not this file.",
-        f"The figures come from {', '.join(f'`{s}`' for s in CELL_STAGES)}, run at commit {commit} on {date}.",
-        "",
-        f"| figure | {' | '.join(names)} |",
-        "|---|" + "---|" * len(names),
+    def record(name, key, text):
+        return text.format(records[name][key]) if name in records else "none"
+
+    direct = [
+        ["own found supply, by bisection (V)"] + [record(n, "own_v", "{:.4f}") for n in names],
+        ["change there, bisection (%)"] + [own(n, lambda f: f"{f['change_pct']:+.3f}") for n in names],
+        ["change there, direct runs (%)"] + [record(n, "own_change_pct", "{:+.3f}") for n in names],
+        [f"change at the shared {found['shared_v']:.2f} V, direct runs (%)"] + [record(n, "shared_change_pct", "{:+.3f}") for n in names],
+        ["worst unseen delay error (%)"] + [worst(n) for n in names],
     ]
-    lines += [f"| {name} | {' | '.join(cell(n) for n in names)} |" for name, cell in rows.items()]
+    lines += table(TITLE_DIRECT, ["figure"] + names, direct)
+
+    pictures = [out / f"delay_{n}.png" for n in names] + [out / "delay_change.png"]
+    for name, picture in zip(names, pictures):
+        plot_delays(picture, name, sweeps[name], extras[name], founds[name])
+    plot_changes(pictures[-1], curves, founds, library["shared_v"])
+
     lines += [
-        "",
-        f"The delay is the mean of the rising and falling clock-to-Q delay at {sup.REFERENCE_SLEW_NS:g} ns input slew and "
-        f"{1e3 * sup.REFERENCE_LOAD_PF:g} fF, and the change is 100 (d(125 C) - d(25 C)) / d(25 C). The shared supply of "
-        f"the corners tt_ztc_25C and tt_ztc_125C is {found['shared_v']:.2f} V.",
         f"`oltherm check found-supply` ran 25 C and 125 C directly at each own supply and at the shared one and gave "
-        f"{found['verdict']}. `oltherm check unseen` held the delay tables against direct runs at the unseen points and gave "
-        f"{unseen['verdict']}. The change at 1.2 V is read from the sweep table and was not run directly.",
+        f"{found['verdict']}. `oltherm check unseen` held the delay tables against direct runs at the unseen points and "
+        f"gave {unseen['verdict']}.",
+        "`oltherm check direction` reads this file. It reruns 25 C and 125 C as fresh ngspice -b runs for every change "
+        "and average delay of Tables I to V and for the rows "
+        f"{', '.join(f'{v:.2f}' for v in CHECKED_V)} V of the change against VDD, and every table temperature at "
+        f"{' and '.join(f'{v:.2f}' for v in SLOWEST_CHECKED_V)} V for the slowest temperature. It runs after this file "
+        "is written, so its verdict is in build/checks/direction.json and not here. The other rows of the two tables "
+        "against VDD come from the sweep table alone.",
+        f"The plots are {', '.join(f'`{p.as_posix()}`' for p in pictures)}.",
         "",
     ]
     out.mkdir(parents=True, exist_ok=True)
     path = out / "cells.md"
     path.write_text("\n".join(lines))
-    return [path]
+    return [path] + pictures
+
+
+def publish(paths, folder=REPORTS):
+    """Copy the Markdown reports into the committed reports folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    copied = []
+    for path in paths:
+        if path.suffix == ".md":
+            copied.append(folder / path.name)
+            copied[-1].write_text(path.read_text())
+    return copied

@@ -16,7 +16,7 @@ from oltherm import devices as dev
 from oltherm import supply as sup
 from oltherm.cells import CELLS
 from oltherm.files import write_json
-from oltherm.kit import delay_index, kit_from_env, lef_area, liberty_header
+from oltherm.kit import delay_index, extrapolated, kit_from_env, lef_area, liberty_header
 from oltherm.liberty import write_library
 from oltherm.measure import FIXED_SLEW_NS, Point
 from oltherm.provenance import run_name
@@ -305,14 +305,41 @@ def cell_ztc_path(build):
     return build / "cells" / "ztc.json"
 
 
-def sweep_stage(cells, jobs, build=BUILD, progress=True):
-    """The reference-point delay of each cell over the sweep's supplies and temperatures."""
+def swept_cells(build):
+    """The cells with a sweep table under build/cells; none, or a cell with no entry, is an error."""
+    cells = sorted(p.parent.name for p in (build / "cells").glob("*/vdd_temp.csv"))
+    if not cells:
+        raise StageFailed(f"no sweep table under {build / 'cells'}; run oltherm sweep first")
+    unknown = [name for name in cells if name not in CELLS]
+    if unknown:
+        raise StageFailed(f"sweep tables of cells with no entry: {', '.join(unknown)}")
+    return cells
+
+
+def extra_sweep_path(build, cell):
+    return build / "cells" / cell / "vdd_temp_extra.csv"
+
+
+def sweep_stage(cells, jobs, build=BUILD, progress=True, extra=(), grid=True):
+    """The reference-point delay of each cell over the sweep's supplies and temperatures.
+
+    Temperatures off the grid go to a file of their own, which the interpolation never reads. A run
+    of the grid without them removes that file, so that no earlier run's rows stay behind.
+    """
+    extra = sup.extra_temperatures(extra)
+    temps = (sup.SWEEP_TEMPS if grid else ()) + extra
+    if not temps:
+        raise StageFailed("no temperature to sweep")
+    for temp in extra:
+        note = extrapolated(temp)
+        if note:
+            print(f"sweep: {note}", file=sys.stderr)
     cache = (build / "cache").resolve()
     work = [
         ((name, bench.name, temp), sup.sweep_job, (bench, temp, str(cache)))
         for name in cells
         for bench in CELLS[name].reference_arc().benches
-        for temp in sup.SWEEP_TEMPS
+        for temp in temps
     ]
     with Pool(jobs, build / "runs") as pool:
         results, failures = run_jobs(pool, work, "sweep", progress)
@@ -324,9 +351,16 @@ def sweep_stage(cells, jobs, build=BUILD, progress=True):
     for name in cells:
         by_bench = {(bench, temp): points for (cell, bench, temp), points in results.items() if cell == name}
         ran += sum(sup.uncached_runs(points) for points in by_bench.values())
-        path = sweep_path(build, name)
-        sup.write_sweep(path, sup.sweep_table(CELLS[name], by_bench))
-        written.append(path)
+        if grid:
+            path = sweep_path(build, name)
+            sup.write_sweep(path, sup.sweep_table(CELLS[name], by_bench))
+            written.append(path)
+        path = extra_sweep_path(build, name)
+        if extra:
+            sup.write_sweep(path, sup.sweep_table(CELLS[name], by_bench, extra))
+            written.append(path)
+        elif path.exists():
+            path.unlink()
     print(f"sweep: {ran} transients run, the rest from the cache", file=sys.stderr)
     return written
 

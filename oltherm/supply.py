@@ -69,10 +69,10 @@ def sweep_job(bench, temp, cache_dir):
     return measure_points(bench, [reference_point(v, temp) for v in SWEEP_VDD], cache_dir)
 
 
-def sweep_table(cell, results):
+def sweep_table(cell, results, temps=SWEEP_TEMPS):
     """Rows of the VDD and temperature table from the jobs' results, keyed (bench name, temp)."""
     rows = []
-    for temp in SWEEP_TEMPS:
+    for temp in temps:
         per_bench = [results[(bench.name, temp)] for bench in cell.reference_arc().benches]
         for k, vdd in enumerate(SWEEP_VDD):
             rows.append({"vdd_v": vdd, "temp_c": temp, **slowest_edges([points[k] for points in per_bench])})
@@ -102,6 +102,46 @@ def read_sweep(path):
     if missing:
         raise CellDataError(f"{path} lacks {missing} points of the grid")
     return table
+
+
+def extra_temperatures(temps):
+    """The asked temperatures that are not on the sweep's grid, each once, in order."""
+    return tuple(sorted({float(t) for t in temps if grid_index(SWEEP_TEMPS, t) is None}))
+
+
+def read_extra_sweep(path):
+    """The rise, fall and mean delay at each temperature off the grid, as arrays over the sweep's VDD.
+
+    These rows come from `--temp` on the sweep or the report. They are never part of the grid that is
+    interpolated, and every supply of the sweep must be present at each of their temperatures.
+    """
+    rows = {}
+    for number, _, (vdd, temp, rise, fall, mean) in read_rows(path, SWEEP_COLUMNS, "oltherm sweep --temp", CellDataError):
+        v = grid_index(SWEEP_VDD, vdd)
+        if v is None or grid_index(SWEEP_TEMPS, temp) is not None:
+            raise CellDataError(f"{path} line {number}: {vdd} V, {temp} C is not an extra temperature at a sweep supply")
+        if not all(x > 0 for x in (rise, fall, mean)) or abs(mean - (rise + fall) / 2) > 1e-9 * mean:
+            raise CellDataError(f"{path} line {number}: the delays are not positive, or the mean is not theirs")
+        table = rows.setdefault(temp, {q: np.full(len(SWEEP_VDD), np.nan) for q in SWEEP_COLUMNS[2:]})
+        if not np.isnan(table["mean_ns"][v]):
+            raise CellDataError(f"{path} line {number}: {vdd} V, {temp} C is given twice")
+        for name, value in zip(SWEEP_COLUMNS[2:], (rise, fall, mean)):
+            table[name][v] = value
+    if not rows:
+        raise CellDataError(f"{path} holds no rows")
+    for temp, table in rows.items():
+        if np.isnan(table["mean_ns"]).any():
+            raise CellDataError(f"{path} lacks supplies of the sweep at {temp:g} C")
+    return dict(sorted(rows.items()))
+
+
+def slowest_temperature(temps, delays):
+    """The temperature of the largest delay; of equal delays, the first temperature given."""
+    if not temps or len(temps) != len(delays):
+        raise CellDataError(f"{len(temps)} temperatures and {len(delays)} delays")
+    if not all(isinstance(d, (int, float)) and math.isfinite(d) for d in delays):
+        raise CellDataError(f"a delay is not a finite number: {list(delays)}")
+    return temps[max(range(len(temps)), key=lambda k: (delays[k], -k))]
 
 
 # the cell supply by bisection

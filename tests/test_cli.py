@@ -39,7 +39,10 @@ def test_bad_value_is_refused_in_one_line_with_exit_2(capsys, changed, says):
     assert err.count("\n") == 1 and says in err
 
 
-@pytest.mark.parametrize("argv", [["ztc"], ["sweep", "--jobs", "0"], ["devices", "--reltol", "-1e-3"]])
+@pytest.mark.parametrize(
+    "argv",
+    [["ztc"], ["sweep", "--jobs", "0"], ["devices", "--reltol", "-1e-3"], ["report", "--temp", "hot"], ["sweep", "--temp", "inf"]],
+)
 def test_other_bad_command_lines_are_refused_in_one_line(capsys, argv):
     with pytest.raises(SystemExit) as stop:
         cli.main(argv)
@@ -96,3 +99,9 @@ def test_job_that_fails_its_measurement_names_its_deck_in_one_line(pool, tmp_pat
 def test_a_run_is_full_by_its_command_line_not_by_its_cells(argv, full):
     # the CI sample holds every built cell, and must still be a sample run
     assert cli._full(cli.parser().parse_args(argv)) is full
+
+
+def test_report_with_an_extra_temperature_on_an_empty_build_fails_in_one_line(capsys, tmp_path):
+    assert cli.main(["report", "--temp", "150", "--build", str(tmp_path)]) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and "no sweep table" in err

@@ -9,7 +9,7 @@ FAULTS = tomllib.loads((ROOT / "signoff" / "oltherm.toml").read_text()).get("fau
 
 
 def test_every_fault_of_the_configuration_has_its_patch():
-    assert {f["name"] for f in FAULTS} >= {"pmos_threshold_slope_sign", "drop_temperature", "bisection_wrong_end"}
+    assert {f["name"] for f in FAULTS} >= {"pmos_threshold_slope_sign", "drop_temperature", "bisection_wrong_end", "swap_direction"}
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=[f["name"] for f in FAULTS])
