@@ -5,8 +5,8 @@ The design review of the first plan found most of the faults below (the first tw
 the plan was drafted, and the last one after the review), and the plan was fixed for each of them.
 This table follows each fix into the repository. It names the test or run that covers a finding
 whose part is built, and the row of ``signoff/pending`` for a part that is not built yet. Later
-tables hold the findings made while the cells and the devices were built, and the cases of the
-second review (issue 5).
+tables hold the findings made while the cells, the devices, the cell supply and the report were
+built, and the cases of the second review (issue 5).
 
 First review
 ------------
@@ -359,6 +359,78 @@ what we found while building it, numbered C1 on.
        settle check before every edge guards it.
      - ``oltherm check unseen`` and ``oltherm check found-supply`` in every CI run, and the settle run
        below.
+
+Direction and report
+--------------------
+
+The report issue added the paper-layout tables, the change and slowest temperature against VDD, the
+plots, extra temperatures by ``--temp`` and the direction check that reads the report back. Plan row
+23 is built here. The second table holds what we found while building it, numbered R1 on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - plan row
+     - case
+     - covered by
+   * - 23
+     - A flat band around zero flips labels on differences that the 0.2-point test accepts.
+     - Labels follow the sign alone. ``oltherm check direction`` compares them only where the direct
+       change lies more than 0.2 points from zero, and ``tests/test_direction.py`` has direct
+       changes of 0.19 and 0.21 points either side of zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - If the check took its labels from the report's own rule, a swapped rule would label the
+       report and the reference alike, and the check would pass.
+     - high
+     - The check labels each direct change by a rule of its own, and reads the report's labels
+       only as text.
+     - ``signoff run``, faults check, ``swap_direction``.
+   * - R2
+     - ``oltherm report`` rewrote the committed ``reports/cells.md`` in every ``make check``, and a
+       check run on a clean clone before the report would have read the committed file of an
+       earlier run.
+     - medium
+     - The report is written under ``build/reports/`` and copied to ``reports/`` only with
+       ``--publish``. ``make check`` writes the report before ``oltherm check direction``, and the
+       check reads only ``build/reports/cells.md``, so a clean clone has none to read.
+     - ``tests/test_direction.py``, the missing report case, and every CI run.
+   * - R3
+     - Every stated change lies above its direct run, by 0.03 to 0.09 points in the CI run at fb935b8,
+       because the tables take the session's time step and the direct runs half of it (row C5).
+       The 0.2-point bound keeps about twice that margin.
+     - low
+     - None. The bias is the time step's and is the same for every cell, and the check would catch
+       a growth past 0.2 points.
+     - ``oltherm check direction`` in every CI run (``build/checks/direction.json``).
+   * - R4
+     - Near the found supply the mean delay is U-shaped in temperature. At 1.20 V sg13g2_dfrbp_1 is
+       slowest at -40 C by 0.07 ps over 125 C, and its rising edge gets faster with temperature
+       while its falling edge gets slower. The slowest temperature there is decided by less than
+       the time step's error.
+     - low
+     - The report confirms the slowest temperature only at 0.90 V and 1.50 V, as the check does,
+       and says that the other rows come from the sweep alone. Near the crossing every temperature
+       lies within about 0.3 % of the slowest.
+     - The delay plots under ``build/reports/`` and the sweep table.
+   * - R5
+     - Table V takes its supplies from the full run's ``reports/found_supply.json``, while Tables
+       III and IV give this run's own supply, so a sample run may show the same cell 2 mV apart in
+       the two tables.
+     - low
+     - None. Table V belongs to the written library, whose shared supply the full run fixed, and
+       the sample's 2 mV comparison bounds the gap.
+     - The sample run's 2 mV comparison in every CI run.
 
 Settle run
 ----------

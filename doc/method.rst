@@ -364,3 +364,41 @@ direct runs take half the session's time step. With the same step they agreed wi
 0.035 %, so most of the unseen error is the step's, which lengthens the fall delay by up to about
 0.3 % (0.96 ps at 0.875 V, 115 C). The same step moves a change by up to 0.1 percentage points, which is why
 the direct change at each own supply is not exactly the bisection's.
+
+Direction and report
+~~~~~~~~~~~~~~~~~~~~
+
+``oltherm report`` writes the cell report under ``build/reports/``. Its first three tables follow
+the layout of the paper's tables, with one column for each cell. The first (Tables I and II) gives
+the average delay at 25 C and 125 C and the change at 1.20 V from the sweep table. The second (Tables
+III and IV) gives the same at each cell's own found supply, from the bisection's runs at that
+supply. The third (Table V) gives each cell's change at the lowest, the highest and the midpoint
+found supply of the full run, interpolated cubically in VDD along the sweep's 25 C and 125 C rows.
+Two more tables give the change and the slowest temperature at every supply of the sweep. Each
+change carries the specification's label, normal for a positive change and reversed for a negative
+one. The plots show the mean delay against VDD at each temperature for each cell, and the change of
+all cells against VDD with their own and the shared found supply marked.
+
+The slowest temperature is the one with the largest mean delay among the sweep's temperatures,
+interior ones included, and any that ``--temp`` added. With a reversed dependence a cold die is the
+slow one, so a corner set that pairs the lowest supply with the highest temperature does not bound
+the delay. Near the crossing the delay is U-shaped in temperature. In the run at fb935b8,
+sg13g2_dfrbp_1 at 1.20 V was fastest at 25 C and slowest at -40 C, only 0.07 ps ahead of 125 C,
+because its rising edge gets faster with temperature while its falling edge gets slower.
+
+``oltherm check direction`` reads the report's tables back. For every change and average delay of
+the three paper tables, for the rows 0.90, 1.20 and 1.50 V of the change against VDD, and for the
+slowest temperature at 0.90 V and 1.50 V, it runs the cell at the stated supply in fresh
+``ngspice -b`` decks with their own ``.temp`` lines and half the session's time step. It fails when
+a stated change lies more than 0.2 percentage points from the direct one, or when the labels differ
+where the direct change lies more than 0.2 points from zero. Nearer zero the time step alone can
+flip the sign, so there only the value is compared. An average delay must agree within 5 % or 2 ps,
+and the slowest temperature must be the one of the largest direct delay. The check labels the direct
+change by its own rule, so that a wrong label in the report cannot reach its reference, and a
+report that it cannot read, or a table, row or entry that is missing, fails it.
+
+In the CI run of a clean clone at fb935b8 (``make check``, whose ``oltherm check direction`` made 48
+``ngspice -b`` runs) every stated change lay 0.03 to 0.09 points above its direct run, which is the
+time step's bias again, and the stated average delays lay at most 0.24 % from theirs. The farthest were sg13g2_dlhq_1 at its own supply (+0.00 % in Table V
+against -0.09 % direct) and sg13g2_dfrbp_1 at 0.90 V (-9.52 % against -9.60 %). Both cells were
+slowest at -40 C at 0.90 V and at 125 C at 1.50 V, by the sweep and by the direct runs.

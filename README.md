@@ -14,7 +14,7 @@ make check
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` with `python3 -m venv`, installs the package with its test extras (`pip install -e '.[test]'`), then runs the main job `oltherm all`: the device stages, the cell supply of every built cell (which rewrites the generated `signoff/found_supply.toml` and `reports/found_supply.json`), and every built cell at every fixed and found-supply corner, written to `build/lib/oltherm_CORNER.lib` |
-| `make check` | the test command: `pytest -q`, `oltherm all --sample ci` (at the committed found supply), `oltherm check`, `oltherm report`, `signoff run signoff/oltherm.toml`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
+| `make check` | the test command: `pytest -q`, `oltherm all --sample ci` (at the committed found supply), `oltherm check unseen device-supply found-supply`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm.toml`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
 
 The package needs Python 3.11 or newer. Give another interpreter with `make PYTHON=...`. pip keeps its cache in `build/pip-cache` rather than under HOME.
 
@@ -41,7 +41,7 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | tool | source |
 |---|---|
 | ngspice 45 with libngspice | the machine image, loaded through ctypes |
-| Python 3.11 or newer | Debian's `python3` package. The test suite has passed with Python 3.11.2 and 3.13.5, and CI runs Debian 13's 3.13 |
+| Python 3.11 or newer | Debian's `python3` package. The test suite has passed with Python 3.11.2, 3.11.7 and 3.13.5, and CI runs Debian 13's 3.13 |
 | numpy, scipy, Jinja2, tqdm, matplotlib, pytest | PyPI, through `pip install -e '.[test]'` |
 | OpenSTA and Yosys | through `signoff` |
 
@@ -52,18 +52,22 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | device sweeps | `oltherm devices` | `devices/id.csv`, `devices/linear.csv`, `devices/sweeps.json` | yes |
 | threshold and mobility fits | `oltherm fits` | `devices/fits.json` | yes |
 | device supply | `oltherm ztc --devices` | `devices/ztc.json` | yes |
-| supply and temperature tables | `oltherm sweep` | `cells/CELL/vdd_temp.csv` | yes |
+| supply and temperature tables | `oltherm sweep` | `cells/CELL/vdd_temp.csv`, and with `--temp` `cells/CELL/vdd_temp_extra.csv` | yes |
 | cell supply | `oltherm ztc --cells` | `cells/ztc.json`; a run over every built cell also the committed `signoff/found_supply.toml` and `reports/found_supply.json` | yes |
 | cell tables | `oltherm cells` | `cells/CELL/CORNER.json` | sg13g2_dfrbp_1 and sg13g2_dlhq_1, six fixed and two found-supply corners |
 | Liberty | `oltherm liberty` | `lib/oltherm_CORNER.lib` | the same cells and corners |
-| own checks | `oltherm check` | `checks/*.json` | `unseen`, `device-supply` and `found-supply` |
-| reports | `oltherm report` | `reports/*.png`, and the committed `reports/devices.md` and `reports/cells.md` | the device report and the cell supplies |
+| own checks | `oltherm check` | `checks/*.json` | `unseen`, `device-supply`, `found-supply` and `direction` |
+| reports | `oltherm report` | `reports/devices.md`, `reports/cells.md` and their PNG plots; `--publish` copies the Markdown to the committed `reports/` | all but the error histograms for each arc |
 
 `oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, ztc --cells, cells, liberty). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm ztc` takes `--devices`, `--cells` or both.
 
 The found supply is shared by the whole library. A run of `oltherm ztc --cells` (or `oltherm all`) with no `--sample` or `--cell` bisects every built cell, takes the midpoint of the lowest and highest own supply, rounded to 10 mV, and rewrites `signoff/found_supply.toml` (the corners tt_ztc_25C and tt_ztc_125C, which `signoff/oltherm.toml` includes) and `reports/found_supply.json` (each cell's own supply). Commit both after such a run. A sample run characterises its cells at the committed supply and fails when a cell's own supply lies more than 2 mV from the committed one.
 
-`oltherm check` runs every own check, or those named (`unseen`, `device-supply`, `found-supply`), each against fresh `ngspice -b` runs, and fails on a miss. `oltherm report` rewrites the committed `reports/devices.md` and `reports/cells.md` from the stages and checks, so commit them after a change that moves their figures. `oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The direction check, the paper's tables, the constraint arcs and the other four cells are not built yet, and each has its row in `signoff/pending`.
+`oltherm check` runs every own check, or those named (`unseen`, `device-supply`, `found-supply`, `direction`), each against fresh `ngspice -b` runs, and fails on a miss. The direction check reads `build/reports/cells.md`, so it runs after `oltherm report`.
+
+`oltherm report` writes `build/reports/devices.md` and `build/reports/cells.md` with their plots. The cell report gives the delay change from 25 C to 125 C at 1.20 V, at each cell's found supply and at the lowest, highest and midpoint found supply, in the layout of the paper's Tables I to V, each change labelled normal or reversed, and the change and the slowest temperature at every supply of the sweep. `oltherm report --publish` copies the Markdown into `reports/`, which is committed after a change that moves its figures. `oltherm sweep --temp T` and `oltherm report --temp T` add a temperature off the grid (a report sweeps every swept cell there first). Outside -40 C to 125 C it is flagged as model extrapolation in every table and plot that holds it, and it never enters the interpolated grid.
+
+`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint arcs, the error histograms and the other four cells are not built yet, and each has its row in `signoff/pending`.
 
 ## Layout
 
@@ -73,7 +77,7 @@ The found supply is shared by the whole library. A run of `oltherm ztc --cells` 
 | `oltherm/decks/` | SPICE deck templates (Jinja2) |
 | `tests/` | unit tests, with `cases/` (decks we wrote) and `faults/` (the planted faults' patches) |
 | `signoff/` | `oltherm.toml` (CI sample and planted faults), the locked `oltherm.limits.toml`, the generated `found_supply.toml`, `pending` |
-| `reports/` | `devices.md` and `cells.md`, generated by `oltherm report`, and `found_supply.json`, generated by a full `oltherm ztc --cells`, all committed |
+| `reports/` | `devices.md` and `cells.md`, generated by `oltherm report --publish`, and `found_supply.json`, generated by a full `oltherm ztc --cells`, all committed |
 | `doc/` | the specification (locked copy), the method note, the design review |
 | `.ci/run` | the CI entry |
 | `build/` | everything generated: run folders, cache, device sweeps and fits, cell tables, Liberty, check results, plots, signoff's reports (not committed) |
