@@ -209,8 +209,10 @@ def plot_delays(path, name, sweep, extra, found):
     colours = plt.cm.coolwarm([k / (len(temps) - 1) for k in range(len(temps))])
     for row, temp, colour in zip(sweep["mean_ns"], temps, colours):
         axis.plot(sup.SWEEP_VDD, [1e3 * d for d in row], color=colour, label=temperature_label(temp))
+    # off the grid: dashed, dark blue below the grid's temperatures and dark red above them
     for temp, rows in extra.items():
-        axis.plot(sup.SWEEP_VDD, [1e3 * d for d in rows["mean_ns"]], color="black", linestyle="--", label=temperature_label(temp))
+        colour = "navy" if temp < temps[0] else "darkred" if temp > temps[-1] else "black"
+        axis.plot(sup.SWEEP_VDD, [1e3 * d for d in rows["mean_ns"]], color=colour, linestyle="--", label=temperature_label(temp))
     if found:
         axis.axvline(found["supply_v"], color="black", linestyle=":", linewidth=1, label=f"found supply {found['supply_v']:.4f} V")
     axis.set_xlabel("VDD (V)")
