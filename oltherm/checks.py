@@ -227,7 +227,7 @@ def unseen_delays(build, jobs):
     tables = {}
     for name in cells:
         try:
-            tables[name] = sup.read_sweep(build / "cells" / name / "vdd_temp.csv")
+            tables[name] = sup.read_sweep(sup.sweep_path(build, name))
         except sup.CellDataError as error:
             raise CheckFailed(str(error)) from None
     runs = _folder(build / "checks" / "runs", "unseen_delay")
@@ -559,6 +559,11 @@ def _rows_by(rows, width, title):
     return keyed
 
 
+def _stated_change(title, name, vdd, text):
+    found = _match(CHANGE_TEXT, text, f"the change of {name}")
+    return {"table": title, "cell": name, "vdd_v": vdd, "stated_pct": float(found[1]), "stated_label": found[2]}
+
+
 def report_statements(text):
     """The changes with their labels, the average delays and the slowest temperatures that the cell report states.
 
@@ -593,8 +598,7 @@ def report_statements(text):
             if title == rep.TITLE_FOUND and words == ["none"] * 4:
                 continue
             vdd, cold_ns, hot_ns = (float(_match(DECIMAL_TEXT, w, f"a number of {name}").group()) for w in words[:3])
-            found = _match(CHANGE_TEXT, words[3], f"the change of {name}")
-            changes.append({"table": title, "cell": name, "vdd_v": vdd, "stated_pct": float(found[1]), "stated_label": found[2]})
+            changes.append(_stated_change(title, name, vdd, words[3]))
             for temp, value in ((sup.COLD_C, cold_ns), (sup.HOT_C, hot_ns)):
                 delays.append({"table": title, "cell": name, "vdd_v": vdd, "temp_c": temp, "stated_ns": value})
 
@@ -604,9 +608,7 @@ def report_statements(text):
     for name_of_row in rep.SPREAD_ROWS:
         words = row(keyed, (name_of_row,), rep.TITLE_SPREAD)
         vdd = float(_match(DECIMAL_TEXT, words[1], f"the supply of {name_of_row}").group())
-        for name, text in zip(names, words[2:]):
-            found = _match(CHANGE_TEXT, text, f"the change of {name}")
-            changes.append({"table": rep.TITLE_SPREAD, "cell": name, "vdd_v": vdd, "stated_pct": float(found[1]), "stated_label": found[2]})
+        changes += [_stated_change(rep.TITLE_SPREAD, name, vdd, text) for name, text in zip(names, words[2:])]
 
     for title, supplies in ((rep.TITLE_CURVE, rep.CHECKED_V), (rep.TITLE_SLOWEST, rep.SLOWEST_CHECKED_V)):
         header, rows = get(title)
@@ -616,8 +618,7 @@ def report_statements(text):
             words = row(keyed, (f"{vdd:.2f}",), title)
             for name, text in zip(names, words[1:]):
                 if title == rep.TITLE_CURVE:
-                    found = _match(CHANGE_TEXT, text, f"the change of {name}")
-                    changes.append({"table": title, "cell": name, "vdd_v": vdd, "stated_pct": float(found[1]), "stated_label": found[2]})
+                    changes.append(_stated_change(title, name, vdd, text))
                 else:
                     found = _match(TEMPERATURE_TEXT, text, f"the slowest temperature of {name}")
                     slowest.append({"cell": name, "vdd_v": vdd, "stated_c": float(found[1])})
@@ -626,7 +627,8 @@ def report_statements(text):
 
 def direct_mean(direct, key):
     """The direct mean delay of (cell, temp, vdd); a missing or unusable result fails."""
-    value = direct.get(key, {}).get("mean_ns") if isinstance(direct.get(key), dict) else None
+    entry = direct.get(key)
+    value = entry.get("mean_ns") if isinstance(entry, dict) else None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
         raise CheckFailed(f"no usable direct delay of {key[0]} at {key[1]:g} C, {key[2]:.4f} V: {direct.get(key)!r}")
     return float(value)
@@ -686,9 +688,8 @@ def direction_check(build, jobs, report=None):
     changes, delays, slowest = report_statements(path.read_text())
     temps = {}
     for name in {s["cell"] for s in slowest}:
-        extra = build / "cells" / name / "vdd_temp_extra.csv"
         try:
-            temps[name] = tuple(sup.SWEEP_TEMPS) + (tuple(sup.read_extra_sweep(extra)) if extra.exists() else ())
+            temps[name] = tuple(sup.SWEEP_TEMPS) + tuple(sup.read_extras(build, name))
         except sup.CellDataError as error:
             raise CheckFailed(str(error)) from None
 

@@ -260,11 +260,8 @@ def cell_report(build, out=None, run=None, command="oltherm report", found_json=
     names = sorted(set(records) | set(found["no_crossing"]))
     if not names or any(name not in unseen.get("cells", {}) for name in names):
         raise ReportError("the found-supply and unseen checks do not cover the same cells")
-    sweeps = {n: sup.read_sweep(build / "cells" / n / "vdd_temp.csv") for n in names}
-    extras = {}
-    for name in names:
-        path = build / "cells" / name / "vdd_temp_extra.csv"
-        extras[name] = sup.read_extra_sweep(path) if path.exists() else {}
+    sweeps = {n: sup.read_sweep(sup.sweep_path(build, n)) for n in names}
+    extras = {n: sup.read_extras(build, n) for n in names}
     founds = {n: found_entry(ztc, n) for n in names}
     curves = {n: curve_changes(sweeps[n]) for n in names}
     out = out or build / "reports"

@@ -297,10 +297,6 @@ def device_supply_stage(jobs, build=BUILD):
 
 # the cell supply
 
-def sweep_path(build, cell):
-    return build / "cells" / cell / "vdd_temp.csv"
-
-
 def cell_ztc_path(build):
     return build / "cells" / "ztc.json"
 
@@ -314,10 +310,6 @@ def swept_cells(build):
     if unknown:
         raise StageFailed(f"sweep tables of cells with no entry: {', '.join(unknown)}")
     return cells
-
-
-def extra_sweep_path(build, cell):
-    return build / "cells" / cell / "vdd_temp_extra.csv"
 
 
 def sweep_stage(cells, jobs, build=BUILD, progress=True, extra=(), grid=True):
@@ -352,10 +344,10 @@ def sweep_stage(cells, jobs, build=BUILD, progress=True, extra=(), grid=True):
         by_bench = {(bench, temp): points for (cell, bench, temp), points in results.items() if cell == name}
         ran += sum(sup.uncached_runs(points) for points in by_bench.values())
         if grid:
-            path = sweep_path(build, name)
+            path = sup.sweep_path(build, name)
             sup.write_sweep(path, sup.sweep_table(CELLS[name], by_bench))
             written.append(path)
-        path = extra_sweep_path(build, name)
+        path = sup.extra_sweep_path(build, name)
         if extra:
             sup.write_sweep(path, sup.sweep_table(CELLS[name], by_bench, extra))
             written.append(path)

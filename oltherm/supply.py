@@ -79,6 +79,14 @@ def sweep_table(cell, results, temps=SWEEP_TEMPS):
     return rows
 
 
+def sweep_path(build, cell):
+    return Path(build) / "cells" / cell / "vdd_temp.csv"
+
+
+def extra_sweep_path(build, cell):
+    return Path(build) / "cells" / cell / "vdd_temp_extra.csv"
+
+
 def write_sweep(path, rows):
     write_rows(path, SWEEP_COLUMNS, ([f"{row[c]:.10g}" for c in SWEEP_COLUMNS] for row in rows))
 
@@ -133,6 +141,12 @@ def read_extra_sweep(path):
         if np.isnan(table["mean_ns"]).any():
             raise CellDataError(f"{path} lacks supplies of the sweep at {temp:g} C")
     return dict(sorted(rows.items()))
+
+
+def read_extras(build, cell):
+    """A cell's rows at the extra temperatures, or none where no sweep asked for any."""
+    path = extra_sweep_path(build, cell)
+    return read_extra_sweep(path) if path.exists() else {}
 
 
 def slowest_temperature(temps, delays):
