@@ -265,7 +265,7 @@ def unseen_delays(build, jobs):
 # direct runs of the cells
 
 def direct_delays(bench, point, folder, kit, header):
-    """Rise and fall delay in ns of a delay bench at one point from a fresh ngspice -b deck.
+    """Delay in ns of each measured output edge of a delay bench at one point, from a fresh ngspice -b deck.
 
     The deck carries its own .temp line and meas lines, and half the session's time step. The output
     must sit at the other rail before each measured edge; if it does not, the gaps are doubled, at
@@ -273,6 +273,7 @@ def direct_delays(bench, point, folder, kit, header):
     """
     th = thresholds(header)
     output, related = bench.output.lower(), bench.related.lower()
+    edges = [out_dir for _, out_dir in bench.measured]
     for doublings in range(MAX_DOUBLINGS + 1):
         starts, stop = schedule(bench, point, header, doublings)
         meas = []
@@ -289,12 +290,13 @@ def direct_delays(bench, point, folder, kit, header):
             step=DIRECT_STEP * time_step(point), stop=stop, meas=meas,
         )
         values = batch_run(deck, folder / f"{bench.name}_d{doublings}", kit)
-        missing = [name for name in ("before_rise", "before_fall", "delay_rise", "delay_fall") if name not in values]
+        missing = [f"{kind}_{edge}" for edge in edges for kind in ("before", "delay") if f"{kind}_{edge}" not in values]
         if missing:
             raise CheckFailed(f"{folder}: ngspice printed no {', '.join(missing)}")
-        at_rail = settled(values["before_rise"], point.vdd) == 0 and settled(values["before_fall"], point.vdd) == 1
+        # a rising output leaves the low rail, a falling one the high rail
+        at_rail = all(settled(values[f"before_{edge}"], point.vdd) == (0 if edge == "rise" else 1) for edge in edges)
         if at_rail:
-            delays = {edge: values[f"delay_{edge}"] / NS for edge in ("rise", "fall")}
+            delays = {edge: values[f"delay_{edge}"] / NS for edge in edges}
             if not all(value > 0 for value in delays.values()):
                 raise CheckFailed(f"{folder}: a delay of {bench.name} is not positive: {delays}")
             return delays

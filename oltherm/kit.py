@@ -158,21 +158,55 @@ def liberty_header(path):
     return header
 
 
+def _template_index(text, path, template):
+    match = re.search(rf"lu_table_template\s*\(\s*{re.escape(template)}\s*\)\s*\{{(.*?)\}}", text, flags=re.S)
+    if not match:
+        raise KitError(f"{path}: no lu_table_template {template}")
+    return match.group(1)
+
+
+def _index_pair(group, path, where, fallback=None):
+    index = []
+    for n in (1, 2):
+        found = re.search(rf'index_{n}\s*\(\s*"([^"]+)"\s*\)', group)
+        if not found and fallback is not None:
+            index.append(fallback[n - 1])
+            continue
+        if not found:
+            raise KitError(f"{path}: {where} has no index_{n}")
+        try:
+            index.append(tuple(float(v) for v in found.group(1).split(",")))
+        except ValueError:
+            raise KitError(f"{path}: {where} has an index_{n} that is not a list of numbers") from None
+    return tuple(index)
+
+
 @cache
 def delay_index(path):
     """Slew and load index of the kit's 7 by 7 delay template, in ns and pF."""
     text = _read(path)
-    match = re.search(rf"lu_table_template\s*\(\s*{DELAY_TEMPLATE}\s*\)\s*\{{(.*?)\}}", text, flags=re.S)
-    if not match:
-        raise KitError(f"{path}: no lu_table_template {DELAY_TEMPLATE}")
-    group = match.group(1)
-    index = []
-    for n in (1, 2):
-        found = re.search(rf'index_{n}\s*\(\s*"([^"]+)"\s*\)', group)
-        if not found:
-            raise KitError(f"{path}: {DELAY_TEMPLATE} has no index_{n}")
-        index.append(tuple(float(v) for v in found.group(1).split(",")))
-    return tuple(index)
+    return _index_pair(_template_index(text, path, DELAY_TEMPLATE), path, DELAY_TEMPLATE)
+
+
+@cache
+def cell_delay_index(path, cell):
+    """Slew and load index of a cell's delay tables in the kit's Liberty, in ns and pF.
+
+    A cell of a stronger drive gives its own load index inside each table, in place of the
+    template's; the first cell_rise table of the cell is read, and no value of it.
+    """
+    text = re.sub(r"/\*.*?\*/", "", _read(path), flags=re.S)
+    start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, flags=re.M)
+    if not start:
+        raise KitError(f"{path}: no cell {cell}")
+    following = re.search(r"^\s*cell\s*\(", text[start.end():], flags=re.M)
+    body = text[start.end(): start.end() + following.start()] if following else text[start.end():]
+    table = re.search(r'\bcell_rise\s*\(\s*"?(\w+)"?\s*\)\s*\{(.*?)\bvalues\b', body, flags=re.S)
+    if not table:
+        raise KitError(f"{path}: cell {cell} has no cell_rise table")
+    template = table.group(1)
+    default = _index_pair(_template_index(text, path, template), path, template)
+    return _index_pair(table.group(2), path, f"cell {cell}", fallback=default)
 
 
 @cache

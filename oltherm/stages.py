@@ -16,12 +16,12 @@ from oltherm import devices as dev
 from oltherm import supply as sup
 from oltherm.cells import CELLS
 from oltherm.files import write_json
-from oltherm.kit import delay_index, extrapolated, kit_from_env, lef_area, liberty_header
+from oltherm.kit import cell_delay_index, extrapolated, kit_from_env, lef_area, liberty_header
 from oltherm.liberty import write_library
 from oltherm.measure import FIXED_SLEW_NS, Point
 from oltherm.provenance import run_name
 from oltherm.runs import Pool, measure_points
-from oltherm.tables import ArcTable, slowest, table_index
+from oltherm.tables import EDGE_QUANTITIES, ArcTable, slowest, table_index
 
 BUILD = Path("build")
 
@@ -76,6 +76,11 @@ def timed(stage, log=sys.stderr):
         print(f"stage {stage}: wall {time.monotonic() - wall:.1f} s, cpu {cpu:.1f} s", file=log, flush=True)
 
 
+def cell_index(kit, name):
+    """The slew and load index of a cell's tables: the kit's for its drive, with the added loads."""
+    return table_index(cell_delay_index(kit.liberty, name))
+
+
 def cell_path(build, cell, corner):
     return build / "cells" / cell / f"{corner}.json"
 
@@ -83,12 +88,13 @@ def cell_path(build, cell, corner):
 def cells_stage(cells, corners, jobs, build=BUILD, progress=True):
     """Measure every arc table and pin capacitance of the cells at the corners."""
     kit = kit_from_env()
-    index = table_index(delay_index(kit.liberty))
+    indices = {name: cell_index(kit, name) for name in cells}
     # workers run inside their own run folders, so the cache path must not be relative
     cache = (build / "cache").resolve()
     work = []
     for name in cells:
         cell = CELLS[name]
+        index = indices[name]
         for corner in corners:
             for arc_number, arc in enumerate(cell.arcs):
                 # a whole table is one job: a switch of bench costs the worker a fresh source
@@ -111,7 +117,7 @@ def cells_stage(cells, corners, jobs, build=BUILD, progress=True):
         for corner in corners:
             if (name, corner.name) in failed_pairs:
                 continue
-            data = assemble(cell, corner, index, results, lef_area(kit.lef, name))
+            data = assemble(cell, corner, indices[name], results, lef_area(kit.lef, name))
             for stats in data["runs"].values():
                 totals["transients"] += stats["transients"]
                 totals["cpu_s"] += stats["cpu_s"]
@@ -140,18 +146,19 @@ def assemble(cell, corner, index, results, area):
     runs = {}
     for arc_number, arc in enumerate(cell.arcs):
         sides = []
+        edges = arc.edges()
         for side, bench in enumerate(arc.benches):
-            values = {q: np.zeros((len(index[0]), len(index[1]))) for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            values = {q: np.zeros((len(index[0]), len(index[1]))) for edge in edges for q in EDGE_QUANTITIES[edge]}
             stats = {"transients": 0, "cpu_s": 0.0, "measured_points": 0, "doublings": 0, "shifted": 0}
             table = results[(cell.name, corner.name, "arc", arc_number, side)]
             for row in range(len(index[0])):
                 for column in range(len(index[1])):
                     result = table[row * len(index[1]) + column]
                     measured = result["values"]
-                    values["cell_rise"][row][column] = measured["delay"]["rise"]
-                    values["cell_fall"][row][column] = measured["delay"]["fall"]
-                    values["rise_transition"][row][column] = measured["transition"]["rise"]
-                    values["fall_transition"][row][column] = measured["transition"]["fall"]
+                    for edge in edges:
+                        delay, transition = EDGE_QUANTITIES[edge]
+                        values[delay][row][column] = measured["delay"][edge]
+                        values[transition][row][column] = measured["transition"][edge]
                     _count(stats, result)
             runs[bench.name] = stats
             sides.append(ArcTable(index[0], index[1], values).check())
@@ -199,7 +206,6 @@ def liberty_stage(cells, corners, build=BUILD):
     """One Liberty file a corner from the cell tables; a missing table is an error."""
     kit = kit_from_env()
     header = liberty_header(kit.liberty)
-    index = table_index(delay_index(kit.liberty))
     written = []
     for corner in corners:
         entries = []
@@ -208,11 +214,12 @@ def liberty_stage(cells, corners, build=BUILD):
             if not path.is_file():
                 raise StageFailed(f"{path} is missing; run oltherm cells first")
             data = json.loads(path.read_text())
+            index = cell_index(kit, name)
             if tuple(data["index_1"]) != index[0] or tuple(data["index_2"]) != index[1]:
                 raise StageFailed(f"{path} was measured on another index")
             entries.append((CELLS[name], data))
         path = build / "lib" / f"oltherm_{corner.name}.lib"
-        write_library(path, corner, header, index, entries)
+        write_library(path, corner, header, entries)
         written.append(path)
     return written
 

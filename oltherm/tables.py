@@ -9,23 +9,41 @@ from scipy.interpolate import RectBivariateSpline
 # Between 1 fF and 23.4 fF the output transition bends: on the kit's index, linear interpolation
 # put CLK to Q_N fall at 1.5 V, 25 C, 12.2 fF 7 % below ngspice. Two loads there hold the midpoints.
 ADDED_LOADS = (0.005, 0.012)
+DRIVE_1_LARGEST_LOAD = 0.3
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # each transition goes with the delay of the same output edge
 PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+EDGE_QUANTITIES = {"rise": PAIRS[0], "fall": PAIRS[1]}
 
 
 @dataclass
 class ArcTable:
+    """The delay and transition of each output edge that an arc has: both, or one for a clear or preset."""
+
     index_1: tuple  # input slew, ns
     index_2: tuple  # load, pF
     values: dict  # quantity -> 2-D array [slew][load], ns
 
+    @property
+    def edges(self):
+        return tuple(edge for edge, (delay, _) in EDGE_QUANTITIES.items() if delay in self.values)
+
+    @property
+    def quantities(self):
+        return tuple(name for name in QUANTITIES if name in self.values)
+
     def check(self):
         shape = (len(self.index_1), len(self.index_2))
-        for name in QUANTITIES:
-            if name not in self.values:
-                raise ValueError(f"table has no {name}")
+        unknown = sorted(set(self.values) - set(QUANTITIES))
+        if unknown:
+            raise ValueError(f"table has unknown quantities {unknown}")
+        if not self.values:
+            raise ValueError("table has no quantity")
+        for delay, transition in PAIRS:
+            if (delay in self.values) != (transition in self.values):
+                raise ValueError(f"table has one of {delay} and {transition} without the other")
+        for name in self.quantities:
             array = np.asarray(self.values[name], dtype=float)
             if array.shape != shape:
                 raise ValueError(f"{name} is {array.shape}, index is {shape}")
@@ -37,7 +55,7 @@ class ArcTable:
         return {
             "index_1": list(self.index_1),
             "index_2": list(self.index_2),
-            **{name: np.asarray(self.values[name]).tolist() for name in QUANTITIES},
+            **{name: np.asarray(self.values[name]).tolist() for name in self.quantities},
         }
 
     @classmethod
@@ -45,14 +63,19 @@ class ArcTable:
         return cls(
             tuple(data["index_1"]),
             tuple(data["index_2"]),
-            {name: np.asarray(data[name], dtype=float) for name in QUANTITIES},
+            {name: np.asarray(data[name], dtype=float) for name in QUANTITIES if name in data},
         ).check()
 
 
 def table_index(kit_index):
-    """The kit's slew and load index with the added loads, so that every kit entry is measured."""
+    """The kit's slew and load index with the added loads, so that every kit entry is measured.
+
+    The added loads are given for the drive-1 index and scale with the cell's largest load.
+    """
     slews, loads = kit_index
-    return tuple(slews), tuple(sorted(set(loads) | set(ADDED_LOADS)))
+    scale = loads[-1] / DRIVE_1_LARGEST_LOAD
+    added = {round(load * scale, 6) for load in ADDED_LOADS}
+    return tuple(slews), tuple(sorted(set(loads) | added))
 
 
 def slowest(tables):
@@ -63,8 +86,11 @@ def slowest(tables):
     for table in tables[1:]:
         if table.index_1 != first.index_1 or table.index_2 != first.index_2:
             raise ValueError("side states were measured on different indices")
+        if table.edges != first.edges:
+            raise ValueError(f"side states measure different edges, {first.edges} and {table.edges}")
     values = {}
-    for delay, transition in PAIRS:
+    for edge in first.edges:
+        delay, transition = EDGE_QUANTITIES[edge]
         delays = np.stack([np.asarray(t.values[delay], dtype=float) for t in tables])
         transitions = np.stack([np.asarray(t.values[transition], dtype=float) for t in tables])
         pick = np.argmax(delays, axis=0)

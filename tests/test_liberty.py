@@ -122,7 +122,7 @@ def test_written_library_carries_the_kit_header(kit, kit_head, tmp_path):
     corner = Corner("tt_1p20V_25C", "tt", 1.2, 25.0)
     path = tmp_path / "oltherm_tt_1p20V_25C.lib"
     cells = [(CELLS["sg13g2_dlhq_1"], tiny_latch(index))]
-    text = write_library(path, corner, liberty_header(kit.liberty), index, cells)
+    text = write_library(path, corner, liberty_header(kit.liberty), cells)
 
     written = head_of(text)
     for name in HEADER_NUMBERS:
