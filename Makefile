@@ -1,4 +1,4 @@
-# oltherm: the venv, the main job and the test command
+# oltherm: the venv, the main job, the test command and the full library's sign-off
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -14,8 +14,9 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 TIMED = /usr/bin/time -f 'stage $(1): wall %e s, cpu %U s user + %S s system'
 QUIET := $(if $(CI),--quiet)
+SIGNOFF_FLAGS ?=
 
-.PHONY: all venv check
+.PHONY: all venv check full release
 
 all: $(INSTALLED)
 	$(BIN)/oltherm all $(QUIET)
@@ -40,3 +41,20 @@ check: $(INSTALLED)
 	echo "signoff/pending:"; cat signoff/pending; \
 	$(BIN)/oltherm pending || status=1; \
 	exit $$status
+
+# every cell at every corner, its own checks and report, and signoff on the full library
+full: $(INSTALLED)
+	$(call TIMED,all) $(BIN)/oltherm all $(QUIET)
+	@status=0; \
+	$(BIN)/oltherm check unseen device-supply found-supply || status=1; \
+	$(BIN)/oltherm report || status=1; \
+	$(BIN)/oltherm check direction || status=1; \
+	$(call TIMED,signoff) signoff run signoff/oltherm_full.toml $(SIGNOFF_FLAGS) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	$(BIN)/oltherm pending || status=1; \
+	exit $$status
+
+# no release is cut while signoff/pending holds a row
+release: $(INSTALLED)
+	$(BIN)/oltherm pending --release
+	$(MAKE) full SIGNOFF_FLAGS=--release

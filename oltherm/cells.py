@@ -414,6 +414,20 @@ def _latch_n_reset(gate_n):
     )
 
 
+def _latch_n_reset_release():
+    """RESET_B rises while the latch is open with D high, and Q follows D up."""
+    return Bench(
+        name=f"{_LOW_LATCH}.reset_b_rise_to_q",
+        cell=_LOW_LATCH,
+        related="RESET_B",
+        output="Q",
+        initial=_LOW_LATCH_START,
+        edges=(Edge("D", 1), Edge("GATE_N", 0, settle=True), Edge("RESET_B", 1)),
+        measured=((2, "rise"),),
+        outputs=("Q",),
+    )
+
+
 DLLRQ_1 = Cell(
     name=_LOW_LATCH,
     inputs=("D", "GATE_N", "RESET_B"),
@@ -425,6 +439,9 @@ DLLRQ_1 = Cell(
         Arc("Q", "GATE_N", "falling_edge", "non_unate", (_latch_n_gate_to_q(),)),
         Arc("Q", "D", "combinational", "positive_unate", (_latch_n_data_to_q(),)),
         Arc("Q", "RESET_B", "clear", "positive_unate", tuple(_latch_n_reset(g) for g in (0, 1))),
+        # Liberty has no timing type of its own for a released clear that lets an open latch pass D,
+        # so the rising arc is written as a preset, as the kit's own library does
+        Arc("Q", "RESET_B", "preset", "positive_unate", (_latch_n_reset_release(),)),
     ),
     clock_to_q=("Q", "GATE_N"),
     capacitance_benches=capacitance_benches(

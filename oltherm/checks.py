@@ -274,6 +274,8 @@ def direct_delays(bench, point, folder, kit, header):
     th = thresholds(header)
     output, related = bench.output.lower(), bench.related.lower()
     edges = [out_dir for _, out_dir in bench.measured]
+    if not edges or len(set(edges)) != len(edges):
+        raise CheckFailed(f"{bench.name}: a direct run names each measured edge by its direction, so it takes one of each, not {edges}")
     for doublings in range(MAX_DOUBLINGS + 1):
         starts, stop = schedule(bench, point, header, doublings)
         meas = []

@@ -248,10 +248,10 @@ def cmd_point(args):
 
 
 def cmd_pending(args):
-    from oltherm.pending import PendingError, check, report
+    from oltherm.pending import PendingError, check, release_check, report
 
     try:
-        report(check(args.path), args.path)
+        report((release_check if args.release else check)(args.path), args.path)
     except PendingError as error:
         raise SystemExit(f"oltherm pending: {error}") from None
 
@@ -313,6 +313,7 @@ def parser():
 
     p = sub.add_parser("pending", help="fail when signoff/pending is unreadable, names an accuracy check or misses a strict xfail")
     p.add_argument("path", nargs="?", default="signoff/pending")
+    p.add_argument("--release", action="store_true", help="fail also when the file holds any row")
     p.set_defaults(fn=cmd_pending)
     return top
 

@@ -169,6 +169,8 @@ def _index_pair(group, path, where, fallback=None):
     index = []
     for n in (1, 2):
         found = re.search(rf'index_{n}\s*\(\s*"([^"]+)"\s*\)', group)
+        if not found and re.search(rf"\bindex_{n}\s*\(", group):
+            raise KitError(f"{path}: {where} has an index_{n} that is not one quoted list of numbers")
         if not found and fallback is not None:
             index.append(fallback[n - 1])
             continue

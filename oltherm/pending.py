@@ -190,6 +190,15 @@ def check(path=PENDING, tests=TESTS):
     return rows
 
 
+def release_check(path=PENDING, tests=TESTS):
+    """The pending guard, and no row at all: a release is refused while anything stands open."""
+    rows = check(path, tests)
+    if rows:
+        keys = ", ".join(row.key for row in rows[:3]) + (f" and {len(rows) - 3} more" if len(rows) > 3 else "")
+        raise PendingError(f"{path} holds {len(rows)} rows ({keys}), so no release can be cut")
+    return rows
+
+
 def report(rows, path=PENDING, out=print):
     for row in rows:
         out(f"pending {row.key}  {row.reason}")

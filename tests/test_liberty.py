@@ -1,12 +1,14 @@
 import re
+import shutil
+import subprocess
 
 import pytest
 
 from oltherm.cells import CELLS
 from oltherm.corners import Corner
-from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS, KitError, liberty_header
+from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS, KitError, cell_delay_index, delay_index, liberty_header
 from oltherm.liberty import write_library
-from oltherm.tables import QUANTITIES, ArcTable
+from oltherm.tables import EDGE_QUANTITIES, QUANTITIES, ArcTable
 
 NUMBERS = {
     "input_threshold_pct_rise": 50,
@@ -95,6 +97,86 @@ def test_header_with_a_garbled_value_raises(kit, tmp_path, line, garbled):
         liberty_header(path)
 
 
+# each cell's delay index
+
+def test_drive_1_cell_has_the_kit_7x7_index(kit):
+    slews, loads = cell_delay_index(kit.liberty, "sg13g2_dfrbp_1")
+    assert (slews, loads) == delay_index(kit.liberty)
+    assert (len(slews), len(loads)) == (7, 7)
+    assert loads[-1] == 0.3
+
+
+def test_drive_2_cell_has_the_same_slews_and_loads_up_to_0p6(kit):
+    slews, loads = cell_delay_index(kit.liberty, "sg13g2_dfrbpq_2")
+    assert slews == delay_index(kit.liberty)[0]
+    assert len(loads) == 7
+    assert loads[-1] == 0.6
+
+
+MADE_UP_KIT = """library (made_up) {
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.5");
+    index_2 ("0.001, 0.3");
+  }
+  cell (own_loads) {
+    pin (Q) {
+      timing () {
+        cell_rise (delay_2x2) {
+          index_2 ("0.001, 0.6");
+          values ("0.2, 0.3", "0.4, 0.5");
+        }
+      }
+    }
+  }
+  cell (no_rise) {
+    pin (Q) {
+      timing () {
+        cell_fall (delay_2x2) {
+          values ("0.2, 0.3", "0.4, 0.5");
+        }
+      }
+    }
+  }
+  cell (garbled) {
+    pin (Q) {
+      timing () {
+        cell_rise (delay_2x2) {
+          index_2 ("0.001, 0.6x");
+          values ("0.2, 0.3", "0.4, 0.5");
+        }
+      }
+    }
+  }
+  cell (unquoted) {
+    pin (Q) {
+      timing () {
+        cell_rise (delay_2x2) {
+          index_2 (0.001, 0.6);
+          values ("0.2, 0.3", "0.4, 0.5");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_inline_loads_replace_the_template_loads(tmp_path):
+    path = tmp_path / "made_up.lib"
+    path.write_text(MADE_UP_KIT)
+    assert cell_delay_index(path, "own_loads") == ((0.1, 0.5), (0.001, 0.6))
+
+
+@pytest.mark.parametrize("cell", ["no_rise", "missing", "garbled", "unquoted"])
+def test_cell_without_a_readable_index_raises(tmp_path, cell):
+    path = tmp_path / "made_up.lib"
+    path.write_text(MADE_UP_KIT)
+    with pytest.raises(KitError):
+        cell_delay_index(path, cell)
+
+
 # the writer
 
 def tiny_latch(index):
@@ -132,3 +214,240 @@ def test_written_library_carries_the_kit_header(kit, kit_head, tmp_path):
         assert written[name] == kit_head[name], name
     assert written["capacitive_load_unit"] == kit_head["capacitive_load_unit"]
     assert path.read_text() == text
+
+
+# reading the written text back
+
+def groups(text, kind=r"\w+"):
+    """(kind, name, body) of every group in text, nested ones included; bodies without braces."""
+    found = []
+    for match in re.finditer(rf"\b({kind})\s*\(([^)]*)\)\s*\{{", text):
+        depth, end = 1, match.end()
+        while depth:
+            depth += {"{": 1, "}": -1}.get(text[end], 0)
+            end += 1
+        found.append((match.group(1), match.group(2).strip(), text[match.end(): end - 1]))
+    return found
+
+
+def attributes(body):
+    """Simple attributes of a group body outside its nested groups, quotes stripped."""
+    depth, outside = 0, []
+    for char in body:
+        depth += {"{": 1, "}": -1}.get(char, 0)
+        if depth == 0 and char not in "{}":
+            outside.append(char)
+    pairs = re.findall(r"^\s*(\w+)\s*:\s*([^;]+);", "".join(outside), flags=re.M)
+    return {name: value.strip().strip('"') for name, value in pairs}
+
+
+def index_of(body, n):
+    return tuple(float(v) for v in re.search(rf'index_{n}\s*\(\s*"([^"]*)"', body).group(1).split(","))
+
+
+def values_of(body):
+    inside = re.search(r"values\s*\((.*?)\);", body, flags=re.S).group(1)
+    return [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', inside)]
+
+
+def cell_group(text, name):
+    (body,) = [body for _, found, body in groups(text, "cell") if found == name]
+    return body
+
+
+def pins(cell_body):
+    return {name: body for _, name, body in groups(cell_body, "pin")}
+
+
+def timing_groups(pin_body, related_pin, timing_type):
+    """The pin's timing groups from one related pin of one type: attributes and (kind, template, values)."""
+    found = []
+    for _, _, body in groups(pin_body, "timing"):
+        head = attributes(body)
+        if (head["related_pin"], head["timing_type"]) == (related_pin, timing_type):
+            found.append((head, [(kind, name, values_of(inner)) for kind, name, inner in groups(body)]))
+    return found
+
+
+# made-up tables of every cell
+
+CORNER = Corner("tt_1p20V_25C", "tt", 1.2, 25.0)
+SMALL = ((0.1, 0.5), (0.001, 0.012, 0.3))
+
+
+def made_up(cell, index):
+    """Entries for every arc of the cell, each entry unlike any other in the cell."""
+    arcs = []
+    for number, arc in enumerate(cell.arcs):
+        names = [q for edge in arc.edges() for q in EDGE_QUANTITIES[edge]]
+        values = {}
+        for q in names:
+            base = 10 * number + QUANTITIES.index(q) + 1
+            values[q] = [[round(base + 0.1 * i + 0.01 * j, 3) for j in range(len(index[1]))] for i in range(len(index[0]))]
+        arcs.append(
+            {
+                "pin": arc.pin,
+                "related_pin": arc.related_pin,
+                "timing_type": arc.timing_type,
+                "timing_sense": arc.timing_sense,
+                "table": ArcTable(index[0], index[1], values).check().to_json(),
+            }
+        )
+    return {
+        "area": 20.0,
+        "capacitance": {pin: {"rise": 0.002, "fall": 0.0022} for pin in cell.inputs},
+        "index_1": list(index[0]),
+        "index_2": list(index[1]),
+        "arcs": arcs,
+    }
+
+
+@pytest.fixture(scope="module")
+def all_cells(header, tmp_path_factory):
+    path = tmp_path_factory.mktemp("liberty") / "oltherm_tt_1p20V_25C.lib"
+    cells = {name: made_up(cell, SMALL) for name, cell in CELLS.items()}
+    text = write_library(path, CORNER, header, [(CELLS[name], data) for name, data in cells.items()])
+    return path, text, cells
+
+
+# state groups
+
+def test_scan_flop_ff_group_holds_scan_clear_and_preset(all_cells):
+    _, text, _ = all_cells
+    (ff,) = groups(cell_group(text, "sg13g2_sdfbbp_1"), "ff")
+    assert ff[1] == "IQ, IQN"
+    assert attributes(ff[2]) == {
+        "clocked_on": "CLK",
+        "next_state": "(SCE*SCD)+(!SCE*D)",
+        "clear": "!RESET_B",
+        "preset": "!SET_B",
+        "clear_preset_var1": "H",
+        "clear_preset_var2": "L",
+    }
+
+
+def test_low_latch_is_enabled_by_gate_n_low(all_cells):
+    _, text, _ = all_cells
+    (latch,) = groups(cell_group(text, "sg13g2_dllrq_1"), "latch")
+    assert latch[1] == "IQ, IQN"
+    assert attributes(latch[2]) == {"enable": "!GATE_N", "data_in": "D", "clear": "!RESET_B"}
+
+
+def test_clock_gate_has_statetable_internal_pin_and_gating_pins(all_cells):
+    _, text, _ = all_cells
+    cell = cell_group(text, "sg13g2_lgcp_1")
+    assert attributes(cell)["clock_gating_integrated_cell"] == "latch_posedge"
+
+    (table,) = groups(cell, "statetable")
+    assert table[1] == '"CLK GATE", "int_GATE"'
+    assert attributes(table[2]) == {"table": "L L : - : L, L H : - : H, H - : - : N"}
+
+    found = {name: attributes(body) for name, body in pins(cell).items()}
+    assert found["int_GATE"] == {"direction": "internal", "internal_node": "int_GATE"}
+    assert found["GATE"]["clock_gate_enable_pin"] == "true"
+    assert found["CLK"]["clock_gate_clock_pin"] == "true"
+    assert found["GCLK"]["clock_gate_out_pin"] == "true"
+    assert found["GCLK"]["state_function"] == "CLK * int_GATE"
+    assert "function" not in found["GCLK"]
+    assert "clock_gate_out_pin" not in found["CLK"]
+
+
+# timing groups
+
+FALL = ("cell_fall", "fall_transition")
+RISE = ("cell_rise", "rise_transition")
+BOTH = QUANTITIES
+
+
+@pytest.mark.parametrize(
+    "cell, pin, related_pin, timing_type, timing_sense, quantities",
+    [
+        ("sg13g2_dfrbp_1", "Q", "RESET_B", "clear", "positive_unate", FALL),
+        ("sg13g2_dfrbp_1", "Q_N", "RESET_B", "preset", "negative_unate", RISE),
+        ("sg13g2_dfrbpq_2", "Q", "RESET_B", "clear", "positive_unate", FALL),
+        ("sg13g2_sdfbbp_1", "Q", "SET_B", "preset", "negative_unate", RISE),
+        ("sg13g2_sdfbbp_1", "Q_N", "SET_B", "clear", "positive_unate", FALL),
+        ("sg13g2_sdfbbp_1", "Q", "CLK", "rising_edge", "non_unate", BOTH),
+        ("sg13g2_dllrq_1", "Q", "RESET_B", "clear", "positive_unate", FALL),
+        ("sg13g2_dllrq_1", "Q", "GATE_N", "falling_edge", "non_unate", BOTH),
+        ("sg13g2_lgcp_1", "GCLK", "CLK", "combinational", "positive_unate", BOTH),
+    ],
+)
+def test_timing_group_holds_the_quantities_of_its_arc(
+    all_cells, cell, pin, related_pin, timing_type, timing_sense, quantities
+):
+    _, text, cells = all_cells
+    (found,) = timing_groups(pins(cell_group(text, cell))[pin], related_pin, timing_type)
+    head, tables = found
+    assert head["timing_sense"] == timing_sense
+    assert sorted(kind for kind, _, _ in tables) == sorted(quantities)
+
+    key = (pin, related_pin, timing_type)
+    (arc,) = [a for a in cells[cell]["arcs"] if (a["pin"], a["related_pin"], a["timing_type"]) == key]
+    for kind, template, values in tables:
+        assert template == "oltherm_delay_300ff"
+        assert values == arc["table"][kind], kind
+
+
+# each drive's own template
+
+DRIVE_1 = ((0.1, 0.5), (0.001, 0.012, 0.3))
+DRIVE_2 = ((0.1, 0.5), (0.001, 0.024, 0.6))
+
+
+def test_each_drive_writes_and_names_its_own_template(header, tmp_path):
+    cells = [("sg13g2_dfrbp_1", DRIVE_1, "oltherm_delay_300ff"), ("sg13g2_dfrbpq_2", DRIVE_2, "oltherm_delay_600ff")]
+    entries = [(CELLS[name], made_up(CELLS[name], index)) for name, index, _ in cells]
+    text = write_library(tmp_path / "two.lib", CORNER, header, entries)
+
+    templates = {name: body for _, name, body in groups(text, "lu_table_template")}
+    assert sorted(templates) == ["oltherm_delay_300ff", "oltherm_delay_600ff"]
+    for name, index, template in cells:
+        assert (index_of(templates[template], 1), index_of(templates[template], 2)) == index
+        cell = cell_group(text, name)
+        for pin in CELLS[name].outputs:
+            body = pins(cell)[pin]
+            assert float(attributes(body)["max_capacitance"]) == index[1][-1]
+            named = {found for _, _, timing in groups(body, "timing") for _, found, _ in groups(timing)}
+            assert named == {template}, pin
+
+
+# OpenSTA
+
+def test_opensta_reads_the_library_without_a_warning(all_cells, tmp_path):
+    path, _, cells = all_cells
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+
+    assert run.returncode == 0, output
+    assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
+    assert f"cells {len(cells)}" in output, output
+
+
+# what the writer refuses, and the rows of a table
+
+def test_rows_of_a_table_are_separated_by_commas(all_cells):
+    _, text, _ = all_cells
+    body = re.search(r"values \( \\\n(.*?)\);", text, flags=re.S).group(1)
+    rows = [line.strip() for line in body.splitlines()]
+    assert len(rows) == len(SMALL[0])
+    assert all(row.endswith('", \\') for row in rows[:-1]), rows
+    assert rows[-1].endswith('"')
+
+
+def test_two_indices_of_one_template_name_are_refused(header, tmp_path):
+    other = ((0.1, 0.5), (0.001, 0.05, 0.3))
+    entries = [(CELLS["sg13g2_dfrbp_1"], made_up(CELLS["sg13g2_dfrbp_1"], DRIVE_1)),
+               (CELLS["sg13g2_dlhq_1"], made_up(CELLS["sg13g2_dlhq_1"], other))]
+    with pytest.raises(ValueError, match="share a template name"):
+        write_library(tmp_path / "clash.lib", CORNER, header, entries)
+
+
+def test_an_arc_table_on_another_index_is_refused(header, tmp_path):
+    data = made_up(CELLS["sg13g2_dlhq_1"], DRIVE_1)
+    data["arcs"][1]["table"] = made_up(CELLS["sg13g2_dlhq_1"], DRIVE_2)["arcs"][1]["table"]
+    with pytest.raises(ValueError, match="another index"):
+        write_library(tmp_path / "mixed.lib", CORNER, header, [(CELLS["sg13g2_dlhq_1"], data)])

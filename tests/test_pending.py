@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from oltherm.cli import main
-from oltherm.pending import PendingError, check, xfails
+from oltherm.pending import PendingError, check, release_check, xfails
 
 ROOT = Path(__file__).resolve().parents[1]
 KEY = "oltherm_plan:xfail:spacing-dlhq_1-d_to_q"
@@ -155,6 +155,34 @@ def test_every_fault_is_named(tmp_path):
     with pytest.raises(PendingError) as caught:
         check(path)
     assert "line 1" in str(caught.value) and "line 3" in str(caught.value)
+
+
+# the release guard
+
+def test_release_refuses_a_single_row(tmp_path):
+    path = pending(tmp_path, "# one part open", "oltherm_plan:unbuilt:a  not built")
+    assert [row.key for row in check(path)] == ["oltherm_plan:unbuilt:a"]
+    with pytest.raises(PendingError, match="holds 1 rows"):
+        release_check(path)
+
+
+def test_release_passes_a_file_of_comments_only(tmp_path):
+    assert release_check(pending(tmp_path, "# nothing pending", "")) == []
+
+
+def test_release_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(PendingError, match="is missing"):
+        release_check(tmp_path / "pending")
+    with pytest.raises(PendingError, match="is not NAME:CHECK"):
+        release_check(pending(tmp_path, "garbled"))
+
+
+def test_release_command_exits_with_the_rows(tmp_path):
+    path = pending(tmp_path, "oltherm_plan:unbuilt:a  reason a")
+    assert main(["pending", str(path)]) == 0
+    with pytest.raises(SystemExit) as caught:
+        main(["pending", "--release", str(path)])
+    assert "oltherm_plan:unbuilt:a" in str(caught.value.code)
 
 
 # the command

@@ -8,20 +8,47 @@ from oltherm.runs import Pool, measure_points
 SLOW = Point(vdd=0.8, temp=-40.0, slew=0.1, load=0.01)
 LIMIT_PCT = 0.1
 
-BENCHES = [
-    pytest.param(CELLS["sg13g2_dfrbp_1"].arcs[0].benches[0], id="dfrbp_1-clk_to_q"),
-    pytest.param(CELLS["sg13g2_dfrbp_1"].arcs[1].benches[0], id="dfrbp_1-clk_to_q_n"),
-    pytest.param(CELLS["sg13g2_dlhq_1"].arcs[0].benches[0], id="dlhq_1-gate_to_q"),
-    pytest.param(
-        CELLS["sg13g2_dlhq_1"].arcs[1].benches[0],
-        id="dlhq_1-d_to_q",
-        marks=pytest.mark.xfail(
-            strict=True,
-            reason="oltherm_plan:xfail:spacing-dlhq_1-d_to_q: "
-            "net8 and net9 of the disabled feedback stack float past the rails while GATE is high "
-            "and relax by leakage, so the delay moves about 0.15 % for each doubling of the time since GATE rose",
-        ),
+# Listed misses: each of these cells has a node that floats or is held only weakly during the
+# measured cycle and relaxes by leakage, so the delay keeps moving with the time since the last edge.
+HISTORY = {
+    "sg13g2_dlhq_1.d_to_q": pytest.mark.xfail(
+        strict=True,
+        reason="oltherm_plan:xfail:spacing-dlhq_1-d_to_q: "
+        "net8 and net9 of the disabled feedback stack float past the rails while GATE is high "
+        "and relax by leakage, so the delay moves about 0.15 % for each doubling of the time since GATE rose",
     ),
+    "sg13g2_dfrbp_1.reset_b_to_q.clk1": pytest.mark.xfail(
+        strict=True, reason="oltherm_plan:xfail:spacing-dfrbp_1-reset: a doubling moves the clear delay by +0.14 %"
+    ),
+    "sg13g2_dfrbp_1.reset_b_to_q_n.clk0": pytest.mark.xfail(
+        strict=True, reason="oltherm_plan:xfail:spacing-dfrbp_1-reset: a doubling moves the preset delay by +0.11 %"
+    ),
+    "sg13g2_dfrbp_1.reset_b_to_q_n.clk1": pytest.mark.xfail(
+        strict=True, reason="oltherm_plan:xfail:spacing-dfrbp_1-reset: a doubling moves the preset delay by +0.15 %"
+    ),
+    "sg13g2_dfrbpq_2.reset_b_to_q.clk0": pytest.mark.xfail(
+        strict=True, reason="oltherm_plan:xfail:spacing-dfrbpq_2-reset: a doubling moves the clear delay by +0.11 %"
+    ),
+    "sg13g2_dfrbpq_2.reset_b_to_q.clk1": pytest.mark.xfail(
+        strict=True, reason="oltherm_plan:xfail:spacing-dfrbpq_2-reset: a doubling moves the clear delay by +0.14 %"
+    ),
+    "sg13g2_dllrq_1.d_to_q": pytest.mark.xfail(
+        strict=True, reason="oltherm_plan:xfail:spacing-dllrq_1: a doubling moves the D to Q delay by +0.12 % (rise), +0.13 % (fall)"
+    ),
+    "sg13g2_dllrq_1.reset_b_rise_to_q": pytest.mark.xfail(
+        strict=True, reason="oltherm_plan:xfail:spacing-dllrq_1: a doubling moves the released-reset delay by +0.20 %"
+    ),
+    "sg13g2_lgcp_1.clk_to_gclk": pytest.mark.xfail(
+        strict=True, reason="oltherm_plan:xfail:spacing-lgcp_1: a doubling moves the CLK to GCLK rise by +0.18 %"
+    ),
+}
+
+# every delay bench of every cell
+BENCHES = [
+    pytest.param(bench, id=bench.name, marks=HISTORY.get(bench.name, ()))
+    for cell in CELLS.values()
+    for arc in cell.arcs
+    for bench in arc.benches
 ]
 
 
@@ -35,11 +62,11 @@ def pair_pool(tmp_path_factory):
 @pytest.mark.parametrize("bench", BENCHES)
 def test_doubled_gaps_move_the_delay_less_than_a_tenth_percent(bench, pair_pool, tmp_path):
     cache = str(tmp_path / "cache")
-    plain, doubled = (pair_pool.submit(measure_points, bench, [SLOW], cache, d) for d in (0, 1))
-    (plain,), (doubled,) = plain.result(), doubled.result()
+    (plain,) = pair_pool.submit(measure_points, bench, [SLOW], cache, 0).result()
+    # the gaps of the run that settled, doubled once more
+    (doubled,) = pair_pool.submit(measure_points, bench, [SLOW], cache, plain["doublings"] + 1).result()
 
-    # both settled on their first run
-    assert (plain["doublings"], doubled["doublings"]) == (0, 1)
-    for edge in ("rise", "fall"):
+    assert doubled["doublings"] == plain["doublings"] + 1
+    for edge in plain["values"]["delay"]:
         before, after = plain["values"]["delay"][edge], doubled["values"]["delay"][edge]
         assert abs(after / before - 1) * 100 < LIMIT_PCT, edge

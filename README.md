@@ -1,6 +1,6 @@
 # oltherm
 
-oltherm characterises the IHP SG13G2 low-voltage devices and a set of sg13g2_stdcell flip-flops and latches over supply and temperature with ngspice, finds the supply at which a device's current or a cell's clock-to-Q delay stops depending on temperature, and writes Liberty that OpenSTA and Yosys read. It follows the method of "Reversed Temperature-Dependent Propagation Delay Characteristics in Nanometer CMOS Circuits" and is specified in the oltherm specification. Every number in a written model comes from our own ngspice runs.
+oltherm characterises the IHP SG13G2 low-voltage devices and six sg13g2_stdcell sequential cells (three flip-flops, two latches and the clock gate) over supply and temperature with ngspice, finds the supply at which a device's current or a cell's clock-to-Q delay stops depending on temperature, and writes Liberty that OpenSTA and Yosys read. It follows the method of "Reversed Temperature-Dependent Propagation Delay Characteristics in Nanometer CMOS Circuits" and is specified in the oltherm specification. Every number in a written model comes from our own ngspice runs.
 
 ## Set-up
 
@@ -15,6 +15,8 @@ make check
 |---|---|
 | `make` | creates `.venv` with `python3 -m venv`, installs the package with its test extras (`pip install -e '.[test]'`), then runs the main job `oltherm all`: the device stages, the cell supply of every built cell (which rewrites the generated `signoff/found_supply.toml` and `reports/found_supply.json`), and every built cell at every fixed and found-supply corner, written to `build/lib/oltherm_CORNER.lib` |
 | `make check` | the test command: `pytest -q`, `oltherm all --sample ci` (at the committed found supply), `oltherm check unseen device-supply found-supply`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm.toml`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
+| `make full` | the full library: `oltherm all` over every cell, the same own checks, report and direction check, then `signoff run signoff/oltherm_full.toml` and the pending guard. The full run's Liberty stays under `build/lib/`; `lib/` holds the CI sample's |
+| `make release` | refuses while `signoff/pending` holds a row (`oltherm pending --release`), then runs `make full` with `signoff run --release` |
 
 The package needs Python 3.11 or newer. Give another interpreter with `make PYTHON=...`. pip keeps its cache in `build/pip-cache` rather than under HOME.
 
@@ -54,7 +56,7 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | device supply | `oltherm ztc --devices` | `devices/ztc.json` | yes |
 | supply and temperature tables | `oltherm sweep` | `cells/CELL/vdd_temp.csv`, and with `--temp` `cells/CELL/vdd_temp_extra.csv` | yes |
 | cell supply | `oltherm ztc --cells` | `cells/ztc.json`; a run over every built cell also the committed `signoff/found_supply.toml` and `reports/found_supply.json` | yes |
-| cell tables | `oltherm cells` | `cells/CELL/CORNER.json` | sg13g2_dfrbp_1 and sg13g2_dlhq_1, six fixed and two found-supply corners |
+| cell tables | `oltherm cells` | `cells/CELL/CORNER.json` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_lgcp_1, six fixed and two found-supply corners |
 | Liberty | `oltherm liberty` | `lib/oltherm_CORNER.lib` | the same cells and corners |
 | own checks | `oltherm check` | `checks/*.json` | `unseen`, `device-supply`, `found-supply` and `direction` |
 | reports | `oltherm report` | `reports/devices.md`, `reports/cells.md` and their PNG plots; `--publish` copies the Markdown to the committed `reports/` | all but the error histograms for each arc |
@@ -67,7 +69,9 @@ The found supply is shared by the whole library. A run of `oltherm ztc --cells` 
 
 `oltherm report` writes `build/reports/devices.md` and `build/reports/cells.md` with their plots. The cell report gives the delay change from 25 C to 125 C at 1.20 V, at each cell's found supply and at the lowest, highest and midpoint found supply, in the layout of the paper's Tables I to V, each change labelled normal or reversed, and the change and the slowest temperature at every supply of the sweep. `oltherm report --publish` copies the Markdown into `reports/`, which is committed after a change that moves its figures. `oltherm sweep --temp T` and `oltherm report --temp T` add a temperature off the grid (a report sweeps every swept cell there first). Outside -40 C to 125 C it is flagged as model extrapolation in every table and plot that holds it, and it never enters the interpolated grid.
 
-`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint arcs, the error histograms and the other four cells are not built yet, and each has its row in `signoff/pending`.
+`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint arcs, the mapped design with its timed paths and formats, and the error histograms are not built yet, and each has its row in `signoff/pending`.
+
+The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2_dfrbp_1 (`ff`), sg13g2_dlhq_1 (`latch`) and the clock gate sg13g2_lgcp_1 (`statetable`). `signoff/oltherm.toml` signs it off, and `signoff/oltherm_full.toml` signs off all six cells after `make full`.
 
 ## Layout
 
@@ -76,7 +80,7 @@ The found supply is shared by the whole library. A run of `oltherm ztc --cells` 
 | `oltherm/` | the package: kit access, libngspice session, worker pool and cache, benches, measurement, device sweeps and fits, bisection, tables and interpolation, Liberty writer, own checks, report, pending guard |
 | `oltherm/decks/` | SPICE deck templates (Jinja2) |
 | `tests/` | unit tests, with `cases/` (decks we wrote) and `faults/` (the planted faults' patches) |
-| `signoff/` | `oltherm.toml` (CI sample and planted faults), the locked `oltherm.limits.toml`, the generated `found_supply.toml`, `pending` |
+| `signoff/` | `oltherm.toml` (CI sample and planted faults), `oltherm_full.toml` (every cell and the same faults), the locked `oltherm.limits.toml`, the generated `found_supply.toml`, `pending` |
 | `reports/` | `devices.md` and `cells.md`, generated by `oltherm report --publish`, and `found_supply.json`, generated by a full `oltherm ztc --cells`, all committed |
 | `doc/` | the specification (locked copy), the method note, the design review |
 | `.ci/run` | the CI entry |
