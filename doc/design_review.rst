@@ -5,8 +5,8 @@ The design review of the first plan found most of the faults below (the first tw
 the plan was drafted, and the last one after the review), and the plan was fixed for each of them.
 This table follows each fix into the repository. It names the test or run that covers a finding
 whose part is built, and the row of ``signoff/pending`` for a part that is not built yet. Later
-tables hold the findings made while the cells, the devices, the cell supply and the report were
-built, and the cases of the second review (issue 5).
+tables hold the findings made while the cells, the devices, the cell supply, the report and the
+four further cells were built, and the cases of the second review (issue 5).
 
 First review
 ------------
@@ -68,7 +68,8 @@ First review
      - high
      - The clock gate's bench latches GATE high and times GCLK from the CLK rise and from the
        following CLK fall.
-     - Not built. ``oltherm_plan:unbuilt:sg13g2_lgcp_1``
+     - Built. ``tests/test_benches.py`` and ``signoff run`` with sg13g2_lgcp_1 in the CI sample
+       (row 6 under "Four cells and the asynchronous arcs").
    * - 7
      - Edge spacing from slew and load alone ignores the threefold growth of delay toward 0.8 V and
        -40 C, so the next edge can come before the outputs settle.
@@ -259,8 +260,8 @@ Second review (issue 5)
        catches a factor of 2).
    * - 3
      - The only sign-off run covers two of the six cells.
-     - Not built. ``oltherm_plan:unbuilt:full-signoff`` asks for a second configuration with all
-       six cells.
+     - Built. ``signoff/oltherm_full.toml`` lists all six cells and ``make full`` runs it. The CI
+       sample holds one cell of each state group.
    * - 4
      - Unseen delay points were to be checked with cubic interpolation, while OpenSTA interpolates
        linearly between table entries.
@@ -431,6 +432,122 @@ plots, extra temperatures by ``--temp`` and the direction check that reads the r
      - None. Table V belongs to the written library, whose shared supply the full run fixed, and
        the sample's 2 mV comparison bounds the gap.
      - The sample run's 2 mV comparison in every CI run.
+
+Four cells and the asynchronous arcs
+------------------------------------
+
+Issue 9 added sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dllrq_1 and the clock gate sg13g2_lgcp_1,
+the clear and preset arcs of every cell that has them, a drive-2 index, the clock gate's
+``statetable`` and the full library's sign-off. The first table follows the plan's review rows
+that this part builds. The second holds what we found while building it, numbered B1 on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - plan row
+     - case
+     - covered by
+   * - 6
+     - GCLK of sg13g2_lgcp_1 falls when CLK falls, so a bench with two rising clock edges finds no
+       falling output.
+     - The clock gate's bench latches GATE high while CLK is low, then times GCLK from the CLK rise
+       and the following CLK fall, written as a ``combinational`` ``positive_unate`` arc.
+       ``tests/test_benches.py`` walks the bench through a model of the cell (GATE latched high over
+       both measured edges), and ``signoff run`` judges lgcp_1 in every CI run.
+   * - 16
+     - CI signed off two cells, and a wrong clock-gate table could ship with CI green.
+     - The CI sample holds one cell of each state group (sg13g2_dfrbp_1, sg13g2_dlhq_1,
+       sg13g2_lgcp_1). ``signoff/oltherm_full.toml`` lists all six cells, ``make full`` signs them
+       off, and ``make release`` first refuses any row of ``signoff/pending``
+       (``tests/test_pending.py``, the release cases).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - B1
+     - The capacitance benches of sg13g2_sdfbbp_1 started with RESET_B and SET_B released. The
+       operating point at 1.2 V, 25 C left Q_N at 0.96 V, and the settle check failed the point after
+       three doublings.
+     - medium
+     - Every capacitance bench of that cell but those of RESET_B and SET_B starts with RESET_B low
+       and releases it before the pin switches.
+     - The cells stage of ``make full`` at every corner, where the settle check passes.
+   * - B2
+     - Doubling the gaps at 0.80 V, -40 C moves the RESET_B delays of sg13g2_dfrbp_1 and
+       sg13g2_dfrbpq_2, the D to Q and released-reset delays of sg13g2_dllrq_1 and the CLK to GCLK
+       rise of sg13g2_lgcp_1 by 0.11 % to 0.20 %, past the 0.1 % of row 7. Three more doublings moved
+       each by about the same step again (0.48 % in all for the clear of sg13g2_dfrbpq_2 with CLK
+       high), so no gap settles it. It is row 16's history effect of a node that relaxes by leakage.
+     - low
+     - None. The movement is 25 times below the 5 % bound, and a user's design does not fix the time
+       since the last edge either.
+     - ``tests/test_spacing.py``, which now runs every delay bench of every cell. The eight cases
+       are listed misses (strict xfails with their rows).
+   * - B3
+     - The Liberty writer put no comma between the quoted rows of a ``values`` table. OpenSTA read
+       it without a warning and counted the rows, but Liberty separates the strings with commas, and
+       a stricter reader may merge or refuse the rows.
+     - medium
+     - Rows are written as ``"r1", \`` then ``"r2"``, as the kit writes them.
+     - ``tests/test_liberty.py``, the rows of a written table.
+   * - B4
+     - The drive-2 cell sg13g2_dfrbpq_2 has loads up to 0.6 pF in the kit, so one template for the
+       library would leave half its kit entries uncompared. Named by the largest load alone, two
+       indices that share it would also have shared a template name, and a cell's tables would
+       silently take the other's index.
+     - medium
+     - Each cell reads its own index from its first ``cell_rise`` table in the kit (inline index or
+       the template's), the added loads scale with the largest load (10 fF and 24 fF at drive 2),
+       one template is written for each index, and two indices of one name are refused, as is an
+       arc table measured on another index than its cell's.
+     - ``tests/test_liberty.py`` and ``tests/test_tables.py``, and ``signoff run`` on the full
+       library, whose arcs check runs one point between entries of each table.
+   * - B5
+     - An inline index that was not one quoted list (unquoted, or empty) fell back to the template's
+       index without an error.
+     - low
+     - It raises a kit error naming the cell.
+     - ``tests/test_liberty.py``, the unquoted index case.
+   * - B6
+     - The kit's statetable of sg13g2_lgcp_1 has no row for CLK low and GATE high, so its latch
+       never opens for a high GATE in the table's own terms.
+     - medium
+     - We write the enable latch whole (``L L : - : L, L H : - : H, H - : - : N``), with
+       ``state_function : "CLK * int_GATE"`` on GCLK.
+     - ``signoff run``, logic check, which walks GCLK through every input and state against ngspice.
+   * - B7
+     - With only the clear arc, sg13g2_dllrq_1 had no arc for RESET_B rising while the latch is
+       open with D high, where Q rises, and ``signoff``'s Liberty check listed it as left out.
+     - low
+     - The arc is measured on a bench of its own and written as ``preset`` and ``positive_unate``,
+       because Liberty has no timing type for a released clear, which is what the kit's library
+       writes too.
+     - ``tests/test_benches.py`` walks its bench, and ``signoff run`` on the full library.
+   * - B8
+     - The issue asked for RESET_B to Q_N as a clear and SET_B to Q as a preset. In Liberty a clear
+       arc is one whose output falls and a preset one whose output rises, so RESET_B to Q_N is a
+       preset and SET_B to Q_N a clear, and a clear arc carries only ``cell_fall`` and
+       ``fall_transition``.
+     - medium
+     - The timing type follows the output edge, and the sense the function (RESET_B to Q and SET_B
+       to Q_N ``positive_unate``, RESET_B to Q_N and SET_B to Q ``negative_unate``).
+     - ``tests/test_benches.py``, the type against the output edge, and ``signoff run``, whose
+       Liberty check holds each sense against the function.
+   * - B9
+     - At 0.80 V, -40 C the delay estimate that places the edges is about 1.5 times short for
+       sg13g2_sdfbbp_1, whose clock-to-Q there is 1.12 ns, so those points settle only after one
+       doubling.
+     - low
+     - None. The settle check reruns the point, which costs one transient. No table corner of the
+       full run needed a doubling.
+     - The run counts of ``build/cells/CELL/CORNER.json`` (``doublings``).
 
 Settle run
 ----------
