@@ -157,12 +157,94 @@ two active edges, so that one transient yields the rising and the falling output
      - GATE and D low
      - GATE rises, D rises, D falls
      - Q rise and Q fall
+   * - sg13g2_dfrbpq_2, CLK to Q
+     - CLK, D and RESET_B low
+     - as sg13g2_dfrbp_1
+     - as sg13g2_dfrbp_1
+   * - sg13g2_sdfbbp_1, CLK to Q and Q_N, through D
+     - CLK, D, RESET_B, SCD and SCE low, SET_B high
+     - as sg13g2_dfrbp_1
+     - as sg13g2_dfrbp_1
+   * - sg13g2_sdfbbp_1, CLK to Q and Q_N, through SCD
+     - as above, but SCE high
+     - as sg13g2_dfrbp_1, with SCD in place of D
+     - as sg13g2_dfrbp_1
+   * - sg13g2_dllrq_1, GATE_N to Q
+     - GATE_N high, D and RESET_B low
+     - RESET_B rises, D rises, GATE_N falls, GATE_N rises, D falls, GATE_N falls
+     - Q rise at the first GATE_N fall, Q fall at the second
+   * - sg13g2_dllrq_1, D to Q
+     - as above
+     - RESET_B rises, GATE_N falls, D rises, D falls
+     - Q rise and Q fall
+   * - sg13g2_lgcp_1, CLK to GCLK
+     - CLK and GATE low
+     - GATE rises (latched while CLK is low), CLK rises, CLK falls
+     - GCLK rise at the CLK rise, GCLK fall at the CLK fall
 
 The CLK to Q and CLK to Q_N arcs are written as ``rising_edge`` and ``non_unate``, and so is the
-GATE to Q arc of the latch. The D to Q arc of the open latch is ``combinational`` and
-``positive_unate``. Where an arc can be measured under several side states, each has its own bench,
-and for every table entry and output edge the slowest delay is written together with its own
-transition. Each arc of the two cells built so far has one bench.
+GATE to Q arc of sg13g2_dlhq_1. The GATE_N to Q arc of sg13g2_dllrq_1 is ``falling_edge``. The D to
+Q arcs of the open latches are ``combinational`` and ``positive_unate``. The clock gate passes CLK
+to GCLK while its latched enable is high, so its arc is ``combinational`` and ``positive_unate``,
+and GCLK falls at the CLK fall rather than at a second rising edge. Where an arc can be measured
+under several side states, each has its own bench, and for every table entry and output edge the
+slowest delay is written together with its own transition. The scan flip-flop's clock-to-Q arcs
+have two benches, through D with SCE low and through SCD with SCE high. The two paths meet after
+the scan multiplexer, and at 1.2 V, 25 C they gave the same delay within 0.01 %.
+
+Clear and preset arcs
+^^^^^^^^^^^^^^^^^^^^^
+
+The asynchronous arcs are measured like a clock-to-Q arc, from the asynchronous pin's edge at the
+table's slew and on the same index. In Liberty a ``clear`` arc drives its output low and a
+``preset`` arc drives it high, so the timing type follows the output edge and the table holds that
+edge alone (``cell_fall`` and ``fall_transition`` for a clear).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 16 40
+
+   * - arc
+     - type and sense
+     - cells
+     - bench
+   * - RESET_B to Q
+     - ``clear``, ``positive_unate``
+     - dfrbp_1, dfrbpq_2, sdfbbp_1
+     - reset released, D high clocked in, RESET_B falls
+   * - RESET_B to Q_N
+     - ``preset``, ``negative_unate``
+     - dfrbp_1, sdfbbp_1
+     - as above, with the load on Q_N
+   * - SET_B to Q
+     - ``preset``, ``negative_unate``
+     - sdfbbp_1
+     - reset released, D low clocked in, SET_B falls
+   * - SET_B to Q_N
+     - ``clear``, ``positive_unate``
+     - sdfbbp_1
+     - as above, with the load on Q_N
+   * - RESET_B to Q (fall)
+     - ``clear``, ``positive_unate``
+     - dllrq_1
+     - D high passed by the open latch, RESET_B falls
+   * - RESET_B to Q (rise)
+     - ``preset``, ``positive_unate``
+     - dllrq_1
+     - the latch open with D high while reset, RESET_B rises
+
+The clock is a side state of every clear and preset arc of a flip-flop, so each has a bench with
+CLK resting low and one with CLK resting high, and the slower is written. With CLK low the master
+latch is open, and D is held at the level that fights the asynchronous pin (high for a reset, low
+for a set). At 1.2 V, 25 C, 0.1 ns and 10 fF the reset of sg13g2_dfrbp_1 took 299.3 ps (Q) and
+275.7 ps (Q_N) with CLK low, and 288.6 ps and 265.1 ps with CLK high. For sg13g2_dllrq_1 the side
+state is GATE_N, with the latch open (D high) or closed. Liberty has no timing type for a clear
+that is released while the latch is open, so the rising arc of sg13g2_dllrq_1 is written as a
+``preset``, as the kit's own library writes it.
+
+When SET_B and RESET_B are both low, sg13g2_sdfbbp_1 holds Q high and Q_N low. Its ``ff`` group
+says so with ``clear_preset_var1 : "H"`` and ``clear_preset_var2 : "L"``, and
+``tests/test_benches.py`` holds that against a direct run with both pins low.
 
 Ramps and loads
 ^^^^^^^^^^^^^^^
@@ -243,7 +325,9 @@ Pin capacitance
 ~~~~~~~~~~~~~~~
 
 Each input pin has a bench in which the pin alone rises and then falls at the reference slew, while
-the other inputs hold fixed levels and every output is open.
+the other inputs hold fixed levels and every output is open. The benches of sg13g2_sdfbbp_1, except
+those of RESET_B and SET_B, start with RESET_B low and release it before the pin switches, because
+with both asynchronous pins released from time zero the operating point left Q_N at 0.96 V.
 
 .. list-table::
    :header-rows: 1
@@ -267,6 +351,21 @@ the other inputs hold fixed levels and every output is open.
    * - sg13g2_dlhq_1
      - GATE
      - D low, after the same pulse
+   * - sg13g2_dfrbpq_2
+     - CLK, D, RESET_B
+     - as sg13g2_dfrbp_1
+   * - sg13g2_sdfbbp_1
+     - each input
+     - CLK, D, SCD and SCE low, RESET_B and SET_B high
+   * - sg13g2_dllrq_1
+     - D
+     - GATE_N and RESET_B high, after a GATE_N pulse with D low that stores 0
+   * - sg13g2_dllrq_1
+     - GATE_N, RESET_B
+     - D low, the other pin high
+   * - sg13g2_lgcp_1
+     - CLK, GATE
+     - the other pin low
 
 For each edge we integrate the current of the voltage source that drives the pin, from the start of
 that edge to the start of the next one (or to the stop time after the last). The charge it delivers,
@@ -276,19 +375,23 @@ divided by VDD, is the pin's rise or fall capacitance. Liberty gets ``rise_capac
 Tables
 ~~~~~~
 
-The delay and transition tables hold every entry of the kit's 7 by 7 slew and load index
-(``TIMING_DELAY_7x7ds1``, 0.0186 ns to 2.5074 ns and 0.001 pF to 0.3 pF), so that a comparison with
-the kit covers every entry. Two loads, 5 fF and 12 fF, are added between the kit's first two,
-because the output transition bends there. On the kit's index alone, linear interpolation put the
-CLK to Q_N fall of sg13g2_dfrbp_1 at 1.5 V, 25 C and 12.2 fF 7 % below ngspice. Each bench is run
-at every point of the index at each corner, and the Liberty writer gives the same index to a
-template of its own.
+The delay and transition tables hold every entry of the kit's 7 by 7 slew and load index for the
+cell's drive, so that a comparison with the kit covers every entry. The drive-1 cells use
+``TIMING_DELAY_7x7ds1`` (0.0186 ns to 2.5074 ns and 0.001 pF to 0.3 pF). sg13g2_dfrbpq_2 has drive 2,
+and the kit gives its tables the same slews with loads up to 0.6 pF inside each table. oltherm reads
+each cell's index from the first ``cell_rise`` table of that cell in the kit's Liberty and no value
+of it. Two loads are added between the kit's first two, because the output transition bends there:
+5 fF and 12 fF at drive 1, scaled with the largest load to 10 fF and 24 fF at drive 2. On the kit's
+index alone, linear interpolation put the CLK to Q_N fall of sg13g2_dfrbp_1 at 1.5 V, 25 C and
+12.2 fF 7 % below ngspice. Each bench is run at every point of its cell's index at each corner, and
+the Liberty writer gives each index a template of its own, named by its largest load
+(``oltherm_delay_300ff``, ``oltherm_delay_600ff``).
 
 Supply and temperature tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``oltherm sweep`` measures each cell's clock-to-Q arc (CLK to Q of sg13g2_dfrbp_1, GATE to Q of
-sg13g2_dlhq_1) at the reference point, a 0.1 ns input slew and 10 fF on the output, on VDD from
+``oltherm sweep`` measures each cell's clock-to-Q arc (CLK to Q of the flip-flops, GATE to Q of
+sg13g2_dlhq_1, GATE_N to Q of sg13g2_dllrq_1, CLK to GCLK of sg13g2_lgcp_1) at the reference point, a 0.1 ns input slew and 10 fF on the output, on VDD from
 0.80 V to 1.50 V in 50 mV steps at the eight temperatures of the Id table. Each point is the same
 session run as a table point, through the worker pool and the cache, and gives the rising and the
 falling delay. Where an arc has several side states, each edge takes the slowest. The cell's delay
@@ -317,9 +420,9 @@ As in the paper's Table V, that is the midpoint of the lowest and the highest ow
 10 mV with half-way values rounded up. The midpoint is taken in decimal, because in binary floating
 point (1.13 + 1.14) / 2 is 1.1349999999999998, which would round down. A run with no ``--sample`` or ``--cell`` writes it into
 ``signoff/found_supply.toml`` and each own supply into ``reports/found_supply.json``. A sample run
-reads both and fails when one of its cells lands more than 2 mV from the committed supply. The CI
-sample holds every built cell today, so a run is a full one by its command line, not by its cells,
-or CI would rewrite the committed supply and never compare it.
+reads both and fails when one of its cells lands more than 2 mV from the committed supply. A run
+is a full one by its command line, not by its cells, so that a sample that happens to hold every
+cell still compares rather than rewrites.
 
 ``oltherm check found-supply`` runs each cell at 25 C and 125 C in fresh ``ngspice -b`` decks, at
 its own found supply and at the shared supply. A change above 1 % at the own supply fails the check
@@ -328,42 +431,77 @@ figure. A cell above 1 % at the shared supply keeps its tables in the library, b
 right, and must stand there under ``oltherm_plan:found-supply-shared:CELL`` with its figure. A row
 of a cell that is within 1 % fails the check until it is removed.
 
-A run of the sample at commit aa4a668 on 2026-12-20 (``oltherm all --sample ci`` and ``oltherm check``) gave these figures.
+The full run at commit 6be9dfc on 2026-12-20 (``make full`` on 8 cores, whose ``oltherm report`` is
+published in ``reports/cells.md``) gave these figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 12 12 12 12 12 12
 
    * - figure
-     - sg13g2_dfrbp_1
-     - sg13g2_dlhq_1
-   * - change at 0.80 V, sweep
-     - -16.16 %
-     - -14.59 %
-   * - change at 1.20 V, sweep
-     - +0.27 %
-     - +1.10 %
-   * - change at 1.50 V, sweep
-     - +5.09 %
-     - +5.81 %
-   * - own found supply
-     - 1.1869 V
-     - 1.1445 V
-   * - change there, direct runs
-     - -0.05 %
-     - -0.09 %
-   * - change at the shared 1.17 V, direct runs
-     - -0.41 %
-     - +0.45 %
-   * - worst unseen delay error
-     - +0.22 % (+0.34 ps, fall)
-     - +0.27 % (+0.38 ps, fall)
+     - dfrbp_1
+     - dfrbpq_2
+     - sdfbbp_1
+     - dlhq_1
+     - dllrq_1
+     - lgcp_1
+   * - change at 0.80 V, sweep (%)
+     - -16.16
+     - -15.47
+     - -15.85
+     - -14.59
+     - -15.45
+     - -13.35
+   * - change at 1.20 V, sweep (%)
+     - +0.27
+     - +0.45
+     - +1.53
+     - +1.10
+     - +0.87
+     - +0.13
+   * - change at 1.50 V, sweep (%)
+     - +5.09
+     - +5.02
+     - +6.57
+     - +5.81
+     - +5.37
+     - +3.83
+   * - own found supply (V)
+     - 1.1869
+     - 1.1773
+     - 1.1363
+     - 1.1445
+     - 1.1582
+     - 1.1910
+   * - change there, direct runs (%)
+     - -0.05
+     - -0.06
+     - -0.04
+     - -0.09
+     - -0.07
+     - -0.02
+   * - change at the shared 1.16 V, direct runs (%)
+     - -0.63
+     - -0.42
+     - +0.55
+     - +0.24
+     - -0.03
+     - -0.50
+   * - worst unseen delay error (%)
+     - +0.22
+     - +0.28
+     - +0.16
+     - +0.27
+     - +0.20
+     - -0.22
 
-Both cells are reversed below their own supply and normal above it, as the paper describes. The
-direct runs take half the session's time step. With the same step they agreed with the table within
-0.035 %, so most of the unseen error is the step's, which lengthens the fall delay by up to about
-0.3 % (0.96 ps at 0.875 V, 115 C). The same step moves a change by up to 0.1 percentage points, which is why
-the direct change at each own supply is not exactly the bisection's.
+Every cell is reversed below its own supply and normal above it, as the paper describes. The own
+supplies span 1.1363 V (sg13g2_sdfbbp_1) to 1.1910 V (sg13g2_lgcp_1), so the shared supply is 1.16
+V, and at 1.16 V every cell stays within 0.63 % of no change. The direct runs take half the
+session's time step. With the same step they agreed with the table within 0.035 % in the sample run
+of two cells at aa4a668, so most of the unseen error is the step's, which lengthens the fall delay
+by up to about 0.3 %. The same step moves a change by up to 0.1 percentage points, which is why the
+direct change at each own supply is not exactly the bisection's.
 
 Direction and report
 ~~~~~~~~~~~~~~~~~~~~
@@ -397,8 +535,8 @@ and the slowest temperature must be the one of the largest direct delay. The che
 change by its own rule, so that a wrong label in the report cannot reach its reference, and a
 report that it cannot read, or a table, row or entry that is missing, fails it.
 
-In the CI run of a clean clone at fb935b8 (``make check``, whose ``oltherm check direction`` made 48
-``ngspice -b`` runs) every stated change lay 0.03 to 0.09 points above its direct run, which is the
-time step's bias again, and the stated average delays lay at most 0.24 % from theirs. The farthest were sg13g2_dlhq_1 at its own supply (+0.00 % in Table V
-against -0.09 % direct) and sg13g2_dfrbp_1 at 0.90 V (-9.52 % against -9.60 %). Both cells were
-slowest at -40 C at 0.90 V and at 125 C at 1.50 V, by the sweep and by the direct runs.
+In the full run at 6be9dfc (``make full``, whose ``oltherm check direction`` made 176
+``ngspice -b`` runs) every stated change lay 0.02 to 0.11 points above its direct run, which is the
+time step's bias again, and the stated average delays lay at most 0.24 % from theirs. The farthest
+was sg13g2_dfrbpq_2 at 0.90 V (-8.93 % against -9.04 %). Every cell was slowest at -40 C at 0.90 V
+and at 125 C at 1.50 V, by the sweep and by the direct runs.
