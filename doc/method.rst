@@ -496,8 +496,8 @@ published in ``reports/cells.md``) gave these figures.
      - -0.22
 
 Every cell is reversed below its own supply and normal above it, as the paper describes. The own
-supplies span 1.1363 V (sg13g2_sdfbbp_1) to 1.1910 V (sg13g2_lgcp_1), so the shared supply is 1.16
-V, and at 1.16 V every cell stays within 0.63 % of no change. The direct runs take half the
+supplies span 1.1363 V (sg13g2_sdfbbp_1) to 1.1910 V (sg13g2_lgcp_1), so the shared supply is
+1.16 V, and at 1.16 V every cell stays within 0.63 % of no change. The direct runs take half the
 session's time step. With the same step they agreed with the table within 0.035 % in the sample run
 of two cells at aa4a668, so most of the unseen error is the step's, which lengthens the fall delay
 by up to about 0.3 %. The same step moves a change by up to 0.1 percentage points, which is why the

@@ -157,7 +157,8 @@ def _flop_clock_to_q(cell, output, inverted, outputs, data="D", held=None, suffi
 def _flop_reset(cell, output, clock, outputs, held=None):
     """RESET_B falls while Q is high and CLK rests at the given level: Q falls and Q_N rises.
 
-    D stays high, so that with CLK low the open master latch holds against the reset.
+    D stays high, the level that the reset must overcome in the master latch, which is open while
+    CLK is low.
     """
     edges = [Edge("RESET_B", 1), Edge("D", 1), Edge("CLK", 1, settle=True)]
     if clock == 0:
@@ -178,7 +179,8 @@ def _flop_reset(cell, output, clock, outputs, held=None):
 def _flop_set(cell, output, clock, outputs, held):
     """SET_B falls while Q is low and CLK rests at the given level: Q rises and Q_N falls.
 
-    The clock edge stores the low D, which then holds against the set while CLK is low.
+    The clock edge stores the low D, the level that the set must overcome in the master latch, which
+    is open while CLK is low.
     """
     edges = [Edge("RESET_B", 1), Edge("CLK", 1)]
     if clock == 0:
