@@ -12,7 +12,6 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
-DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 # the temperatures the kit's device models are made for; outside them a result is extrapolated
 MODEL_TEMPS_C = (-40.0, 125.0)
 
@@ -181,13 +180,6 @@ def _index_pair(group, path, where, fallback=None):
         except ValueError:
             raise KitError(f"{path}: {where} has an index_{n} that is not a list of numbers") from None
     return tuple(index)
-
-
-@cache
-def delay_index(path):
-    """Slew and load index of the kit's 7 by 7 delay template, in ns and pF."""
-    text = _read(path)
-    return _index_pair(_template_index(text, path, DELAY_TEMPLATE), path, DELAY_TEMPLATE)
 
 
 @cache

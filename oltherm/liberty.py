@@ -61,14 +61,14 @@ def header_lines(corner, header, indices):
     return lines
 
 
-def cell_index(data):
+def index_of(data):
     return tuple(data["index_1"]), tuple(data["index_2"])
 
 
 def cell_lines(cell, data):
     """One cell group from the cell's entry and its measured tables at this corner."""
     kind, names, attributes = cell.state
-    template = template_name(cell_index(data))
+    template = template_name(index_of(data))
     lines = [
         f"cell ({cell.name}) {{",
         f"  area : {number(data['area'])};",
@@ -132,7 +132,7 @@ def cell_lines(cell, data):
             if arc["pin"] != pin:
                 continue
             table = ArcTable.from_json(arc["table"])
-            if (table.index_1, table.index_2) != cell_index(data):
+            if (table.index_1, table.index_2) != index_of(data):
                 raise ValueError(f"{cell.name}: the table of {arc['related_pin']} to {pin} was measured on another index")
             lines += [
                 "    timing () {",
@@ -155,7 +155,7 @@ def cell_lines(cell, data):
 
 def write_library(path, corner, header, cells):
     """cells: (Cell, data) pairs in the order to write; data as the cells stage wrote it."""
-    indices = list(dict.fromkeys(cell_index(data) for _, data in cells))
+    indices = list(dict.fromkeys(index_of(data) for _, data in cells))
     if not indices:
         raise ValueError(f"no cell to write into {path}")
     names = [template_name(index) for index in indices]

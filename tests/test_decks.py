@@ -5,8 +5,8 @@ import pytest
 
 from oltherm.cells import CELLS, Edge
 from oltherm.decks import pwl_points, render
-from oltherm.kit import delay_index
 from oltherm.measure import MAX_DOUBLINGS, Point, deck_params, schedule
+from oltherm.stages import cell_index
 
 BENCHES = [bench for cell in CELLS.values() for bench in cell.benches()]
 FLOP = CELLS["sg13g2_dfrbp_1"].arcs[0].benches[0]
@@ -56,8 +56,11 @@ def pwl_times(deck):
 
 @pytest.fixture(scope="module")
 def extreme(kit):
-    slews, loads = delay_index(kit.liberty)
-    return Point(vdd=0.8, temp=-40.0, slew=max(slews), load=max(loads))
+    """The slowest point of each cell's own index, which reaches 0.6 pF for a drive-2 cell."""
+    def of(bench):
+        slews, loads = cell_index(kit, bench.cell)
+        return Point(vdd=0.8, temp=-40.0, slew=max(slews), load=max(loads))
+    return of
 
 
 @pytest.mark.parametrize("bench", BENCHES, ids=[b.name for b in BENCHES])
@@ -65,7 +68,7 @@ def extreme(kit):
     "which, doublings, shifted", [("typical", 0, False), ("extreme", 0, False), ("extreme", MAX_DOUBLINGS, True)]
 )
 def test_bench_renders_with_increasing_pwl_times(kit, header, extreme, bench, which, doublings, shifted):
-    point = Point(1.2, 25.0, 0.1, 0.01) if which == "typical" else extreme
+    point = Point(1.2, 25.0, 0.1, 0.01) if which == "typical" else extreme(bench)
     starts, stop = schedule(bench, point, header, doublings, shifted)
     params = deck_params(bench, point, header, doublings, shifted)
 

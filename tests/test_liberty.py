@@ -6,7 +6,7 @@ import pytest
 
 from oltherm.cells import CELLS
 from oltherm.corners import Corner
-from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS, KitError, cell_delay_index, delay_index, liberty_header
+from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS, KitError, cell_delay_index, liberty_header
 from oltherm.liberty import write_library
 from oltherm.tables import EDGE_QUANTITIES, QUANTITIES, ArcTable
 
@@ -99,16 +99,18 @@ def test_header_with_a_garbled_value_raises(kit, tmp_path, line, garbled):
 
 # each cell's delay index
 
+KIT_SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+
+
 def test_drive_1_cell_has_the_kit_7x7_index(kit):
     slews, loads = cell_delay_index(kit.liberty, "sg13g2_dfrbp_1")
-    assert (slews, loads) == delay_index(kit.liberty)
-    assert (len(slews), len(loads)) == (7, 7)
-    assert loads[-1] == 0.3
+    assert slews == KIT_SLEWS
+    assert loads == (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
 
 def test_drive_2_cell_has_the_same_slews_and_loads_up_to_0p6(kit):
     slews, loads = cell_delay_index(kit.liberty, "sg13g2_dfrbpq_2")
-    assert slews == delay_index(kit.liberty)[0]
+    assert slews == KIT_SLEWS
     assert len(loads) == 7
     assert loads[-1] == 0.6
 
