@@ -5,8 +5,9 @@ The design review of the first plan found most of the faults below (the first tw
 the plan was drafted, and the last one after the review), and the plan was fixed for each of them.
 This table follows each fix into the repository. It names the test or run that covers a finding
 whose part is built, and the row of ``signoff/pending`` for a part that is not built yet. Later
-tables hold the findings made while the cells, the devices, the cell supply, the report and the
-four further cells were built, and the cases of the second review (issue 5).
+tables hold the findings made while the cells, the devices, the cell supply, the report, the
+four further cells and the cache's entry check were built, and the cases of the second review
+(issue 5).
 
 First review
 ------------
@@ -548,6 +549,54 @@ that this part builds. The second holds what we found while building it, numbere
      - None. The settle check reruns the point, which costs one transient. No table corner of the
        full run needed a doubling.
      - The run counts of ``build/cells/CELL/CORNER.json`` (``doublings``).
+
+Damaged cache entries
+---------------------
+
+Issue 10 reads every cache entry against the shape its writer puts before a stage uses it. A point
+entry must hold the measured delay and transition (or capacitance) of every edge that its bench
+measures, each a finite number above zero, the doublings within the settle limit, the retry flag,
+the run count and the stop time that the schedule gives for those doublings. A sweep entry must
+hold every current vector of its bench on the sweep's grid. An entry that fails is moved to
+``build/cache/damaged/``, named once on stderr with its path and its fault, and measured again. We
+read the change for failing cases. The rows are numbered K1 on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - K1
+     - An entry cut short ended ``oltherm cells`` with a bare ``JSONDecodeError``, and an entry
+       holding ``{}`` with ``oltherm: 'values'``. Neither named the file.
+     - medium
+     - The entry is named, moved aside and measured again.
+     - ``tests/test_cache.py`` damages the four entries of a 2 by 2 table (cut short, ``{}``, a
+       string delay, a negative delay) and gets the clean cache's table back from fresh runs.
+   * - K2
+     - An entry of the right fields but another schedule (a stop time that does not follow from its
+       doublings) would pass a check of the fields alone.
+     - low
+     - The stop time must equal the schedule's for the entry's doublings and retry flag.
+     - ``tests/test_cache.py``, the doubled stop time.
+   * - K3
+     - Two oltherm commands that share one cache can both find the same damaged entry, and the
+       second one's move would fail with ``FileNotFoundError``.
+     - low
+     - A move that finds the entry gone goes on, since the other command has moved it.
+     - ``tests/test_cache.py``, an entry that is gone when it is moved.
+   * - K4
+     - An entry whose numbers were changed to other plausible ones (a changed digit) has the right
+       shape and is used.
+     - low
+     - None. The key is a hash of the deck, not of the result, so a plausible number cannot be told
+       from a measured one. The own checks and ``signoff run`` run fresh ``ngspice -b`` decks with no
+       cache at their points and would catch such a number only there.
+     - ``oltherm check unseen`` and ``signoff run`` at their points.
 
 Settle run
 ----------

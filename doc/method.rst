@@ -387,6 +387,16 @@ index alone, linear interpolation put the CLK to Q_N fall of sg13g2_dfrbp_1 at 1
 the Liberty writer gives each index a template of its own, named by its largest load
 (``oltherm_delay_300ff``, ``oltherm_delay_600ff``).
 
+Every measured point is kept in ``build/cache/`` under a hash of its deck and the kit files that the
+deck reads, so a point whose deck is unchanged is not run again. Before a stage uses an entry, the
+entry is read against the shape that the run wrote. It must hold a finite delay and transition
+above zero for every edge that the bench measures, and a stop time that follows from its doublings.
+An entry that is cut short or fails that reading is moved to ``build/cache/damaged/``, named once on
+stderr, and its point is measured again, for example::
+
+   oltherm: damaged cache entry build/cache/1e/1e5f...8050.json (fields [], expected ['doublings',
+   'runs', 'shifted', 'stop', 'values']), moved to build/cache/damaged/1e5f...8050.json; measuring again
+
 Supply and temperature tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -121,6 +121,20 @@ def bench_vectors(bench):
     return [name for name, _ in (ID_VECTORS if bench == "id" else LINEAR_VECTORS).values()]
 
 
+def sweep_entry_fault(entry, bench, sweep):
+    """What is wrong with a cache entry of a sweep, against the vectors run_sweeps puts, or None."""
+    vectors = set(bench_vectors(bench))
+    if not isinstance(entry, dict) or set(entry) != vectors:
+        return f"vectors {sorted(entry) if isinstance(entry, dict) else type(entry).__name__}, expected {sorted(vectors)}"
+    count = len(sweep.grid())
+    for name, values in entry.items():
+        if not isinstance(values, list) or len(values) != count:
+            return f"{name} is not a list of {count} values"
+        if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in values):
+            return f"{name} holds a value that is not a finite number"
+    return None
+
+
 def run_sweeps(session, bench, text, sweeps, cache_dir):
     """Each sweep from the cache or from the session, as a dict of vector name to values."""
     vectors = bench_vectors(bench)
@@ -130,7 +144,7 @@ def run_sweeps(session, bench, text, sweeps, cache_dir):
         script = sweep.script()
         deck = point_deck(loaded["text"], script)
         key = point_key(loaded["key"], deck)
-        result = cache_get(cache_dir, key)
+        result = cache_get(cache_dir, key, lambda entry: sweep_entry_fault(entry, bench, sweep))
         if result is None:
             deck_path = session.folder / "failed" / f"device_{bench}.{hashlib.sha1(deck.encode()).hexdigest()[:12]}.sp"
             try:

@@ -9,6 +9,7 @@ few picoseconds and a slightly shorter step.
 """
 
 import hashlib
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -236,6 +237,54 @@ def point_key(bench_key, deck):
 def point_deck(bench_text, script):
     """The bench text with its point script appended, as the cache key and a failed point's deck."""
     return bench_text.rstrip("\n").removesuffix(".end").rstrip("\n") + "\n.control\n" + "\n".join(script) + "\n.endc\n.end\n"
+
+
+def measured_directions(bench):
+    return {direction for _, direction in bench.measured}
+
+
+def positive_values(table, directions, what):
+    """The fault of a dict of direction to a finite value above zero, or None."""
+    if not isinstance(table, dict) or set(table) != directions:
+        return f"{what} holds {sorted(table) if isinstance(table, dict) else type(table).__name__}, expected {sorted(directions)}"
+    for direction, value in table.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            return f"{what} {direction} is {value!r}"
+    return None
+
+
+def point_entry_fault(entry, bench, point, header, first_doublings=0):
+    """What is wrong with a cache entry of a point, against the shape run_point returns, or None."""
+    fields = {"values", "doublings", "shifted", "stop", "runs"}
+    if not isinstance(entry, dict) or set(entry) != fields:
+        return f"fields {sorted(entry) if isinstance(entry, dict) else type(entry).__name__}, expected {sorted(fields)}"
+
+    doublings, shifted, runs = entry["doublings"], entry["shifted"], entry["runs"]
+    if isinstance(doublings, bool) or not isinstance(doublings, int):
+        return f"doublings is {doublings!r}"
+    if not first_doublings <= doublings <= first_doublings + MAX_DOUBLINGS:
+        return f"doublings is {doublings}, outside {first_doublings} to {first_doublings + MAX_DOUBLINGS}"
+    if not isinstance(shifted, bool):
+        return f"shifted is {shifted!r}"
+    if isinstance(runs, bool) or not isinstance(runs, int) or runs < 1:
+        return f"runs is {runs!r}"
+
+    # the stop time follows from the doublings and the retry, so it must be the schedule's own
+    _, stop = schedule(bench, point, header, doublings, shifted)
+    if isinstance(entry["stop"], bool) or not isinstance(entry["stop"], (int, float)):
+        return f"stop is {entry['stop']!r}"
+    if not math.isclose(entry["stop"], stop, rel_tol=1e-9):
+        return f"stop is {entry['stop']!r}, the schedule gives {stop!r}"
+
+    directions = measured_directions(bench)
+    values = entry["values"]
+    if bench.output is None:
+        return positive_values(values, directions, "capacitance")
+    if not isinstance(values, dict) or set(values) != {"delay", "transition"}:
+        return f"values hold {sorted(values) if isinstance(values, dict) else type(values).__name__}, expected delay and transition"
+    return positive_values(values["delay"], directions, "delay") or positive_values(
+        values["transition"], directions, "transition"
+    )
 
 
 def vectors_of(bench):

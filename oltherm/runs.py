@@ -9,6 +9,7 @@ longer be used, the job it held fails and a fresh worker takes its place; nothin
 import json
 import multiprocessing
 import os
+import sys
 import threading
 from collections import deque
 from concurrent.futures import Future
@@ -22,6 +23,7 @@ from oltherm.measure import (
     control_script,
     deck_params,
     point_deck,
+    point_entry_fault,
     point_key,
     run_point,
     schedule,
@@ -199,11 +201,34 @@ def cache_path(cache_dir, key):
     return Path(cache_dir) / key[:2] / f"{key}.json"
 
 
-def cache_get(cache_dir, key):
+def cache_get(cache_dir, key, fault_of):
+    """The entry of key, or None when there is none or it is damaged.
+
+    fault_of names what is wrong with an entry against the shape its writer puts, or gives None. A
+    damaged entry is moved to the damaged/ folder of the cache and named on stderr, so the point is
+    measured again and the fresh result takes its place.
+    """
     path = cache_path(cache_dir, key)
     if not path.is_file():
         return None
-    return json.loads(path.read_text())
+    try:
+        entry = json.loads(path.read_text())
+    except ValueError as error:
+        fault = f"unreadable: {error}"
+    else:
+        fault = fault_of(entry)
+    if fault is None:
+        return entry
+
+    aside = Path(cache_dir) / "damaged" / path.name
+    aside.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        os.replace(path, aside)
+    except FileNotFoundError:
+        # another pool on the same cache found it first and has moved it
+        pass
+    print(f"oltherm: damaged cache entry {path} ({fault}), moved to {aside}; measuring again", file=sys.stderr, flush=True)
+    return None
 
 
 def cache_put(cache_dir, key, result):
@@ -238,7 +263,7 @@ def measure_points(bench, points, cache_dir, first_doublings=0):
     results = []
     for point in points:
         key = point_cache_key(bench, loaded, point, header, first_doublings)
-        result = cache_get(cache_dir, key)
+        result = cache_get(cache_dir, key, lambda entry: point_entry_fault(entry, bench, point, header, first_doublings))
         if result is None:
             before = os.times()
             result = run_point(session, bench, loaded["text"], point, header, session.folder / "failed", first_doublings)

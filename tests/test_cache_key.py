@@ -35,6 +35,10 @@ def point_key(kit, header, folder):
     return point_cache_key(CLK_TO_Q, {"key": session.bench_key(text), "text": text}, REFERENCE, header)
 
 
+def accept_any(entry):
+    return None
+
+
 def test_key_reads_the_osdi_files_and_nested_includes_of_the_copy(copied_kit, header, tmp_path):
     spiceinit = spiceinit_text(copied_kit)
     env = copied_kit.env()
@@ -61,8 +65,8 @@ def test_one_changed_byte_misses_the_cache(copied_kit, header, tmp_path, part):
 
     changed = point_key(copied_kit, header, tmp_path / "run")
     assert changed != key
-    assert cache_get(cache, changed) is None
-    assert cache_get(cache, key) is not None
+    assert cache_get(cache, changed, accept_any) is None
+    assert cache_get(cache, key, accept_any) is not None
 
 
 def test_unknown_kit_fails(monkeypatch, tmp_path):
