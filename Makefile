@@ -28,16 +28,17 @@ $(INSTALLED): pyproject.toml
 	$(BIN)/python -m pip install -e '.[test]'
 	touch $@
 
-# the own checks, the report, the direction check that reads it, signoff's verdict and the guard all
-# run before any can fail the target
+# the own checks, the report, the direction check that reads it, signoff's verdict, the kit histograms
+# and the guard all run before any can fail the target
 check: $(INSTALLED)
 	$(call TIMED,pytest) $(BIN)/pytest -q
 	$(BIN)/oltherm all --sample ci $(QUIET)
 	@status=0; \
-	$(BIN)/oltherm check unseen device-supply found-supply || status=1; \
+	$(BIN)/oltherm check unseen device-supply found-supply mapping paths || status=1; \
 	$(BIN)/oltherm report || status=1; \
 	$(BIN)/oltherm check direction || status=1; \
 	$(call TIMED,signoff) signoff run signoff/oltherm.toml || status=$$?; \
+	$(BIN)/oltherm report --kit --signoff oltherm || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	$(BIN)/oltherm pending || status=1; \
 	exit $$status
@@ -46,10 +47,11 @@ check: $(INSTALLED)
 full: $(INSTALLED)
 	$(call TIMED,all) $(BIN)/oltherm all $(QUIET)
 	@status=0; \
-	$(BIN)/oltherm check unseen device-supply found-supply || status=1; \
+	$(BIN)/oltherm check unseen device-supply found-supply mapping paths || status=1; \
 	$(BIN)/oltherm report || status=1; \
 	$(BIN)/oltherm check direction || status=1; \
 	$(call TIMED,signoff) signoff run signoff/oltherm_full.toml $(SIGNOFF_FLAGS) || status=$$?; \
+	$(BIN)/oltherm report --kit --signoff oltherm_full || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	$(BIN)/oltherm pending || status=1; \
 	exit $$status

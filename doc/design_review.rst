@@ -6,8 +6,8 @@ the plan was drafted, and the last one after the review), and the plan was fixed
 This table follows each fix into the repository. It names the test or run that covers a finding
 whose part is built, and the row of ``signoff/pending`` for a part that is not built yet. Later
 tables hold the findings made while the cells, the devices, the cell supply, the report, the
-four further cells and the cache's entry check were built, and the cases of the second review
-(issue 5).
+four further cells, the cache's entry check and the paths and formats were built, and the cases of
+the second review (issue 5).
 
 First review
 ------------
@@ -597,6 +597,104 @@ read the change for failing cases. The rows are numbered K1 on.
        from a measured one. The own checks and ``signoff run`` run fresh ``ngspice -b`` decks with no
        cache at their points and would catch such a number only there.
      - ``oltherm check unseen`` and ``signoff run`` at their points.
+
+Paths and formats
+-----------------
+
+Issue 15 added the mapped design with its variants, the map check, the SPEF writer, the OpenSTA runs
+from the SPEF and from the SDF, the path check against one transistor-level run a corner, and the kit
+histograms. The first table follows the plan's review rows that this part builds. The second holds
+what we found while building it, numbered P1 on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - plan row
+     - case
+     - covered by
+   * - 25
+     - An ideal clock reached the registers with no slew and left the clock gate off every path, so a
+       gated flip-flop was 38 % early in OpenSTA.
+     - ``sta/paths.sdc`` propagates the clock with the clock port's input transition, and the paths
+       are reported with the clock network expanded. ``oltherm check paths`` judges the gated path
+       at every corner and reports the clock gate's CLK to GCLK stage on its own.
+   * - 26
+     - OpenSTA and the direct run read the same SPEF, so a wire built wrongly from the LEF, or a SPEF
+       whose unit header says PF for FF, passes the path check.
+     - ``tests/test_spef.py`` holds the written 1 mm Metal2 net to 515 Ohm and 93.0 fF. The path
+       check holds OpenSTA's wire capacitance against the wire model within 1 %, and
+       ``tests/test_paths.py`` changes the header to PF, which must fail that read-back.
+   * - 27
+     - ``signoff`` writes a reference CSV only for the two corners that the kit ships, so a
+       histogram for every corner fails every clean build, and skipping absent files would hide a
+       lost one.
+     - ``oltherm report --kit`` takes the compared corners from the reference items of
+       ``report.json``, requires a CSV for exactly those and lists the rest as not compared.
+       ``tests/test_kit_report.py`` removes a compared corner's CSV, which must fail.
+   * - 28
+     - Yosys maps differently with each set of cells, drops a latch held open by a constant, and
+       numbers its instances by position.
+     - A variant for each set of state groups, the latch held open through a port, and paths and
+       stages named by RTL nets and cell arcs. ``tests/test_mapping.py`` maps a library without a
+       latch, one whose only latch is sg13g2_dllrq_1 and the six-cell library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - signoff's kit median is the median of the absolute error, taken before it rounds the CSV's
+       values to six digits. At tt_1p50V_25C the median of the CSV is 6e-5 off signoff's figure, so a
+       comparison within 1e-6 fails a clean run.
+     - medium
+     - The check works out the range that the CSV's printed digits leave open for the median and
+       fails when signoff's figure lies outside it. The range is about 0.004 % wide, so a signed
+       median or a figure 0.01 % off still fails.
+     - ``tests/test_kit_report.py``
+   * - P2
+     - A library whose only flip-flop is sg13g2_sdfbbp_1 cannot be mapped, because ``dfflibmap``
+       passes over a cell whose ``next_state`` is an expression.
+     - low
+     - ``oltherm map`` refuses such a library by name before it runs Yosys. No written library is
+       like that while sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 pass.
+     - ``tests/test_mapping.py``
+   * - P3
+     - With all six cells Yosys maps every flip-flop to sg13g2_dfrbpq_2, so the full library's paths
+       time that cell and not sg13g2_dfrbp_1.
+     - low
+     - None. It is the map that a user's synthesis gives, and the CI sample's libraries time
+       sg13g2_dfrbp_1.
+     - ``oltherm check mapping`` in ``make full``.
+   * - P4
+     - Stage errors named by instance (``_8_/Q to _4_/D``) change meaning between libraries.
+     - low
+     - A stage is named by its cell and pins, or by the net of a wire.
+     - ``build/checks/paths.json`` of every CI run.
+   * - P5
+     - OpenSTA's Elmore delay of the 1 mm wire is 3.5 % shorter than the direct run at 1.5 V. It is
+       the largest stage error of the CI sample's paths, and the path ends stay within 1.4 %.
+     - low
+     - None. The bound is on whole paths, and the wire stage is a few per cent of one.
+     - ``oltherm check paths``, worst stage of each corner in ``reports/paths.md``.
+   * - P6
+     - A netlist left under ``build/synth/`` from a corner whose library is gone fails the map
+       check.
+     - low
+     - None. The check does not pass a netlist it cannot hold to a library, and a clean build has
+       no such file.
+     - ``oltherm check mapping``
+   * - P7
+     - A full run rewrote ``signoff/found_supply.toml`` and ``reports/found_supply.json`` when only
+       the commit in their header changed, which left the tree modified.
+     - low
+     - The files are rewritten only when their values change.
+     - ``tests/test_supply.py``
 
 Settle run
 ----------

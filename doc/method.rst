@@ -550,3 +550,81 @@ In the full run at 6be9dfc (``make full``, whose ``oltherm check direction`` mad
 time step's bias again, and the stated average delays lay at most 0.24 % from theirs. The farthest
 was sg13g2_dfrbpq_2 at 0.90 V (-8.93 % against -9.04 %). Every cell was slowest at -40 C at 0.90 V
 and at 125 C at 1.50 V, by the sweep and by the direct runs.
+
+Paths and formats
+-----------------
+
+The written libraries are also read as a user reads them, in a small design that stands for the
+user's case. In ``synth/oltherm_paths.v`` a flip-flop launches data over 1 mm of Metal2 (net
+``launch_q``) into a latch that an input port holds open, and the latch drives a capture flip-flop
+over 0.5 mm (``latch_q``). The clock gate sg13g2_lgcp_1 is instantiated in the RTL, because Yosys
+cannot infer it, and it clocks a bank flip-flop whose output runs 0.5 mm (``gated_q``) to a capture
+flip-flop on the plain clock. The flip-flops have an asynchronous active-low reset, so that
+``dfflibmap`` maps them to the library's flip-flops with a clear.
+
+A library holds only the cells whose models pass, and Yosys maps differently with each set, so the
+design has a variant for each set of state groups (``synth/variants.toml``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - library holds
+     - latch of the variant
+     - held open by
+   * - sg13g2_dlhq_1
+     - high enable
+     - ``latch_en`` at 1
+   * - sg13g2_dllrq_1 alone
+     - low enable with the reset
+     - ``latch_en_n`` at 0
+   * - no latch
+     - none, ``launch_q`` runs to the capture flip-flop
+     - none
+
+Each of these comes with and without the gated bank, which needs sg13g2_lgcp_1. ``oltherm map``
+reads the state group of every cell from the library, picks the variant and runs Yosys (``proc``,
+``techmap``, ``dfflibmap``, ``write_verilog -noattr``) into ``build/synth/CORNER.v``. A library
+without a usable flip-flop is an error. ``oltherm check mapping`` fails on an instance that is no cell
+of its library, on an ``assign`` of an expression, on counts of flip-flops, latches and clock gates
+other than the variant's, and on any Yosys warning but the variant's inferred latches, which the
+variant names by signal. With all six cells Yosys maps every flip-flop to sg13g2_dfrbpq_2.
+
+``oltherm spef`` writes ``build/synth/CORNER.spef`` from ``synth/wires.toml``. A wire is a chain of
+pi segments of at most 50 um from its net's driver pin to its load pin. The resistance per um is
+RPERSQ over the layer's minimum width and the capacitance per um is CPERSQDIST times the width plus
+EDGECAPACITANCE for both edges, all from the kit's technology LEF. For 1 mm of Metal2 (0.20 um) this
+gives 515 Ohm and 93.0 fF. The kit gives no temperature coefficient for its metals, so the wires are
+the same at every corner.
+
+``oltherm sta`` runs ``sta/paths.tcl`` in OpenSTA with the corner's library, netlist, SPEF and
+``sta/paths.sdc``. The SDC propagates the clock with the clock port's input transition of 0.1 ns,
+because an ideal clock reaches the registers with no slew and leaves the clock gate off every path.
+It holds the reset, the clock gate's GATE and the latch's enable with ``set_case_analysis``. For
+each path, named by its RTL nets, the script reports the arrival at every pin with the clock network
+expanded, for rising and for falling data at the path's end, and the wire capacitance of every wired
+net. It writes the corner's SDF, and a fresh OpenSTA run reads the SDF in place of the SPEF and
+reports the same paths. A warning or error from OpenSTA, or a missing report, fails the stage.
+
+``oltherm check paths`` renders the mapped netlist at transistor level. Every instance becomes the
+kit's subcircuit, every SPEF net its own resistors and capacitors, and the clock is a ramp of the
+SDC's slew. The reset is released first, the first clock edge launches rising data and the second
+falling data. One fresh ``ngspice -b`` run a corner, with a time step of at most 2 ps, gives each
+pin's 50 % crossing after the launching edge, from the clock port's own crossing. A step of 1 ps
+moved no arrival by more than 0.03 %. The path end of each OpenSTA report, from the SPEF and from
+the SDF, may be off by at most 10 %, and every stage's error is reported beside it. The check also
+holds the wire capacitance that OpenSTA read against the wire model within 1 %, which catches a
+SPEF whose unit header is wrong, since OpenSTA and the direct run both read the same SPEF. It writes
+``build/checks/paths.json`` and ``build/reports/paths.md``.
+
+Kit histograms
+~~~~~~~~~~~~~~
+
+``signoff run`` compares our tables with the kit's only where the kit ships a library at the same
+process, voltage and temperature, which of our corners are tt_1p20V_25C and tt_1p50V_25C, and writes
+``models/reference.CORNER.csv`` for those. ``oltherm report --kit`` runs after it. It takes the
+compared corners from the reference items of ``report.json``, requires a CSV for exactly those, and
+draws an error histogram for each arc of each (``build/reports/kit/``), with each arc's median and
+worst error in ``build/reports/kit.md``. The other corners are listed there as not compared. The
+corner's median of the absolute error must equal signoff's figure within the rounding of the CSV's
+printed digits, so that our figure and signoff's cannot drift apart.

@@ -190,6 +190,9 @@ def cmd_report(args):
 
     # named before the first report is written, which would make the tree look changed
     run = run_name()
+    if args.kit:
+        kit_stage(args, run)
+        return
     extra = extra_temperatures(args.temp or ())
     if extra:
         with timed("sweep"):
@@ -198,6 +201,25 @@ def cmd_report(args):
         try:
             paths = device_report(args.build, run=run) + cell_report(args.build, run=run, command=shlex.join(["oltherm", *args.argv]))
         except ReportError as error:
+            raise StageFailed(str(error)) from None
+    if args.publish:
+        paths += publish(paths)
+    for path in paths:
+        print(path)
+
+
+def kit_stage(args, run):
+    from oltherm.corners import all_corners
+    from oltherm.kit_report import KitReportError, kit_report
+    from oltherm.report import publish
+
+    with timed("report --kit"):
+        try:
+            paths = kit_report(
+                args.build / "signoff" / args.signoff, args.build / "reports", [c.name for c in all_corners()],
+                run=run, command=shlex.join(["oltherm", *args.argv]),
+            )
+        except KitReportError as error:
             raise StageFailed(str(error)) from None
     if args.publish:
         paths += publish(paths)
@@ -216,6 +238,29 @@ def cmd_liberty(args):
             print(path)
 
 
+def cmd_map(args):
+    from oltherm.synth import map_stage
+
+    with timed("map"):
+        for result in map_stage(args.build, args.jobs):
+            print(result["netlist"])
+
+
+def cmd_spef(args):
+    from oltherm.timing import spef_stage
+
+    with timed("spef"):
+        for path in spef_stage(args.build):
+            print(path)
+
+
+def cmd_sta(args):
+    from oltherm.timing import sta_stage
+
+    with timed("sta"):
+        sta_stage(args.build, args.jobs)
+
+
 def cmd_all(args):
     cmd_devices(args)
     cmd_fits(args)
@@ -224,6 +269,9 @@ def cmd_all(args):
     cell_supply(args)
     cmd_cells(args)
     cmd_liberty(args)
+    cmd_map(args)
+    cmd_spef(args)
+    cmd_sta(args)
 
 
 def cmd_point(args):
@@ -291,13 +339,18 @@ def parser():
     group.add_argument("--devices", action="store_true", help="each device's |Id|")
     group.add_argument("--cells", action="store_true", help="each cell's mean clock-to-Q delay; with no --sample or --cell, every built cell")
     p = common("check", cmd_check, "own checks against fresh ngspice -b runs (default: all)")
-    p.add_argument("names", nargs="*", help="unseen, device-supply, found-supply, direction (after oltherm report)")
+    p.add_argument("names", nargs="*", help="unseen, device-supply, found-supply, mapping, paths, direction (after oltherm report)")
     p = common("report", cmd_report, "devices.md, cells.md and their plots under build/reports")
     p.add_argument("--temp", type=temperature, action="append", help="C, sweep every swept cell at this temperature too; repeat for more")
     p.add_argument("--publish", action="store_true", help="copy the Markdown reports to reports/, where they are committed")
+    p.add_argument("--kit", action="store_true", help="only kit.md and the kit histograms, from signoff's reference CSV files")
+    p.add_argument("--signoff", default="oltherm", help="signoff configuration whose build/signoff/NAME to read (default: oltherm)")
     p.add_argument("--quiet", action="store_true", help="no progress bar")
     stage("cells", cmd_cells, "measure the cell tables at the fixed and found-supply corners")
     stage("liberty", cmd_liberty, "write one Liberty file a corner")
+    common("map", cmd_map, "map the path design with Yosys to each written library, into build/synth")
+    common("spef", cmd_spef, "one SPEF a mapped corner from synth/wires.toml and the kit's technology LEF")
+    common("sta", cmd_sta, "OpenSTA on each mapped corner from its SPEF, then from the SDF that it wrote")
     sweeps(stage("all", cmd_all, "every built stage in order"))
 
     p = sub.add_parser("point", help="measure one point of one bench")

@@ -77,6 +77,10 @@ class Kit:
         return self.stdcell / "lef" / "sg13g2_stdcell.lef"
 
     @property
+    def tech_lef(self):
+        return self.stdcell / "lef" / "sg13g2_tech.lef"
+
+    @property
     def liberty(self):
         return self.stdcell / "lib" / TYPICAL_LIBERTY
 
@@ -94,7 +98,7 @@ def kit_from_env(environ=None):
     if name != KIT:
         raise KitError(f"kit {name!r} is not supported; oltherm characterises {KIT}")
     kit = Kit(Path(root), name)
-    for path in (kit.spiceinit, kit.models / "cornerMOSlv.lib", kit.netlist, kit.lef, kit.liberty):
+    for path in (kit.spiceinit, kit.models / "cornerMOSlv.lib", kit.netlist, kit.lef, kit.tech_lef, kit.liberty):
         if not path.is_file():
             raise KitError(f"kit file missing: {path}")
     return kit

@@ -390,11 +390,10 @@ def cell_supply_stage(cells, jobs, build=BUILD, full=False, toml_path=sup.FOUND_
     if full:
         commit, date = run_name()
         record = sup.found_supply_record(entries, commit, date)
-        toml_path.parent.mkdir(parents=True, exist_ok=True)
-        toml_path.write_text(sup.found_supply_toml(record))
-        write_json(json_path, record)
+        written = sup.write_found_supply(record, toml_path, json_path)
         result["shared_v"] = record["shared_v"]
-        print(f"ztc-cells: shared supply {record['shared_v']:.2f} V written to {toml_path} and {json_path}", file=sys.stderr)
+        what = "written to" if written else "unchanged in"
+        print(f"ztc-cells: shared supply {record['shared_v']:.2f} V {what} {toml_path} and {json_path}", file=sys.stderr)
     else:
         committed = sup.read_found_supply_json(json_path)
         result["committed"], failures = sup.compare_with_committed(entries, committed)

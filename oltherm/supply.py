@@ -7,6 +7,7 @@ A run over every built cell writes the shared supply, the midpoint of the lowest
 supply, into the generated signoff/found_supply.toml and reports/found_supply.json.
 """
 
+import json
 import math
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
@@ -17,7 +18,7 @@ from oltherm import devices as dev
 from oltherm.bisect import RESOLUTION, NoCrossing, bisect_supply, change_pct
 from oltherm.cells import CELLS
 from oltherm.corners import FOUND_NAMES, found_pair
-from oltherm.files import DataError, grid_index, number, read_json, read_rows, write_rows
+from oltherm.files import DataError, grid_index, number, read_json, read_rows, write_json, write_rows
 from oltherm.measure import Point
 from oltherm.runs import measure_points
 
@@ -250,6 +251,32 @@ def found_supply_record(cells_entry, commit, date):
         "shared_v": vdd,
         "corners": list(FOUND_NAMES.values()),
     }
+
+
+def _values(record):
+    return {key: value for key, value in record.items() if key != "generated"}
+
+
+def write_found_supply(record, toml_path=FOUND_SUPPLY_TOML, json_path=FOUND_SUPPLY_JSON):
+    """Write both generated files unless they already hold the record's values; True if written.
+
+    A run that finds the same supplies leaves the files and the commit in their header as they are,
+    so that it leaves the work tree clean.
+    """
+    toml_path, json_path = Path(toml_path), Path(json_path)
+    try:
+        old = json.loads(json_path.read_text())
+        old_toml = toml_path.read_text()
+    except (OSError, ValueError):
+        old, old_toml = None, None
+    if isinstance(old, dict) and "generated" in old and _values(old) == _values(record):
+        # the corners follow from the values, so the TOML must be the one that the old header gives
+        if old_toml == found_supply_toml({**record, "generated": old["generated"]}):
+            return False
+    toml_path.parent.mkdir(parents=True, exist_ok=True)
+    toml_path.write_text(found_supply_toml(record))
+    write_json(json_path, record)
+    return True
 
 
 def read_found_supply_json(path=FOUND_SUPPLY_JSON):

@@ -6,7 +6,8 @@ from dataclasses import replace
 import pytest
 
 from oltherm.cells import CELLS, SDFBBP_1, Bench, Edge
-from oltherm.checks import CheckFailed, direct_delays
+from oltherm.checks.common import CheckFailed
+from oltherm.checks.direct import direct_delays
 from oltherm.decks import render
 from oltherm.measure import SETTLE_LEAD, Point, deck_params, fmt, schedule, settled, time_step
 from oltherm.runs import Pool, measure_points

@@ -4,7 +4,9 @@ import shutil
 import numpy as np
 import pytest
 
-from oltherm import checks
+from oltherm.checks import device_supply, unseen
+from oltherm.checks.direct import direct_currents, direct_sweeps
+from oltherm.checks.common import CheckFailed, deviation_pct
 from oltherm import devices as dev
 from oltherm.cli import main
 from oltherm.runs import JobFailed
@@ -34,7 +36,7 @@ def copy_of(device_build, tmp_path):
 @pytest.mark.parametrize("temp", [-40.0, 125.0, 25.0])
 def test_table_rows_match_direct_runs_at_their_temperature(device_build, tmp_path, temp):
     table = dev.read_id_table(device_build / "devices" / "id.csv")
-    direct = checks.direct_currents(dev.Settings(), temp, 0.8, tmp_path)
+    direct = direct_currents(dev.Settings(), temp, 0.8, tmp_path)
     for device in dev.DEVICES:
         row = table[device][dev.TEMPS.index(temp)]
         assert row[dev.ID_VDD.index(0.8)] == pytest.approx(direct[device], rel=1e-4)
@@ -53,7 +55,7 @@ def test_temperature_reaches_the_table(device_build):
 @pytest.fixture(scope="module")
 def direct_extractions(tmp_path_factory):
     folder = tmp_path_factory.mktemp("direct")
-    return {t: checks.direct_sweeps(dev.Settings(), t, folder / f"{t:g}") for t in (dev.COLD_C, dev.HOT_C)}
+    return {t: direct_sweeps(dev.Settings(), t, folder / f"{t:g}") for t in (dev.COLD_C, dev.HOT_C)}
 
 
 def celsius_kt1(device, linear):
@@ -71,11 +73,11 @@ def test_kt1_equals_t0_times_dvt_dt_from_direct_extractions(device_build, direct
     cold, hot = (polarity * dev.elr_threshold(*direct_extractions[t][device]) for t in (dev.COLD_C, dev.HOT_C))
     hand = dev.hand_kt1(device, cold, hot)
 
-    assert abs(checks.deviation_pct(fit["kt1"], hand)) <= checks.HAND_PCT
-    assert abs(checks.deviation_pct(2 * fit["kt1"], hand)) > checks.HAND_PCT
+    assert abs(deviation_pct(fit["kt1"], hand)) <= unseen.HAND_PCT
+    assert abs(deviation_pct(2 * fit["kt1"], hand)) > unseen.HAND_PCT
     linear = dev.read_linear(device_build / "devices" / "linear.csv")[device]
     wrong_unit = celsius_kt1(device, linear)
-    assert abs(checks.deviation_pct(wrong_unit, hand)) > checks.HAND_PCT
+    assert abs(deviation_pct(wrong_unit, hand)) > unseen.HAND_PCT
     # the review's figure for the nMOS: -0.214 V in kelvin, -0.018 V in Celsius
     if device == "nmos":
         assert fit["kt1"] == pytest.approx(-0.214, abs=0.005)
@@ -91,16 +93,16 @@ def test_ute_equals_its_hand_value_from_direct_extractions(device_build, direct_
         currents.append(dev.current_at_overdrive(vgs, current, dev.elr_threshold(vgs, current)))
     hand = dev.hand_ute(*currents)
 
-    assert abs(checks.deviation_pct(fit["ute"], hand)) <= checks.HAND_PCT
-    assert abs(checks.deviation_pct(2 * fit["ute"], hand)) > checks.HAND_PCT
-    assert abs(checks.deviation_pct(fit["ute"] / 2, hand)) > checks.HAND_PCT
+    assert abs(deviation_pct(fit["ute"], hand)) <= unseen.HAND_PCT
+    assert abs(deviation_pct(2 * fit["ute"], hand)) > unseen.HAND_PCT
+    assert abs(deviation_pct(fit["ute"] / 2, hand)) > unseen.HAND_PCT
 
 
 # the checks on a clean build, and on missing or garbled inputs
 
 def test_unseen_device_points_pass(copy_of):
     # the delay half needs the cells' sweep, which this build does not make; CI runs the whole check
-    result, failures = checks.unseen_devices(copy_of, 2)
+    result, failures = unseen.unseen_devices(copy_of, 2)
     assert failures == []
     for device in dev.DEVICES:
         assert len(result[device]["id"]) == 16
@@ -113,15 +115,15 @@ def test_unseen_check_fails_without_a_sound_delay_table(copy_of, damage):
     if damage != "no table":
         folder.mkdir(parents=True)
         (folder / "vdd_temp.csv").write_text("vdd_v,temp_c,rise_ns,fall_ns,mean_ns\n0.8,-40,0.7,fast,0.7\n")
-    with pytest.raises(checks.CheckFailed):
-        checks.unseen_check(copy_of, 2)
+    with pytest.raises(CheckFailed):
+        unseen.unseen_check(copy_of, 2)
 
 
 @pytest.mark.parametrize("name", ["id.csv", "fits.json", "sweeps.json"])
 def test_unseen_check_fails_on_a_missing_input(copy_of, name):
     (copy_of / "devices" / name).unlink()
     with pytest.raises(dev.DeviceDataError, match="missing"):
-        checks.unseen_check(copy_of, 2)
+        unseen.unseen_check(copy_of, 2)
     with pytest.raises(SystemExit, match="FAIL"):
         main(["check", "unseen", "--build", str(copy_of), "--jobs", "2"])
 
@@ -150,7 +152,7 @@ def test_fits_fail_on_a_missing_sweep_file(copy_of):
 
 
 def test_device_supply_check_passes(copy_of):
-    assert checks.device_supply_check(copy_of, 2)["verdict"] == "pass"
+    assert device_supply.device_supply_check(copy_of, 2)["verdict"] == "pass"
 
 
 def edit_ztc(build, edit):
@@ -172,8 +174,8 @@ def swapped(entry):
 @pytest.mark.parametrize("edit", [moved, swapped], ids=["supply-50-mV-off", "sense-swapped"])
 def test_device_supply_check_fails_on_a_wrong_supply(copy_of, edit):
     edit_ztc(copy_of, edit)
-    with pytest.raises(checks.CheckFailed, match="do not bracket"):
-        checks.device_supply_check(copy_of, 2)
+    with pytest.raises(CheckFailed, match="do not bracket"):
+        device_supply.device_supply_check(copy_of, 2)
 
 
 def test_device_supply_check_fails_on_a_table_off_at_1p2_V(copy_of):
@@ -185,8 +187,8 @@ def test_device_supply_check_fails_on_a_table_off_at_1p2_V(copy_of):
     cold = float(next(line for line in lines if line.startswith("pmos,25,1.2,")).rsplit(",", 1)[1])
     lines[index] = f"pmos,125,1.2,{current + 0.0021 * cold!r}"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(checks.CheckFailed, match="table's change at 1.2 V"):
-        checks.device_supply_check(copy_of, 2)
+    with pytest.raises(CheckFailed, match="table's change at 1.2 V"):
+        device_supply.device_supply_check(copy_of, 2)
 
 
 def test_a_sweep_that_stops_short_fails_and_caches_nothing(pool, tmp_path):

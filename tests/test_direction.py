@@ -1,8 +1,9 @@
 import pytest
 
-from oltherm import checks
+from oltherm.checks import direction
 from oltherm import report as rep
-from oltherm.checks import CheckFailed, direction_check, judge_change, judge_direction, label, report_statements
+from oltherm.checks.common import CheckFailed
+from oltherm.checks.direction import direction_check, judge_change, judge_direction, label, report_statements
 
 from test_report import FLIP_FLOP, _report, build  # noqa: F401
 
@@ -116,6 +117,6 @@ def test_check_runs_no_simulation_before_the_report_is_read(build, monkeypatch):
     def no_runs(*args):
         raise AssertionError("a direct run was started for an unreadable report")
 
-    monkeypatch.setattr(checks, "reference_delays", no_runs)
+    monkeypatch.setattr(direction, "reference_delays", no_runs)
     with pytest.raises(CheckFailed, match="cannot read"):
         direction_check(build, 1)

@@ -3,7 +3,9 @@ import json
 import pytest
 
 from oltherm import supply as sup
-from oltherm.checks import CheckFailed, delay_error, direct_delays, judge_found_supply, read_cell_ztc
+from oltherm.checks.common import CheckFailed, delay_error
+from oltherm.checks.direct import direct_delays
+from oltherm.checks.found_supply import judge_found_supply, read_cell_ztc
 from oltherm.runs import measure_points
 
 from conftest import CLK_TO_Q, REFERENCE

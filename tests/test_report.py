@@ -5,7 +5,7 @@ import pytest
 
 from oltherm import report as rep
 from oltherm import supply as sup
-from oltherm.checks import report_statements
+from oltherm.checks.direction import report_statements
 from oltherm.markdown import TableError, read_tables, table
 
 FLIP_FLOP, LATCH = "sg13g2_dfrbp_1", "sg13g2_dlhq_1"

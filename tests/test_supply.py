@@ -209,3 +209,30 @@ def test_committed_found_supply_files_agree():
     record = json.loads(sup.FOUND_SUPPLY_JSON.read_text())
     corners = found_corners(sup.FOUND_SUPPLY_TOML)
     assert corners[0].vdd == record["shared_v"] == sup.shared_supply([c["supply_v"] for c in record["cells"].values()])
+
+
+def test_a_run_with_the_same_supplies_leaves_both_files_as_they_are(tmp_path):
+    toml, json_path = tmp_path / "found_supply.toml", tmp_path / "found_supply.json"
+    entries = _entries(sg13g2_dfrbp_1=1.1869, sg13g2_dlhq_1=1.1445)
+    assert sup.write_found_supply(sup.found_supply_record(entries, "abc1234", "2026-12-20"), toml, json_path)
+    before = (toml.read_text(), json_path.read_text())
+
+    assert not sup.write_found_supply(sup.found_supply_record(entries, "def5678", "2026-12-21"), toml, json_path)
+    assert (toml.read_text(), json_path.read_text()) == before
+
+
+@pytest.mark.parametrize("damage", ["supply", "toml", "json"])
+def test_a_changed_supply_or_a_damaged_file_is_written_again(tmp_path, damage):
+    toml, json_path = tmp_path / "found_supply.toml", tmp_path / "found_supply.json"
+    entries = _entries(sg13g2_dfrbp_1=1.1869, sg13g2_dlhq_1=1.1445)
+    sup.write_found_supply(sup.found_supply_record(entries, "abc1234", "2026-12-20"), toml, json_path)
+    if damage == "supply":
+        entries = _entries(sg13g2_dfrbp_1=1.1869, sg13g2_dlhq_1=1.1446)
+    elif damage == "toml":
+        toml.write_text(toml.read_text().replace("vdd = 1.17", "vdd = 1.18", 1))
+    else:
+        json_path.write_text(json_path.read_text()[:40])
+
+    assert sup.write_found_supply(sup.found_supply_record(entries, "def5678", "2026-12-21"), toml, json_path)
+    assert "from commit def5678" in toml.read_text()
+    assert json.loads(json_path.read_text())["cells"]["sg13g2_dlhq_1"]["supply_v"] == entries["sg13g2_dlhq_1"]["supply_v"]

@@ -1,0 +1,114 @@
+"""Fresh ngspice -b runs of the device and cell benches, with their own .temp and .param lines."""
+
+from oltherm import devices as dev
+from oltherm import supply as sup
+from oltherm.cells import CELLS
+from oltherm.checks.common import CheckFailed, parallel
+from oltherm.decks import render
+from oltherm.measure import MAX_DOUBLINGS, NS, SETTLE_LEAD, deck_params, fmt, schedule, settled, thresholds, time_step
+from oltherm.spice import SpiceError, batch_run, read_wrdata
+
+# The direct cell runs take half the session's time step, so that a fault in the step that the
+# tables use cannot reach their reference unchanged.
+DIRECT_STEP = 0.5
+
+
+def direct_currents(settings, temp, vdd, folder):
+    """|Id| of both devices at one supply and temperature from a fresh ngspice -b operating point."""
+    control = ["op"] + [f"let id_{d} = i({vector.split('#')[0]})" for d, (vector, _) in dev.ID_VECTORS.items()]
+    control.append("print " + " ".join(f"id_{d}" for d in dev.DEVICES))
+    deck = dev.bench_text("id", settings, direct=True, temp=temp, vdd=vdd, control=control)
+    meas = batch_run(deck, folder)
+    currents = {}
+    for device, (_, sign) in dev.ID_VECTORS.items():
+        value = meas.get(f"id_{device}")
+        if value is None:
+            raise CheckFailed(f"{folder}: ngspice printed no id_{device}")
+        if not sign * value > 0:
+            raise CheckFailed(f"{folder}: |Id| of {device} is {sign * value}, not positive")
+        currents[device] = sign * value
+    return currents
+
+
+def direct_sweeps(settings, temp, folder):
+    """The linear sweeps of both devices at one temperature from a fresh ngspice -b."""
+    vectors = [f"i({vector.split('#')[0]})" for vector, _ in dev.LINEAR_VECTORS.values()]
+    control = [
+        f"dc vg 0 {dev.num(dev.VGS_STOP)} {dev.num(settings.vgs_step)}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata linear.txt " + " ".join(vectors),
+    ]
+    deck = dev.bench_text("linear", settings, direct=True, temp=temp, control=control)
+    batch_run(deck, folder)
+    columns = read_wrdata(folder / "linear.txt", ["v-sweep"] + vectors)
+    sweeps = {}
+    for (device, (_, sign)), name in zip(dev.LINEAR_VECTORS.items(), vectors):
+        current = sign * columns[name]
+        if not all(value > 0 for value in current):
+            raise CheckFailed(f"{folder}: |Id| of {device} is not positive over the sweep")
+        sweeps[device] = (columns["v-sweep"], current)
+    return sweeps
+
+
+
+def direct_delays(bench, point, folder, kit, header):
+    """Delay in ns of each measured output edge of a delay bench at one point, from a fresh ngspice -b deck.
+
+    The deck carries its own .temp line and meas lines, and half the session's time step. The output
+    must sit at the other rail before each measured edge; if it does not, the gaps are doubled, at
+    most three times.
+    """
+    th = thresholds(header)
+    output, related = bench.output.lower(), bench.related.lower()
+    edges = [out_dir for _, out_dir in bench.measured]
+    if not edges or len(set(edges)) != len(edges):
+        raise CheckFailed(f"{bench.name}: a direct run names each measured edge by its direction, so it takes one of each, not {edges}")
+    for doublings in range(MAX_DOUBLINGS + 1):
+        starts, stop = schedule(bench, point, header, doublings)
+        meas = []
+        for index, out_dir in bench.measured:
+            in_dir = "rise" if bench.edges[index].level else "fall"
+            before = starts[index] - SETTLE_LEAD
+            meas += [
+                f"meas tran before_{out_dir} find v({output}) at={fmt(before)}",
+                f"meas tran delay_{out_dir} trig v({related}) val={fmt(th['input'][in_dir] * point.vdd)} td={fmt(before)} "
+                f"{in_dir}=1 targ v({output}) val={fmt(th['output'][out_dir] * point.vdd)} td={fmt(starts[index])} {out_dir}=1",
+            ]
+        deck = render(
+            bench, kit, deck_params(bench, point, header, doublings), direct=True, temp=point.temp,
+            step=DIRECT_STEP * time_step(point), stop=stop, meas=meas,
+        )
+        values = batch_run(deck, folder / f"{bench.name}_d{doublings}", kit)
+        missing = [f"{kind}_{edge}" for edge in edges for kind in ("before", "delay") if f"{kind}_{edge}" not in values]
+        if missing:
+            raise CheckFailed(f"{folder}: ngspice printed no {', '.join(missing)}")
+        # a rising output leaves the low rail, a falling one the high rail
+        at_rail = all(settled(values[f"before_{edge}"], point.vdd) == (0 if edge == "rise" else 1) for edge in edges)
+        if at_rail:
+            delays = {edge: values[f"delay_{edge}"] / NS for edge in edges}
+            if not all(value > 0 for value in delays.values()):
+                raise CheckFailed(f"{folder}: a delay of {bench.name} is not positive: {delays}")
+            return delays
+    raise CheckFailed(f"{folder}: {bench.output} of {bench.name} is not at the other rail before an edge after {MAX_DOUBLINGS} doublings")
+
+
+def reference_delays(cases, folder, jobs, kit, header):
+    """Slowest rise and fall over the side states, and their mean, for each (cell, temp, vdd) by direct runs.
+
+    Returns the delays by case and the number of ngspice -b runs.
+    """
+    calls, keys = [], []
+    for name, temp, vdd in cases:
+        for bench in CELLS[name].reference_arc().benches:
+            where = folder / f"{name}_{temp:g}C_{vdd:.4f}V"
+            calls.append((direct_delays, bench, sup.reference_point(vdd, temp), where, kit, header))
+            keys.append((name, temp, vdd))
+    try:
+        delays = parallel(jobs, calls)
+    except SpiceError as error:
+        raise CheckFailed(f"a direct run failed: {str(error).splitlines()[0]}") from None
+    grouped = {}
+    for key, value in zip(keys, delays):
+        grouped.setdefault(key, []).append({"values": {"delay": value}})
+    return {key: sup.slowest_edges(results) for key, results in grouped.items()}, len(calls)

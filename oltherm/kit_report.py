@@ -1,0 +1,346 @@
+"""Our Liberty against the kit's, from the reference CSV files that `signoff run` writes.
+
+Signoff compares a corner only where the kit ships a Liberty at its process, voltage and temperature,
+and writes models/reference.CORNER.csv for those corners alone. We take the compared corners from the
+reference items of report.json, require a CSV for exactly those, draw an error histogram for each arc
+and recompute signoff's median, so that our figure and signoff's cannot drift apart unnoticed.
+"""
+
+import csv
+import math
+import re
+import statistics
+from dataclasses import dataclass
+from decimal import Decimal
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from oltherm.files import number, read_json  # noqa: E402
+from oltherm.markdown import table  # noqa: E402
+from oltherm.provenance import run_name  # noqa: E402
+
+COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+COLOURS = {
+    "cell_rise": "tab:red",
+    "cell_fall": "tab:blue",
+    "rise_transition": "tab:orange",
+    "fall_transition": "tab:cyan",
+}
+NOTE = re.compile(r"corner (\S+) was not compared: (.+)")
+FIGURE = "kit_median_error_{corner}_{kind}_pct"
+RELATIVE = 1e-6
+BINS = 40
+PICTURES = "kit"
+TITLE_ARCS = "Arcs at {corner}"
+TITLE_NOT_COMPARED = "Corners not compared"
+ALL_ARCS = "all arcs"
+
+
+class KitReportError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Entry:
+    arc: tuple
+    table: str
+    index: str
+    error_pct: float
+    bound_pct: float
+
+
+def error_pct(own, kit):
+    return 100 * (own - kit) / kit
+
+
+def worst(entries):
+    """The entry of the largest absolute error, the first of equal ones."""
+    return max(entries, key=lambda entry: abs(entry.error_pct))
+
+
+def median_error(entries):
+    return statistics.median(entry.error_pct for entry in entries)
+
+
+def median_absolute_error(entries):
+    return statistics.median(abs(entry.error_pct) for entry in entries)
+
+
+def half_unit(word):
+    """Half a unit in the last printed place of a number."""
+    return 0.5 * 10.0 ** Decimal(word).as_tuple().exponent
+
+
+def rounding_bound(own_word, kit_word):
+    """The largest change of an entry's error in % that rounding both values to their printed digits can make."""
+    own, kit = float(own_word), float(kit_word)
+    return 100 * ((own + half_unit(own_word)) / (kit - half_unit(kit_word)) - own / kit)
+
+
+def median_interval(entries):
+    """The range in which the median absolute error of the unrounded values lies."""
+    low = statistics.median(max(abs(entry.error_pct) - entry.bound_pct, 0.0) for entry in entries)
+    high = statistics.median(abs(entry.error_pct) + entry.bound_pct for entry in entries)
+    return low, high
+
+
+# report.json
+
+def _reference(report, path):
+    checks = report.get("checks") if isinstance(report, dict) else None
+    reference = checks.get("reference") if isinstance(checks, dict) else None
+    if not isinstance(reference, dict):
+        raise KitReportError(f"{path} has no reference check")
+    items = reference.get("items")
+    if not isinstance(items, list) or not items:
+        raise KitReportError(f"{path}: the reference check has no items, so no corner was compared")
+    return reference, items
+
+
+def compared_corners(report, path):
+    """{corner: (kind, item)} of the reference items of report.json."""
+    _, items = _reference(report, path)
+    compared = {}
+    for item in items:
+        name = item.get("name") if isinstance(item, dict) else None
+        if not isinstance(name, str) or name.count("/") != 1 or not all(name.split("/")):
+            raise KitReportError(f"{path}: reference item {item!r} is not named CORNER/KIND")
+        corner, kind = name.split("/")
+        if corner in compared:
+            raise KitReportError(f"{path}: corner {corner} has more than one reference item")
+        compared[corner] = (kind, item)
+    return compared
+
+
+def noted_corners(report, path):
+    """{corner: reason} of the reference check's notes on corners that were not compared."""
+    reference, _ = _reference(report, path)
+    noted = {}
+    for note in reference.get("notes", []):
+        match = NOTE.fullmatch(note) if isinstance(note, str) else None
+        if match:
+            noted[match.group(1)] = match.group(2)
+    return noted
+
+
+def _cross_check(compared, noted, corners, path):
+    if not corners or len(set(corners)) != len(corners):
+        raise KitReportError(f"the corners of the configuration are empty or repeat a name: {corners}")
+    both = sorted(set(compared) & set(noted))
+    if both:
+        raise KitReportError(f"{path} notes {', '.join(both)} as not compared and has a reference item for it")
+    foreign = [c for c in list(compared) + list(noted) if c not in corners]
+    if foreign:
+        raise KitReportError(f"{path} names {', '.join(foreign)}, which the configuration does not have")
+    silent = [c for c in corners if c not in compared and c not in noted]
+    if silent:
+        raise KitReportError(f"{path} neither compares nor notes the corner {', '.join(silent)} of the configuration")
+
+
+def _figure(report, corner, kind, path):
+    key = FIGURE.format(corner=corner, kind=kind)
+    figures = report.get("figures")
+    if not isinstance(figures, dict) or key not in figures:
+        raise KitReportError(f"{path} has no figure {key}")
+    return key, number(figures, key, path, error=KitReportError)
+
+
+# reference CSV
+
+def read_reference(path):
+    """{(cell, arc, timing_type): [Entry]} of one corner's reference CSV, in the file's order."""
+    if not path.is_file():
+        raise KitReportError(f"{path} is missing, and signoff compared its corner")
+    rows = []
+    seen = set()
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None:
+            raise KitReportError(f"{path} is empty")
+        if tuple(header) != COLUMNS:
+            raise KitReportError(f"{path}: header is {header}, expected {list(COLUMNS)}")
+        for line, row in enumerate(reader, start=2):
+            if len(row) != len(COLUMNS):
+                raise KitReportError(f"{path} line {line}: cannot read {row}")
+            table_name, index, own_word, kit_word = row[3:]
+            if table_name not in TABLES:
+                raise KitReportError(f"{path} line {line}: table {table_name!r} is not one of {', '.join(TABLES)}")
+            if not index.strip() or not all(word.isdigit() for word in index.split()):
+                raise KitReportError(f"{path} line {line}: index {index!r} is not a list of table positions")
+            try:
+                own, kit = float(own_word), float(kit_word)
+            except ValueError:
+                raise KitReportError(f"{path} line {line}: not a number in {row}") from None
+            if not (math.isfinite(own) and math.isfinite(kit) and own > 0 and kit > 0):
+                raise KitReportError(f"{path} line {line}: a value is not a positive number in {row}")
+            if tuple(row[:5]) in seen:
+                raise KitReportError(f"{path} line {line}: {' '.join(row[:5])} is given twice")
+            seen.add(tuple(row[:5]))
+            rows.append(row)
+    if not rows:
+        raise KitReportError(f"{path} has a header and no entries")
+
+    arcs = {}
+    for cell, arc, timing_type, table_name, index, own_word, kit_word in rows:
+        error = error_pct(float(own_word), float(kit_word))
+        entry = Entry((cell, arc, timing_type), table_name, index, error, rounding_bound(own_word, kit_word))
+        arcs.setdefault(entry.arc, []).append(entry)
+    return arcs
+
+
+# histograms
+
+def _safe(word):
+    return re.sub(r"[^A-Za-z0-9_-]", "_", word)
+
+
+def picture_name(corner, arc):
+    return ".".join(_safe(word) for word in (corner, *arc)) + ".png"
+
+
+def plot_arc(path, corner, arc, entries):
+    errors = [entry.error_pct for entry in entries]
+    low, high = math.floor(min(min(errors), 0)), math.ceil(max(max(errors), 0))
+    high = max(high, low + 1)
+    tables = [t for t in TABLES if any(entry.table == t for entry in entries)]
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    axis.hist(
+        [[entry.error_pct for entry in entries if entry.table == t] for t in tables],
+        bins=np.linspace(low, high, BINS + 1),
+        stacked=True,
+        color=[COLOURS[t] for t in tables],
+        label=tables,
+    )
+    axis.axvline(0, color="grey", linewidth=0.8)
+    median = median_error(entries)
+    axis.axvline(median, color="black", linestyle="--", linewidth=1, label=f"median {median:+.2f} %")
+    axis.set_xlabel("error (ours - kit) / kit (%)")
+    axis.set_ylabel("table entries")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    cell, pins, timing_type = arc
+    axis.set_title(f"{cell} {pins} ({timing_type}) at {corner}, {len(entries)} entries", fontsize=9)
+    figure.tight_layout()
+
+    # Leave out the Software key, because it names the matplotlib version and would change an unchanged histogram.
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100, metadata={"Software": None})
+    plt.close(figure)
+
+
+# the report
+
+def _arc_row(label, entries, picture, named=False):
+    top = worst(entries)
+    place = f"{top.table} {top.index}"
+    return label + [
+        str(len(entries)),
+        f"{median_error(entries):+.3f}",
+        f"{median_absolute_error(entries):.3f}",
+        f"{top.error_pct:+.3f}",
+        f"{' '.join(top.arc)}, {place}" if named else place,
+        picture,
+    ]
+
+
+def kit_report(signoff_dir, out_dir, corners, run=None, command="oltherm report --kit"):
+    """kit.md and a histogram for each arc of each compared corner under out_dir; returns their paths."""
+    signoff_dir, out_dir = Path(signoff_dir), Path(out_dir)
+    report_path = signoff_dir / "report.json"
+    report = read_json(report_path, "signoff run", error=KitReportError)
+    compared = compared_corners(report, report_path)
+    noted = noted_corners(report, report_path)
+    _cross_check(compared, noted, list(corners), report_path)
+
+    # exactly one CSV for each compared corner
+    models = signoff_dir / "models"
+    written = {path.name[len("reference."):-len(".csv")] for path in models.glob("reference.*.csv")}
+    stray = sorted(written - set(compared))
+    if stray:
+        raise KitReportError(f"{models} holds a reference CSV for {', '.join(stray)}, which signoff did not compare")
+    tables = {corner: read_reference(models / f"reference.{corner}.csv") for corner in compared}
+
+    # our median against signoff's
+    figures = {}
+    for corner, (kind, _) in compared.items():
+        key, figure = _figure(report, corner, kind, report_path)
+        entries = [entry for arc in tables[corner].values() for entry in arc]
+        ours = median_absolute_error(entries)
+        low, high = median_interval(entries)
+        slack = RELATIVE * abs(figure)
+        if not low - slack <= figure <= high + slack:
+            raise KitReportError(
+                f"{corner}: the median absolute error of {models / f'reference.{corner}.csv'} is {ours:.6f} % "
+                f"({low:.6f} % to {high:.6f} % before rounding), and {report_path} gives {key} = {figure:.6f} %"
+            )
+        figures[corner] = (key, figure, ours, low, high)
+
+    commit, date = run or run_name()
+    configuration = report.get("name", "with no name recorded")
+    version = report.get("version", "of no recorded version")
+    lines = [
+        "# Kit comparison",
+        "",
+        "Generated by `oltherm report --kit`; edit the generator, not this file.",
+        f"Written by `{command}` at commit {commit} on {date}, from report.json and the reference CSV files that "
+        f"`signoff run` (signoff {version}, configuration {configuration}) left in {signoff_dir.as_posix()}.",
+        "",
+        "Signoff compares our Liberty with the kit's wherever the kit ships a library at the same process, voltage "
+        "and temperature. The error of a table entry is 100 (ours - kit) / kit, at the index points of our tables, "
+        "where signoff interpolates the kit's. An arc is a cell, its pins and its timing type, and its cell_rise, "
+        "cell_fall, rise_transition and fall_transition tables are taken together. Each histogram stacks the four "
+        "tables in their own colours, and a dashed line marks the signed median. The worst error is the entry of the "
+        "largest magnitude, with its sign, and the first in the CSV where two are equal.",
+        "",
+        "Signoff's figure for a corner is the median of the absolute error over every entry, not of the signed error. "
+        "Signoff computes it before it rounds the values of the CSV. We recompute the median from the CSV together "
+        "with the range that rounding to the printed digits leaves open, and stop if signoff's figure lies outside it. "
+        "The signed median is given beside it and shows the direction of the bias.",
+        "",
+    ]
+    pictures = []
+    for corner in (c for c in corners if c in compared):
+        rows = []
+        for arc, entries in tables[corner].items():
+            picture = out_dir / PICTURES / picture_name(corner, arc)
+            if picture in pictures:
+                raise KitReportError(f"two arcs of {corner} give the file name {picture.name}")
+            plot_arc(picture, corner, arc, entries)
+            pictures.append(picture)
+            rows.append(_arc_row(list(arc), entries, f"`{picture.relative_to(out_dir).as_posix()}`"))
+        everything = [entry for arc in tables[corner].values() for entry in arc]
+        rows.append(_arc_row([ALL_ARCS, "", ""], everything, "", named=True))
+        header = ["cell", "arc", "timing type", "entries", "median error (%)", "median absolute error (%)",
+                  "worst error (%)", "worst entry", "histogram"]
+        lines += table(TITLE_ARCS.format(corner=corner), header, rows)
+
+        key, figure, ours, low, high = figures[corner]
+        kind, item = compared[corner]
+        lines += [
+            f"Signoff gives {key} = {figure:.6f} %, and its item {corner}/{kind} gave "
+            f"{item.get('status', 'no status')}. "
+            f"The CSV gives {ours:.6f} %, and {low:.6f} % to {high:.6f} % before its values were rounded.",
+            "",
+        ]
+
+    skipped = [[corner, noted[corner]] for corner in corners if corner in noted]
+    if skipped:
+        lines += table(TITLE_NOT_COMPARED, ["corner", "signoff's note"], skipped)
+        lines += [
+            "Signoff writes no reference CSV for these corners, because the kit ships no library at their process, "
+            "voltage and temperature, so they have no histogram.",
+            "",
+        ]
+
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / "kit.md"
+    path.write_text("\n".join(lines))
+    return [path] + pictures

@@ -14,13 +14,13 @@ make check
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` with `python3 -m venv`, installs the package with its test extras (`pip install -e '.[test]'`), then runs the main job `oltherm all`: the device stages, the cell supply of every built cell (which rewrites the generated `signoff/found_supply.toml` and `reports/found_supply.json`), and every built cell at every fixed and found-supply corner, written to `build/lib/oltherm_CORNER.lib` |
-| `make check` | the test command: `pytest -q`, `oltherm all --sample ci` (at the committed found supply), `oltherm check unseen device-supply found-supply`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm.toml`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
-| `make full` | the full library: `oltherm all` over every cell, the same own checks, report and direction check, then `signoff run signoff/oltherm_full.toml` and the pending guard. The full run's Liberty stays under `build/lib/`; `lib/` holds the CI sample's |
+| `make check` | the test command: `pytest -q`, `oltherm all --sample ci` (at the committed found supply), `oltherm check unseen device-supply found-supply mapping paths`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm.toml`, `oltherm report --kit`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
+| `make full` | the full library: `oltherm all` over every cell, the same own checks, report and direction check, then `signoff run signoff/oltherm_full.toml`, `oltherm report --kit --signoff oltherm_full` and the pending guard. The full run's Liberty stays under `build/lib/`; `lib/` holds the CI sample's |
 | `make release` | refuses while `signoff/pending` holds a row (`oltherm pending --release`), then runs `make full` with `signoff run --release` |
 
 The package needs Python 3.11 or newer. Give another interpreter with `make PYTHON=...`. pip keeps its cache in `build/pip-cache` rather than under HOME.
 
-The Makefile sets `PDK=ihp-sg13g2` and takes `PDK_ROOT` from the environment (default `/opt/pdk`). The kit code refuses any other kit, so set `PDK=ihp-sg13g2` yourself when you run `oltherm` outside make. `make check` logs the wall and CPU time of pytest, of each oltherm stage and of `signoff`, and must finish within 60 minutes on 2 cores. It fails when any step fails, when an own check fails, when `signoff` ends in FAIL (exit 1) or ERROR (exit 2), or when the guard finds an accuracy check on the pending list. CI runs `bash .ci/run`, which installs the Debian packages it uses (python3, python3-venv, make, time) where they are missing, refuses a `/usr/bin/python3` older than 3.11, checks that ngspice, libngspice and `signoff` are there, runs `make check` with Debian's `/usr/bin/python3` and prints the total wall time.
+The Makefile sets `PDK=ihp-sg13g2` and takes `PDK_ROOT` from the environment (default `/opt/pdk`). The kit code refuses any other kit, so set `PDK=ihp-sg13g2` yourself when you run `oltherm` outside make. `make check` logs the wall and CPU time of pytest, of each oltherm stage and of `signoff`, and must finish within 60 minutes on 2 cores. It fails when any step fails, when an own check fails, when `signoff` ends in FAIL (exit 1) or ERROR (exit 2), or when the guard finds an accuracy check on the pending list. CI runs `bash .ci/run`, which installs the Debian packages it uses (python3, python3-venv, make, time) where they are missing, refuses a `/usr/bin/python3` older than 3.11, checks that ngspice, libngspice, Yosys, OpenSTA and `signoff` are there, runs `make check` with Debian's `/usr/bin/python3` and prints the total wall time.
 
 ## Sign-off
 
@@ -37,6 +37,7 @@ The kit is the IHP SG13G2 open PDK under `$PDK_ROOT/ihp-sg13g2`. We read these f
 | `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` | cell netlists, without parasitics |
 | `libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` | header only: thresholds, slew derate, units and the 7 by 7 delay index |
 | `libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` | cell areas |
+| `libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef` | width, sheet resistance and capacitance of the metals, for the SPEF |
 
 The kit has no release number in a file of its own. The typical Liberty that we read says revision 0.1.4.
 
@@ -45,7 +46,7 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | ngspice 45 with libngspice | the machine image, loaded through ctypes |
 | Python 3.11 or newer | Debian's `python3` package. The test suite has passed with Python 3.11.2, 3.11.7 and 3.13.5, and CI runs Debian 13's 3.13 |
 | numpy, scipy, Jinja2, tqdm, matplotlib, pytest | PyPI, through `pip install -e '.[test]'` |
-| OpenSTA and Yosys | through `signoff` |
+| Yosys 0.69 and OpenSTA 3.1 | the machine image, on PATH: `oltherm map` and `oltherm sta` run them, and `signoff` runs them too |
 
 ## Stages
 
@@ -58,18 +59,24 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | cell supply | `oltherm ztc --cells` | `cells/ztc.json`; a run over every built cell also the committed `signoff/found_supply.toml` and `reports/found_supply.json` | yes |
 | cell tables | `oltherm cells` | `cells/CELL/CORNER.json` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_lgcp_1, six fixed and two found-supply corners |
 | Liberty | `oltherm liberty` | `lib/oltherm_CORNER.lib` | the same cells and corners |
-| own checks | `oltherm check` | `checks/*.json` | `unseen`, `device-supply`, `found-supply` and `direction` |
-| reports | `oltherm report` | `reports/devices.md`, `reports/cells.md` and their PNG plots; `--publish` copies the Markdown to the committed `reports/` | all but the error histograms for each arc |
+| mapped design | `oltherm map` | `synth/CORNER.v`, with its Yosys script, log and chosen variant (`synth/CORNER.json`) | yes |
+| SPEF | `oltherm spef` | `synth/CORNER.spef` | yes |
+| OpenSTA | `oltherm sta` | `synth/CORNER.sdf` and the logs of both runs (`synth/CORNER.sta_spef.log`, `synth/CORNER.sta_sdf.log`) | yes |
+| own checks | `oltherm check` | `checks/*.json`, and `reports/paths.md` from the path check | `unseen`, `device-supply`, `found-supply`, `mapping`, `paths` and `direction` |
+| reports | `oltherm report` | `reports/devices.md`, `reports/cells.md` and their PNG plots; `--publish` copies the Markdown to the committed `reports/` | yes |
+| kit histograms | `oltherm report --kit` | `reports/kit.md` and `reports/kit/*.png`, from `signoff/NAME/` | yes |
 
-`oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, ztc --cells, cells, liberty). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm ztc` takes `--devices`, `--cells` or both.
+`oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, ztc --cells, cells, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm ztc` takes `--devices`, `--cells` or both.
 
 The found supply is shared by the whole library. A run of `oltherm ztc --cells` (or `oltherm all`) with no `--sample` or `--cell` bisects every built cell, takes the midpoint of the lowest and highest own supply, rounded to 10 mV, and rewrites `signoff/found_supply.toml` (the corners tt_ztc_25C and tt_ztc_125C, which `signoff/oltherm.toml` includes) and `reports/found_supply.json` (each cell's own supply). Commit both after such a run. A sample run characterises its cells at the committed supply and fails when a cell's own supply lies more than 2 mV from the committed one.
 
-`oltherm check` runs every own check, or those named (`unseen`, `device-supply`, `found-supply`, `direction`), each against fresh `ngspice -b` runs, and fails on a miss. The direction check reads `build/reports/cells.md`, so it runs after `oltherm report`.
+`oltherm check` runs every own check, or those named (`unseen`, `device-supply`, `found-supply`, `mapping`, `paths`, `direction`), and fails on a miss. All but `mapping` hold their figures against fresh `ngspice -b` runs. The direction check reads `build/reports/cells.md`, so it runs after `oltherm report`.
+
+The mapped design, its SPEF and the timed paths are described under "Paths and formats" in the method note. `oltherm map` maps `synth/oltherm_paths.v` with Yosys to each written library, picking the variant that the library's cells can hold, `oltherm spef` writes the wires of `synth/wires.toml`, and `oltherm sta` runs `sta/paths.tcl` from the SPEF and then from the SDF that it wrote. `oltherm check mapping` holds each netlist to its variant, and `oltherm check paths` compares OpenSTA's path-end arrivals with one transistor-level `ngspice -b` run a corner, within 10 %. `oltherm report --kit` reads `signoff`'s reference CSV files of the configuration named by `--signoff` (default `oltherm`) and draws the kit histograms.
 
 `oltherm report` writes `build/reports/devices.md` and `build/reports/cells.md` with their plots. The cell report gives the delay change from 25 C to 125 C at 1.20 V, at each cell's found supply and at the lowest, highest and midpoint found supply, in the layout of the paper's Tables I to V, each change labelled normal or reversed, and the change and the slowest temperature at every supply of the sweep. `oltherm report --publish` copies the Markdown into `reports/`, which is committed after a change that moves its figures. `oltherm sweep --temp T` and `oltherm report --temp T` add a temperature off the grid (a report sweeps every swept cell there first). Outside -40 C to 125 C it is flagged as model extrapolation in every table and plot that holds it, and it never enters the interpolated grid.
 
-`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint arcs, the mapped design with its timed paths and formats, and the error histograms are not built yet, and each has its row in `signoff/pending`.
+`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint arcs and the extracted netlists are not built yet, and each has its row in `signoff/pending`.
 
 The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2_dfrbp_1 (`ff`), sg13g2_dlhq_1 (`latch`) and the clock gate sg13g2_lgcp_1 (`statetable`). `signoff/oltherm.toml` signs it off, and `signoff/oltherm_full.toml` signs off all six cells after `make full`.
 
@@ -77,7 +84,9 @@ The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2
 
 | path | contents |
 |---|---|
-| `oltherm/` | the package: kit access, libngspice session, worker pool and cache, benches, measurement, device sweeps and fits, bisection, tables and interpolation, Liberty writer, own checks, report, pending guard |
+| `oltherm/` | the package: kit access, libngspice session, worker pool and cache, benches, measurement, device sweeps and fits, bisection, tables and interpolation, Liberty writer, Yosys mapping, SPEF writer, OpenSTA runs, own checks (`oltherm/checks/`, a module a check), reports, pending guard |
+| `synth/` | the path design's RTL, its variants and the wires of its long nets |
+| `sta/` | the OpenSTA script and SDC of the timed paths |
 | `oltherm/decks/` | SPICE deck templates (Jinja2) |
 | `tests/` | unit tests, with `cases/` (decks we wrote) and `faults/` (the planted faults' patches) |
 | `signoff/` | `oltherm.toml` (CI sample and planted faults), `oltherm_full.toml` (every cell and the same faults), the locked `oltherm.limits.toml`, the generated `found_supply.toml`, `pending` |
