@@ -298,7 +298,8 @@ def kit_report(signoff_dir, out_dir, corners, run=None, command="oltherm report 
         "where signoff interpolates the kit's. An arc is a cell, its pins and its timing type, and its cell_rise, "
         "cell_fall, rise_transition and fall_transition tables are taken together. Each histogram stacks the four "
         "tables in their own colours, and a dashed line marks the signed median. The worst error is the entry of the "
-        "largest magnitude, with its sign, and the first in the CSV where two are equal.",
+        "largest magnitude, with its sign, and the first in the CSV where two are equal. The histograms are drawn "
+        "under build/reports/kit/ and are not committed.",
         "",
         "Signoff's figure for a corner is the median of the absolute error over every entry, not of the signed error. "
         "Signoff computes it before it rounds the values of the CSV. We recompute the median from the CSV together "
