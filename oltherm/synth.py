@@ -393,8 +393,9 @@ def run_yosys(script, log):
     if shutil.which(YOSYS) is None:
         raise StageFailed(f"{YOSYS} is not on PATH")
     try:
+        # Yosys runs in the script's folder, so every path it is given is absolute
         done = subprocess.run(
-            [YOSYS, "-q", "-l", str(log), "-s", str(script)],
+            [YOSYS, "-q", "-l", str(log.resolve()), "-s", str(script.resolve())],
             capture_output=True,
             text=True,
             timeout=YOSYS_TIMEOUT_S,
@@ -403,7 +404,9 @@ def run_yosys(script, log):
     except subprocess.TimeoutExpired:
         raise StageFailed(f"yosys ran over {YOSYS_TIMEOUT_S} s on {script}; log {log}") from None
     if done.returncode != 0:
-        raise StageFailed(f"yosys failed on {script} ({_first_error(log)}); log {log}")
+        said = (done.stderr or done.stdout).strip().splitlines()
+        reason = _first_error(log) if log.is_file() or not said else said[0]
+        raise StageFailed(f"yosys failed on {script} ({reason}); log {log}")
 
 
 def corner_of(library):
@@ -468,7 +471,7 @@ def map_stage(build, jobs):
             except StageFailed as error:
                 failures.append(f"{corner}: {error}")
     if failures:
-        raise StageFailed(f"map failed at {len(failures)} of {len(corners)} corners:\n" + "\n".join(failures))
+        raise StageFailed(f"map failed at {len(failures)} of {len(corners)} corners, first {failures[0]}\n" + "\n".join(failures[1:]))
 
     for result in results:
         print(

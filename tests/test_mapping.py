@@ -2,6 +2,7 @@
 
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -95,6 +96,14 @@ def test_library_whose_only_flip_flop_is_the_scan_flop_is_refused_by_name(tmp_pa
     # dfflibmap passes over sg13g2_sdfbbp_1, whose next_state is an expression of D, SCD and SCE
     with pytest.raises(StageFailed, match="flip-flop"):
         mapped(tmp_path, ("sg13g2_sdfbbp_1", "sg13g2_dlhq_1"))
+
+
+def test_a_build_folder_given_relative_to_the_working_folder_maps(tmp_path, monkeypatch):
+    # make runs the stages with --build build, and Yosys runs in the netlist's own folder
+    monkeypatch.chdir(tmp_path)
+    result = mapped(Path("build"), ("sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_lgcp_1"))
+    assert result["variant"]["name"] == "high_latch_gated"
+    mapping_check(Path("build"), 1)
 
 
 def test_six_cell_library_maps_every_state_group(build):
