@@ -677,8 +677,9 @@ what we found while building it, numbered P1 on.
      - A stage is named by its cell and pins, or by the net of a wire.
      - ``build/checks/paths.json`` of every CI run.
    * - P5
-     - OpenSTA's Elmore delay of the 1 mm wire is 3.5 % shorter than the direct run at 1.5 V. It is
-       the largest stage error of the CI sample's paths, and the path ends stay within 1.4 %.
+     - OpenSTA's delay of the 1 mm wire is up to 6.2 % (1.6 ps) shorter than the direct run, at
+       tt_1p50V_25C in the full run at 29e4b3c. It is the largest stage error there, and every path end
+       stays within 1.92 %.
      - low
      - None. The bound is on whole paths, and the wire stage is a few per cent of one.
      - ``oltherm check paths``, worst stage of each corner in ``reports/paths.md``.

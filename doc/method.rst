@@ -610,12 +610,19 @@ reports the same paths. A warning or error from OpenSTA, or a missing report, fa
 kit's subcircuit, every SPEF net its own resistors and capacitors, and the clock is a ramp of the
 SDC's slew. The reset is released first, the first clock edge launches rising data and the second
 falling data. One fresh ``ngspice -b`` run a corner, with a time step of at most 2 ps, gives each
-pin's 50 % crossing after the launching edge, from the clock port's own crossing. A step of 1 ps
-moved no arrival by more than 0.03 %. The path end of each OpenSTA report, from the SPEF and from
-the SDF, may be off by at most 10 %, and every stage's error is reported beside it. The check also
+pin's 50 % crossing after the launching edge, from the clock port's own crossing. The path end of
+each OpenSTA report, from the SPEF and from the SDF, may be off by at most 10 %, and every stage's
+error is reported beside it. The check also
 holds the wire capacitance that OpenSTA read against the wire model within 1 %, which catches a
 SPEF whose unit header is wrong, since OpenSTA and the direct run both read the same SPEF. It writes
 ``build/checks/paths.json`` and ``build/reports/paths.md``.
+
+In the full run at 29e4b3c (``make full``, ``reports/paths.md``) every path end of both reports lay
+within 1.92 % of its direct run, the farthest being the gated path with falling data at tt_ztc_125C,
+and the SDF's arrivals were the SPEF's within 0.01 ps. The clock gate's CLK to GCLK stage came out
+about 3 % long at every corner, and no cell arc of the paths was off by more than 3.3 % (that stage
+at tt_1p50V_125C). The largest stage error was the 1 mm wire, which OpenSTA, reducing the ladder to
+a pi model with an Elmore delay, puts up to 6.2 % (1.6 ps) short of the direct run at 1.5 V.
 
 Kit histograms
 ~~~~~~~~~~~~~~

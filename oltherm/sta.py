@@ -62,7 +62,6 @@ def script_text(lib, netlist, top, variant, clock_slew, spef=None, sdf_in=None, 
     }
     lines = [f"set {name} {{{value}}}" for name, value in values.items()]
     lines.append("set paths {" + " ".join(f"{{{name} {_tcl_list(nets)}}}" for name, nets in paths.items()) + "}")
-    lines.append(f"set wired_nets {_tcl_list(variant['nets'])}")
     lines.append(f"source {{{SCRIPT}}}")
     return "\n".join(lines) + "\n"
 
@@ -168,9 +167,11 @@ def parse_paths(lines, paths):
     return result
 
 
-def parse_nets(lines, nets):
-    """Pin, wire and total capacitance in pF of each wired net as OpenSTA reads them."""
+def parse_nets(lines, nets=None):
+    """Pin, wire and total capacitance in pF of each net as OpenSTA reads them; nets names those that must be there."""
     sections = _sections(lines, "net")
+    if nets is None:
+        nets = [key[0] for key in sections]
     result = {}
     for net in nets:
         if (net,) not in sections:

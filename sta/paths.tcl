@@ -1,6 +1,6 @@
-# Arrivals along the mapped design's paths and the wired nets' capacitance, for oltherm check paths.
+# Arrivals along the mapped design's paths and the capacitance of every net, for oltherm check paths.
 # The caller sets lib, netlist, top, sdc, spef, sdf_in, sdf_out, clock_slew, latch_port, latch_level,
-# gated, paths (name and RTL nets of each) and wired_nets, then sources this file. An empty spef or
+# gated and paths (name and RTL nets of each), then sources this file. An empty spef or
 # sdf_in reads none.
 
 read_liberty $lib
@@ -32,7 +32,12 @@ foreach path $paths {
   }
 }
 
-foreach net $wired_nets {
+# every net, the wired ones among them
+set names {}
+foreach net [get_nets *] {
+  lappend names [get_full_name $net]
+}
+foreach net [lsort $names] {
   puts "oltherm net $net"
   report_net -digits 6 $net
 }

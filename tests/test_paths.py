@@ -88,21 +88,20 @@ def test_a_missing_section_fails(report_lines, paths):
         sta.parse_paths(report_lines[:start] + report_lines[end:], paths)
 
 
-def test_a_garbled_arrival_line_fails(report_lines, paths):
+@pytest.mark.parametrize(
+    "row_text, change, fault",
+    [
+        ("sg13g2_dlhq_1", lambda line: line.replace(".", ",", 2), "cannot read"),
+        ("data arrival time", lambda line: line.replace("0.", "1.", 1), "is not the last pin's"),
+    ],
+    ids=["garbled-arrival", "arrival-not-the-last-pins"],
+)
+def test_a_garbled_or_inconsistent_arrival_line_fails(report_lines, paths, row_text, change, fault):
     lines = list(report_lines)
     start, end = _section(lines, "launch", "rise")
-    row = next(k for k in range(start, end) if "sg13g2_dlhq_1" in lines[k])
-    lines[row] = lines[row].replace(".", ",", 2)
-    with pytest.raises(sta.StaError, match="cannot read"):
-        sta.parse_paths(lines, paths)
-
-
-def test_an_arrival_other_than_the_last_pins_fails(report_lines, paths):
-    lines = list(report_lines)
-    start, end = _section(lines, "launch", "rise")
-    row = next(k for k in range(start, end) if "data arrival time" in lines[k])
-    lines[row] = lines[row].replace("0.", "1.", 1)
-    with pytest.raises(sta.StaError, match="is not the last pin's"):
+    row = next(k for k in range(start, end) if row_text in lines[k])
+    lines[row] = change(lines[row])
+    with pytest.raises(sta.StaError, match=fault):
         sta.parse_paths(lines, paths)
 
 

@@ -308,7 +308,10 @@ def sta_reports(folder, corner, variant):
         try:
             runs[source] = {"paths": sta.parse_paths(lines, paths)}
             if source == "spef":
-                runs[source]["nets"] = sta.parse_nets(lines, variant["nets"])
+                runs[source]["nets"] = sta.parse_nets(lines)
+                missing = set(variant["nets"]) - set(runs[source]["nets"])
+                if missing:
+                    raise sta.StaError(f"no capacitance of {sorted(missing)}")
         except sta.StaError as error:
             raise CheckFailed(f"{log}: {error}") from None
     return runs
@@ -355,7 +358,8 @@ def corner_check(build, corner, variant, kit, header, folder):
                 )
     caps, cap_failures = judge_caps(runs["spef"]["nets"], model, spef_totals)
     caps = [dict(c, corner=corner.name) for c in caps]
-    return records, caps, failures + [f"{corner.name}: {f}" for f in cap_failures]
+    totals = {net: figures["total_pf"] for net, figures in runs["spef"]["nets"].items()}
+    return records, caps, totals, failures + [f"{corner.name}: {f}" for f in cap_failures]
 
 
 def paths_check(build, jobs, corners=None):
@@ -384,15 +388,17 @@ def paths_check(build, jobs, corners=None):
         calls.append((corner_check, build, known[name], variant, kit, header, folder))
     results = parallel(jobs, calls)
 
-    records, caps, failures = [], [], []
-    for corner_records, corner_caps, corner_failures in results:
+    records, caps, totals, failures = [], [], {}, []
+    for name, (corner_records, corner_caps, corner_totals, corner_failures) in zip(names, results):
         records += corner_records
         caps += corner_caps
+        totals[name] = corner_totals
         failures += corner_failures
     result = {
         "limits": {"path_error_pct": PATH_ERROR_PCT, "cap_readback_pct": CAP_READBACK_PCT},
         "paths": records,
         "nets": caps,
+        "net_total_pf": totals,
         "worst": {name: worst_path([r for r in records if r["corner"] == name]) for name in names},
         "worst_stage": {name: worst_stage([r for r in records if r["corner"] == name]) for name in names},
         "ngspice_runs": len(names),
