@@ -32,9 +32,9 @@ $(INSTALLED): pyproject.toml
 # and the guard all run before any can fail the target
 check: $(INSTALLED)
 	$(call TIMED,pytest) $(BIN)/pytest -q
-	$(BIN)/oltherm all --sample ci $(QUIET)
+	$(BIN)/oltherm all --sample ci --constraint-corner tt_ztc_25C $(QUIET)
 	@status=0; \
-	$(BIN)/oltherm check unseen device-supply found-supply mapping paths || status=1; \
+	$(BIN)/oltherm check unseen device-supply found-supply mapping paths constraints || status=1; \
 	$(BIN)/oltherm report || status=1; \
 	$(BIN)/oltherm check direction || status=1; \
 	$(call TIMED,signoff) signoff run signoff/oltherm.toml || status=$$?; \
@@ -45,9 +45,9 @@ check: $(INSTALLED)
 
 # every cell at every corner, its own checks and report, and signoff on the full library
 full: $(INSTALLED)
-	$(call TIMED,all) $(BIN)/oltherm all $(QUIET)
+	$(call TIMED,all) $(BIN)/oltherm all --constraint-corner all $(QUIET)
 	@status=0; \
-	$(BIN)/oltherm check unseen device-supply found-supply mapping paths || status=1; \
+	$(BIN)/oltherm check unseen device-supply found-supply mapping paths constraints || status=1; \
 	$(BIN)/oltherm report || status=1; \
 	$(BIN)/oltherm check direction || status=1; \
 	$(call TIMED,signoff) signoff run signoff/oltherm_full.toml $(SIGNOFF_FLAGS) || status=$$?; \

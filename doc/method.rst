@@ -397,6 +397,54 @@ stderr, and its point is measured again, for example::
    oltherm: damaged cache entry build/cache/1e/1e5f...8050.json (fields [], expected ['doublings',
    'runs', 'shifted', 'stop', 'values']), moved to build/cache/damaged/1e5f...8050.json; measuring again
 
+Constraints
+~~~~~~~~~~~
+
+Setup, hold, recovery and removal come from a constraint bench (``oltherm/constraints.py``). A
+prelude of edges puts the cell into a known state, then the related edge (CLK, or GATE for the latch)
+comes at a fixed time and the constrained edge at an offset from it, measured between the two edges'
+delay thresholds. The offset counts towards the safe side for every kind: before the related edge
+for setup and recovery, after it for hold and removal. So a larger value is always safer, and a
+negative hold means that D may change before the clock.
+
+The rule of a table follows what the output must do in that cycle, not the constraint's name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - rule
+     - pass
+     - tables
+   * - switch
+     - the output's delay (CLK to Q, CLK to GCLK, or D to Q for the latch) is at most 10 % longer than
+       with the constrained edge 1 ns beyond both ramps
+     - flip-flop setup, hold (Q must still take the old value) and recovery, latch setup, clock gate
+       setup with GATE rising and hold with GATE falling
+   * - stay
+     - the output's largest excursion from its rail is at most 10 % of the swing
+     - flip-flop removal, latch hold, clock gate setup with GATE falling and hold with GATE rising
+
+The switch margin is continuous, and Brent's method finds its root to 0.1 ps. The stay margin is a
+step where the cell starts to capture, and the step moves with the time step by up to 0.7 ps, so a
+bisection finds it to 0.5 ps and the written value is moved 1 ps towards the safe side. Each entry
+starts from a straight line through the two nearest solved entries of its table, with a bracket of
+plus and minus 20 ps that doubles at most five times, and a search whose window holds no pass or no
+fail, or whose pass side lies towards the shorter constraint, stops with an error that names the
+window. The first entry of a table starts from a cold window around zero.
+
+A minimum pulse width is the shortest pulse after which the cell still captures D (CLK high and
+low), clears Q (RESET_B low), passes D (GATE high) or pulses GCLK (CLK high and low), by the switch
+rule. A pulse narrower than its own ramps never reaches the rail and counts as a fail, so no width
+is written below the pin's full ramp, as in the kit's tables.
+
+The tables use the kit's 4 by 4 constraint index and its 4-point pulse-width index, with the output
+loaded by 10 fF. ``oltherm all`` writes them at the two found-supply corners and ``make full`` at
+every corner. CI builds them for the sample at tt_ztc_25C alone, because a table costs about 160
+transients. ``oltherm check constraints`` searches one entry of each kind again in fresh
+``ngspice -b`` runs with half the session's time step and holds it within 5 % or 2 ps, and reruns one
+entry of each stay table at a 1 ps step, where the output must stay put at the written value.
+
 Supply and temperature tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

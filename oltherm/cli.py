@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from oltherm.cells import CELLS, sample_cells
-from oltherm.corners import CornerError, all_corners, select
+from oltherm.corners import CornerError, all_corners, found_corners, select
 from oltherm.devices import RELTOL, VGS_STEP, Settings
 from oltherm.files import DataError
 from oltherm.kit import KitError, extrapolated
@@ -238,6 +238,24 @@ def cmd_liberty(args):
             print(path)
 
 
+def constraint_corners(args):
+    from oltherm.constraint_stage import cell_benches
+
+    names = getattr(args, "constraint_corner", None) or [c.name for c in found_corners()]
+    corners = all_corners() if names == ["all"] else select(all_corners(), names)
+    cells = [name for name in _cells(args) if cell_benches(name)]
+    return cells, corners
+
+
+def cmd_constraints(args):
+    from oltherm.constraint_stage import constraints_stage
+
+    cells, corners = constraint_corners(args)
+    with timed("constraints"):
+        for path in constraints_stage(cells, corners, args.jobs, args.build, progress=not args.quiet):
+            print(path)
+
+
 def cmd_map(args):
     from oltherm.synth import map_stage
 
@@ -268,6 +286,7 @@ def cmd_all(args):
     cmd_sweep(args)
     cell_supply(args)
     cmd_cells(args)
+    cmd_constraints(args)
     cmd_liberty(args)
     cmd_map(args)
     cmd_spef(args)
@@ -318,6 +337,7 @@ def parser():
     def sweeps(p):
         p.add_argument("--vgs-step", type=positive, default=VGS_STEP, help="gate step of the linear sweeps, V")
         p.add_argument("--reltol", type=positive, default=RELTOL, help="ngspice reltol of the device benches")
+        return p
 
     def cell_choice(p):
         p.add_argument("--sample", help="a fixed sample of cells (ci)")
@@ -347,11 +367,14 @@ def parser():
     p.add_argument("--signoff", default="oltherm", help="signoff configuration whose build/signoff/NAME to read (default: oltherm)")
     p.add_argument("--quiet", action="store_true", help="no progress bar")
     stage("cells", cmd_cells, "measure the cell tables at the fixed and found-supply corners")
+    p = cell_choice(common("constraints", cmd_constraints, "measure the constraint and pulse-width tables"))
+    p.add_argument("--constraint-corner", action="append", help="a corner by name, or all (default: the found-supply pair)")
     stage("liberty", cmd_liberty, "write one Liberty file a corner")
     common("map", cmd_map, "map the path design with Yosys to each written library, into build/synth")
     common("spef", cmd_spef, "one SPEF a mapped corner from synth/wires.toml and the kit's technology LEF")
     common("sta", cmd_sta, "OpenSTA on each mapped corner from its SPEF, then from the SDF that it wrote")
-    sweeps(stage("all", cmd_all, "every built stage in order"))
+    p = sweeps(stage("all", cmd_all, "every built stage in order"))
+    p.add_argument("--constraint-corner", action="append", help="a corner of the constraint tables, or all (default: the found-supply pair)")
 
     p = sub.add_parser("point", help="measure one point of one bench")
     p.add_argument("cell_name", choices=sorted(CELLS))

@@ -33,6 +33,8 @@ HEADER_UNITS = (
     "leakage_power_unit",
     "pulling_resistance_unit",
 )
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+PULSE_WIDTH_TEMPLATE = "mpw_CONSTRAINT_4x4"
 
 
 class KitError(RuntimeError):
@@ -205,6 +207,35 @@ def cell_delay_index(path, cell):
     template = table.group(1)
     default = _index_pair(_template_index(text, path, template), path, template)
     return _index_pair(table.group(2), path, f"cell {cell}", fallback=default)
+
+
+@cache
+def constraint_index(path):
+    """Transition index of the kit's constraint and pulse-width templates, in ns, and no table value.
+
+    Returns ((constrained, related), constrained): the constraint template's index_1 and index_2
+    and the pulse-width template's index_1.
+    """
+    text = re.sub(r"/\*.*?\*/", "", _read(path), flags=re.S)
+    found = {}
+    for template, variables in (
+        (CONSTRAINT_TEMPLATE, ("constrained_pin_transition", "related_pin_transition")),
+        (PULSE_WIDTH_TEMPLATE, ("constrained_pin_transition",)),
+    ):
+        group = _template_index(text, path, template)
+        index = []
+        for n, variable in enumerate(variables, 1):
+            if not re.search(rf"^\s*variable_{n}\s*:\s*{variable}\s*;", group, flags=re.M):
+                raise KitError(f"{path}: {template} has no variable_{n} {variable}")
+            values = re.search(rf'index_{n}\s*\(\s*"([^"]+)"\s*\)', group)
+            if not values:
+                raise KitError(f"{path}: {template} has no index_{n} that is one quoted list of numbers")
+            try:
+                index.append(tuple(float(v) for v in values.group(1).split(",")))
+            except ValueError:
+                raise KitError(f"{path}: {template} has an index_{n} that is not a list of numbers") from None
+        found[template] = tuple(index)
+    return found[CONSTRAINT_TEMPLATE], found[PULSE_WIDTH_TEMPLATE][0]
 
 
 @cache

@@ -217,6 +217,11 @@ def liberty_stage(cells, corners, build=BUILD):
             index = cell_index(kit, name)
             if tuple(data["index_1"]) != index[0] or tuple(data["index_2"]) != index[1]:
                 raise StageFailed(f"{path} was measured on another index")
+            # constraint tables are measured at fewer corners than the delay tables
+            extra = build / "cells" / name / f"{corner.name}.constraints.json"
+            if extra.is_file():
+                tables = json.loads(extra.read_text())
+                data["constraints"], data["pulse_widths"] = tables["constraints"], tables["pulse_widths"]
             entries.append((CELLS[name], data))
         path = build / "lib" / f"oltherm_{corner.name}.lib"
         write_library(path, corner, header, entries)

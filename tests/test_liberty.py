@@ -6,7 +6,7 @@ import pytest
 
 from oltherm.cells import CELLS
 from oltherm.corners import Corner
-from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS, KitError, cell_delay_index, liberty_header
+from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS, KitError, cell_delay_index, constraint_index, liberty_header
 from oltherm.liberty import write_library
 from oltherm.tables import EDGE_QUANTITIES, QUANTITIES, ArcTable
 
@@ -453,3 +453,376 @@ def test_an_arc_table_on_another_index_is_refused(header, tmp_path):
     data["arcs"][1]["table"] = made_up(CELLS["sg13g2_dlhq_1"], DRIVE_2)["arcs"][1]["table"]
     with pytest.raises(ValueError, match="another index"):
         write_library(tmp_path / "mixed.lib", CORNER, header, [(CELLS["sg13g2_dlhq_1"], data)])
+
+
+# constraint and pulse-width index of the kit
+
+def test_kit_constraint_index_is_4x4_and_its_pulse_width_index_4(kit):
+    (constrained, related), pulse = constraint_index(kit.liberty)
+    for axis in (constrained, related, pulse):
+        assert len(axis) == 4
+        assert all(0 < a < b for a, b in zip(axis, axis[1:])), axis
+
+
+CONSTRAINT_TEMPLATES = """library (made_up) {
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.1, 0.2, 0.4, 0.8");
+    index_2 ("0.1, 0.3, 0.9, 2.7");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.1, 0.2, 0.4, 0.8");
+  }
+}
+"""
+
+
+def test_constraint_index_reads_both_templates(tmp_path):
+    path = tmp_path / "made_up.lib"
+    path.write_text(CONSTRAINT_TEMPLATES)
+    assert constraint_index(path) == (((0.1, 0.2, 0.4, 0.8), (0.1, 0.3, 0.9, 2.7)), (0.1, 0.2, 0.4, 0.8))
+
+
+@pytest.mark.parametrize(
+    "line, garbled",
+    [
+        ("lu_table_template (CONSTRAINT_4x4)", "lu_table_template (CONSTRAINT_5x5)"),
+        ("lu_table_template (mpw_CONSTRAINT_4x4)", "lu_table_template (mpw_CONSTRAINT_5x5)"),
+        ('index_2 ("0.1, 0.3, 0.9, 2.7");', 'index_2 ("0.1, 0.3, 0.9, 2.7x");'),
+        ('index_2 ("0.1, 0.3, 0.9, 2.7");', ""),
+        ('    index_1 ("0.1, 0.2, 0.4, 0.8");\n  }\n}', "  }\n}"),
+        ("variable_2 : related_pin_transition;", "variable_2 : input_net_transition;"),
+    ],
+)
+def test_missing_or_unreadable_constraint_template_raises(tmp_path, line, garbled):
+    path = tmp_path / "made_up.lib"
+    assert line in CONSTRAINT_TEMPLATES
+    path.write_text(CONSTRAINT_TEMPLATES.replace(line, garbled))
+    with pytest.raises(KitError):
+        constraint_index(path)
+
+
+def test_missing_constraint_file_raises_kit_error(tmp_path):
+    with pytest.raises(KitError):
+        constraint_index(tmp_path / "none.lib")
+
+
+# made-up constraints and pulse widths of every cell
+
+SLEWS = (0.02, 0.1, 0.4, 1.2)
+RELATED_SLEWS = (0.03, 0.15, 0.6, 1.8)
+BOTH_EDGES = ("rise", "fall")
+
+# (pin, related pin, timing type, sides) of each cell's constraints
+CONSTRAINTS = {
+    "sg13g2_dfrbp_1": [
+        ("D", "CLK", "setup_rising", BOTH_EDGES),
+        ("D", "CLK", "hold_rising", BOTH_EDGES),
+        ("RESET_B", "CLK", "recovery_rising", ("rise",)),
+        ("RESET_B", "CLK", "removal_rising", ("rise",)),
+    ],
+    "sg13g2_dfrbpq_2": [
+        ("D", "CLK", "setup_rising", BOTH_EDGES),
+        ("D", "CLK", "hold_rising", BOTH_EDGES),
+        ("RESET_B", "CLK", "recovery_rising", ("rise",)),
+        ("RESET_B", "CLK", "removal_rising", ("rise",)),
+    ],
+    "sg13g2_sdfbbp_1": [
+        (pin, "CLK", kind, BOTH_EDGES) for pin in ("D", "SCD", "SCE") for kind in ("setup_rising", "hold_rising")
+    ]
+    + [(pin, "CLK", kind, ("rise",)) for pin in ("RESET_B", "SET_B") for kind in ("recovery_rising", "removal_rising")],
+    "sg13g2_dlhq_1": [
+        ("D", "GATE", "setup_falling", BOTH_EDGES),
+        ("D", "GATE", "hold_falling", BOTH_EDGES),
+    ],
+    "sg13g2_dllrq_1": [
+        ("D", "GATE_N", "setup_rising", BOTH_EDGES),
+        ("D", "GATE_N", "hold_rising", BOTH_EDGES),
+        ("RESET_B", "GATE_N", "recovery_rising", ("rise",)),
+        ("RESET_B", "GATE_N", "removal_rising", ("rise",)),
+    ],
+    "sg13g2_lgcp_1": [
+        ("GATE", "CLK", "setup_rising", BOTH_EDGES),
+        ("GATE", "CLK", "hold_rising", BOTH_EDGES),
+    ],
+}
+
+# (pin, sides) of each cell's pulse widths
+PULSE_WIDTHS = {
+    "sg13g2_dfrbp_1": [("CLK", ("high", "low")), ("RESET_B", ("low",))],
+    "sg13g2_dfrbpq_2": [("CLK", ("high", "low")), ("RESET_B", ("low",))],
+    "sg13g2_sdfbbp_1": [("CLK", ("high", "low")), ("RESET_B", ("low",)), ("SET_B", ("low",))],
+    "sg13g2_dlhq_1": [("GATE", ("high",))],
+    "sg13g2_dllrq_1": [("GATE_N", ("low",)), ("RESET_B", ("low",))],
+    "sg13g2_lgcp_1": [("CLK", ("high", "low"))],
+}
+
+
+def constraint_entry(pin, related_pin, timing_type, sides, base, index=(SLEWS, RELATED_SLEWS)):
+    """Hold tables are negative, as a hold often is."""
+    sign = -1 if timing_type.startswith("hold") else 1
+    entry = {"pin": pin, "related_pin": related_pin, "timing_type": timing_type}
+    entry.update(index_1=list(index[0]), index_2=list(index[1]))
+    for number, side in enumerate(sides):
+        entry[side] = [
+            [round(sign * (base + 0.5 * number + 0.1 * i + 0.01 * j), 3) for j in range(len(index[1]))]
+            for i in range(len(index[0]))
+        ]
+    return entry
+
+
+def pulse_entry(pin, sides, base, index=SLEWS):
+    entry = {"pin": pin, "index_1": list(index)}
+    for number, side in enumerate(sides):
+        entry[side] = [round(base + 0.5 * number + 0.01 * i, 3) for i in range(len(index))]
+    return entry
+
+
+def constrained(name, index=SMALL):
+    data = made_up(CELLS[name], index)
+    data["constraints"] = [constraint_entry(*plan, base=number + 1) for number, plan in enumerate(CONSTRAINTS[name])]
+    data["pulse_widths"] = [pulse_entry(*plan, base=number + 1) for number, plan in enumerate(PULSE_WIDTHS[name])]
+    return data
+
+
+@pytest.fixture(scope="module")
+def every_kind(header, tmp_path_factory):
+    path = tmp_path_factory.mktemp("constraints") / "oltherm_tt_1p20V_25C.lib"
+    cells = {name: constrained(name) for name in CELLS}
+    text = write_library(path, CORNER, header, [(CELLS[name], data) for name, data in cells.items()])
+    return path, text, cells
+
+
+def entry_of(cells, cell, pin, related_pin, timing_type):
+    key = (pin, related_pin, timing_type)
+    (entry,) = [e for e in cells[cell]["constraints"] if (e["pin"], e["related_pin"], e["timing_type"]) == key]
+    return entry
+
+
+# constraint groups
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+def test_setup_and_hold_hold_both_edges(every_kind, timing_type):
+    _, text, cells = every_kind
+    (found,) = timing_groups(pins(cell_group(text, "sg13g2_dfrbp_1"))["D"], "CLK", timing_type)
+    head, tables = found
+    assert head == {"related_pin": "CLK", "timing_type": timing_type}
+
+    entry = entry_of(cells, "sg13g2_dfrbp_1", "D", "CLK", timing_type)
+    assert [kind for kind, _, _ in tables] == ["rise_constraint", "fall_constraint"]
+    for kind, template, values in tables:
+        assert template == "oltherm_constraint_4x4"
+        assert values == entry[kind.split("_")[0]], kind
+
+
+def test_latch_setup_and_hold_are_on_the_falling_gate(every_kind):
+    _, text, _ = every_kind
+    body = pins(cell_group(text, "sg13g2_dlhq_1"))["D"]
+    found = [attributes(inner)["timing_type"] for _, _, inner in groups(body, "timing")]
+    assert found == ["setup_falling", "hold_falling"]
+
+
+def test_recovery_carries_the_rising_side_alone(every_kind):
+    _, text, cells = every_kind
+    (found,) = timing_groups(pins(cell_group(text, "sg13g2_dfrbp_1"))["RESET_B"], "CLK", "recovery_rising")
+    _, tables = found
+    entry = entry_of(cells, "sg13g2_dfrbp_1", "RESET_B", "CLK", "recovery_rising")
+    assert tables == [("rise_constraint", "oltherm_constraint_4x4", entry["rise"])]
+
+
+def test_pulse_width_writes_high_as_rise_and_low_as_fall(every_kind):
+    _, text, cells = every_kind
+    (found,) = timing_groups(pins(cell_group(text, "sg13g2_dfrbp_1"))["CLK"], "CLK", "min_pulse_width")
+    head, tables = found
+    assert head == {"related_pin": "CLK", "timing_type": "min_pulse_width"}
+    (entry,) = [e for e in cells["sg13g2_dfrbp_1"]["pulse_widths"] if e["pin"] == "CLK"]
+    assert tables == [
+        ("rise_constraint", "oltherm_mpw_4", [entry["high"]]),
+        ("fall_constraint", "oltherm_mpw_4", [entry["low"]]),
+    ]
+
+    (found,) = timing_groups(pins(cell_group(text, "sg13g2_dfrbp_1"))["RESET_B"], "RESET_B", "min_pulse_width")
+    assert [kind for kind, _, _ in found[1]] == ["fall_constraint"]
+
+
+def test_constraint_tables_do_not_repeat_their_index(every_kind):
+    _, text, _ = every_kind
+    for _, _, timing in groups(pins(cell_group(text, "sg13g2_dfrbp_1"))["D"], "timing"):
+        for _, _, inner in groups(timing):
+            assert "index_" not in inner
+
+
+def test_rows_of_a_constraint_table_line_up(every_kind):
+    _, text, _ = every_kind
+    body = pins(cell_group(text, "sg13g2_dfrbp_1"))["D"]
+    rows = re.search(r"values \( \\\n(.*?)\);", body, flags=re.S).group(1).splitlines()
+    assert len(rows) == len(SLEWS)
+    assert len({len(row) - len(row.lstrip()) for row in rows}) == 1, rows
+    assert all(row.endswith('", \\') for row in rows[:-1]), rows
+
+
+def test_timing_groups_follow_the_capacitance_attributes(every_kind):
+    _, text, _ = every_kind
+    for name in CELLS:
+        for pin, body in pins(cell_group(text, name)).items():
+            if "timing ()" in body and pin in CELLS[name].inputs:
+                assert body.index("fall_capacitance") < body.index("timing ()"), (name, pin)
+
+
+def test_constraint_and_pulse_templates_are_written_once(every_kind):
+    _, text, _ = every_kind
+    templates = {name: body for _, name, body in groups(text, "lu_table_template")}
+    assert sorted(templates) == ["oltherm_constraint_4x4", "oltherm_delay_300ff", "oltherm_mpw_4"]
+
+    assert attributes(templates["oltherm_constraint_4x4"]) == {
+        "variable_1": "constrained_pin_transition",
+        "variable_2": "related_pin_transition",
+    }
+    constraint = templates["oltherm_constraint_4x4"]
+    assert (index_of(constraint, 1), index_of(constraint, 2)) == (SLEWS, RELATED_SLEWS)
+    assert attributes(templates["oltherm_mpw_4"]) == {"variable_1": "constrained_pin_transition"}
+    assert index_of(templates["oltherm_mpw_4"], 1) == SLEWS
+    assert "index_2" not in templates["oltherm_mpw_4"]
+
+
+def test_data_without_constraints_writes_no_constraint_template(header, tmp_path):
+    data = made_up(CELLS["sg13g2_dfrbp_1"], SMALL)
+    plain = write_library(tmp_path / "plain.lib", CORNER, header, [(CELLS["sg13g2_dfrbp_1"], data)])
+    empty_data = dict(data, constraints=[], pulse_widths=[])
+    empty = write_library(tmp_path / "empty.lib", CORNER, header, [(CELLS["sg13g2_dfrbp_1"], empty_data)])
+    assert plain == empty
+    assert "constraint" not in plain
+
+
+# what the writer refuses in constraints and pulse widths
+
+def setup_of_d():
+    return constraint_entry("D", "CLK", "setup_rising", BOTH_EDGES, base=1)
+
+
+def changed(**change):
+    entry = setup_of_d()
+    for key, value in change.items():
+        if value is None:
+            del entry[key]
+        else:
+            entry[key] = value
+    return entry
+
+
+FOUR_BY_THREE = [[0.1, 0.2, 0.3]] * 4
+
+
+@pytest.mark.parametrize(
+    "entry, message",
+    [
+        (changed(pin="Q"), "not an input"),
+        (changed(pin="SCD"), "not an input"),
+        (changed(related_pin="Q_N"), "not an input"),
+        (changed(timing_type="recovery_falling"), "timing type"),
+        (changed(timing_type="min_pulse_width"), "timing type"),
+        (changed(timing_type=None), "timing type"),
+        (changed(rise=FOUR_BY_THREE), r"\(4, 3\), its index is \(4, 4\)"),
+        (changed(fall=FOUR_BY_THREE[:3]), r"its index is \(4, 4\)"),
+        (changed(index_2=list(RELATED_SLEWS[:3])), r"\(4, 4\), its index is \(4, 3\)"),
+        (changed(fall=[[0.1, 0.2, 0.3, float("nan")]] * 4), "not a finite number"),
+        (changed(rise=None, fall=None), "neither rise nor fall"),
+        (changed(rise_constraint=FOUR_BY_THREE), "unknown keys"),
+    ],
+)
+def test_a_bad_constraint_is_refused(header, tmp_path, entry, message):
+    data = made_up(CELLS["sg13g2_dfrbp_1"], SMALL)
+    data["constraints"] = [entry]
+    with pytest.raises(ValueError, match=message):
+        write_library(tmp_path / "bad.lib", CORNER, header, [(CELLS["sg13g2_dfrbp_1"], data)])
+
+
+def test_a_constraint_given_twice_is_refused(header, tmp_path):
+    data = made_up(CELLS["sg13g2_dfrbp_1"], SMALL)
+    data["constraints"] = [setup_of_d(), setup_of_d()]
+    with pytest.raises(ValueError, match="twice"):
+        write_library(tmp_path / "twice.lib", CORNER, header, [(CELLS["sg13g2_dfrbp_1"], data)])
+
+
+@pytest.mark.parametrize(
+    "entry, message",
+    [
+        (pulse_entry("Q", ("high",), base=1), "not an input"),
+        (pulse_entry("CLK", (), base=1), "neither high nor low"),
+        (dict(pulse_entry("CLK", ("high",), base=1), low=[0.1, 0.2, 0.3]), r"\(3,\), its index is \(4,\)"),
+        (dict(pulse_entry("CLK", ("high",), base=1), index_1=[]), "empty"),
+    ],
+)
+def test_a_bad_pulse_width_is_refused(header, tmp_path, entry, message):
+    data = made_up(CELLS["sg13g2_dfrbp_1"], SMALL)
+    data["pulse_widths"] = [entry]
+    with pytest.raises(ValueError, match=message):
+        write_library(tmp_path / "bad.lib", CORNER, header, [(CELLS["sg13g2_dfrbp_1"], data)])
+
+
+def test_two_constraint_indices_of_one_template_name_are_refused(header, tmp_path):
+    first = constrained("sg13g2_dfrbp_1")
+    second = constrained("sg13g2_dlhq_1")
+    second["constraints"] = [
+        constraint_entry(*plan, base=1, index=(SLEWS, (0.03, 0.15, 0.6, 2.0))) for plan in CONSTRAINTS["sg13g2_dlhq_1"]
+    ]
+    entries = [(CELLS["sg13g2_dfrbp_1"], first), (CELLS["sg13g2_dlhq_1"], second)]
+    with pytest.raises(ValueError, match="share a template name"):
+        write_library(tmp_path / "clash.lib", CORNER, header, entries)
+
+
+def test_two_pulse_width_indices_of_one_template_name_are_refused(header, tmp_path):
+    first = constrained("sg13g2_dfrbp_1")
+    second = constrained("sg13g2_dlhq_1")
+    second["pulse_widths"] = [pulse_entry("GATE", ("high",), base=1, index=(0.02, 0.1, 0.4, 2.0))]
+    entries = [(CELLS["sg13g2_dfrbp_1"], first), (CELLS["sg13g2_dlhq_1"], second)]
+    with pytest.raises(ValueError, match="share a template name"):
+        write_library(tmp_path / "clash.lib", CORNER, header, entries)
+
+
+# OpenSTA and Yosys read every kind
+
+def warnings_in(output):
+    return [line for line in output.splitlines() if "Warning" in line or "Error" in line or "ERROR" in line]
+
+
+def arc_roles(report):
+    """(from, to, role) -> edges of each timing arc that report_lib_cell lists."""
+    found = {}
+    for match in re.finditer(r"^ (\S+) -> (\S+)\n  ([a-zA-Z][\w /]*)\n((?:  [\^v] -> [\^v]\n)*)", report, flags=re.M):
+        key = (match.group(1), match.group(2), match.group(3).strip())
+        found.setdefault(key, []).append(sorted(line.strip() for line in match.group(4).splitlines()))
+    return found
+
+
+def test_opensta_reads_every_kind_and_lists_the_checks(every_kind, tmp_path):
+    path, _, cells = every_kind
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell oltherm_tt_1p20V_25C/sg13g2_dfrbp_1\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+
+    assert run.returncode == 0, output
+    assert not warnings_in(output), output
+    roles = arc_roles(output)
+    assert roles[("CLK", "D", "setup")] == [["^ -> ^", "^ -> v"]], output
+    assert roles[("CLK", "D", "hold")] == [["^ -> ^", "^ -> v"]], output
+    assert roles[("CLK", "RESET_B", "recovery")] == [["^ -> ^"]], output
+    assert roles[("CLK", "RESET_B", "removal")] == [["^ -> ^"]], output
+    assert roles[("CLK", "CLK", "width")] == [["^ -> v", "v -> ^"]], output
+    assert roles[("RESET_B", "RESET_B", "width")] == [["v -> ^"]], output
+
+
+def test_yosys_reads_every_kind_without_a_warning(every_kind, tmp_path):
+    path, _, cells = every_kind
+    assert shutil.which("yosys"), "Yosys is not on PATH"
+    run = subprocess.run(
+        ["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=60, cwd=tmp_path
+    )
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not warnings_in(output), output
+    assert f"Imported {len(cells)} cell types" in output, output

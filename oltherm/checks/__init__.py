@@ -7,6 +7,7 @@ miss, a missing input, an unparsed value or a failed run.
 """
 
 from oltherm.checks.common import CheckFailed
+from oltherm.checks.constraints import constraints_check
 from oltherm.checks.device_supply import device_supply_check
 from oltherm.checks.direction import direction_check
 from oltherm.checks.found_supply import found_supply_check
@@ -20,6 +21,7 @@ CHECKS = {
     "found-supply": found_supply_check,
     "mapping": mapping_check,
     "paths": paths_check,
+    "constraints": constraints_check,
     "direction": direction_check,
 }
 

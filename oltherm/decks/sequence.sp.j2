@@ -6,6 +6,9 @@
 
 .param vdd={{ params.vdd }} tramp={{ params.tramp }} tfix={{ params.tfix }} cl={{ params.cl }}
 .param {% for name, value in params.items() if name.startswith('e') %}{{ name }}={{ value }} {% endfor %}
+{% for name, value in params.items() if name in ('tcon', 'trel') %}
+.param {{ name }}={{ value }}
+{% endfor %}
 
 {% if direct %}
 .temp {{ temp }}

@@ -1,0 +1,179 @@
+"""Constraint and pulse-width tables against a direct search of their own in fresh ngspice -b runs.
+
+One entry of each constraint kind, of each of the clock gate's four tables and one pulse width is
+searched again with decks that carry their own .temp line and half the session's time step. Each
+stay-put table's entry is also run once at its written value with a 1 ps step, where the output
+must stay put, because a step boundary moves with the time step.
+"""
+
+import json
+import math
+import sys
+
+from oltherm import constraints as con
+from oltherm.checks.common import DELAY_ERROR_PCT, DELAY_ERROR_PS, CheckFailed, parallel, run_folder, verdict
+from oltherm.constraint_stage import constraint_path
+from oltherm.corners import CornerError, all_corners
+from oltherm.decks import render
+from oltherm.kit import constraint_index, kit_from_env, liberty_header
+from oltherm.search import SearchError, find_boundary, stay_margin
+from oltherm.spice import SpiceError, batch_run, read_wrdata
+
+# the entry of each table that is searched again, by its position in the constrained and related index
+ENTRY = (1, 2)
+PULSE_ENTRY = 1
+DIRECT_STEP = 0.5
+CHECK_STEP_S = 1e-12
+# the tables searched again: every kind of the flip-flop and the latch, the clock gate's four, one pulse
+CHECKED = (
+    "sg13g2_dfrbp_1.setup.d_rise",
+    "sg13g2_dfrbp_1.hold.d_fall",
+    "sg13g2_dfrbp_1.recovery.reset_b_rise",
+    "sg13g2_dfrbp_1.removal.reset_b_rise",
+    "sg13g2_dlhq_1.setup.d_rise",
+    "sg13g2_dlhq_1.hold.d_fall",
+    "sg13g2_lgcp_1.setup.gate_rise",
+    "sg13g2_lgcp_1.setup.gate_fall",
+    "sg13g2_lgcp_1.hold.gate_rise",
+    "sg13g2_lgcp_1.hold.gate_fall",
+    "sg13g2_dfrbp_1.mpw.clk_high",
+)
+
+
+class DirectRunner:
+    """One bench at one condition in fresh ngspice -b decks; counts its runs."""
+
+    def __init__(self, bench, condition, kit, header, folder, step=None):
+        self.bench, self.condition, self.kit, self.header, self.folder = bench, condition, kit, header, folder
+        self.step = step or DIRECT_STEP * con.time_step(condition)
+        self.runs = 0
+
+    def result(self, offset_ns):
+        bench, condition = self.bench, self.condition
+        _, stop, _, _ = con.schedule(bench, condition, offset_ns, self.header)
+        vectors = list(dict.fromkeys((bench.output,) + tuple(bench.outputs)))
+        control = ["set wr_singlescale", "set wr_vecnames", "wrdata out.txt " + " ".join(f"v({v.lower()})" for v in vectors)]
+        deck = render(bench, self.kit, con.params(bench, condition, offset_ns, self.header), direct=True,
+                      temp=condition.temp, step=self.step, stop=stop, meas=control)
+        self.runs += 1
+        folder = self.folder / f"run{self.runs}"
+        batch_run(deck, folder, self.kit)
+        columns = read_wrdata(folder / "out.txt", ["time"] + [f"v({v.lower()})" for v in vectors])
+        waves = {"time": columns["time"], **{v: columns[f"v({v.lower()})"] for v in vectors}}
+        if not con.outputs_settled(bench, waves, condition, stop):
+            raise CheckFailed(f"{folder}: an output of {bench.name} has not settled at the end of the run")
+        return con.judge_run(bench, waves, condition, offset_ns, self.header)
+
+    def margin(self, offset_ns, reference_ns):
+        try:
+            result = self.result(offset_ns)
+        except con.PulseTooShort:
+            return math.inf
+        return con.margin(self.bench, result, reference_ns, self.condition.vdd)
+
+
+def direct_entry(bench, condition, written, kit, header, folder):
+    """The entry searched again from a window around the written value, and a 1 ps run of a stay-put table."""
+    runner = DirectRunner(bench, condition, kit, header, folder)
+    reference = None
+    if bench.rule == "switch":
+        reference = runner.result(con.far_offset(condition, header))["delay_ns"]
+        if reference is None or not reference > 0:
+            raise CheckFailed(f"{bench.name}: no switch in the direct reference run")
+    found = find_boundary(lambda x: runner.margin(x, reference), bench.rule, written, con.WARM_WIDTH_NS)
+    record = {"bench": bench.name, "written_ns": written, "direct_ns": found.value, "ngspice_runs": runner.runs}
+
+    if bench.rule == "stay":
+        fine = DirectRunner(bench, condition, kit, header, folder / "fine", step=CHECK_STEP_S)
+        excursion = fine.result(written)["excursion_v"]
+        record["fine_excursion_v"] = excursion
+        record["fine_stays"] = stay_margin(excursion, condition.vdd) <= 0
+        record["ngspice_runs"] += fine.runs
+    return record
+
+
+def judge_entry(record, limit_pct=DELAY_ERROR_PCT, limit_ps=DELAY_ERROR_PS):
+    """Failures of one entry: the written value against the direct search, and the 1 ps run."""
+    failures = []
+    error_ps = 1e3 * (record["written_ns"] - record["direct_ns"])
+    bound_ps = max(limit_pct / 100 * 1e3 * abs(record["direct_ns"]), limit_ps)
+    record["error_ps"] = error_ps
+    record["within"] = abs(error_ps) <= bound_ps
+    if not record["within"]:
+        failures.append(
+            f"{record['bench']}: written {record['written_ns'] * 1e3:.2f} ps, direct search {record['direct_ns'] * 1e3:.2f} ps "
+            f"({error_ps:+.2f} ps, more than {bound_ps:.2f} ps)"
+        )
+    if record.get("fine_stays") is False:
+        failures.append(
+            f"{record['bench']}: at the written {record['written_ns'] * 1e3:.2f} ps a 1 ps step moves the output by "
+            f"{record['fine_excursion_v']:.3g} V, more than a tenth of the swing"
+        )
+    return failures
+
+
+def written_value(build, bench, corner):
+    """The written entry of a bench's table at a corner, from the constraint stage's file."""
+    path = constraint_path(build, bench.cell, corner)
+    if not path.is_file():
+        raise CheckFailed(f"{path} is missing; run oltherm constraints first")
+    try:
+        data = json.loads(path.read_text())
+        if bench.pulse:
+            (entry,) = [e for e in data["pulse_widths"] if e["pin"] == bench.pin]
+            value = entry["high" if bench.side == "rise" else "low"][PULSE_ENTRY]
+        else:
+            (entry,) = [e for e in data["constraints"] if (e["pin"], e["related_pin"], e["timing_type"]) ==
+                        (bench.pin, bench.related, bench.timing_type)]
+            value = entry[bench.side][ENTRY[0]][ENTRY[1]]
+    except (ValueError, KeyError, TypeError, IndexError) as error:
+        raise CheckFailed(f"{path}: no usable entry for {bench.name} ({error!r})") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CheckFailed(f"{path}: the entry of {bench.name} is {value!r}")
+    return float(value)
+
+
+def constraints_check(build, jobs):
+    """The checked entries of every corner that has constraint tables."""
+    kit = kit_from_env()
+    header = liberty_header(kit.liberty)
+    index, pulse_index = constraint_index(kit.liberty)
+    try:
+        corners = {c.name: c for c in all_corners()}
+    except (CornerError, FileNotFoundError) as error:
+        raise CheckFailed(str(error)) from None
+    present = sorted({p.name.split(".")[0] for p in (build / "cells").glob("*/*.constraints.json")}) if (build / "cells").is_dir() else []
+    if not present:
+        raise CheckFailed(f"{build / 'cells'} holds no constraint tables; run oltherm constraints first")
+
+    folder = run_folder(build / "checks" / "runs", "constraints")
+    calls = []
+    for name in present:
+        corner = corners[name]
+        for bench_name in CHECKED:
+            bench = con.CONSTRAINT_BENCHES[bench_name]
+            if not constraint_path(build, bench.cell, name).is_file():
+                continue
+            if bench.pulse:
+                condition = con.condition_of(bench, corner.vdd, corner.temp, pulse_index[PULSE_ENTRY], None)
+            else:
+                condition = con.condition_of(bench, corner.vdd, corner.temp, index[0][ENTRY[0]], index[1][ENTRY[1]])
+            written = written_value(build, bench, name)
+            calls.append((direct_entry, bench, condition, written, kit, header, folder / name / bench.name))
+    try:
+        records = parallel(jobs, calls)
+    except (SpiceError, SearchError, con.ConstraintError) as error:
+        raise CheckFailed(f"a direct search failed: {str(error).splitlines()[0]}") from None
+
+    failures = []
+    for record in records:
+        failures += judge_entry(record)
+        print(
+            f"check constraints: {record['bench']} written {record['written_ns'] * 1e3:+.2f} ps, "
+            f"direct {record['direct_ns'] * 1e3:+.2f} ps" + (f", 1 ps step excursion {record['fine_excursion_v']:.3g} V"
+                                                             if "fine_excursion_v" in record else ""),
+            file=sys.stderr,
+        )
+    result = {"limits": {"error_pct": DELAY_ERROR_PCT, "error_ps": DELAY_ERROR_PS}, "entries": records,
+              "ngspice_runs": sum(r["ngspice_runs"] for r in records)}
+    return verdict(build, "constraints", result, failures)

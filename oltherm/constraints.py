@@ -1,0 +1,473 @@
+"""Setup, hold, recovery, removal and minimum pulse width: the benches, one run at an offset, and a table.
+
+A constraint bench puts the cell into a known state with a prelude of edges, then gives the related
+edge at a fixed time and the constrained edge at an offset from it, measured between their delay
+thresholds. The offset is positive on the safe side for every kind: before the related edge for
+setup and recovery, after it for hold and removal, and the pulse's width for a pulse-width bench.
+Each run yields what the table's rule needs, the output's delay for "switch" and its largest
+excursion from its rail for "stay"; oltherm.search finds the offset where the rule's margin is zero.
+"""
+
+import hashlib
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from oltherm.cells import Edge
+from oltherm.decks import render
+from oltherm.measure import (
+    FIXED_SLEW_NS,
+    NS,
+    SETTLE_LEAD,
+    Point,
+    control_script,
+    estimate,
+    full_ramp,
+    point_deck,
+    point_key,
+    settled,
+    thresholds,
+)
+from oltherm.runs import cache_get, cache_put
+from oltherm.spice import SpiceError
+
+# the output load of every constraint bench, pF
+LOAD_PF = 0.01
+# the constrained edge this far on the safe side, beyond both ramps, gives the reference run, ns
+FAR_NS = 1.0
+MAX_STEP_PS = 5.0
+# half-width of a search's first bracket around a warm guess, ns
+WARM_WIDTH_NS = 0.02
+
+
+class ConstraintError(RuntimeError):
+    pass
+
+
+class PulseTooShort(ConstraintError):
+    """A pulse narrower than its own ramps never reaches the rail, so it is taken as a fail."""
+
+
+@dataclass(frozen=True)
+class ConstraintBench:
+    name: str
+    cell: str
+    # the constrained pin and the related pin as Liberty names them
+    pin: str
+    related: str
+    timing_type: str
+    # "rise" or "fall": the table that the constrained edge's direction fills
+    side: str
+    output: str
+    rule: str
+    # switch: the direction the output must take; stay: the rail it must hold, 0 or 1
+    expect: object
+    initial: dict
+    prelude: tuple
+    # the related and the constrained edge of the test cycle, each (pin, level)
+    related_edge: tuple
+    constrained_edge: tuple
+    # the constrained edge comes before the related one (setup, recovery) or after it
+    before: bool
+    # the switch delay is timed from the related edge, or from the constrained one (a latch's D to Q)
+    timed_from: str = "related"
+    outputs: tuple = ()
+    pulse: bool = False
+    check_from: int = 0
+
+    @property
+    def edges(self):
+        return tuple(self.prelude) + (Edge(*self.related_edge), Edge(*self.constrained_edge))
+
+    @property
+    def related_index(self):
+        return len(self.prelude)
+
+    @property
+    def constrained_index(self):
+        return len(self.prelude) + 1
+
+    def ramp_of(self, index):
+        if index == self.related_index:
+            return "trel"
+        if index == self.constrained_index:
+            return "tcon"
+        return "tfix"
+
+    def settles_after(self, index):
+        return True
+
+
+@dataclass(frozen=True)
+class Condition:
+    """A point of a constraint table: supply, temperature and the two pins' slews in ns."""
+
+    vdd: float
+    temp: float
+    constrained_slew: float
+    related_slew: float
+
+
+# timing
+
+def _prelude_schedule(bench, condition, header):
+    """Start of each prelude edge and the time the test cycle may start, in seconds."""
+    tfix = full_ramp(FIXED_SLEW_NS, header)
+    delay, transition = estimate(_reference_point(condition))
+    gap = delay + 3 * transition + 0.1 * NS
+    t = 0.1e-9
+    starts = []
+    for _ in bench.prelude:
+        starts.append(t)
+        t += tfix + gap
+    return starts, t
+
+
+def _reference_point(condition):
+    return Point(condition.vdd, condition.temp, max(condition.constrained_slew, condition.related_slew), LOAD_PF)
+
+
+def schedule(bench, condition, offset_ns, header):
+    """Start of every edge and the stop time, in seconds, with the constrained edge at offset_ns."""
+    th = thresholds(header)
+    tcon = full_ramp(condition.constrained_slew, header)
+    trel = full_ramp(condition.related_slew, header)
+    starts, cycle = _prelude_schedule(bench, condition, header)
+
+    # the delay threshold of each edge, as a share of its ramp
+    related_dir = "rise" if bench.related_edge[1] else "fall"
+    constrained_dir = "rise" if bench.constrained_edge[1] else "fall"
+    related_share = th["input"][related_dir]
+    constrained_share = th["input"][constrained_dir]
+
+    # the test cycle starts with whichever of the two edges comes first, so an offset costs only its own time
+    sign = -1 if bench.before else 1
+    lead = related_share * trel + sign * offset_ns * NS - constrained_share * tcon
+    related_start = cycle + max(0.0, -lead)
+    related_cross = related_start + related_share * trel
+    constrained_cross = related_cross + sign * offset_ns * NS
+    constrained_start = constrained_cross - constrained_share * tcon
+    if bench.pulse and constrained_start < related_start + trel:
+        raise PulseTooShort(f"{bench.name}: a pulse of {offset_ns:.4g} ns ends before its first edge has ramped")
+
+    delay, transition = estimate(_reference_point(condition))
+    latest = max(related_start + trel, constrained_start + tcon)
+    stop = latest + 2 * delay + 6 * transition + 0.5 * NS
+    return starts + [related_start, constrained_start], stop, related_cross, constrained_cross
+
+
+def params(bench, condition, offset_ns, header):
+    starts, _, _, _ = schedule(bench, condition, offset_ns, header)
+    values = {
+        "vdd": condition.vdd,
+        "tramp": full_ramp(condition.constrained_slew, header),
+        "tfix": full_ramp(FIXED_SLEW_NS, header),
+        "cl": LOAD_PF * 1e-12,
+    }
+    values.update({f"e{k}": start for k, start in enumerate(starts)})
+    values["tcon"] = full_ramp(condition.constrained_slew, header)
+    values["trel"] = full_ramp(condition.related_slew, header)
+    return values
+
+
+def time_step(condition):
+    _, transition = estimate(_reference_point(condition))
+    return float(np.clip(transition / 10, 1.5e-12, MAX_STEP_PS * 1e-12))
+
+
+# one run
+
+def crossing(time, wave, level, direction, after):
+    """First time after `after` at which wave crosses level in the direction; None if it never does."""
+    inside = time >= after
+    t, v = time[inside], wave[inside]
+    if len(t) < 2:
+        return None
+    above = v >= level
+    if direction == "rise":
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(hits) == 0:
+        return None
+    k = hits[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def judge_run(bench, waves, condition, offset_ns, header):
+    """What one run gives its rule: the output's delay in ns (None when it never switches) or its excursion in V."""
+    th = thresholds(header)
+    starts, stop, related_cross, constrained_cross = schedule(bench, condition, offset_ns, header)
+    time, out = waves["time"], waves[bench.output]
+    cycle = min(starts[bench.related_index], starts[bench.constrained_index])
+
+    before = float(np.interp(cycle - SETTLE_LEAD, time, out))
+    rail = settled(before, condition.vdd)
+    if rail is None:
+        raise ConstraintError(f"{bench.name}: {bench.output} is at {before:.3g} V before the test cycle")
+
+    if bench.rule == "switch":
+        if rail != (0 if bench.expect == "rise" else 1):
+            raise ConstraintError(f"{bench.name}: {bench.output} already sits at the rail it must switch to")
+        origin = related_cross if bench.timed_from == "related" else constrained_cross
+        level = th["output"][bench.expect] * condition.vdd
+        reached = crossing(time, out, level, bench.expect, cycle)
+        return {"delay_ns": None if reached is None else (reached - origin) / NS}
+
+    if rail != bench.expect:
+        raise ConstraintError(f"{bench.name}: {bench.output} is not at the rail it must hold")
+    inside = time >= min(related_cross, constrained_cross)
+    excursion = float(np.max(np.abs(out[inside] - bench.expect * condition.vdd)))
+    return {"excursion_v": excursion}
+
+
+def outputs_settled(bench, waves, condition, stop):
+    """Every output at a rail at the end of the run."""
+    return all(settled(float(waves[pin][-1]), condition.vdd) is not None for pin in (bench.outputs or (bench.output,)))
+
+
+def margin(bench, result, reference_ns, vdd):
+    from oltherm.search import stay_margin, switch_margin
+
+    if bench.rule == "switch":
+        delay = result["delay_ns"]
+        return switch_margin(math.inf if delay is None else delay, reference_ns)
+    return stay_margin(result["excursion_v"], vdd)
+
+
+# the benches of each cell
+
+FLOP = "sg13g2_dfrbp_1"
+LATCH = "sg13g2_dlhq_1"
+GATE = "sg13g2_lgcp_1"
+FLOP_START = {"CLK": 0, "D": 0, "RESET_B": 0}
+FLOP_OUTPUTS = ("Q", "Q_N")
+RELEASE = Edge("RESET_B", 1)
+# Q stored high by one clock edge, and the clock low again
+FLOP_HIGH = (RELEASE, Edge("D", 1), Edge("CLK", 1, settle=True), Edge("CLK", 0))
+
+
+def _constraint(cell, pin, related, timing_type, side, output, rule, expect, initial, prelude, related_edge, outputs,
+                timed_from="related"):
+    kind = timing_type.split("_")[0]
+    return ConstraintBench(
+        name=f"{cell}.{kind}.{pin.lower()}_{side}",
+        cell=cell,
+        pin=pin,
+        related=related,
+        timing_type=timing_type,
+        side=side,
+        output=output,
+        rule=rule,
+        expect=expect,
+        initial=initial,
+        prelude=tuple(prelude),
+        related_edge=related_edge,
+        constrained_edge=(pin, 1 if side == "rise" else 0),
+        before=kind in ("setup", "recovery"),
+        timed_from=timed_from,
+        outputs=outputs,
+    )
+
+
+def _pulse(cell, pin, side, output, expect, initial, prelude, outputs, timed_from):
+    """A pulse on pin, high for side "rise" (the Liberty rise_constraint) and low for "fall"."""
+    start = 1 if side == "rise" else 0
+    return ConstraintBench(
+        name=f"{cell}.mpw.{pin.lower()}_{'high' if side == 'rise' else 'low'}",
+        cell=cell,
+        pin=pin,
+        related=pin,
+        timing_type="min_pulse_width",
+        side=side,
+        output=output,
+        rule="switch",
+        expect=expect,
+        initial=initial,
+        prelude=tuple(prelude),
+        related_edge=(pin, start),
+        constrained_edge=(pin, 1 - start),
+        before=False,
+        timed_from=timed_from,
+        outputs=outputs,
+        pulse=True,
+    )
+
+
+BENCHES = (
+    # the flip-flop captures D: Q switches to the new value
+    _constraint(FLOP, "D", "CLK", "setup_rising", "rise", "Q", "switch", "rise", FLOP_START, (RELEASE,),
+                ("CLK", 1), FLOP_OUTPUTS),
+    _constraint(FLOP, "D", "CLK", "setup_rising", "fall", "Q", "switch", "fall", FLOP_START, FLOP_HIGH,
+                ("CLK", 1), FLOP_OUTPUTS),
+    # a late change of D: Q must still take the old value
+    _constraint(FLOP, "D", "CLK", "hold_rising", "rise", "Q", "switch", "fall", FLOP_START,
+                FLOP_HIGH + (Edge("D", 0),), ("CLK", 1), FLOP_OUTPUTS),
+    _constraint(FLOP, "D", "CLK", "hold_rising", "fall", "Q", "switch", "rise", FLOP_START,
+                (RELEASE, Edge("D", 1)), ("CLK", 1), FLOP_OUTPUTS),
+    # the reset released before the clock: Q takes D; released after it: Q stays low
+    _constraint(FLOP, "RESET_B", "CLK", "recovery_rising", "rise", "Q", "switch", "rise", FLOP_START,
+                (Edge("D", 1),), ("CLK", 1), FLOP_OUTPUTS),
+    _constraint(FLOP, "RESET_B", "CLK", "removal_rising", "rise", "Q", "stay", 0, FLOP_START,
+                (Edge("D", 1),), ("CLK", 1), FLOP_OUTPUTS),
+    # the latch closes on GATE falling: before it Q follows D, after it Q holds
+    _constraint(LATCH, "D", "GATE", "setup_falling", "rise", "Q", "switch", "rise", {"D": 0, "GATE": 0},
+                (Edge("GATE", 1, settle=True),), ("GATE", 0), ("Q",), timed_from="constrained"),
+    _constraint(LATCH, "D", "GATE", "setup_falling", "fall", "Q", "switch", "fall", {"D": 0, "GATE": 0},
+                (Edge("GATE", 1, settle=True), Edge("D", 1, settle=True)), ("GATE", 0), ("Q",), timed_from="constrained"),
+    _constraint(LATCH, "D", "GATE", "hold_falling", "rise", "Q", "stay", 0, {"D": 0, "GATE": 0},
+                (Edge("GATE", 1, settle=True),), ("GATE", 0), ("Q",)),
+    _constraint(LATCH, "D", "GATE", "hold_falling", "fall", "Q", "stay", 1, {"D": 0, "GATE": 0},
+                (Edge("GATE", 1, settle=True), Edge("D", 1, settle=True)), ("GATE", 0), ("Q",)),
+    # the clock gate: GATE rising lets GCLK pulse, GATE falling stops it; each edge takes what GCLK must do
+    _constraint(GATE, "GATE", "CLK", "setup_rising", "rise", "GCLK", "switch", "rise", {"CLK": 0, "GATE": 0},
+                (), ("CLK", 1), ("GCLK",)),
+    _constraint(GATE, "GATE", "CLK", "setup_rising", "fall", "GCLK", "stay", 0, {"CLK": 0, "GATE": 0},
+                (Edge("GATE", 1),), ("CLK", 1), ("GCLK",)),
+    _constraint(GATE, "GATE", "CLK", "hold_rising", "rise", "GCLK", "stay", 0, {"CLK": 0, "GATE": 0},
+                (), ("CLK", 1), ("GCLK",)),
+    _constraint(GATE, "GATE", "CLK", "hold_rising", "fall", "GCLK", "switch", "rise", {"CLK": 0, "GATE": 0},
+                (Edge("GATE", 1),), ("CLK", 1), ("GCLK",)),
+    # pulses: the cell must still capture, clear, pass D or pulse GCLK
+    _pulse(FLOP, "CLK", "rise", "Q", "rise", FLOP_START, (RELEASE, Edge("D", 1)), FLOP_OUTPUTS, "related"),
+    _pulse(FLOP, "CLK", "fall", "Q", "rise", {**FLOP_START, "CLK": 0},
+           (RELEASE, Edge("CLK", 1, settle=True), Edge("D", 1)), FLOP_OUTPUTS, "constrained"),
+    _pulse(FLOP, "RESET_B", "fall", "Q", "fall", FLOP_START, FLOP_HIGH + (Edge("CLK", 1, settle=True),),
+           FLOP_OUTPUTS, "related"),
+    _pulse(LATCH, "GATE", "rise", "Q", "rise", {"D": 0, "GATE": 0},
+           (Edge("GATE", 1, settle=True), Edge("GATE", 0), Edge("D", 1)), ("Q",), "related"),
+    _pulse(GATE, "CLK", "rise", "GCLK", "rise", {"CLK": 0, "GATE": 0}, (Edge("GATE", 1),), ("GCLK",), "related"),
+    _pulse(GATE, "CLK", "fall", "GCLK", "rise", {"CLK": 0, "GATE": 0},
+           (Edge("CLK", 1, settle=True), Edge("GATE", 1)), ("GCLK",), "constrained"),
+)
+CONSTRAINT_BENCHES = {bench.name: bench for bench in BENCHES}
+
+
+# runs through a worker's session, each cached by its deck
+
+def entry_fault(entry, bench):
+    """What is wrong with a cache entry of one constraint run, or None."""
+    key = "delay_ns" if bench.rule == "switch" else "excursion_v"
+    if not isinstance(entry, dict) or set(entry) != {key}:
+        return f"fields {sorted(entry) if isinstance(entry, dict) else type(entry).__name__}, expected [{key!r}]"
+    value = entry[key]
+    if value is None and key == "delay_ns":
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        return f"{key} is {value!r}"
+    return None
+
+
+def bench_text(bench, kit, header):
+    nominal = Condition(1.2, 25.0, 0.1, 0.1)
+    return render(bench, kit, params(bench, nominal, FAR_NS, header))
+
+
+class Runner:
+    """One bench at one condition in a worker's session: the offset's result from the cache or from a run."""
+
+    def __init__(self, session, bench, condition, header, cache_dir):
+        self.session, self.bench, self.condition, self.header = session, bench, condition, header
+        self.cache_dir = cache_dir
+        self.loaded = session.load(bench.name, bench_text(bench, session.kit, header))
+        self.runs = 0
+
+    def result(self, offset_ns):
+        bench, condition = self.bench, self.condition
+        values = params(bench, condition, offset_ns, self.header)
+        _, stop, _, _ = schedule(bench, condition, offset_ns, self.header)
+        script = control_script(values, condition.temp, time_step(condition), stop)
+        deck = point_deck(self.loaded["text"], script)
+        key = point_key(self.loaded["key"], deck)
+        cached = cache_get(self.cache_dir, key, lambda entry: entry_fault(entry, bench))
+        if cached is not None:
+            return cached
+
+        failed = self.session.folder / "failed"
+        deck_path = failed / f"{bench.name}.{hashlib.sha1(deck.encode()).hexdigest()[:12]}.sp"
+        vectors = list(dict.fromkeys((bench.output,) + tuple(bench.outputs)))
+        try:
+            _, waves, _ = self.session.run({"name": bench.name, "text": self.loaded["text"]}, script, stop, vectors, deck_path)
+            self.session.drop_plots()
+            if not outputs_settled(bench, waves, condition, stop):
+                raise ConstraintError(f"{bench.name}: an output has not settled at the end of the run")
+            result = judge_run(bench, waves, condition, offset_ns, self.header)
+        except (SpiceError, ConstraintError) as error:
+            failed.mkdir(parents=True, exist_ok=True)
+            deck_path.write_text(deck)
+            raise ConstraintError(f"{str(error).splitlines()[0]} (deck {deck_path})") from None
+        self.runs += 1
+        cache_put(self.cache_dir, key, result)
+        return result
+
+    def margin(self, offset_ns, reference_ns):
+        try:
+            result = self.result(offset_ns)
+        except PulseTooShort:
+            return math.inf
+        return margin(self.bench, result, reference_ns, self.condition.vdd)
+
+
+def far_offset(condition, header):
+    """An offset that keeps the two edges' ramps apart by FAR_NS, ns."""
+    return FAR_NS + (full_ramp(condition.constrained_slew, header) + full_ramp(condition.related_slew, header)) / NS
+
+
+def reference_delay(runner):
+    """The switch delay with the constrained edge far on the safe side, ns."""
+    if runner.bench.rule != "switch":
+        return None
+    far = far_offset(runner.condition, runner.header)
+    delay = runner.result(far)["delay_ns"]
+    if delay is None or not delay > 0:
+        raise ConstraintError(f"{runner.bench.name}: no switch with the constrained edge {far:g} ns away")
+    return delay
+
+
+def cold_window(bench, condition, header):
+    """Guess and half-width of the first search of a table, ns."""
+    if bench.pulse:
+        ramp = full_ramp(condition.constrained_slew, header) / NS
+        return ramp + 0.1, 0.1
+    return 0.0, 0.2
+
+
+def condition_of(bench, vdd, temp, constrained, related):
+    """A table entry's condition; both edges of a pulse are the one pin's, at its own slew."""
+    return Condition(vdd, temp, constrained, constrained if bench.pulse else related)
+
+
+def table_job(bench_name, vdd, temp, constrained_slews, related_slews, cache_dir):
+    """Job: every entry of one bench's table, each from a warm start off its solved neighbours.
+
+    Returns the values in ns by [constrained][related] index, and each entry's transients.
+    """
+    from oltherm.kit import liberty_header
+    from oltherm.runs import worker_session
+    from oltherm.search import find_boundary, warm_guess
+
+    if not Path(cache_dir).is_absolute():
+        raise ValueError(f"cache folder {cache_dir} must be absolute: workers run in their own folders")
+    bench = CONSTRAINT_BENCHES[bench_name]
+    session = worker_session()
+    header = liberty_header(session.kit.liberty)
+    values = [[None] * len(related_slews) for _ in constrained_slews]
+    transients = [[0] * len(related_slews) for _ in constrained_slews]
+    solved = {}
+    for i, constrained in enumerate(constrained_slews):
+        for j, related in enumerate(related_slews):
+            condition = condition_of(bench, vdd, temp, constrained, related)
+            runner = Runner(session, bench, condition, header, cache_dir)
+            reference = reference_delay(runner)
+            guess = warm_guess(solved, (i, j))
+            if guess is None:
+                guess, width = cold_window(bench, condition, header)
+            else:
+                width = WARM_WIDTH_NS
+            found = find_boundary(lambda x: runner.margin(x, reference), bench.rule, guess, width)
+            values[i][j] = found.value
+            solved[(i, j)] = found.value
+            transients[i][j] = runner.runs
+    return {"bench": bench_name, "values": values, "transients": transients}

@@ -14,8 +14,8 @@ make check
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` with `python3 -m venv`, installs the package with its test extras (`pip install -e '.[test]'`), then runs the main job `oltherm all`: the device stages, the cell supply of every built cell (which rewrites the generated `signoff/found_supply.toml` and `reports/found_supply.json`), and every built cell at every fixed and found-supply corner, written to `build/lib/oltherm_CORNER.lib` |
-| `make check` | the test command: `pytest -q`, `oltherm all --sample ci` (at the committed found supply), `oltherm check unseen device-supply found-supply mapping paths`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm.toml`, `oltherm report --kit`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
-| `make full` | the full library: `oltherm all` over every cell, the same own checks, report and direction check, then `signoff run signoff/oltherm_full.toml`, `oltherm report --kit --signoff oltherm_full` and the pending guard. The full run's Liberty stays under `build/lib/`; `lib/` holds the CI sample's |
+| `make check` | the test command: `pytest -q`, `oltherm all --sample ci --constraint-corner tt_ztc_25C` (at the committed found supply), `oltherm check unseen device-supply found-supply mapping paths constraints`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm.toml`, `oltherm report --kit`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
+| `make full` | the full library: `oltherm all --constraint-corner all` over every cell, the same own checks, report and direction check, then `signoff run signoff/oltherm_full.toml`, `oltherm report --kit --signoff oltherm_full` and the pending guard. The full run's Liberty stays under `build/lib/`; `lib/` holds the CI sample's |
 | `make release` | refuses while `signoff/pending` holds a row (`oltherm pending --release`), then runs `make full` with `signoff run --release` |
 
 The package needs Python 3.11 or newer. Give another interpreter with `make PYTHON=...`. pip keeps its cache in `build/pip-cache` rather than under HOME.
@@ -58,25 +58,26 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | supply and temperature tables | `oltherm sweep` | `cells/CELL/vdd_temp.csv`, and with `--temp` `cells/CELL/vdd_temp_extra.csv` | yes |
 | cell supply | `oltherm ztc --cells` | `cells/ztc.json`; a run over every built cell also the committed `signoff/found_supply.toml` and `reports/found_supply.json` | yes |
 | cell tables | `oltherm cells` | `cells/CELL/CORNER.json` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_lgcp_1, six fixed and two found-supply corners |
+| constraint tables | `oltherm constraints` | `cells/CELL/CORNER.constraints.json` | setup, hold, recovery, removal and minimum pulse width of sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_lgcp_1, at the found-supply corners or those that `--constraint-corner` names |
 | Liberty | `oltherm liberty` | `lib/oltherm_CORNER.lib` | the same cells and corners |
 | mapped design | `oltherm map` | `synth/CORNER.v`, with its Yosys script, log and chosen variant (`synth/CORNER.json`) | yes |
 | SPEF | `oltherm spef` | `synth/CORNER.spef` | yes |
 | OpenSTA | `oltherm sta` | `synth/CORNER.sdf` and the logs of both runs (`synth/CORNER.sta_spef.log`, `synth/CORNER.sta_sdf.log`) | yes |
-| own checks | `oltherm check` | `checks/*.json`, and `reports/paths.md` from the path check | `unseen`, `device-supply`, `found-supply`, `mapping`, `paths` and `direction` |
+| own checks | `oltherm check` | `checks/*.json`, and `reports/paths.md` from the path check | `unseen`, `device-supply`, `found-supply`, `mapping`, `paths`, `constraints` and `direction` |
 | reports | `oltherm report` | `reports/devices.md`, `reports/cells.md` and their PNG plots; `--publish` copies the Markdown to the committed `reports/` | yes |
 | kit histograms | `oltherm report --kit` | `reports/kit.md` and `reports/kit/*.png`, from `signoff/NAME/` | yes |
 
-`oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, ztc --cells, cells, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm ztc` takes `--devices`, `--cells` or both.
+`oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, ztc --cells, cells, constraints, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm ztc` takes `--devices`, `--cells` or both.
 
 The found supply is shared by the whole library. A run of `oltherm ztc --cells` (or `oltherm all`) with no `--sample` or `--cell` bisects every built cell, takes the midpoint of the lowest and highest own supply, rounded to 10 mV, and rewrites `signoff/found_supply.toml` (the corners tt_ztc_25C and tt_ztc_125C, which `signoff/oltherm.toml` includes) and `reports/found_supply.json` (each cell's own supply). Commit both after such a run. A sample run characterises its cells at the committed supply and fails when a cell's own supply lies more than 2 mV from the committed one.
 
-`oltherm check` runs every own check, or those named (`unseen`, `device-supply`, `found-supply`, `mapping`, `paths`, `direction`), and fails on a miss. All but `mapping` hold their figures against fresh `ngspice -b` runs. The direction check reads `build/reports/cells.md`, so it runs after `oltherm report`.
+`oltherm check` runs every own check, or those named (`unseen`, `device-supply`, `found-supply`, `mapping`, `paths`, `constraints`, `direction`), and fails on a miss. All but `mapping` hold their figures against fresh `ngspice -b` runs. The direction check reads `build/reports/cells.md`, so it runs after `oltherm report`.
 
 The mapped design, its SPEF and the timed paths are described under "Paths and formats" in the method note. `oltherm map` maps `synth/oltherm_paths.v` with Yosys to each written library, picking the variant that the library's cells can hold, `oltherm spef` writes the wires of `synth/wires.toml`, and `oltherm sta` runs `sta/paths.tcl` from the SPEF and then from the SDF that it wrote. `oltherm check mapping` holds each netlist to its variant, and `oltherm check paths` compares OpenSTA's path-end arrivals with one transistor-level `ngspice -b` run a corner, within 10 %. `oltherm report --kit` reads `signoff`'s reference CSV files of the configuration named by `--signoff` (default `oltherm`) and draws the kit histograms.
 
 `oltherm report` writes `build/reports/devices.md` and `build/reports/cells.md` with their plots. The cell report gives the delay change from 25 C to 125 C at 1.20 V, at each cell's found supply and at the lowest, highest and midpoint found supply, in the layout of the paper's Tables I to V, each change labelled normal or reversed, and the change and the slowest temperature at every supply of the sweep. `oltherm report --publish` copies the Markdown into `reports/`, which is committed after a change that moves its figures. `oltherm sweep --temp T` and `oltherm report --temp T` add a temperature off the grid (a report sweeps every swept cell there first). Outside -40 C to 125 C it is flagged as model extrapolation in every table and plot that holds it, and it never enters the interpolated grid.
 
-`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint arcs and the extracted netlists are not built yet, and each has its row in `signoff/pending`.
+`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint tables of sg13g2_dfrbpq_2, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 and the extracted netlists are not built yet, and each has its row in `signoff/pending`. The constraint tables are described under "Constraints" in the method note.
 
 The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2_dfrbp_1 (`ff`), sg13g2_dlhq_1 (`latch`) and the clock gate sg13g2_lgcp_1 (`statetable`). `signoff/oltherm.toml` signs it off, and `signoff/oltherm_full.toml` signs off all six cells after `make full`.
 
