@@ -22,6 +22,10 @@ GATED_NETS = ("gated_q",)
 
 ROW = re.compile(r"\s*((?:-?\d+\.\d+\s+){3,4})([\^v])\s+(\S+)\s+\(([^)]*)\)\s*")
 ARRIVAL = re.compile(r"\s*(-?\d+\.\d+)\s+data arrival time\s*")
+# the launch clock's own rows, which name no pin
+CLOCK_ROW = re.compile(
+    r"\s*(?:-?\d+\.\d+\s+){2}(?:clock \S+ \((?:rise|fall) edge\)|clock source latency|clock network delay \(\w+\))\s*"
+)
 NET_FIGURE = re.compile(r"\s*(Pin|Wire|Total) capacitance:\s+(\S+)\s*")
 TROUBLE = re.compile(r"\b(warning|error)\b", re.I)
 
@@ -110,7 +114,11 @@ def _sections(lines, marker):
 
 
 def parse_path(lines, where):
-    """Pins of one full_clock_expanded path with their edge, cell, delay and arrival in ns."""
+    """Pins of one full_clock_expanded path with their edge, cell, delay and arrival in ns.
+
+    Only the data arrival part is read. A constrained path goes on with the capture clock and the
+    required time, which the path check does not use.
+    """
     body, inside, rules = [], False, 0
     for line in lines:
         if line.startswith("-----"):
@@ -119,12 +127,14 @@ def parse_path(lines, where):
             continue
         if inside:
             body.append(line)
+            if ARRIVAL.fullmatch(line):
+                inside = False
     if rules < 2:
         raise StaError(f"{where}: no path table")
 
     stages, arrival = [], None
     for line in body:
-        if not line.strip():
+        if not line.strip() or CLOCK_ROW.fullmatch(line):
             continue
         if found := ARRIVAL.fullmatch(line):
             arrival = float(found[1])

@@ -246,3 +246,31 @@ def test_a_deck_for_inputs_the_netlist_lacks_is_refused(build, variant):
     netlist = read_netlist(build / "synth" / f"{CORNER}.v")
     with pytest.raises(chk.PathDeckError, match="missing"):
         chk.port_sources(netlist, dict(variant, gated=False), 1.2, 0.125)
+
+
+def test_a_constrained_path_is_read_up_to_its_arrival():
+    # with setup tables in the library a path has a capture clock and a required time after its arrival
+    lines = """oltherm path launch rise c/D
+-----------------------------------------------------------------------------------
+                         0.00000    0.00000   clock clk (rise edge)
+                         0.00000    0.00000   clock source latency
+   0.01670    0.10000    0.00000    0.00000 ^ clk (in)
+              0.10000    0.00000    0.00000 ^ a/CLK (sg13g2_dfrbp_1)
+   0.09581    0.40910    0.49525    0.49525 ^ a/Q (sg13g2_dfrbp_1)
+              0.41149    0.02520    0.52045 ^ c/D (sg13g2_dfrbp_1)
+                                    0.52045   data arrival time
+
+                        20.00000   20.00000   clock clk (rise edge)
+   0.01670    0.10000    0.00000   20.00000 ^ clk (in)
+              0.10000    0.00000   20.00000 ^ c/CLK (sg13g2_dfrbp_1)
+                        -0.17988   19.82012   library setup time
+                                   19.82012   data required time
+-----------------------------------------------------------------------------------
+                                   18.87058   slack (MET)
+""".splitlines()
+    path = sta.parse_path(lines[1:], "constrained")
+    assert [s["pin"] for s in path["stages"]] == ["clk", "a/CLK", "a/Q", "c/D"]
+    assert path["arrival_ns"] == 0.52045
+    garbled = [line.replace("clock source latency", "clock source lateness") for line in lines[1:]]
+    with pytest.raises(sta.StaError, match="cannot read"):
+        sta.parse_path(garbled, "constrained")
