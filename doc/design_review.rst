@@ -6,8 +6,8 @@ the plan was drafted, and the last one after the review), and the plan was fixed
 This table follows each fix into the repository. It names the test or run that covers a finding
 whose part is built, and the row of ``signoff/pending`` for a part that is not built yet. Later
 tables hold the findings made while the cells, the devices, the cell supply, the report, the
-four further cells, the cache's entry check and the paths and formats were built, and the cases of
-the second review (issue 5).
+four further cells, the cache's entry check, the paths and formats and the constraints were built,
+and the cases of the second review (issue 5).
 
 First review
 ------------
@@ -696,6 +696,88 @@ what we found while building it, numbered P1 on.
      - low
      - The files are rewritten only when their values change.
      - ``tests/test_supply.py``
+
+Constraints
+-----------
+
+Issue 16 added the constraint benches of sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_lgcp_1, the
+boundary search, the constraint stage, the Liberty constraint and pulse-width groups and
+``oltherm check constraints``. The first table follows the plan's review rows that this part builds.
+The second holds what we found while building it, numbered N1 on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - plan row
+     - case
+     - covered by
+   * - 14, 20
+     - No setup, hold, recovery or removal, and no cost for them in the budget.
+     - ``oltherm constraints`` writes them at the found-supply corners, ``make full`` at every
+       corner, and CI for the sample at tt_ztc_25C. The stage logs its transients a point.
+       ``signoff run`` judges each at one grid point, and ``oltherm check constraints`` searches one
+       entry of each kind again.
+   * - 21, 29
+     - One pass rule by the constraint's name has no reference for a latch or for removal, and
+       reverses on the clock gate's falling-GATE tables.
+     - Each bench names its rule by what the output must do (``switch`` or ``stay``).
+       ``tests/test_search.py`` runs each rule and the clock gate's four tables on synthetic
+       measures, and ``tests/test_constraints.py`` holds the four benches' rules.
+   * - 30
+     - A step boundary moves with the time step.
+     - Stay boundaries are bisected to 0.5 ps and written 1 ps towards the safe side, and the
+       check reruns one entry of each stay table at a 1 ps step.
+   * - 31
+     - The budget of 11 to 13 transients a point.
+     - The stage's log, 9.9 a point in the sample run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - N1
+     - The first pulse-width benches ramped the pulse's leading edge at the smallest slew of the
+       index and its trailing edge at the table's, so the widths came out near half the ramp.
+     - high
+     - Both edges of a pulse ramp at the pin's own slew.
+     - ``tests/test_constraints.py``
+   * - N2
+     - A pulse narrower than its own ramps does not reach the rail, and a deck cannot draw it with
+       full ramps.
+     - medium
+     - Such a pulse counts as a fail, so no width is written below the pin's full ramp. The kit's
+       tables are ramp-limited in the same way above the smallest slew.
+     - ``tests/test_constraints.py``, the refused narrow pulse.
+   * - N3
+     - A reference run with the constrained edge a fixed 2.5 ns away left a 2.5 ns slew's ramp
+       still moving at the clock edge.
+     - medium
+     - The reference places the constrained edge 1 ns beyond both ramps.
+     - The switch tables of every run.
+   * - N4
+     - Placing the related edge after a fixed window made every run simulate about 6 ns that no
+       offset used.
+     - low
+     - The test cycle starts with whichever of its two edges comes first.
+     - The stage's logged time.
+   * - N5
+     - With setup tables in the library, OpenSTA reports the paths as constrained, with the
+       launch clock's rows and a required time, and the path reader stopped on them.
+     - medium
+     - The reader takes the data arrival part and skips the launch clock's rows by name.
+     - ``tests/test_paths.py``
+   * - N6
+     - The clock gate's setup with GATE falling stays put at the written value with a 1 ps step, but
+       with an excursion of 0.112 V against 0.116 V, so the 1 ps guard is nearly used up there.
+     - low
+     - None. The check's 1 ps rerun holds it at every CI run.
+     - ``oltherm check constraints``
 
 Settle run
 ----------

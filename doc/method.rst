@@ -445,6 +445,14 @@ transients. ``oltherm check constraints`` searches one entry of each kind again 
 ``ngspice -b`` runs with half the session's time step and holds it within 5 % or 2 ps, and reruns one
 entry of each stay table at a 1 ps step, where the output must stay put at the written value.
 
+In the sample run at c25256d (``oltherm all --sample ci
+--constraint-corner tt_ztc_25C``), the 248 entries of the three cells took 2450 transients, 9.9 a
+point: 9.6 for the switch tables, 9.2 for the pulse widths and 10.6 for the stay tables, with 6 to
+14 for a single entry. They took 1942 CPU s. ``oltherm check constraints`` found every searched
+entry within 0.4 ps of the written one, and each stay table stayed put at a 1 ps step. ``signoff
+run`` judged one entry of each constraint and pulse width at tt_ztc_25C, and each worked at its
+value and was disturbed 30 % short of it.
+
 Supply and temperature tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
