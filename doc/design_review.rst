@@ -772,6 +772,13 @@ The second holds what we found while building it, numbered N1 on.
      - medium
      - The reader takes the data arrival part and skips the launch clock's rows by name.
      - ``tests/test_paths.py``
+   * - N7
+     - A constraint run had no retry, and the full run stopped on one "timestep too small" in the
+       flip-flop's hold table at tt_1p50V_25C (1.263 ns D slew, 2.5 ns CLK slew, -132.8 ps).
+     - medium
+     - A run that ngspice aborts is repeated once with shifted edges and a shorter step, as a table
+       point is, and the cache keeps the result under the first attempt's deck.
+     - ``tests/test_constraints.py`` runs that entry, which needs the retry.
    * - N6
      - The clock gate's setup with GATE falling stays put at the written value with a 1 ps step, but
        with an excursion of 0.112 V against 0.116 V, so the 1 ps guard is nearly used up there.

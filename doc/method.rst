@@ -438,6 +438,10 @@ low), clears Q (RESET_B low), passes D (GATE high) or pulses GCLK (CLK high and 
 rule. A pulse narrower than its own ramps never reaches the rail and counts as a fail, so no width
 is written below the pin's full ramp, as in the kit's tables.
 
+A run that ngspice aborts with "timestep too small" is repeated once with every edge shifted by a
+few picoseconds and a shorter step, as a table point is. The full run hit one such abort, in the
+flip-flop's hold table at tt_1p50V_25C.
+
 The tables use the kit's 4 by 4 constraint index and its 4-point pulse-width index, with the output
 loaded by 10 fF. ``oltherm all`` writes them at the two found-supply corners and ``make full`` at
 every corner. CI builds them for the sample at tt_ztc_25C alone, because a table costs about 160

@@ -20,7 +20,9 @@ from oltherm.decks import render
 from oltherm.measure import (
     FIXED_SLEW_NS,
     NS,
+    RETRY_STEP,
     SETTLE_LEAD,
+    SHIFT,
     Point,
     control_script,
     estimate,
@@ -31,7 +33,7 @@ from oltherm.measure import (
     thresholds,
 )
 from oltherm.runs import cache_get, cache_put
-from oltherm.spice import SpiceError
+from oltherm.spice import SessionDead, SpiceError
 
 # the output load of every constraint bench, pF
 LOAD_PF = 0.01
@@ -112,12 +114,12 @@ class Condition:
 
 # timing
 
-def _prelude_schedule(bench, condition, header):
+def _prelude_schedule(bench, condition, header, shifted=False):
     """Start of each prelude edge and the time the test cycle may start, in seconds."""
     tfix = full_ramp(FIXED_SLEW_NS, header)
     delay, transition = estimate(_reference_point(condition))
     gap = delay + 3 * transition + 0.1 * NS
-    t = 0.1e-9
+    t = 0.1e-9 + (SHIFT if shifted else 0.0)
     starts = []
     for _ in bench.prelude:
         starts.append(t)
@@ -129,12 +131,15 @@ def _reference_point(condition):
     return Point(condition.vdd, condition.temp, max(condition.constrained_slew, condition.related_slew), LOAD_PF)
 
 
-def schedule(bench, condition, offset_ns, header):
-    """Start of every edge and the stop time, in seconds, with the constrained edge at offset_ns."""
+def schedule(bench, condition, offset_ns, header, shifted=False):
+    """Start of every edge and the stop time, in seconds, with the constrained edge at offset_ns.
+
+    shifted moves every edge by a few picoseconds, for the retry of a run that ngspice aborted.
+    """
     th = thresholds(header)
     tcon = full_ramp(condition.constrained_slew, header)
     trel = full_ramp(condition.related_slew, header)
-    starts, cycle = _prelude_schedule(bench, condition, header)
+    starts, cycle = _prelude_schedule(bench, condition, header, shifted)
 
     # the delay threshold of each edge, as a share of its ramp
     related_dir = "rise" if bench.related_edge[1] else "fall"
@@ -158,8 +163,8 @@ def schedule(bench, condition, offset_ns, header):
     return starts + [related_start, constrained_start], stop, related_cross, constrained_cross
 
 
-def params(bench, condition, offset_ns, header):
-    starts, _, _, _ = schedule(bench, condition, offset_ns, header)
+def params(bench, condition, offset_ns, header, shifted=False):
+    starts, _, _, _ = schedule(bench, condition, offset_ns, header, shifted)
     values = {
         "vdd": condition.vdd,
         "tramp": full_ramp(condition.constrained_slew, header),
@@ -172,9 +177,10 @@ def params(bench, condition, offset_ns, header):
     return values
 
 
-def time_step(condition):
+def time_step(condition, shifted=False):
     _, transition = estimate(_reference_point(condition))
-    return float(np.clip(transition / 10, 1.5e-12, MAX_STEP_PS * 1e-12))
+    step = float(np.clip(transition / 10, 1.5e-12, MAX_STEP_PS * 1e-12))
+    return step * RETRY_STEP if shifted else step
 
 
 # one run
@@ -196,10 +202,10 @@ def crossing(time, wave, level, direction, after):
     return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
 
 
-def judge_run(bench, waves, condition, offset_ns, header):
+def judge_run(bench, waves, condition, offset_ns, header, shifted=False):
     """What one run gives its rule: the output's delay in ns (None when it never switches) or its excursion in V."""
     th = thresholds(header)
-    starts, stop, related_cross, constrained_cross = schedule(bench, condition, offset_ns, header)
+    starts, stop, related_cross, constrained_cross = schedule(bench, condition, offset_ns, header, shifted)
     time, out = waves["time"], waves[bench.output]
     cycle = min(starts[bench.related_index], starts[bench.constrained_index])
 
@@ -374,31 +380,46 @@ class Runner:
         self.loaded = session.load(bench.name, bench_text(bench, session.kit, header))
         self.runs = 0
 
-    def result(self, offset_ns):
+    def _script(self, offset_ns, shifted):
         bench, condition = self.bench, self.condition
-        values = params(bench, condition, offset_ns, self.header)
-        _, stop, _, _ = schedule(bench, condition, offset_ns, self.header)
-        script = control_script(values, condition.temp, time_step(condition), stop)
-        deck = point_deck(self.loaded["text"], script)
-        key = point_key(self.loaded["key"], deck)
+        values = params(bench, condition, offset_ns, self.header, shifted)
+        _, stop, _, _ = schedule(bench, condition, offset_ns, self.header, shifted)
+        return control_script(values, condition.temp, time_step(condition, shifted), stop), stop
+
+    def result(self, offset_ns):
+        """The run's result; a run that ngspice aborts is repeated once with shifted edges, as a table point is.
+
+        The cache keeps the result under the first attempt's deck.
+        """
+        bench, condition = self.bench, self.condition
+        script, stop = self._script(offset_ns, False)
+        key = point_key(self.loaded["key"], point_deck(self.loaded["text"], script))
         cached = cache_get(self.cache_dir, key, lambda entry: entry_fault(entry, bench))
         if cached is not None:
             return cached
 
         failed = self.session.folder / "failed"
-        deck_path = failed / f"{bench.name}.{hashlib.sha1(deck.encode()).hexdigest()[:12]}.sp"
         vectors = list(dict.fromkeys((bench.output,) + tuple(bench.outputs)))
-        try:
-            _, waves, _ = self.session.run({"name": bench.name, "text": self.loaded["text"]}, script, stop, vectors, deck_path)
-            self.session.drop_plots()
-            if not outputs_settled(bench, waves, condition, stop):
-                raise ConstraintError(f"{bench.name}: an output has not settled at the end of the run")
-            result = judge_run(bench, waves, condition, offset_ns, self.header)
-        except (SpiceError, ConstraintError) as error:
-            failed.mkdir(parents=True, exist_ok=True)
-            deck_path.write_text(deck)
-            raise ConstraintError(f"{str(error).splitlines()[0]} (deck {deck_path})") from None
-        self.runs += 1
+        for shifted in (False, True):
+            script, stop = self._script(offset_ns, shifted)
+            deck = point_deck(self.loaded["text"], script)
+            deck_path = failed / f"{bench.name}.{hashlib.sha1(deck.encode()).hexdigest()[:12]}.sp"
+            self.runs += 1
+            try:
+                _, waves, _ = self.session.run({"name": bench.name, "text": self.loaded["text"]}, script, stop, vectors, deck_path)
+                self.session.drop_plots()
+                if not outputs_settled(bench, waves, condition, stop):
+                    raise ConstraintError(f"{bench.name}: an output has not settled at the end of the run")
+                result = judge_run(bench, waves, condition, offset_ns, self.header, shifted)
+                break
+            except (SpiceError, ConstraintError) as error:
+                failed.mkdir(parents=True, exist_ok=True)
+                deck_path.write_text(deck)
+                retry = isinstance(error, SpiceError) and error.timestep_abort and not isinstance(error, SessionDead)
+                if retry and not shifted:
+                    continue
+                first = str(error).splitlines()[0]
+                raise ConstraintError(first if "(deck " in first else f"{first} (deck {deck_path})") from None
         cache_put(self.cache_dir, key, result)
         return result
 

@@ -140,3 +140,24 @@ def test_a_searched_entry_lies_where_a_direct_sweep_turns_from_fail_to_pass(benc
     # with fast edges D must change before the clock for a setup, and may change before it for a hold
     assert (found > 0) if bench is SETUP else (found < 0)
     assert math.isfinite(found) and json.dumps(result)
+
+
+# a run that ngspice aborts is repeated once with shifted edges
+
+def _aborted_hold_run(cache):
+    from oltherm.kit import liberty_header
+    from oltherm.runs import worker_session
+
+    session = worker_session()
+    bench = con.CONSTRAINT_BENCHES["sg13g2_dfrbp_1.hold.d_rise"]
+    runner = con.Runner(session, bench, con.Condition(1.5, 25.0, 1.263, 2.5074), liberty_header(session.kit.liberty), cache)
+    return runner.result(-0.13284), runner.runs
+
+
+@pytest.mark.spice
+def test_a_timestep_abort_is_run_again_with_shifted_edges(tmp_path):
+    # this entry of the full run at tt_1p50V_25C ended in "Timestep too small" at the first attempt
+    with Pool(1, tmp_path / "runs") as pool:
+        result, runs = pool.submit(_aborted_hold_run, str(tmp_path / "cache")).result()
+    assert runs == 2
+    assert 0.2 < result["delay_ns"] < 0.5

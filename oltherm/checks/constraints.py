@@ -49,12 +49,21 @@ class DirectRunner:
         self.runs = 0
 
     def result(self, offset_ns):
+        """The run's result; a run that ngspice aborts is repeated once with shifted edges."""
+        try:
+            return self._run(offset_ns, False)
+        except SpiceError as error:
+            if not error.timestep_abort:
+                raise
+            return self._run(offset_ns, True)
+
+    def _run(self, offset_ns, shifted):
         bench, condition = self.bench, self.condition
-        _, stop, _, _ = con.schedule(bench, condition, offset_ns, self.header)
+        _, stop, _, _ = con.schedule(bench, condition, offset_ns, self.header, shifted)
         vectors = list(dict.fromkeys((bench.output,) + tuple(bench.outputs)))
         control = ["set wr_singlescale", "set wr_vecnames", "wrdata out.txt " + " ".join(f"v({v.lower()})" for v in vectors)]
-        deck = render(bench, self.kit, con.params(bench, condition, offset_ns, self.header), direct=True,
-                      temp=condition.temp, step=self.step, stop=stop, meas=control)
+        deck = render(bench, self.kit, con.params(bench, condition, offset_ns, self.header, shifted), direct=True,
+                      temp=condition.temp, step=self.step * (con.RETRY_STEP if shifted else 1.0), stop=stop, meas=control)
         self.runs += 1
         folder = self.folder / f"run{self.runs}"
         batch_run(deck, folder, self.kit)
@@ -62,7 +71,7 @@ class DirectRunner:
         waves = {"time": columns["time"], **{v: columns[f"v({v.lower()})"] for v in vectors}}
         if not con.outputs_settled(bench, waves, condition, stop):
             raise CheckFailed(f"{folder}: an output of {bench.name} has not settled at the end of the run")
-        return con.judge_run(bench, waves, condition, offset_ns, self.header)
+        return con.judge_run(bench, waves, condition, offset_ns, self.header, shifted)
 
     def margin(self, offset_ns, reference_ns):
         try:
