@@ -25,19 +25,26 @@ from oltherm.markdown import table  # noqa: E402
 from oltherm.provenance import run_name  # noqa: E402
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+TABLES = DELAY_TABLES + CONSTRAINT_TABLES
 COLOURS = {
     "cell_rise": "tab:red",
     "cell_fall": "tab:blue",
     "rise_transition": "tab:orange",
     "fall_transition": "tab:cyan",
+    "rise_constraint": "tab:green",
+    "fall_constraint": "tab:purple",
 }
+# signoff's two figures of a corner: delays and slews, and constraints, each from its own tables
+GROUPS = {"plain": DELAY_TABLES, "constraints": CONSTRAINT_TABLES}
 NOTE = re.compile(r"corner (\S+) was not compared: (.+)")
 FIGURE = "kit_median_error_{corner}_{kind}_pct"
 RELATIVE = 1e-6
 BINS = 40
 PICTURES = "kit"
 TITLE_ARCS = "Arcs at {corner}"
+TITLE_CONSTRAINTS = "Constraints at {corner}"
 TITLE_NOT_COMPARED = "Corners not compared"
 ALL_ARCS = "all arcs"
 
@@ -56,7 +63,8 @@ class Entry:
 
 
 def error_pct(own, kit):
-    return 100 * (own - kit) / kit
+    """Positive where our value is larger; a negative constraint of the kit's is taken by its magnitude."""
+    return 100 * (own - kit) / abs(kit)
 
 
 def worst(entries):
@@ -78,8 +86,11 @@ def half_unit(word):
 
 
 def rounding_bound(own_word, kit_word):
-    """The largest change of an entry's error in % that rounding both values to their printed digits can make."""
-    own, kit = float(own_word), float(kit_word)
+    """The largest change of an entry's error in % that rounding both values to their printed digits can make.
+
+    A constraint may be negative, so the bound takes magnitudes.
+    """
+    own, kit = abs(float(own_word)), abs(float(kit_word))
     return 100 * ((own + half_unit(own_word)) / (kit - half_unit(kit_word)) - own / kit)
 
 
@@ -178,8 +189,12 @@ def read_reference(path):
                 own, kit = float(own_word), float(kit_word)
             except ValueError:
                 raise KitReportError(f"{path} line {line}: not a number in {row}") from None
-            if not (math.isfinite(own) and math.isfinite(kit) and own > 0 and kit > 0):
+            # a setup or hold may be zero or negative, a delay or slew may not
+            positive = table_name in DELAY_TABLES
+            if not (math.isfinite(own) and math.isfinite(kit)) or (positive and not (own > 0 and kit > 0)):
                 raise KitReportError(f"{path} line {line}: a value is not a positive number in {row}")
+            if abs(kit) <= 2 * half_unit(kit_word):
+                raise KitReportError(f"{path} line {line}: the kit's value {kit_word} is too near zero for a relative error")
             if tuple(row[:5]) in seen:
                 raise KitReportError(f"{path} line {line}: {' '.join(row[:5])} is given twice")
             seen.add(tuple(row[:5]))
@@ -268,20 +283,27 @@ def kit_report(signoff_dir, out_dir, corners, run=None, command="oltherm report 
         raise KitReportError(f"{models} holds a reference CSV for {', '.join(stray)}, which signoff did not compare")
     tables = {corner: read_reference(models / f"reference.{corner}.csv") for corner in compared}
 
-    # our median against signoff's
+    # our medians against signoff's, one for the delays and slews and one for the constraints
     figures = {}
     for corner, (kind, _) in compared.items():
-        key, figure = _figure(report, corner, kind, report_path)
-        entries = [entry for arc in tables[corner].values() for entry in arc]
-        ours = median_absolute_error(entries)
-        low, high = median_interval(entries)
-        slack = RELATIVE * abs(figure)
-        if not low - slack <= figure <= high + slack:
-            raise KitReportError(
-                f"{corner}: the median absolute error of {models / f'reference.{corner}.csv'} is {ours:.6f} % "
-                f"({low:.6f} % to {high:.6f} % before rounding), and {report_path} gives {key} = {figure:.6f} %"
-            )
-        figures[corner] = (key, figure, ours, low, high)
+        for group, group_tables in GROUPS.items():
+            entries = [entry for arc in tables[corner].values() for entry in arc if entry.table in group_tables]
+            name = kind if group == "plain" else group
+            key = FIGURE.format(corner=corner, kind=name)
+            if not entries:
+                if group == "plain" or key in (report.get("figures") or {}):
+                    raise KitReportError(f"{models / f'reference.{corner}.csv'} has no {group} entries for {key}")
+                continue
+            key, figure = _figure(report, corner, name, report_path)
+            ours = median_absolute_error(entries)
+            low, high = median_interval(entries)
+            slack = RELATIVE * abs(figure)
+            if not low - slack <= figure <= high + slack:
+                raise KitReportError(
+                    f"{corner}: the median absolute error of the {group} entries of {models / f'reference.{corner}.csv'} "
+                    f"is {ours:.6f} % ({low:.6f} % to {high:.6f} % before rounding), and {report_path} gives {key} = {figure:.6f} %"
+                )
+            figures[(corner, group)] = (key, figure, ours, low, high)
 
     commit, date = run or run_name()
     configuration = report.get("name", "with no name recorded")
@@ -296,12 +318,14 @@ def kit_report(signoff_dir, out_dir, corners, run=None, command="oltherm report 
         "Signoff compares our Liberty with the kit's wherever the kit ships a library at the same process, voltage "
         "and temperature. The error of a table entry is 100 (ours - kit) / kit, at the index points of our tables, "
         "where signoff interpolates the kit's. An arc is a cell, its pins and its timing type, and its cell_rise, "
-        "cell_fall, rise_transition and fall_transition tables are taken together. Each histogram stacks the four "
-        "tables in their own colours, and a dashed line marks the signed median. The worst error is the entry of the "
+        "cell_fall, rise_transition and fall_transition tables, or its rise_constraint and fall_constraint tables, are "
+        "taken together. Each histogram stacks the tables in their own colours, and a dashed line marks the signed "
+        "median. A constraint's error is taken against the magnitude of the kit's value, as signoff takes it. The worst error is the entry of the "
         "largest magnitude, with its sign, and the first in the CSV where two are equal. The histograms are drawn "
         "under build/reports/kit/ and are not committed.",
         "",
-        "Signoff's figure for a corner is the median of the absolute error over every entry, not of the signed error. "
+        "Signoff's figures for a corner are the median of the absolute error over every delay and slew entry, and the "
+        "same over every constraint entry, not of the signed error. "
         "Signoff computes it before it rounds the values of the CSV. We recompute the median from the CSV together "
         "with the range that rounding to the printed digits leaves open, and stop if signoff's figure lies outside it. "
         "The signed median is given beside it and shows the direction of the bias.",
@@ -309,28 +333,35 @@ def kit_report(signoff_dir, out_dir, corners, run=None, command="oltherm report 
     ]
     pictures = []
     for corner in (c for c in corners if c in compared):
-        rows = []
-        for arc, entries in tables[corner].items():
-            picture = out_dir / PICTURES / picture_name(corner, arc)
-            if picture in pictures:
-                raise KitReportError(f"two arcs of {corner} give the file name {picture.name}")
-            plot_arc(picture, corner, arc, entries)
-            pictures.append(picture)
-            rows.append(_arc_row(list(arc), entries, f"`{picture.relative_to(out_dir).as_posix()}`"))
-        everything = [entry for arc in tables[corner].values() for entry in arc]
-        rows.append(_arc_row([ALL_ARCS, "", ""], everything, "", named=True))
-        header = ["cell", "arc", "timing type", "entries", "median error (%)", "median absolute error (%)",
-                  "worst error (%)", "worst entry", "histogram"]
-        lines += table(TITLE_ARCS.format(corner=corner), header, rows)
+        for group, group_tables in GROUPS.items():
+            if (corner, group) not in figures:
+                continue
+            arcs = {arc: [e for e in entries if e.table in group_tables] for arc, entries in tables[corner].items()}
+            arcs = {arc: entries for arc, entries in arcs.items() if entries}
+            rows = []
+            for arc, entries in arcs.items():
+                picture = out_dir / PICTURES / picture_name(corner, arc)
+                if picture in pictures:
+                    raise KitReportError(f"two arcs of {corner} give the file name {picture.name}")
+                plot_arc(picture, corner, arc, entries)
+                pictures.append(picture)
+                rows.append(_arc_row(list(arc), entries, f"`{picture.relative_to(out_dir).as_posix()}`"))
+            everything = [entry for entries in arcs.values() for entry in entries]
+            rows.append(_arc_row([ALL_ARCS, "", ""], everything, "", named=True))
+            header = ["cell", "arc", "timing type", "entries", "median error (%)", "median absolute error (%)",
+                      "worst error (%)", "worst entry", "histogram"]
+            title = TITLE_ARCS if group == "plain" else TITLE_CONSTRAINTS
+            lines += table(title.format(corner=corner), header, rows)
 
-        key, figure, ours, low, high = figures[corner]
-        kind, item = compared[corner]
-        lines += [
-            f"Signoff gives {key} = {figure:.6f} %, and its item {corner}/{kind} gave "
-            f"{item.get('status', 'no status')}. "
-            f"The CSV gives {ours:.6f} %, and {low:.6f} % to {high:.6f} % before its values were rounded.",
-            "",
-        ]
+            key, figure, ours, low, high = figures[(corner, group)]
+            kind, item = compared[corner]
+            said = f"and its item {corner}/{kind} gave {item.get('status', 'no status')}. " if group == "plain" else (
+                "which signoff records and does not judge. ")
+            lines += [
+                f"Signoff gives {key} = {figure:.6f} %, {said}"
+                f"The CSV gives {ours:.6f} %, and {low:.6f} % to {high:.6f} % before its values were rounded.",
+                "",
+            ]
 
     skipped = [[corner, noted[corner]] for corner in corners if corner in noted]
     if skipped:

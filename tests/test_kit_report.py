@@ -245,3 +245,33 @@ def test_a_figure_within_the_rounding_of_the_csv_passes(tmp_path):
     folder = _signoff(tmp_path / "signoff", medians={"tt_1p20V_25C": 2.00005, "tt_1p50V_25C": 3.0})
     text, _ = _report(folder, tmp_path / "reports")
     assert "gives kit_median_error_tt_1p20V_25C_plain_pct = 2.000050 %" in text
+
+
+def test_constraint_rows_take_their_own_median_against_signoffs_constraint_figure(tmp_path):
+    COLUMNS, kit_report, KitReportError = kit.COLUMNS, kit.kit_report, kit.KitReportError
+    # our hold of -44 ps against the kit's -40 ps is -10 % (earlier), 21 ps against 20 ps +5 %; the constraint median
+    # of 10, 5 and 0 % is 5 %, and the delay row stays in the plain group
+    signoff = tmp_path / "signoff"
+    (signoff / "models").mkdir(parents=True)
+    rows = [
+        "sg13g2_dfrbp_1,CLK-Q,rising_edge,cell_rise,0 0,110.000,100.000",
+        "sg13g2_dfrbp_1,CLK-D,hold_rising,rise_constraint,0 0,-44.000,-40.000",
+        "sg13g2_dfrbp_1,CLK-D,hold_rising,fall_constraint,0 0,21.000,20.000",
+        "sg13g2_dfrbp_1,CLK-D,setup_rising,rise_constraint,0 0,100.000,100.000",
+    ]
+    (signoff / "models" / "reference.tt_1p20V_25C.csv").write_text(",".join(COLUMNS) + "\n" + "\n".join(rows) + "\n")
+    report = {
+        "name": "oltherm", "version": "x",
+        "checks": {"reference": {"items": [{"name": "tt_1p20V_25C/plain", "status": "pass"}], "notes": []}},
+        "figures": {"kit_median_error_tt_1p20V_25C_plain_pct": 10.0, "kit_median_error_tt_1p20V_25C_constraints_pct": 5.0},
+    }
+    (signoff / "report.json").write_text(json.dumps(report))
+    paths = kit_report(signoff, tmp_path / "out", ["tt_1p20V_25C"], run=("abc1234", "2026-12-20"))
+    text = paths[0].read_text()
+    assert "### Constraints at tt_1p20V_25C" in text
+    assert "| CLK-D | hold_rising | 2 | -2.500 | 7.500 | -10.000 |" in text
+
+    report["figures"]["kit_median_error_tt_1p20V_25C_constraints_pct"] = 10.0
+    (signoff / "report.json").write_text(json.dumps(report))
+    with pytest.raises(KitReportError, match="constraints"):
+        kit_report(signoff, tmp_path / "out", ["tt_1p20V_25C"], run=("abc1234", "2026-12-20"))
