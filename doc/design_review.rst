@@ -779,6 +779,13 @@ The second holds what we found while building it, numbered N1 on.
      - A run that ngspice aborts is repeated once with shifted edges and a shorter step, as a table
        point is, and the cache keeps the result under the first attempt's deck.
      - ``tests/test_constraints.py`` runs that entry, which needs the retry.
+   * - N8
+     - The clock gate's hold tables lie 31 % (1.2 V) and 35 % (1.5 V) below the kit's at the median,
+       where every other constraint table lies within 10 %.
+     - low
+     - None yet. The kit does not say by what rule it takes the clock gate's hold, and ``signoff``'s
+       own runs find the cell working at our value and disturbed 30 % short of it at every corner.
+     - ``reports/kit.md``, and ``signoff run`` of ``make full``.
    * - N6
      - The clock gate's setup with GATE falling stays put at the written value with a 1 ps step, but
        with an excursion of 0.112 V against 0.116 V, so the 1 ps guard is nearly used up there.

@@ -457,6 +457,14 @@ entry within 0.4 ps of the written one, and each stay table stayed put at a 1 ps
 run`` judged one entry of each constraint and pulse width at tt_ztc_25C, and each worked at its
 value and was disturbed 30 % short of it.
 
+The full run at 99cb858 (``make full``) wrote the three cells' tables at all eight corners and ended
+in SIGNOFF PASS with 1274 of 1274 arc items. ``oltherm check constraints`` searched 88 entries again
+(665 ``ngspice -b`` runs), the farthest 0.69 ps from its written value, and every stay table stayed
+put at a 1 ps step, with excursions up to 0.146 V. Against the kit's tables at tt_1p20V_25C and
+tt_1p50V_25C the median of the absolute constraint error is 5.16 % and 7.23 % (``reports/kit.md``).
+It is not judged, because the kit's definitions are not given. The clock gate's hold stands out, with
+ours 31 % (1.2 V) and 35 % (1.5 V) below the kit's at the median.
+
 Supply and temperature tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -694,4 +702,5 @@ compared corners from the reference items of ``report.json``, requires a CSV for
 draws an error histogram for each arc of each (``build/reports/kit/``), with each arc's median and
 worst error in ``build/reports/kit.md``. The other corners are listed there as not compared. The
 corner's median of the absolute error must equal signoff's figure within the rounding of the CSV's
-printed digits, so that our figure and signoff's cannot drift apart.
+printed digits, so that our figure and signoff's cannot drift apart. Constraint rows form a group of
+their own, whose median is held to signoff's constraint figure in the same way.

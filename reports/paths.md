@@ -1,6 +1,6 @@
 # Timed paths against direct runs
 
-Written by `oltherm check paths` at commit 29e4b3c on 2026-12-20. Each corner's mapped netlist was timed by OpenSTA from its SPEF and, in a fresh run, from the SDF that the first run wrote. It was also run once at transistor level in a fresh `ngspice -b` with the same wires. An error is OpenSTA's arrival against the direct one, both from the clock port's crossing. A path end may be off by at most 10 %. The kit gives no temperature coefficient for its metals, so the wires are the same at every corner.
+Written by `oltherm check paths` at commit 99cb858 on 2026-12-20. Each corner's mapped netlist was timed by OpenSTA from its SPEF and, in a fresh run, from the SDF that the first run wrote. It was also run once at transistor level in a fresh `ngspice -b` with the same wires. An error is OpenSTA's arrival against the direct one, both from the clock port's crossing. A path end may be off by at most 10 %. The kit gives no temperature coefficient for its metals, so the wires are the same at every corner.
 
 ### Worst path end
 
