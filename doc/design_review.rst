@@ -781,7 +781,7 @@ The second holds what we found while building it, numbered N1 on.
      - ``tests/test_constraints.py`` runs that entry, which needs the retry.
    * - N8
      - The clock gate's hold tables lie 31 % (1.2 V) and 35 % (1.5 V) below the kit's at the median,
-       where every other constraint table lies within 10 %.
+       and its setup tables 10 % and 12 % above, where every other constraint table lies within 7.3 %.
      - low
      - None yet. The kit does not say by what rule it takes the clock gate's hold, and ``signoff``'s
        own runs find the cell working at our value and disturbed 30 % short of it at every corner.

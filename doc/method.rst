@@ -462,8 +462,8 @@ in SIGNOFF PASS with 1274 of 1274 arc items. ``oltherm check constraints`` searc
 (665 ``ngspice -b`` runs), the farthest 0.69 ps from its written value, and every stay table stayed
 put at a 1 ps step, with excursions up to 0.146 V. Against the kit's tables at tt_1p20V_25C and
 tt_1p50V_25C the median of the absolute constraint error is 5.16 % and 7.23 % (``reports/kit.md``).
-It is not judged, because the kit's definitions are not given. The clock gate's hold stands out, with
-ours 31 % (1.2 V) and 35 % (1.5 V) below the kit's at the median.
+It is not judged, because the kit's definitions are not given. The clock gate stands out, with our
+hold 31 % (1.2 V) and 35 % (1.5 V) below the kit's at the median and our setup 10 % and 12 % above.
 
 Supply and temperature tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
