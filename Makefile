@@ -28,30 +28,35 @@ $(INSTALLED): pyproject.toml
 	$(BIN)/python -m pip install -e '.[test]'
 	touch $@
 
-# the own checks, the report, the direction check that reads it, signoff's verdict, the kit histograms
-# and the guard all run before any can fail the target
+# The CI sample builds into build/ci, so that it neither reads nor replaces what make built. The own
+# checks, the report, the direction check that reads it, both of signoff's verdicts, the kit histograms
+# and the guard all run before any can fail the target.
+CI_BUILD := build/ci
+
 check: $(INSTALLED)
 	$(call TIMED,pytest) $(BIN)/pytest -q
-	$(BIN)/oltherm all --sample ci --constraint-corner tt_ztc_25C $(QUIET)
+	$(BIN)/oltherm all --sample ci --constraint-corner tt_ztc_25C --build $(CI_BUILD) $(QUIET)
 	@status=0; \
-	$(BIN)/oltherm check unseen device-supply found-supply mapping paths constraints || status=1; \
-	$(BIN)/oltherm report || status=1; \
-	$(BIN)/oltherm check direction || status=1; \
-	$(call TIMED,signoff) signoff run signoff/oltherm.toml || status=$$?; \
-	$(BIN)/oltherm report --kit --signoff oltherm || status=1; \
+	$(BIN)/oltherm check unseen device-supply found-supply mapping paths constraints --build $(CI_BUILD) || status=1; \
+	$(BIN)/oltherm report --build $(CI_BUILD) || status=1; \
+	$(BIN)/oltherm check direction --build $(CI_BUILD) || status=1; \
+	$(call TIMED,signoff) signoff run signoff/oltherm.toml || status=1; \
+	$(call TIMED,signoff-pex) signoff run signoff/oltherm_pex.toml || status=1; \
+	$(BIN)/oltherm report --kit --signoff oltherm --signoff oltherm_pex --build $(CI_BUILD) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	$(BIN)/oltherm pending || status=1; \
 	exit $$status
 
-# every cell at every corner, its own checks and report, and signoff on the full library
+# every cell at every corner, its own checks and report, and signoff on the full library, plain and extracted
 full: $(INSTALLED)
 	$(call TIMED,all) $(BIN)/oltherm all --constraint-corner all $(QUIET)
 	@status=0; \
 	$(BIN)/oltherm check unseen device-supply found-supply mapping paths constraints || status=1; \
 	$(BIN)/oltherm report || status=1; \
 	$(BIN)/oltherm check direction || status=1; \
-	$(call TIMED,signoff) signoff run signoff/oltherm_full.toml $(SIGNOFF_FLAGS) || status=$$?; \
-	$(BIN)/oltherm report --kit --signoff oltherm_full || status=1; \
+	$(call TIMED,signoff) signoff run signoff/oltherm_full.toml $(SIGNOFF_FLAGS) || status=1; \
+	$(call TIMED,signoff-pex) signoff run signoff/oltherm_pex_full.toml $(SIGNOFF_FLAGS) || status=1; \
+	$(BIN)/oltherm report --kit --signoff oltherm_full --signoff oltherm_pex_full || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	$(BIN)/oltherm pending || status=1; \
 	exit $$status

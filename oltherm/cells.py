@@ -157,12 +157,12 @@ def _flop_clock_to_q(cell, output, inverted, outputs, data="D", held=None, suffi
 def _flop_reset(cell, output, clock, outputs, held=None):
     """RESET_B falls while Q is high and CLK rests at the given level: Q falls and Q_N rises.
 
-    D stays high, the level that the reset must overcome in the master latch, which is open while
-    CLK is low.
+    With CLK low D stays high, the level that the reset must overcome in the master latch, which is
+    open then. With CLK high D falls after the clock edge, because on the extracted netlists of
+    sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 a low D made the reset 1 % to 9 % slower than a high one.
     """
     edges = [Edge("RESET_B", 1), Edge("D", 1), Edge("CLK", 1, settle=True)]
-    if clock == 0:
-        edges.append(Edge("CLK", 0))
+    edges.append(Edge("CLK", 0) if clock == 0 else Edge("D", 0))
     edges.append(Edge("RESET_B", 0))
     return Bench(
         name=f"{cell}.reset_b_to_{output.lower()}.clk{clock}",
@@ -180,11 +180,10 @@ def _flop_set(cell, output, clock, outputs, held):
     """SET_B falls while Q is low and CLK rests at the given level: Q rises and Q_N falls.
 
     The clock edge stores the low D, the level that the set must overcome in the master latch, which
-    is open while CLK is low.
+    is open while CLK is low. With CLK high D then rises, as in the reset benches.
     """
     edges = [Edge("RESET_B", 1), Edge("CLK", 1)]
-    if clock == 0:
-        edges.append(Edge("CLK", 0))
+    edges.append(Edge("CLK", 0) if clock == 0 else Edge("D", 1))
     edges.append(Edge("SET_B", 0))
     return Bench(
         name=f"{cell}.set_b_to_{output.lower()}.clk{clock}",
@@ -399,10 +398,10 @@ def _latch_n_data_to_q():
 
 
 def _latch_n_reset(gate_n):
-    """RESET_B falls while Q is high, with the latch open (GATE_N low, D high) or closed."""
+    """RESET_B falls while Q is high, with the latch open (GATE_N low, D high) or closed, and then D low."""
     edges = [Edge("RESET_B", 1), Edge("D", 1), Edge("GATE_N", 0, settle=True)]
     if gate_n == 1:
-        edges.append(Edge("GATE_N", 1))
+        edges += [Edge("GATE_N", 1), Edge("D", 0)]
     edges.append(Edge("RESET_B", 0))
     return Bench(
         name=f"{_LOW_LATCH}.reset_b_to_q.gate_n{gate_n}",

@@ -8,8 +8,9 @@ import sys
 from pathlib import Path
 
 from oltherm.cells import CELLS, sample_cells
-from oltherm.corners import CornerError, all_corners, found_corners, select
+from oltherm.corners import CornerError, all_corners, found_corners, plain_corners, sample_corners, select
 from oltherm.devices import RELTOL, VGS_STEP, Settings
+from oltherm.extract import ExtractError
 from oltherm.files import DataError
 from oltherm.kit import KitError, extrapolated
 from oltherm.runs import JobFailed
@@ -27,6 +28,10 @@ from oltherm.stages import (
     swept_cells,
     timed,
 )
+
+
+# signoff writes its reports here, whatever build folder oltherm uses
+SIGNOFF_OUT = Path("build/signoff")
 
 
 class Parser(argparse.ArgumentParser):
@@ -113,7 +118,10 @@ def _full(args):
 
 
 def _corners(args):
-    return select(all_corners(), args.corner)
+    """The named corners, or a sample's, or every corner."""
+    if args.corner:
+        return select(all_corners(), args.corner)
+    return sample_corners(args.sample, all_corners())
 
 
 def cmd_devices(args):
@@ -132,6 +140,15 @@ def cmd_fits(args):
         )
 
 
+def cmd_extract(args):
+    from oltherm.extract import extract_stage
+    from oltherm.kit import kit_from_env
+
+    with timed("extract"):
+        for path in extract_stage(_cells(args), args.build, args.jobs, kit_from_env()):
+            print(path)
+
+
 def cmd_ztc(args):
     if args.devices:
         device_supply(args)
@@ -147,14 +164,21 @@ def device_supply(args):
 
 
 def cell_supply(args):
+    netlists = getattr(args, "netlists", None)
+    extracted = None if netlists is None else netlists == "both"
     with timed("ztc-cells"):
-        result = cell_supply_stage(_cells(args), args.jobs, args.build, full=_full(args))
+        result = cell_supply_stage(_cells(args), args.jobs, args.build, full=_full(args), extracted=extracted)
     for name, entry in result["cells"].items():
         if "no_crossing" in entry:
             low, high = entry["no_crossing"]["low"], entry["no_crossing"]["high"]
             print(f"{name}: no found supply, {low['change_pct']:+.3f} % at {low['vdd_v']:.2f} V and {high['change_pct']:+.3f} % at {high['vdd_v']:.2f} V")
         else:
             print(f"{name}: {entry['supply_v']:.4f} V, change {entry['change_pct']:+.4f} %, {len(entry['probes'])} probes")
+    for name, entry in result.get("extracted", {}).items():
+        if "no_crossing" in entry:
+            print(f"{name} (extracted): no found supply")
+        else:
+            print(f"{name} (extracted): {entry['supply_v']:.4f} V, change {entry['change_pct']:+.4f} %, {len(entry['probes'])} probes")
     print(f"shared supply {result['shared_v']:.2f} V")
 
 
@@ -216,8 +240,8 @@ def kit_stage(args, run):
     with timed("report --kit"):
         try:
             paths = kit_report(
-                args.build / "signoff" / args.signoff, args.build / "reports", [c.name for c in all_corners()],
-                run=run, command=shlex.join(["oltherm", *args.argv]),
+                [SIGNOFF_OUT / name for name in args.signoff or ["oltherm"]], args.build / "reports",
+                [c.name for c in all_corners()], run=run, command=shlex.join(["oltherm", *args.argv]),
             )
         except KitReportError as error:
             raise StageFailed(str(error)) from None
@@ -233,16 +257,18 @@ def cmd_cells(args):
 
 
 def cmd_liberty(args):
+    cells, constrained = constraint_corners(args)
     with timed("liberty"):
-        for path in liberty_stage(_cells(args), _corners(args), args.build):
+        for path in liberty_stage(_cells(args), _corners(args), args.build, cells, constrained):
             print(path)
 
 
 def constraint_corners(args):
+    """The cells with constraint benches and the corners of their tables: plain corners only."""
     from oltherm.constraint_stage import cell_benches
 
     names = getattr(args, "constraint_corner", None) or [c.name for c in found_corners()]
-    corners = all_corners() if names == ["all"] else select(all_corners(), names)
+    corners = plain_corners() if names == ["all"] else select(plain_corners(), names)
     cells = [name for name in _cells(args) if cell_benches(name)]
     return cells, corners
 
@@ -284,6 +310,7 @@ def cmd_all(args):
     cmd_fits(args)
     device_supply(args)
     cmd_sweep(args)
+    cmd_extract(args)
     cell_supply(args)
     cmd_cells(args)
     cmd_constraints(args)
@@ -358,18 +385,24 @@ def parser():
     group = p.add_argument_group("what to bisect (one at least)")
     group.add_argument("--devices", action="store_true", help="each device's |Id|")
     group.add_argument("--cells", action="store_true", help="each cell's mean clock-to-Q delay; with no --sample or --cell, every built cell")
+    p.add_argument("--netlists", choices=("plain", "both"),
+                   help="bisect the cells on the plain netlists, or on the extracted ones as well "
+                        "(default: both in a run over every built cell, else plain)")
     p = common("check", cmd_check, "own checks against fresh ngspice -b runs (default: all)")
     p.add_argument("names", nargs="*", help="unseen, device-supply, found-supply, mapping, paths, direction (after oltherm report)")
     p = common("report", cmd_report, "devices.md, cells.md and their plots under build/reports")
     p.add_argument("--temp", type=temperature, action="append", help="C, sweep every swept cell at this temperature too; repeat for more")
     p.add_argument("--publish", action="store_true", help="copy the Markdown reports to reports/, where they are committed")
     p.add_argument("--kit", action="store_true", help="only kit.md and the kit histograms, from signoff's reference CSV files")
-    p.add_argument("--signoff", default="oltherm", help="signoff configuration whose build/signoff/NAME to read (default: oltherm)")
+    p.add_argument("--signoff", action="append",
+                   help="signoff configuration whose build/signoff/NAME to read; repeat for more (default: oltherm)")
     p.add_argument("--quiet", action="store_true", help="no progress bar")
     stage("cells", cmd_cells, "measure the cell tables at the fixed and found-supply corners")
     p = cell_choice(common("constraints", cmd_constraints, "measure the constraint and pulse-width tables"))
     p.add_argument("--constraint-corner", action="append", help="a corner by name, or all (default: the found-supply pair)")
-    stage("liberty", cmd_liberty, "write one Liberty file a corner")
+    p = stage("liberty", cmd_liberty, "write one Liberty file a corner")
+    p.add_argument("--constraint-corner", action="append", help="a corner whose constraint tables to write, or all (default: the found-supply pair)")
+    cell_choice(common("extract", cmd_extract, "signoff extract of each cell into build/extracted, checked against the kit's netlist"))
     common("map", cmd_map, "map the path design with Yosys to each written library, into build/synth")
     common("spef", cmd_spef, "one SPEF a mapped corner from synth/wires.toml and the kit's technology LEF")
     common("sta", cmd_sta, "OpenSTA on each mapped corner from its SPEF, then from the SDF that it wrote")
@@ -402,7 +435,7 @@ def main(argv=None):
         top.error("ztc needs --devices, --cells or both")
     try:
         args.fn(args)
-    except (StageFailed, JobFailed, KitError, DataError, CornerError, KeyError, FileNotFoundError) as error:
+    except (StageFailed, JobFailed, KitError, DataError, CornerError, ExtractError, KeyError, FileNotFoundError) as error:
         text = str(error).strip().splitlines()
         print(f"oltherm: {text[0] if text else type(error).__name__}", file=sys.stderr)
         return 1

@@ -1,4 +1,8 @@
-"""Corners: the fixed ones of the locked limits file and the two at the shared found supply."""
+"""Corners: the fixed ones of the locked limits file, the two at the shared found supply and the extracted ones.
+
+A corner carries the netlist that its benches include: the kit's plain netlist, or the extracted one
+that `oltherm extract` writes for each cell from the kit's layout.
+"""
 
 import math
 import tomllib
@@ -7,6 +11,14 @@ from pathlib import Path
 
 LIMITS = Path("signoff/oltherm.limits.toml")
 FOUND_SUPPLY = Path("signoff/found_supply.toml")
+# the locked files of the extracted corners: the CI sample's corner, then the full library's second one
+EXTRACTED_LIMITS = (Path("signoff/oltherm_pex.limits.toml"), Path("signoff/oltherm_pex_full.limits.toml"))
+
+PLAIN = "plain"
+EXTRACTED = "extracted"
+NETLISTS = (PLAIN, EXTRACTED)
+# extracted corners that a sample characterises beside every plain corner
+SAMPLE_EXTRACTED = {"ci": ("tt_1p20V_25C_pex",)}
 
 # the found-supply corners keep these names whatever the supply, so that none collides with a fixed one
 FOUND_NAMES = {25.0: "tt_ztc_25C", 125.0: "tt_ztc_125C"}
@@ -23,9 +35,14 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    netlist: str = PLAIN
+
+    @property
+    def extracted(self):
+        return self.netlist == EXTRACTED
 
 
-def _read(path):
+def _read(path, netlist=PLAIN):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing; run from the project root")
@@ -34,7 +51,7 @@ def _read(path):
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: not TOML ({error})") from None
     try:
-        return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in data.get("corner", [])]
+        return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]), netlist) for c in data.get("corner", [])]
     except (KeyError, TypeError, ValueError) as error:
         raise CornerError(f"{path}: a corner lacks name, process, vdd or temp ({error})") from None
 
@@ -64,8 +81,33 @@ def found_corners(path=FOUND_SUPPLY):
     return expected
 
 
-def all_corners(limits=LIMITS, found=FOUND_SUPPLY):
+def extracted_corners(paths=EXTRACTED_LIMITS):
+    """The corners of the extracted netlists, in the order of the locked files."""
+    corners = [corner for path in paths for corner in _read(path, EXTRACTED)]
+    if not corners:
+        raise CornerError(f"{', '.join(map(str, paths))} name no corner")
+    return corners
+
+
+def plain_corners(limits=LIMITS, found=FOUND_SUPPLY):
     return fixed_corners(limits) + found_corners(found)
+
+
+def all_corners(limits=LIMITS, found=FOUND_SUPPLY, extracted=EXTRACTED_LIMITS):
+    corners = plain_corners(limits, found) + extracted_corners(extracted)
+    names = [c.name for c in corners]
+    repeated = sorted({n for n in names if names.count(n) > 1})
+    if repeated:
+        raise CornerError(f"corner {', '.join(repeated)} is named twice")
+    return corners
+
+
+def sample_corners(sample, corners):
+    """The corners of a run: a sample's are every plain one and its own extracted ones."""
+    if sample is None:
+        return corners
+    chosen = set(SAMPLE_EXTRACTED.get(sample, ()))
+    return [c for c in corners if not c.extracted or c.name in chosen]
 
 
 def select(corners, names):

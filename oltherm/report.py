@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from oltherm import devices as dev  # noqa: E402
 from oltherm import supply as sup  # noqa: E402
 from oltherm.bisect import change_pct  # noqa: E402
+from oltherm.corners import EXTRACTED  # noqa: E402
 from oltherm.files import read_json  # noqa: E402
 from oltherm.kit import extrapolated  # noqa: E402
 from oltherm.markdown import table  # noqa: E402
@@ -33,6 +34,7 @@ TITLE_SPREAD = "Table V: delay change at the lowest, highest and midpoint found 
 TITLE_CURVE = "Delay change against VDD"
 TITLE_SLOWEST = "Slowest temperature against VDD"
 TITLE_DIRECT = "Found supply by direct runs"
+TITLE_LAYOUT = "Found supply on the plain and extracted netlists"
 ROW_SUPPLY = "supply (V)"
 ROW_DELAY = "average delay (ns)"
 ROW_CHANGE = "delay change (%)"
@@ -182,16 +184,21 @@ def slowest_temperatures(sweep, extra):
     return slowest
 
 
-def found_entry(ztc, name):
-    """Supply, delays at 25 C and 125 C and change of a cell's found supply from its probe, or None."""
-    entry = ztc["cells"].get(name)
-    if entry is None:
-        raise ReportError(f"build/cells/ztc.json has no entry for {name}")
+def found_entry(ztc, name, netlist="cells"):
+    """Supply, delays at 25 C and 125 C and change of a cell's found supply from its probe, or None.
+
+    netlist is the key of ztc.json that holds the bisection: cells for the plain netlists, extracted
+    for the extracted ones.
+    """
+    entries = ztc.get(netlist)
+    entry = entries.get(name) if isinstance(entries, dict) else None
+    if not isinstance(entry, dict):
+        raise ReportError(f"build/cells/ztc.json has no {netlist} entry for {name}")
     if "no_crossing" in entry:
         return None
     probes = [p for p in entry.get("probes", []) if p.get("vdd_v") == entry.get("supply_v")]
     if len(probes) != 1:
-        raise ReportError(f"build/cells/ztc.json: {name} has no probe at its found supply")
+        raise ReportError(f"build/cells/ztc.json: {name} has no probe at its found supply ({netlist})")
     probe = probes[0]
     return {
         "supply_v": entry["supply_v"],
@@ -260,6 +267,13 @@ def cell_report(build, out=None, run=None, command="oltherm report", found_json=
     names = sorted(set(records) | set(found["no_crossing"]))
     if not names or any(name not in unseen.get("cells", {}) for name in names):
         raise ReportError("the found-supply and unseen checks do not cover the same cells")
+    on_layout = EXTRACTED in ztc
+    checked = found.get(EXTRACTED)
+    if on_layout != (isinstance(checked, dict) and checked.get("checked") is True):
+        raise ReportError(
+            "build/cells/ztc.json and the found-supply check disagree on whether the extracted supplies were bisected; "
+            "rerun oltherm check found-supply"
+        )
     sweeps = {n: sup.read_sweep(sup.sweep_path(build, n)) for n in names}
     extras = {n: sup.read_extras(build, n) for n in names}
     founds = {n: found_entry(ztc, n) for n in names}
@@ -344,13 +358,44 @@ def cell_report(build, out=None, run=None, command="oltherm report", found_json=
     ]
     lines += table(TITLE_DIRECT, ["figure"] + names, direct)
 
+    if on_layout:
+        layout = {n: found_entry(ztc, n, EXTRACTED) for n in names}
+
+        def shift(name):
+            if not (founds[name] and layout[name]):
+                return "none"
+            return f"{1e3 * (layout[name]['supply_v'] - founds[name]['supply_v']):+.1f}"
+
+        side = [
+            ["found supply, plain netlist (V)"] + [own(n, lambda f: f"{f['supply_v']:.4f}") for n in names],
+            ["change there, plain netlist (%)"] + [own(n, lambda f: f"{f['change_pct']:+.3f}") for n in names],
+            ["found supply, extracted netlist (V)"] + [f"{layout[n]['supply_v']:.4f}" if layout[n] else "none" for n in names],
+            ["change there, extracted netlist (%)"] + [f"{layout[n]['change_pct']:+.3f}" if layout[n] else "none" for n in names],
+            ["extracted minus plain (mV)"] + [shift(n) for n in names],
+        ]
+        lines += table(TITLE_LAYOUT, ["figure"] + names, side)
+        lines += [
+            "Both supplies and their changes come from the bisection (build/cells/ztc.json). The extracted netlists carry "
+            "the capacitance of the layout's wires, and the last row shows how far that capacitance moves the supply of "
+            "each cell. `oltherm check found-supply` reruns each extracted supply directly on its extracted netlist and "
+            "holds the change there to 1 % as well. The shared supply and its corners stay on the plain netlists.",
+            "",
+        ]
+    else:
+        lines += [
+            "This run bisected the plain netlists only, as the sample run does, so the report gives no supply on the "
+            "extracted netlists.",
+            "",
+        ]
+
     pictures = [out / f"delay_{n}.png" for n in names] + [out / "delay_change.png"]
     for name, picture in zip(names, pictures):
         plot_delays(picture, name, sweeps[name], extras[name], founds[name])
     plot_changes(pictures[-1], curves, founds, library["shared_v"])
 
     lines += [
-        f"`oltherm check found-supply` ran 25 C and 125 C directly at each own supply and at the shared one and gave "
+        f"`oltherm check found-supply` ran 25 C and 125 C directly at each own supply{' on both netlists' if on_layout else ''} "
+        "and at the shared one and gave "
         f"{found['verdict']}. `oltherm check unseen` held the delay tables against direct runs at the unseen points and "
         f"gave {unseen['verdict']}.",
         "`oltherm check direction` reads this file. It reruns 25 C and 125 C as fresh ngspice -b runs for every change "

@@ -241,8 +241,8 @@ def cache_put(cache_dir, key, result):
 
 # jobs
 
-def bench_text(bench, kit, header):
-    return render(bench, kit, deck_params(bench, NOMINAL, header))
+def bench_text(bench, kit, header, netlist=None):
+    return render(bench, kit, deck_params(bench, NOMINAL, header), netlist=netlist)
 
 
 def point_cache_key(bench, loaded, point, header, first_doublings=0):
@@ -253,13 +253,17 @@ def point_cache_key(bench, loaded, point, header, first_doublings=0):
     return point_key(loaded["key"], point_deck(loaded["text"], script))
 
 
-def measure_points(bench, points, cache_dir, first_doublings=0):
-    """Job: one bench, several points, each from the cache or from ngspice."""
+def measure_points(bench, points, cache_dir, first_doublings=0, netlist=None):
+    """Job: one bench, several points, each from the cache or from ngspice.
+
+    netlist is the absolute path of an extracted netlist, or None for the kit's plain one. It reaches
+    the cache key through the bench's include closure.
+    """
     if not Path(cache_dir).is_absolute():
         raise ValueError(f"cache folder {cache_dir} must be absolute: workers run in their own folders")
     session = worker_session()
     header = liberty_header(session.kit.liberty)
-    loaded = session.load(bench.name, bench_text(bench, session.kit, header))
+    loaded = session.load(bench.name, bench_text(bench, session.kit, header, netlist))
     results = []
     for point in points:
         key = point_cache_key(bench, loaded, point, header, first_doublings)

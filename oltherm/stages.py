@@ -15,6 +15,9 @@ from tqdm import tqdm
 from oltherm import devices as dev
 from oltherm import supply as sup
 from oltherm.cells import CELLS
+from oltherm.corners import EXTRACTED as EXTRACTED_NETLIST
+from oltherm.corners import PLAIN as PLAIN_NETLIST
+from oltherm.extract import ExtractError, netlist_file
 from oltherm.files import write_json
 from oltherm.kit import cell_delay_index, extrapolated, kit_from_env, lef_area, liberty_header
 from oltherm.liberty import write_library
@@ -86,7 +89,7 @@ def cell_path(build, cell, corner):
 
 
 def cells_stage(cells, corners, jobs, build=BUILD, progress=True):
-    """Measure every arc table and pin capacitance of the cells at the corners."""
+    """Measure every arc table and pin capacitance of the cells at the corners, each on its corner's netlist."""
     kit = kit_from_env()
     indices = {name: cell_index(kit, name) for name in cells}
     # workers run inside their own run folders, so the cache path must not be relative
@@ -96,17 +99,21 @@ def cells_stage(cells, corners, jobs, build=BUILD, progress=True):
         cell = CELLS[name]
         index = indices[name]
         for corner in corners:
+            try:
+                netlist = netlist_file(build, name, corner.netlist)
+            except ExtractError as error:
+                raise StageFailed(str(error)) from None
             for arc_number, arc in enumerate(cell.arcs):
                 # a whole table is one job: a switch of bench costs the worker a fresh source
                 for side, bench in enumerate(arc.benches):
                     points = [Point(corner.vdd, corner.temp, s, c) for s in index[0] for c in index[1]]
-                    work.append(((name, corner.name, "arc", arc_number, side), bench, points))
+                    work.append(((name, corner.name, "arc", arc_number, side), bench, points, netlist))
             for pin, bench in cell.capacitance_benches.items():
                 points = [Point(corner.vdd, corner.temp, FIXED_SLEW_NS, index[1][0])]
-                work.append(((name, corner.name, "cap", pin), bench, points))
+                work.append(((name, corner.name, "cap", pin), bench, points, netlist))
 
     with Pool(jobs, build / "runs") as pool:
-        submitted = [(tag, measure_points, (bench, points, str(cache))) for tag, bench, points in work]
+        submitted = [(tag, measure_points, (bench, points, str(cache), 0, netlist)) for tag, bench, points, netlist in work]
         results, failures = run_jobs(pool, submitted, "cells", progress)
 
     written = []
@@ -184,6 +191,7 @@ def assemble(cell, corner, index, results, area):
         "corner": corner.name,
         "vdd": corner.vdd,
         "temp": corner.temp,
+        "netlist": corner.netlist,
         "area": area,
         "index_1": list(index[0]),
         "index_2": list(index[1]),
@@ -202,10 +210,16 @@ def _count(stats, result):
         stats["measured_points"] += 1
 
 
-def liberty_stage(cells, corners, build=BUILD):
-    """One Liberty file a corner from the cell tables; a missing table is an error."""
+def liberty_stage(cells, corners, build=BUILD, constraint_cells=(), constraint_corners=()):
+    """One Liberty file a corner from the cell tables; a missing table is an error.
+
+    Constraint and pulse-width groups are written for the cells and corners of constraint_cells and
+    constraint_corners alone, the ones that the run measured or named, and each of their files must be
+    there. A constraint file that an earlier run left for another corner is never read.
+    """
     kit = kit_from_env()
     header = liberty_header(kit.liberty)
+    constrained = {c.name for c in constraint_corners}
     written = []
     for corner in corners:
         entries = []
@@ -217,9 +231,12 @@ def liberty_stage(cells, corners, build=BUILD):
             index = cell_index(kit, name)
             if tuple(data["index_1"]) != index[0] or tuple(data["index_2"]) != index[1]:
                 raise StageFailed(f"{path} was measured on another index")
-            # constraint tables are measured at fewer corners than the delay tables
-            extra = build / "cells" / name / f"{corner.name}.constraints.json"
-            if extra.is_file():
+            if data.get("netlist", PLAIN_NETLIST) != corner.netlist:
+                raise StageFailed(f"{path} was measured on the {data.get('netlist', PLAIN_NETLIST)} netlist, the corner takes the {corner.netlist} one")
+            if name in constraint_cells and corner.name in constrained:
+                extra = build / "cells" / name / f"{corner.name}.constraints.json"
+                if not extra.is_file():
+                    raise StageFailed(f"{extra} is missing; run oltherm constraints for {corner.name} first")
                 tables = json.loads(extra.read_text())
                 data["constraints"], data["pulse_widths"] = tables["constraints"], tables["pulse_widths"]
             entries.append((CELLS[name], data))
@@ -369,27 +386,40 @@ def sweep_stage(cells, jobs, build=BUILD, progress=True, extra=(), grid=True):
     return written
 
 
-def cell_supply_stage(cells, jobs, build=BUILD, full=False, toml_path=sup.FOUND_SUPPLY_TOML, json_path=sup.FOUND_SUPPLY_JSON):
+def cell_supply_stage(cells, jobs, build=BUILD, full=False, toml_path=sup.FOUND_SUPPLY_TOML, json_path=sup.FOUND_SUPPLY_JSON,
+                      extracted=None):
     """Each cell's own supply by bisection; a full run writes the shared supply, a sample run compares.
 
-    A sample run fails when a cell's own supply lies more than 2 mV from the full run's, after
-    ztc.json is written.
+    With extracted (by default in a full run) each cell is also bisected on its extracted netlist.
+    Those supplies are reported beside the plain ones and never enter the shared supply. A sample run
+    fails when a cell's own supply lies more than 2 mV from the full run's, after ztc.json is written.
     """
+    extracted = full if extracted is None else extracted
     cache = (build / "cache").resolve()
-    work = [((name,), sup.supply_job, (name, str(cache))) for name in cells]
-    with Pool(min(jobs, len(cells)), build / "runs") as pool:
+    work = [((name, PLAIN_NETLIST), sup.supply_job, (name, str(cache))) for name in cells]
+    if extracted:
+        for name in cells:
+            try:
+                netlist = netlist_file(build, name, EXTRACTED_NETLIST)
+            except ExtractError as error:
+                raise StageFailed(str(error)) from None
+            work.append(((name, EXTRACTED_NETLIST), sup.supply_job, (name, str(cache), sup.BRACKET, netlist)))
+    with Pool(min(jobs, len(work)), build / "runs") as pool:
         results, failures = run_jobs(pool, work, "ztc", progress=False)
     if failures:
         raise StageFailed(failed_jobs(failures))
 
-    entries = {name: results[(name,)] for name in cells}
-    ran = sum(entry["ngspice_runs"] for entry in entries.values())
+    entries = {name: results[(name, PLAIN_NETLIST)] for name in cells}
+    on_layout = {name: results[(name, EXTRACTED_NETLIST)] for name in cells} if extracted else {}
+    ran = sum(entry["ngspice_runs"] for entry in list(entries.values()) + list(on_layout.values()))
     print(f"ztc-cells: {ran} transients run, the rest from the cache", file=sys.stderr)
     result = {
         "generated": f"by oltherm ztc --cells ({'every built cell' if full else 'a sample'})",
         "reference": {"slew_ns": sup.REFERENCE_SLEW_NS, "load_pf": sup.REFERENCE_LOAD_PF},
         "cells": entries,
     }
+    if extracted:
+        result["extracted"] = on_layout
 
     failures = []
     if full:

@@ -161,8 +161,11 @@ def slowest_temperature(temps, delays):
 
 # the cell supply by bisection
 
-def supply_job(cell_name, cache_dir, bracket=BRACKET):
-    """Job: bisect the change of the mean delay from 25 C to 125 C for its zero; every probe is kept."""
+def supply_job(cell_name, cache_dir, bracket=BRACKET, netlist=None):
+    """Job: bisect the change of the mean delay from 25 C to 125 C for its zero; every probe is kept.
+
+    netlist is the absolute path of the cell's extracted netlist, or None for the kit's plain one.
+    """
     benches = CELLS[cell_name].reference_arc().benches
     ran = []
     delays = {}
@@ -170,7 +173,7 @@ def supply_job(cell_name, cache_dir, bracket=BRACKET):
     def change(vdd):
         means = {}
         for temp in (COLD_C, HOT_C):
-            results = [measure_points(bench, [reference_point(vdd, temp)], cache_dir)[0] for bench in benches]
+            results = [measure_points(bench, [reference_point(vdd, temp)], cache_dir, 0, netlist)[0] for bench in benches]
             ran.append(uncached_runs(results))
             means[temp] = slowest_edges(results)
         delays[vdd] = means

@@ -238,7 +238,8 @@ def test_side_states_differ_only_in_their_side_pins(cell, arc):
         at_first, at_second = trace(first)[i][0], trace(second)[j][0]
         differ = {pin for pin in at_first if at_first[pin] != at_second[pin]}
         if arc.timing_type in ("clear", "preset"):
-            assert differ == set(cell.clock_pins)
+            # with the clock closed, D takes the other level after the closing edge
+            assert differ == set(cell.clock_pins) | {"D"}
         else:
             assert "SCE" in differ and differ <= {"SCE", "D", "SCD"}
 

@@ -71,3 +71,9 @@ def test_a_change_that_is_not_a_number_raises():
         bisect_supply(lambda vdd: float("nan") if vdd > 1.4 else 1.0, 0.5, 1.5)
     with pytest.raises(ValueError, match="empty"):
         bisect_supply(lambda vdd: vdd, 1.5, 0.5)
+
+
+def test_the_thick_oxide_bracket_takes_eleven_halvings():
+    # the count follows the bracket: 2.8 V needs two more than 1.0 V or 0.7 V
+    assert halvings_for(0.5, 3.3) == 11
+    assert (3.3 - 0.5) / 2**11 < 0.002 <= (3.3 - 0.5) / 2**10

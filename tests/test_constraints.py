@@ -95,7 +95,7 @@ def test_a_garbled_constraint_file_fails_the_liberty_stage(tmp_path, monkeypatch
     (folder / f"{corner.name}.json").write_text("{}")
     (folder / f"{corner.name}.constraints.json").write_text('{"constraints": [')
     with pytest.raises((StageFailed, ValueError, KeyError)):
-        liberty_stage(["sg13g2_dfrbp_1"], [corner], tmp_path)
+        liberty_stage(["sg13g2_dfrbp_1"], [corner], tmp_path, ["sg13g2_dfrbp_1"], [corner])
 
 
 # the check's judging

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import subprocess
@@ -8,6 +9,7 @@ from oltherm.cells import CELLS
 from oltherm.corners import Corner
 from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS, KitError, cell_delay_index, constraint_index, liberty_header
 from oltherm.liberty import write_library
+from oltherm.stages import StageFailed, cell_index, liberty_stage
 from oltherm.tables import EDGE_QUANTITIES, QUANTITIES, ArcTable
 
 NUMBERS = {
@@ -826,3 +828,46 @@ def test_yosys_reads_every_kind_without_a_warning(every_kind, tmp_path):
     assert run.returncode == 0, output
     assert not warnings_in(output), output
     assert f"Imported {len(cells)} cell types" in output, output
+
+
+# what the Liberty stage reads
+
+def _stage_folder(kit, tmp_path, corners, cell="sg13g2_dfrbp_1"):
+    """Cell tables of one cell at the corners, and a constraint file at each, in a build folder."""
+    index = cell_index(kit, cell)
+    for corner in corners:
+        folder = tmp_path / "cells" / cell
+        folder.mkdir(parents=True, exist_ok=True)
+        data = dict(made_up(CELLS[cell], index), cell=cell, corner=corner.name, vdd=corner.vdd, temp=corner.temp)
+        (folder / f"{corner.name}.json").write_text(json.dumps(data))
+        tables = constrained(cell)
+        (folder / f"{corner.name}.constraints.json").write_text(
+            json.dumps({"constraints": tables["constraints"], "pulse_widths": tables["pulse_widths"]})
+        )
+
+
+FOUND = (Corner("tt_ztc_25C", "tt", 1.16, 25.0), Corner("tt_ztc_125C", "tt", 1.16, 125.0))
+
+
+def test_a_constraint_file_of_a_corner_the_run_did_not_ask_for_is_left_out(kit, tmp_path):
+    _stage_folder(kit, tmp_path, FOUND)
+    cold, hot = (tmp_path / "lib" / f"oltherm_{c.name}.lib" for c in FOUND)
+    liberty_stage(["sg13g2_dfrbp_1"], list(FOUND), tmp_path, ["sg13g2_dfrbp_1"], [FOUND[0]])
+    assert "setup_rising" in cold.read_text() and "min_pulse_width" in cold.read_text()
+    assert "setup_rising" not in hot.read_text() and "min_pulse_width" not in hot.read_text()
+    liberty_stage(["sg13g2_dfrbp_1"], list(FOUND), tmp_path)
+    assert "setup_rising" not in cold.read_text()
+
+
+def test_a_constraint_file_the_run_names_must_be_there(kit, tmp_path):
+    _stage_folder(kit, tmp_path, FOUND[:1])
+    (tmp_path / "cells" / "sg13g2_dfrbp_1" / "tt_ztc_25C.constraints.json").unlink()
+    with pytest.raises(StageFailed, match="tt_ztc_25C.constraints.json is missing"):
+        liberty_stage(["sg13g2_dfrbp_1"], list(FOUND[:1]), tmp_path, ["sg13g2_dfrbp_1"], [FOUND[0]])
+
+
+def test_a_table_of_the_other_netlist_is_refused(kit, tmp_path):
+    extracted = Corner("tt_1p20V_25C_pex", "tt", 1.2, 25.0, "extracted")
+    _stage_folder(kit, tmp_path, [extracted])
+    with pytest.raises(StageFailed, match="measured on the plain netlist, the corner takes the extracted one"):
+        liberty_stage(["sg13g2_dfrbp_1"], [extracted], tmp_path)

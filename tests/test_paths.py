@@ -10,7 +10,8 @@ from oltherm import spef as spf
 from oltherm import sta
 from oltherm.checks import paths as chk
 from oltherm.checks.common import CheckFailed
-from oltherm.corners import Corner
+from oltherm.corners import EXTRACTED, Corner
+from oltherm.extract import extracted_path
 from oltherm.kit import kit_from_env, liberty_header
 from oltherm.netlist import read_netlist
 from oltherm.synth import map_stage
@@ -240,6 +241,41 @@ def test_a_failed_ngspice_run_fails_the_check(build, variant, monkeypatch):
     monkeypatch.setattr(chk, "render_deck", lambda *args: garbled)
     with pytest.raises(CheckFailed, match="the direct run failed"):
         chk.corner_check(build, Corner(CORNER, "tt", 1.2, 25.0), variant, kit, liberty_header(kit.liberty), build / "runs")
+
+
+def _includes(deck):
+    return [line.split(None, 1)[1] for line in deck.splitlines() if line.lower().startswith(".include")]
+
+
+def test_an_extracted_corner_includes_each_cells_extracted_netlist(build, variant, report_lines, paths, kit, header, tmp_path):
+    netlist = read_netlist(build / "synth" / f"{CORNER}.v")
+    spef_nets = spf.read_spef(build / "synth" / f"{CORNER}.spef")
+    reports = sta.parse_paths(report_lines, paths)
+    cells = sorted({instance.cell for instance in netlist.instances})
+    # the deck only names the files, so stand-ins serve
+    for cell in cells:
+        extracted_path(tmp_path, cell).parent.mkdir(exist_ok=True)
+        extracted_path(tmp_path, cell).write_text(f".subckt {cell}\n.ends {cell}\n")
+
+    plain = chk.render_deck(Corner(CORNER, "tt", 1.2, 25.0), netlist, spef_nets, variant, reports, kit, header, tmp_path)
+    extracted = chk.render_deck(
+        Corner(f"{CORNER}_pex", "tt", 1.2, 25.0, EXTRACTED), netlist, spef_nets, variant, reports, kit, header, tmp_path
+    )
+    assert _includes(plain) == [kit.netlist.name]
+    assert _includes(extracted) == [str(extracted_path(tmp_path, cell).resolve()) for cell in cells]
+    assert kit.netlist.name not in extracted
+
+    # the rest of the deck is the same
+    def body(deck):
+        return [line for line in deck.splitlines()[1:] if not line.lower().startswith(".include")]
+
+    assert body(plain) == body(extracted)
+
+
+def test_a_missing_extracted_netlist_fails_the_check(build, variant, kit, header):
+    corner = Corner(CORNER, "tt", 1.2, 25.0, EXTRACTED)
+    with pytest.raises(CheckFailed, match="oltherm extract"):
+        chk.corner_check(build, corner, variant, kit, header, build / "runs")
 
 
 def test_a_deck_for_inputs_the_netlist_lacks_is_refused(build, variant):

@@ -151,6 +151,66 @@ def test_extra_sweep_file_must_cover_every_supply_off_the_grid(tmp_path):
     assert sup.extra_temperatures([150, 25, -55, 150.0]) == (-55.0, 150.0)
 
 
+# the own supply on both netlists
+
+LAYOUT_V = 1.1712
+
+
+def _with_extracted(build, checked=True):
+    """Add the bisection on the extracted netlists to ztc.json, and the check's word that it ran them."""
+    ztc_path = build / "cells" / "ztc.json"
+    ztc = json.loads(ztc_path.read_text())
+    probe = {"vdd_v": LAYOUT_V, "change_pct": 0.0131, "delay_25c": {"mean_ns": 0.2252}, "delay_125c": {"mean_ns": 0.2252}}
+    ztc["extracted"] = {
+        FLIP_FLOP: {"supply_v": LAYOUT_V, "change_pct": 0.0131, "probes": [probe]},
+        LATCH: {"no_crossing": {"low": {"vdd_v": 0.8, "change_pct": -13.0}, "high": {"vdd_v": 1.5, "change_pct": -0.8}}},
+    }
+    ztc_path.write_text(json.dumps(ztc))
+    found_path = build / "checks" / "found_supply.json"
+    found = json.loads(found_path.read_text())
+    found["extracted"] = {"checked": checked}
+    found_path.write_text(json.dumps(found))
+
+
+def test_report_gives_each_own_supply_on_both_netlists_side_by_side(build):
+    _with_extracted(build)
+    text, _ = _report(build)
+    header, rows = read_tables(text)[rep.TITLE_LAYOUT]
+    assert header == ["figure", FLIP_FLOP, LATCH]
+    assert rows == [
+        ["found supply, plain netlist (V)", f"{FOUND_V:.4f}", "none"],
+        ["change there, plain netlist (%)", "-0.042", "none"],
+        ["found supply, extracted netlist (V)", f"{LAYOUT_V:.4f}", "none"],
+        ["change there, extracted netlist (%)", "+0.013", "none"],
+        ["extracted minus plain (mV)", "-15.7", "none"],
+    ]
+    assert "bisected the plain netlists only" not in text
+    # the direction check still reads every table it reruns
+    assert report_statements(text)[0]
+
+
+def test_a_sample_report_says_that_it_bisected_the_plain_netlists_only(build):
+    text, _ = _report(build)
+    assert rep.TITLE_LAYOUT not in read_tables(text)
+    assert "This run bisected the plain netlists only, as the sample run does" in text
+
+
+def test_report_refuses_extracted_supplies_that_the_check_did_not_run(build):
+    _with_extracted(build, checked=False)
+    with pytest.raises(rep.ReportError, match="disagree"):
+        _report(build)
+
+
+def test_report_refuses_an_extracted_bisection_without_a_cell(build):
+    _with_extracted(build)
+    ztc_path = build / "cells" / "ztc.json"
+    ztc = json.loads(ztc_path.read_text())
+    del ztc["extracted"][LATCH]
+    ztc_path.write_text(json.dumps(ztc))
+    with pytest.raises(rep.ReportError, match=f"no extracted entry for {LATCH}"):
+        _report(build)
+
+
 # the Markdown tables
 
 def test_tables_read_back_as_written():

@@ -52,12 +52,13 @@ def direct_sweeps(settings, temp, folder):
 
 
 
-def direct_delays(bench, point, folder, kit, header):
+def direct_delays(bench, point, folder, kit, header, netlist=None):
     """Delay in ns of each measured output edge of a delay bench at one point, from a fresh ngspice -b deck.
 
-    The deck carries its own .temp line and meas lines, and half the session's time step. The output
-    must sit at the other rail before each measured edge; if it does not, the gaps are doubled, at
-    most three times.
+    The deck carries its own .temp line and meas lines, and half the session's time step. It includes
+    netlist, the absolute path of the cell's extracted netlist, or the kit's plain one for None. The
+    output must sit at the other rail before each measured edge; if it does not, the gaps are doubled,
+    at most three times.
     """
     th = thresholds(header)
     output, related = bench.output.lower(), bench.related.lower()
@@ -77,7 +78,7 @@ def direct_delays(bench, point, folder, kit, header):
             ]
         deck = render(
             bench, kit, deck_params(bench, point, header, doublings), direct=True, temp=point.temp,
-            step=DIRECT_STEP * time_step(point), stop=stop, meas=meas,
+            step=DIRECT_STEP * time_step(point), stop=stop, meas=meas, netlist=netlist,
         )
         values = batch_run(deck, folder / f"{bench.name}_d{doublings}", kit)
         missing = [f"{kind}_{edge}" for edge in edges for kind in ("before", "delay") if f"{kind}_{edge}" not in values]
@@ -93,16 +94,21 @@ def direct_delays(bench, point, folder, kit, header):
     raise CheckFailed(f"{folder}: {bench.output} of {bench.name} is not at the other rail before an edge after {MAX_DOUBLINGS} doublings")
 
 
-def reference_delays(cases, folder, jobs, kit, header):
+def reference_delays(cases, folder, jobs, kit, header, netlists=None):
     """Slowest rise and fall over the side states, and their mean, for each (cell, temp, vdd) by direct runs.
 
+    netlists gives each cell's netlist as direct_delays takes it; without it every cell runs on the
+    kit's plain netlist. A cell that netlists leaves out fails rather than falling back to the plain one.
     Returns the delays by case and the number of ngspice -b runs.
     """
     calls, keys = [], []
     for name, temp, vdd in cases:
+        if netlists is not None and name not in netlists:
+            raise CheckFailed(f"{name}: no netlist is given for its direct runs")
+        netlist = netlists[name] if netlists is not None else None
         for bench in CELLS[name].reference_arc().benches:
             where = folder / f"{name}_{temp:g}C_{vdd:.4f}V"
-            calls.append((direct_delays, bench, sup.reference_point(vdd, temp), where, kit, header))
+            calls.append((direct_delays, bench, sup.reference_point(vdd, temp), where, kit, header, netlist))
             keys.append((name, temp, vdd))
     try:
         delays = parallel(jobs, calls)

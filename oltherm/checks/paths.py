@@ -1,9 +1,10 @@
 """Whole timed paths of the mapped design against one transistor-level ngspice -b run a corner.
 
-The deck holds the kit's subcircuit for every instance of the mapped netlist and the SPEF's own
-resistors and capacitors, with the clock and data driven by ramps of the SDC's slew. Each path's
-arrival at every pin is measured from the clock port's crossing of the launching edge, and the
-path-end arrival of each OpenSTA report, from the SPEF and from the SDF, is held to the direct one.
+The deck holds the kit's subcircuit for every instance of the mapped netlist, from the plain netlist
+or at an extracted corner from each cell's extracted one, and the SPEF's own resistors and
+capacitors, with the clock and data driven by ramps of the SDC's slew. Each path's arrival at every
+pin is measured from the clock port's crossing of the launching edge, and the path-end arrival of
+each OpenSTA report, from the SPEF and from the SDF, is held to the direct one.
 """
 
 import re
@@ -15,6 +16,7 @@ from oltherm.cells import CELLS
 from oltherm.checks.common import CheckFailed, parallel, run_folder, verdict
 from oltherm.corners import CornerError, all_corners
 from oltherm.decks import _env
+from oltherm.extract import ExtractError, netlist_file
 from oltherm.kit import kit_from_env, liberty_header, subckt_ports
 from oltherm.markdown import table
 from oltherm.measure import NS, PF, fmt, full_ramp, thresholds
@@ -144,8 +146,20 @@ def _is_output(stage):
     return cell is not None and pin in cell.outputs
 
 
-def render_deck(corner, netlist, spef_nets, variant, reports, kit, header):
+def cell_netlists(build, corner, netlist, kit):
+    """The files that the deck includes for the cells: the kit's plain netlist, or at an extracted
+    corner the extracted file of each cell that the mapped netlist instantiates."""
+    files = []
+    for cell in sorted({instance.cell for instance in netlist.instances}):
+        path = netlist_file(build, cell, corner.netlist) or kit.netlist.name
+        if path not in files:
+            files.append(path)
+    return files
+
+
+def render_deck(corner, netlist, spef_nets, variant, reports, kit, header, build):
     """The whole-design deck of one corner and the meas names of each path's pins."""
+    includes = cell_netlists(build, corner, netlist, kit)
     wires = wires_of(spef_nets)
     nodes = pin_nodes(netlist, wires)
     ramp_ns = full_ramp(CLOCK_SLEW_NS, header) / NS
@@ -177,7 +191,7 @@ def render_deck(corner, netlist, spef_nets, variant, reports, kit, header):
     stop = (FIRST_EDGE_NS + 1.5 * PERIOD_NS + ramp_ns) * NS
     text = _env.get_template("paths.sp.j2").render(
         corner=corner.name,
-        netlist=kit.netlist.name,
+        includes=includes,
         temp=fmt(corner.temp),
         vdd=fmt(corner.vdd),
         sources=sources,
@@ -331,8 +345,8 @@ def corner_check(build, corner, variant, kit, header, folder):
     runs = sta_reports(synth, corner.name, variant)
 
     try:
-        deck = render_deck(corner, netlist, spef_nets, variant, runs["spef"]["paths"], kit, header)
-    except PathDeckError as error:
+        deck = render_deck(corner, netlist, spef_nets, variant, runs["spef"]["paths"], kit, header, build)
+    except (PathDeckError, ExtractError) as error:
         raise CheckFailed(f"{corner.name}: {error}") from None
     try:
         meas = batch_run(deck, folder / corner.name, kit)

@@ -31,14 +31,18 @@ def pwl_points(bench):
     return sources
 
 
-def render(bench, kit, params, direct=False, temp=None, step=None, stop=None, meas=()):
-    """The bench deck; with direct=True it carries its own .temp and .control for ngspice -b."""
+def render(bench, kit, params, direct=False, temp=None, step=None, stop=None, meas=(), netlist=None):
+    """The bench deck; with direct=True it carries its own .temp and .control for ngspice -b.
+
+    netlist is the file that the deck includes for the cell: by default the kit's plain netlist,
+    which ngspice finds on its source path, else the absolute path of an extracted one.
+    """
     ports = subckt_ports(kit.netlist, bench.cell)
     open_outputs = [p for p in ports if p not in bench.initial and p not in ("VDD", "VSS") and p != bench.output]
     template = _env.get_template("sequence.sp.j2")
     return template.render(
         bench=bench,
-        netlist=kit.netlist.name,
+        netlist=netlist or kit.netlist.name,
         params=params,
         sources=pwl_points(bench),
         ports=ports,

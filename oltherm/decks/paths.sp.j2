@@ -1,6 +1,8 @@
 * oltherm paths {{ corner }}
 .lib cornerMOSlv.lib mos_tt
-.include {{ netlist }}
+{% for path in includes %}
+.include {{ path }}
+{% endfor %}
 .option method=gear
 .temp {{ temp }}
 .param vdd={{ vdd }}

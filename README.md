@@ -13,9 +13,9 @@ make check
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv` with `python3 -m venv`, installs the package with its test extras (`pip install -e '.[test]'`), then runs the main job `oltherm all`: the device stages, the cell supply of every built cell (which rewrites the generated `signoff/found_supply.toml` and `reports/found_supply.json`), and every built cell at every fixed and found-supply corner, written to `build/lib/oltherm_CORNER.lib` |
-| `make check` | the test command: `pytest -q`, `oltherm all --sample ci --constraint-corner tt_ztc_25C` (at the committed found supply), `oltherm check unseen device-supply found-supply mapping paths constraints`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm.toml`, `oltherm report --kit`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
-| `make full` | the full library: `oltherm all --constraint-corner all` over every cell, the same own checks, report and direction check, then `signoff run signoff/oltherm_full.toml`, `oltherm report --kit --signoff oltherm_full` and the pending guard. The full run's Liberty stays under `build/lib/`; `lib/` holds the CI sample's |
+| `make` | creates `.venv` with `python3 -m venv`, installs the package with its test extras (`pip install -e '.[test]'`), then runs the main job `oltherm all`: the device stages, the extracted netlists, the cell supply of every built cell on both netlists (which rewrites the generated `signoff/found_supply.toml` and `reports/found_supply.json`), and every built cell at every fixed, found-supply and extracted corner, written to `build/lib/oltherm_CORNER.lib` |
+| `make check` | the test command: `pytest -q`, then into `build/ci`, so that it neither reads nor replaces what `make` built: `oltherm all --sample ci --constraint-corner tt_ztc_25C` (at the committed found supply), `oltherm check unseen device-supply found-supply mapping paths constraints`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm.toml`, `signoff run signoff/oltherm_pex.toml`, `oltherm report --kit`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
+| `make full` | the full library: `oltherm all --constraint-corner all` over every cell, the same own checks, report and direction check, then `signoff run signoff/oltherm_full.toml`, `signoff run signoff/oltherm_pex_full.toml`, `oltherm report --kit --signoff oltherm_full --signoff oltherm_pex_full` and the pending guard. The full run's Liberty stays under `build/lib/`, the CI sample's under `build/ci/lib/`, and `lib/` holds the CI sample's |
 | `make release` | refuses while `signoff/pending` holds a row (`oltherm pending --release`), then runs `make full` with `signoff run --release` |
 
 The package needs Python 3.11 or newer. Give another interpreter with `make PYTHON=...`. pip keeps its cache in `build/pip-cache` rather than under HOME.
@@ -35,6 +35,7 @@ The kit is the IHP SG13G2 open PDK under `$PDK_ROOT/ihp-sg13g2`. We read these f
 | `libs.tech/ngspice/.spiceinit` | OSDI models (PSP 103) and the source path, written into each run folder with `set num_threads=1` |
 | `libs.tech/ngspice/models/cornerMOSlv.lib`, section `mos_tt` | device models |
 | `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` | cell netlists, without parasitics |
+| `libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds` | cell layouts, which `signoff extract` turns into the extracted netlists (capacitance only) |
 | `libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` | header only: thresholds, slew derate, units and the 7 by 7 delay index |
 | `libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` | cell areas |
 | `libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef` | width, sheet resistance and capacitance of the metals, for the SPEF |
@@ -56,8 +57,9 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | threshold and mobility fits | `oltherm fits` | `devices/fits.json` | yes |
 | device supply | `oltherm ztc --devices` | `devices/ztc.json` | yes |
 | supply and temperature tables | `oltherm sweep` | `cells/CELL/vdd_temp.csv`, and with `--temp` `cells/CELL/vdd_temp_extra.csv` | yes |
-| cell supply | `oltherm ztc --cells` | `cells/ztc.json`; a run over every built cell also the committed `signoff/found_supply.toml` and `reports/found_supply.json` | yes |
-| cell tables | `oltherm cells` | `cells/CELL/CORNER.json` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_lgcp_1, six fixed and two found-supply corners |
+| extracted netlists | `oltherm extract` | `extracted/CELL.spice` from `signoff extract`, checked against the kit's netlist, and `extracted/extract.json` | yes |
+| cell supply | `oltherm ztc --cells` | `cells/ztc.json`; a run over every built cell also bisects on the extracted netlists and writes the committed `signoff/found_supply.toml` and `reports/found_supply.json` from the plain ones | yes |
+| cell tables | `oltherm cells` | `cells/CELL/CORNER.json` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_lgcp_1, six fixed, two found-supply and two extracted corners |
 | constraint tables | `oltherm constraints` | `cells/CELL/CORNER.constraints.json` | setup, hold, recovery, removal and minimum pulse width of sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_lgcp_1, at the found-supply corners or those that `--constraint-corner` names |
 | Liberty | `oltherm liberty` | `lib/oltherm_CORNER.lib` | the same cells and corners |
 | mapped design | `oltherm map` | `synth/CORNER.v`, with its Yosys script, log and chosen variant (`synth/CORNER.json`) | yes |
@@ -67,7 +69,7 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | reports | `oltherm report` | `reports/devices.md`, `reports/cells.md` and their PNG plots; `--publish` copies the Markdown to the committed `reports/` | yes |
 | kit histograms | `oltherm report --kit` | `reports/kit.md` and `reports/kit/*.png`, from `signoff/NAME/` | yes |
 
-`oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, ztc --cells, cells, constraints, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm ztc` takes `--devices`, `--cells` or both.
+`oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, extract, ztc --cells, cells, constraints, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, the Liberty stage also `--constraint-corner` (the corners whose constraint tables it writes; no other constraint file is read), and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm ztc` takes `--devices`, `--cells` or both.
 
 The found supply is shared by the whole library. A run of `oltherm ztc --cells` (or `oltherm all`) with no `--sample` or `--cell` bisects every built cell, takes the midpoint of the lowest and highest own supply, rounded to 10 mV, and rewrites `signoff/found_supply.toml` (the corners tt_ztc_25C and tt_ztc_125C, which `signoff/oltherm.toml` includes) and `reports/found_supply.json` (each cell's own supply). Commit both after such a run. A sample run characterises its cells at the committed supply and fails when a cell's own supply lies more than 2 mV from the committed one.
 
@@ -77,9 +79,11 @@ The mapped design, its SPEF and the timed paths are described under "Paths and f
 
 `oltherm report` writes `build/reports/devices.md` and `build/reports/cells.md` with their plots. The cell report gives the delay change from 25 C to 125 C at 1.20 V, at each cell's found supply and at the lowest, highest and midpoint found supply, in the layout of the paper's Tables I to V, each change labelled normal or reversed, and the change and the slowest temperature at every supply of the sweep. `oltherm report --publish` copies the Markdown into `reports/`, which is committed after a change that moves its figures. `oltherm sweep --temp T` and `oltherm report --temp T` add a temperature off the grid (a report sweeps every swept cell there first). Outside -40 C to 125 C it is flagged as model extrapolation in every table and plot that holds it, and it never enters the interpolated grid.
 
-`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint tables of sg13g2_dfrbpq_2, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 and the extracted netlists are not built yet, and each has its row in `signoff/pending`. The constraint tables are described under "Constraints" in the method note.
+`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint tables of sg13g2_dfrbpq_2, sg13g2_sdfbbp_1 and sg13g2_dllrq_1, the thick-oxide devices and the fast and slow corners are not built yet, and each has its row in `signoff/pending`. The constraint tables are described under "Constraints" in the method note.
 
-The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2_dfrbp_1 (`ff`), sg13g2_dlhq_1 (`latch`) and the clock gate sg13g2_lgcp_1 (`statetable`). `signoff/oltherm.toml` signs it off, and `signoff/oltherm_full.toml` signs off all six cells after `make full`.
+The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2_dfrbp_1 (`ff`), sg13g2_dlhq_1 (`latch`) and the clock gate sg13g2_lgcp_1 (`statetable`), at every fixed and found-supply corner and at the extracted corner `tt_1p20V_25C_pex`. `signoff/oltherm.toml` and `signoff/oltherm_pex.toml` sign it off, and `signoff/oltherm_full.toml` and `signoff/oltherm_pex_full.toml` sign off all six cells at every corner after `make full`.
+
+The extracted corners `tt_1p20V_25C_pex` and `tt_1p50V_25C_pex` take each cell's netlist from `oltherm extract`, which runs `signoff extract` on the kit's layout into `build/extracted/CELL.spice`. It refuses, in one line naming the cell, a file that is missing or whose subcircuit name, port order or total gate width for a device model and gate net differs from the kit's plain netlist. A bench at an extracted corner includes that file in place of the kit's netlist, and the path check runs its direct deck on it. The method note's "Extracted netlists" section gives the measured effect.
 
 ## Layout
 
@@ -90,7 +94,7 @@ The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2
 | `sta/` | the OpenSTA script and SDC of the timed paths |
 | `oltherm/decks/` | SPICE deck templates (Jinja2) |
 | `tests/` | unit tests, with `cases/` (decks we wrote) and `faults/` (the planted faults' patches) |
-| `signoff/` | `oltherm.toml` (CI sample and planted faults), `oltherm_full.toml` (every cell and the same faults), the locked `oltherm.limits.toml`, the generated `found_supply.toml`, `pending` |
+| `signoff/` | `oltherm.toml` (CI sample and planted faults), `oltherm_full.toml` (every cell and the same faults), `oltherm_pex.toml` and `oltherm_pex_full.toml` (the extracted corners), the locked `oltherm.limits.toml`, `oltherm_pex.limits.toml` and `oltherm_pex_full.limits.toml`, the generated `found_supply.toml`, `pending` |
 | `reports/` | `devices.md` and `cells.md`, generated by `oltherm report --publish`, `paths.md` and `kit.md` from `oltherm check paths` and `oltherm report --kit` of a full run, and `found_supply.json`, generated by a full `oltherm ztc --cells`, all committed |
 | `doc/` | the specification (locked copy), the method note, the design review |
 | `.ci/run` | the CI entry |
