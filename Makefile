@@ -40,9 +40,9 @@ check: $(INSTALLED)
 	$(BIN)/oltherm check unseen device-supply found-supply mapping paths constraints --build $(CI_BUILD) || status=1; \
 	$(BIN)/oltherm report --build $(CI_BUILD) || status=1; \
 	$(BIN)/oltherm check direction --build $(CI_BUILD) || status=1; \
-	$(call TIMED,signoff) signoff run signoff/oltherm.toml || status=1; \
-	$(call TIMED,signoff-pex) signoff run signoff/oltherm_pex.toml || status=1; \
-	$(BIN)/oltherm report --kit --signoff oltherm --signoff oltherm_pex --build $(CI_BUILD) || status=1; \
+	$(call TIMED,signoff) signoff run signoff/oltherm.toml $(SIGNOFF_FLAGS) || status=1; \
+	$(call TIMED,signoff-pex) signoff run signoff/oltherm_pex.toml $(SIGNOFF_FLAGS) || status=1; \
+	$(BIN)/oltherm report --kit --sample ci --signoff oltherm --signoff oltherm_pex --build $(CI_BUILD) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	$(BIN)/oltherm pending || status=1; \
 	exit $$status
@@ -61,7 +61,8 @@ full: $(INSTALLED)
 	$(BIN)/oltherm pending || status=1; \
 	exit $$status
 
-# no release is cut while signoff/pending holds a row
+# no release is cut while signoff/pending holds a row; every configuration is signed off with --release
 release: $(INSTALLED)
 	$(BIN)/oltherm pending --release
+	$(MAKE) check SIGNOFF_FLAGS=--release
 	$(MAKE) full SIGNOFF_FLAGS=--release

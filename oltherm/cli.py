@@ -233,7 +233,6 @@ def cmd_report(args):
 
 
 def kit_stage(args, run):
-    from oltherm.corners import all_corners
     from oltherm.kit_report import KitReportError, kit_report
     from oltherm.report import publish
 
@@ -241,7 +240,8 @@ def kit_stage(args, run):
         try:
             paths = kit_report(
                 [SIGNOFF_OUT / name for name in args.signoff or ["oltherm"]], args.build / "reports",
-                [c.name for c in all_corners()], run=run, command=shlex.join(["oltherm", *args.argv]),
+                [c.name for c in sample_corners(args.sample, all_corners())], run=run,
+                command=shlex.join(["oltherm", *args.argv]),
             )
         except KitReportError as error:
             raise StageFailed(str(error)) from None
@@ -394,6 +394,7 @@ def parser():
     p.add_argument("--temp", type=temperature, action="append", help="C, sweep every swept cell at this temperature too; repeat for more")
     p.add_argument("--publish", action="store_true", help="copy the Markdown reports to reports/, where they are committed")
     p.add_argument("--kit", action="store_true", help="only kit.md and the kit histograms, from signoff's reference CSV files")
+    p.add_argument("--sample", help="with --kit: the sample whose corners the configurations cover (ci)")
     p.add_argument("--signoff", action="append",
                    help="signoff configuration whose build/signoff/NAME to read; repeat for more (default: oltherm)")
     p.add_argument("--quiet", action="store_true", help="no progress bar")

@@ -106,7 +106,9 @@ def sample_corners(sample, corners):
     """The corners of a run: a sample's are every plain one and its own extracted ones."""
     if sample is None:
         return corners
-    chosen = set(SAMPLE_EXTRACTED.get(sample, ()))
+    if sample not in SAMPLE_EXTRACTED:
+        raise CornerError(f"unknown sample {sample!r}; known: {', '.join(SAMPLE_EXTRACTED)}")
+    chosen = set(SAMPLE_EXTRACTED[sample])
     return [c for c in corners if not c.extracted or c.name in chosen]
 
 

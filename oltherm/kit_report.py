@@ -1,9 +1,11 @@
 """Our Liberty against the kit's, from the reference CSV files that `signoff run` writes.
 
 Signoff compares a corner only where the kit ships a Liberty at its process, voltage and temperature,
-and writes models/reference.CORNER.csv for those corners alone. We take the compared corners from the
-reference items of report.json, require a CSV for exactly those, draw an error histogram for each arc
-and recompute signoff's median, so that our figure and signoff's cannot drift apart unnoticed.
+and writes models/reference.CORNER.csv for those corners alone. We read the folders of several
+configurations (plain and extracted netlists), take each compared corner from the reference items of
+exactly one report.json, require a CSV for exactly those, draw an error histogram for each arc,
+recompute signoff's median so that our figure and signoff's cannot drift apart unnoticed, and set
+each plain corner beside its extracted twin.
 """
 
 import csv
@@ -36,8 +38,13 @@ COLOURS = {
     "rise_constraint": "tab:green",
     "fall_constraint": "tab:purple",
 }
-# signoff's two figures of a corner: delays and slews, and constraints, each from its own tables
-GROUPS = {"plain": DELAY_TABLES, "constraints": CONSTRAINT_TABLES}
+# signoff's two figures of a corner: delays and slews, named by the corner's netlist, and constraints
+GROUPS = {"delays": DELAY_TABLES, "constraints": CONSTRAINT_TABLES}
+PLAIN = "plain"
+EXTRACTED = "extracted"
+KINDS = (PLAIN, EXTRACTED)
+# an extracted corner is named by its plain twin and this ending, as in tt_1p20V_25C_pex
+TWIN = "_pex"
 NOTE = re.compile(r"corner (\S+) was not compared: (.+)")
 FIGURE = "kit_median_error_{corner}_{kind}_pct"
 RELATIVE = 1e-6
@@ -45,8 +52,11 @@ BINS = 40
 PICTURES = "kit"
 TITLE_ARCS = "Arcs at {corner}"
 TITLE_CONSTRAINTS = "Constraints at {corner}"
+TITLE_NETLISTS = "Plain and extracted netlists at {corner}"
 TITLE_NOT_COMPARED = "Corners not compared"
+TITLE_CONFIGURATIONS = "Configurations read"
 ALL_ARCS = "all arcs"
+NOT_COMPARED = "not compared in this run"
 
 
 class KitReportError(RuntimeError):
@@ -123,6 +133,11 @@ def compared_corners(report, path):
         if not isinstance(name, str) or name.count("/") != 1 or not all(name.split("/")):
             raise KitReportError(f"{path}: reference item {item!r} is not named CORNER/KIND")
         corner, kind = name.split("/")
+        if kind not in KINDS:
+            raise KitReportError(f"{path}: reference item {name} is of kind {kind}, not {' or '.join(KINDS)}")
+        # the twin table pairs corners by name, so the name must say the netlist that signoff judged
+        if (kind == EXTRACTED) != corner.endswith(TWIN):
+            raise KitReportError(f"{path}: reference item {name} is {kind}, and the corner's name says otherwise")
         if corner in compared:
             raise KitReportError(f"{path}: corner {corner} has more than one reference item")
         compared[corner] = (kind, item)
@@ -140,18 +155,58 @@ def noted_corners(report, path):
     return noted
 
 
-def _cross_check(compared, noted, corners, path):
-    if not corners or len(set(corners)) != len(corners):
-        raise KitReportError(f"the corners of the configuration are empty or repeat a name: {corners}")
+@dataclass(frozen=True)
+class Configuration:
+    """One signoff folder: its report.json and the corners that its reference check compared or noted."""
+
+    folder: Path
+    report: dict
+    compared: dict
+    noted: dict
+
+    @property
+    def path(self):
+        return self.folder / "report.json"
+
+    @property
+    def name(self):
+        return self.report.get("name") or self.folder.name
+
+
+def read_configuration(folder):
+    folder = Path(folder)
+    path = folder / "report.json"
+    report = read_json(path, "signoff run", error=KitReportError)
+    compared, noted = compared_corners(report, path), noted_corners(report, path)
     both = sorted(set(compared) & set(noted))
     if both:
         raise KitReportError(f"{path} notes {', '.join(both)} as not compared and has a reference item for it")
-    foreign = [c for c in list(compared) + list(noted) if c not in corners]
-    if foreign:
-        raise KitReportError(f"{path} names {', '.join(foreign)}, which the configuration does not have")
-    silent = [c for c in corners if c not in compared and c not in noted]
+    return Configuration(folder, report, compared, noted)
+
+
+def owners(configurations, corners):
+    """{corner: configuration} of the one configuration that compares or notes each corner of the run."""
+    if not configurations:
+        raise KitReportError("no signoff folder was given")
+    if not corners or len(set(corners)) != len(corners):
+        raise KitReportError(f"the corners of the run are empty or repeat a name: {corners}")
+    owner = {}
+    for configuration in configurations:
+        named = list(configuration.compared) + list(configuration.noted)
+        foreign = [c for c in named if c not in corners]
+        if foreign:
+            raise KitReportError(f"{configuration.path} names {', '.join(foreign)}, which is not a corner of this run")
+        for corner in named:
+            if corner in owner:
+                raise KitReportError(
+                    f"corner {corner} is in the reference checks of both {owner[corner].path} and {configuration.path}"
+                )
+            owner[corner] = configuration
+    silent = [c for c in corners if c not in owner]
     if silent:
-        raise KitReportError(f"{path} neither compares nor notes the corner {', '.join(silent)} of the configuration")
+        paths = ", ".join(str(configuration.path) for configuration in configurations)
+        raise KitReportError(f"the corner {', '.join(silent)} of this run is neither compared nor noted in {paths}")
+    return owner
 
 
 def _figure(report, corner, kind, path):
@@ -266,55 +321,99 @@ def _arc_row(label, entries, picture, named=False):
     ]
 
 
-def kit_report(signoff_dir, out_dir, corners, run=None, command="oltherm report --kit"):
-    """kit.md and a histogram for each arc of each compared corner under out_dir; returns their paths."""
-    signoff_dir, out_dir = Path(signoff_dir), Path(out_dir)
-    report_path = signoff_dir / "report.json"
-    report = read_json(report_path, "signoff run", error=KitReportError)
-    compared = compared_corners(report, report_path)
-    noted = noted_corners(report, report_path)
-    _cross_check(compared, noted, list(corners), report_path)
+def _side(entries):
+    """Signed median and worst error of one netlist's entries, or words where it was not compared."""
+    if not entries:
+        return [NOT_COMPARED, NOT_COMPARED]
+    return [f"{median_error(entries):+.3f}", f"{worst(entries).error_pct:+.3f}"]
 
-    # exactly one CSV for each compared corner
-    models = signoff_dir / "models"
-    written = {path.name[len("reference."):-len(".csv")] for path in models.glob("reference.*.csv")}
-    stray = sorted(written - set(compared))
-    if stray:
-        raise KitReportError(f"{models} holds a reference CSV for {', '.join(stray)}, which signoff did not compare")
-    tables = {corner: read_reference(models / f"reference.{corner}.csv") for corner in compared}
+
+def twin_rows(plain, extracted):
+    """Rows of the side-by-side table: each arc of either netlist, then the whole corner.
+
+    Each side is {arc: [Entry]} of the delay and slew entries, or None where its corner was not compared.
+    """
+    plain, extracted = plain or {}, extracted or {}
+    arcs = list(plain) + [arc for arc in extracted if arc not in plain]
+    rows = [list(arc) + _side(plain.get(arc)) + _side(extracted.get(arc)) for arc in arcs]
+    everything = [[entry for entries in side.values() for entry in entries] for side in (plain, extracted)]
+    return rows + [[ALL_ARCS, "", ""] + _side(everything[0]) + _side(everything[1])]
+
+
+def _check_figure(configuration, corner, group, entries, csv_path):
+    """(key, signoff's figure, our median, low, high) of one group, or None for a group that signoff left out."""
+    kind = configuration.compared[corner][0] if group == "delays" else group
+    key = FIGURE.format(corner=corner, kind=kind)
+    if not entries:
+        if group == "delays" or key in (configuration.report.get("figures") or {}):
+            raise KitReportError(f"{csv_path} has no {group} for {key}")
+        return None
+    key, figure = _figure(configuration.report, corner, kind, configuration.path)
+    ours = median_absolute_error(entries)
+    low, high = median_interval(entries)
+    slack = RELATIVE * abs(figure)
+    if not low - slack <= figure <= high + slack:
+        raise KitReportError(
+            f"{corner}: the median absolute error of the {group} of {csv_path} is {ours:.6f} % "
+            f"({low:.6f} % to {high:.6f} % before rounding), and {configuration.path} gives {key} = {figure:.6f} %"
+        )
+    return key, figure, ours, low, high
+
+
+def kit_report(signoff_dirs, out_dir, corners, run=None, command="oltherm report --kit"):
+    """kit.md and a histogram for each arc of each compared corner under out_dir; returns their paths.
+
+    signoff_dirs are the build/signoff/NAME folders of the configurations, and corners are the run's.
+    """
+    out_dir, corners = Path(out_dir), list(corners)
+    configurations = [read_configuration(folder) for folder in signoff_dirs]
+    owner = owners(configurations, corners)
+    compared = [c for c in corners if c in owner[c].compared]
+
+    # exactly one CSV for each compared corner of each folder
+    tables = {}
+    for configuration in configurations:
+        models = configuration.folder / "models"
+        written = {path.name[len("reference."):-len(".csv")] for path in models.glob("reference.*.csv")}
+        stray = sorted(written - set(configuration.compared))
+        if stray:
+            raise KitReportError(f"{models} holds a reference CSV for {', '.join(stray)}, which signoff did not compare")
+        for corner in configuration.compared:
+            tables[corner] = read_reference(models / f"reference.{corner}.csv")
 
     # our medians against signoff's, one for the delays and slews and one for the constraints
-    figures = {}
-    for corner, (kind, _) in compared.items():
+    figures, groups = {}, {}
+    for corner in compared:
+        configuration = owner[corner]
+        csv_path = configuration.folder / "models" / f"reference.{corner}.csv"
         for group, group_tables in GROUPS.items():
-            entries = [entry for arc in tables[corner].values() for entry in arc if entry.table in group_tables]
-            name = kind if group == "plain" else group
-            key = FIGURE.format(corner=corner, kind=name)
-            if not entries:
-                if group == "plain" or key in (report.get("figures") or {}):
-                    raise KitReportError(f"{models / f'reference.{corner}.csv'} has no {group} entries for {key}")
-                continue
-            key, figure = _figure(report, corner, name, report_path)
-            ours = median_absolute_error(entries)
-            low, high = median_interval(entries)
-            slack = RELATIVE * abs(figure)
-            if not low - slack <= figure <= high + slack:
-                raise KitReportError(
-                    f"{corner}: the median absolute error of the {group} entries of {models / f'reference.{corner}.csv'} "
-                    f"is {ours:.6f} % ({low:.6f} % to {high:.6f} % before rounding), and {report_path} gives {key} = {figure:.6f} %"
-                )
-            figures[(corner, group)] = (key, figure, ours, low, high)
+            arcs = {arc: [e for e in entries if e.table in group_tables] for arc, entries in tables[corner].items()}
+            groups[(corner, group)] = {arc: entries for arc, entries in arcs.items() if entries}
+            everything = [entry for entries in groups[(corner, group)].values() for entry in entries]
+            found = _check_figure(configuration, corner, group, everything, csv_path)
+            if found:
+                figures[(corner, group)] = found
 
     commit, date = run or run_name()
-    configuration = report.get("name", "with no name recorded")
-    version = report.get("version", "of no recorded version")
+    read = [
+        [
+            configuration.name,
+            str(configuration.report.get("version", "not recorded")),
+            configuration.folder.as_posix(),
+            ", ".join(c for c in corners if c in configuration.compared) or "none",
+        ]
+        for configuration in configurations
+    ]
     lines = [
         "# Kit comparison",
         "",
         "Generated by `oltherm report --kit`; edit the generator, not this file.",
         f"Written by `{command}` at commit {commit} on {date}, from report.json and the reference CSV files that "
-        f"`signoff run` (signoff {version}, configuration {configuration}) left in {signoff_dir.as_posix()}.",
+        "`signoff run` left for the configurations below.",
         "",
+    ]
+    lines += table(TITLE_CONFIGURATIONS, ["configuration", "signoff", "folder", "corners compared"], read)
+    lines += [
         "Signoff compares our Liberty with the kit's wherever the kit ships a library at the same process, voltage "
         "and temperature. The error of a table entry is 100 (ours - kit) / kit, at the index points of our tables, "
         "where signoff interpolates the kit's. An arc is a cell, its pins and its timing type, and its cell_rise, "
@@ -330,14 +429,19 @@ def kit_report(signoff_dir, out_dir, corners, run=None, command="oltherm report 
         "with the range that rounding to the printed digits leaves open, and stop if signoff's figure lies outside it. "
         "The signed median is given beside it and shows the direction of the bias.",
         "",
+        f"An extracted corner carries the name of its plain twin with {TWIN} appended (tt_1p20V_25C{TWIN} beside "
+        "tt_1p20V_25C) and the same conditions, and its benches take the netlists that `oltherm extract` writes from "
+        "the kit's layouts. Signoff names the figure of its delays and slews `extracted` where a plain corner's is "
+        "named `plain`, and judges it against the tighter bound of an extracted library.",
+        "",
     ]
     pictures = []
-    for corner in (c for c in corners if c in compared):
-        for group, group_tables in GROUPS.items():
+    for corner in compared:
+        kind, item = owner[corner].compared[corner]
+        for group in GROUPS:
             if (corner, group) not in figures:
                 continue
-            arcs = {arc: [e for e in entries if e.table in group_tables] for arc, entries in tables[corner].items()}
-            arcs = {arc: entries for arc, entries in arcs.items() if entries}
+            arcs = groups[(corner, group)]
             rows = []
             for arc, entries in arcs.items():
                 picture = out_dir / PICTURES / picture_name(corner, arc)
@@ -350,22 +454,41 @@ def kit_report(signoff_dir, out_dir, corners, run=None, command="oltherm report 
             rows.append(_arc_row([ALL_ARCS, "", ""], everything, "", named=True))
             header = ["cell", "arc", "timing type", "entries", "median error (%)", "median absolute error (%)",
                       "worst error (%)", "worst entry", "histogram"]
-            title = TITLE_ARCS if group == "plain" else TITLE_CONSTRAINTS
+            title = TITLE_ARCS if group == "delays" else TITLE_CONSTRAINTS
             lines += table(title.format(corner=corner), header, rows)
 
             key, figure, ours, low, high = figures[(corner, group)]
-            kind, item = compared[corner]
-            said = f"and its item {corner}/{kind} gave {item.get('status', 'no status')}. " if group == "plain" else (
+            said = f"and its item {corner}/{kind} gave {item.get('status', 'no status')}. " if group == "delays" else (
                 "which signoff records and does not judge. ")
             lines += [
-                f"Signoff gives {key} = {figure:.6f} %, {said}"
+                f"Signoff ({owner[corner].name}) gives {key} = {figure:.6f} %, {said}"
                 f"The CSV gives {ours:.6f} %, and {low:.6f} % to {high:.6f} % before its values were rounded.",
                 "",
             ]
 
-    skipped = [[corner, noted[corner]] for corner in corners if corner in noted]
+    # each plain corner beside its extracted twin, whichever of the two was compared
+    twins = []
+    for corner in compared:
+        base = corner[:-len(TWIN)] if owner[corner].compared[corner][0] == EXTRACTED else corner
+        if base not in twins:
+            twins.append(base)
+    for base in twins:
+        plain, extracted = (groups.get((name, "delays")) for name in (base, base + TWIN))
+        header = ["cell", "arc", "timing type", "plain median error (%)", "plain worst error (%)",
+                  "extracted median error (%)", "extracted worst error (%)"]
+        lines += table(TITLE_NETLISTS.format(corner=base), header, twin_rows(plain, extracted))
+    if twins:
+        lines += [
+            "These tables set the delays and slews of each plain corner beside those of its extracted twin. The "
+            "medians are signed, so that they show which way the extracted netlist moves each arc, and the medians "
+            "of the absolute error that signoff judges stand in the sections above. The last row of each table takes "
+            f'every arc of its side together. An arc or corner that one side lacks reads "{NOT_COMPARED}" on that side.',
+            "",
+        ]
+
+    skipped = [[corner, owner[corner].name, owner[corner].noted[corner]] for corner in corners if corner in owner[corner].noted]
     if skipped:
-        lines += table(TITLE_NOT_COMPARED, ["corner", "signoff's note"], skipped)
+        lines += table(TITLE_NOT_COMPARED, ["corner", "configuration", "signoff's note"], skipped)
         lines += [
             "Signoff writes no reference CSV for these corners, because the kit ships no library at their process, "
             "voltage and temperature, so they have no histogram.",

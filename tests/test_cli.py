@@ -4,6 +4,7 @@ import re
 import pytest
 
 from oltherm import cli
+from oltherm.corners import CornerError, all_corners, sample_corners
 from oltherm.kit import extrapolated
 from oltherm.measure import Point
 from oltherm.runs import measure_points
@@ -105,3 +106,13 @@ def test_report_with_an_extra_temperature_on_an_empty_build_fails_in_one_line(ca
     assert cli.main(["report", "--temp", "150", "--build", str(tmp_path)]) == 1
     err = capsys.readouterr().err
     assert err.count("\n") == 1 and "no sweep table" in err
+
+
+def test_a_sample_takes_every_plain_corner_and_its_own_extracted_ones():
+    corners = all_corners()
+    names = [c.name for c in sample_corners("ci", corners)]
+    assert "tt_1p20V_25C_pex" in names and "tt_1p50V_25C_pex" not in names
+    assert [c.name for c in corners if not c.extracted] == [n for n in names if not n.endswith("_pex")]
+    assert sample_corners(None, corners) == corners
+    with pytest.raises(CornerError, match="unknown sample 'foo'"):
+        sample_corners("foo", corners)

@@ -34,6 +34,9 @@ ERRORS = {
     },
 }
 MEDIANS = {"tt_1p20V_25C": 2.0, "tt_1p50V_25C": 3.0}
+# the extracted CI corner: signed medians -3 (flip-flop), +1 (clock gate) and -2 (all), absolute median 3
+EXTRACTED = {"tt_1p20V_25C_pex": {FLIP_FLOP: [-3.0, -5.0, -1.0], GATE: [-2.0, 4.0]}}
+RUN_CORNERS = CORNERS + ["tt_1p20V_25C_pex"]
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -58,14 +61,15 @@ def _signoff(folder, errors=ERRORS, medians=MEDIANS, noted=None):
     models.mkdir(parents=True)
     for corner, arcs in errors.items():
         _write_csv(models / f"reference.{corner}.csv", arcs)
+    kinds = {c: "extracted" if c.endswith("_pex") else "plain" for c in errors}
     report = {
         "version": "1.6c",
-        "name": "oltherm_test",
-        "figures": {f"kit_median_error_{c}_plain_pct": medians[c] for c in errors},
+        "name": folder.name,
+        "figures": {f"kit_median_error_{c}_{kinds[c]}_pct": medians[c] for c in errors},
         "checks": {
             "reference": {
                 "status": "pass",
-                "items": [{"name": f"{c}/plain", "status": "pass"} for c in errors],
+                "items": [{"name": f"{c}/{kinds[c]}", "status": "pass"} for c in errors],
                 "notes": [_note(c) for c in noted] + ["the kit's tables are interpolated at our index points"],
             }
         },
@@ -74,15 +78,21 @@ def _signoff(folder, errors=ERRORS, medians=MEDIANS, noted=None):
     return folder
 
 
-def _report(folder, out, corners=CORNERS):
-    path, *pictures = kit.kit_report(folder, out, corners, run=RUN)
+def _report(folders, out, corners=CORNERS):
+    path, *pictures = kit.kit_report(folders, out, corners, run=RUN)
     return path.read_text(), pictures
+
+
+def _both(tmp_path, median=3.0):
+    """The plain folder and the extracted CI corner's, which notes nothing, as signoff writes it."""
+    extracted = _signoff(tmp_path / "oltherm_pex", EXTRACTED, {"tt_1p20V_25C_pex": median}, noted=[])
+    return [_signoff(tmp_path / "oltherm"), extracted]
 
 
 # the clean case
 
 def test_two_compared_corners_give_their_medians_worst_errors_and_histograms(tmp_path):
-    text, pictures = _report(_signoff(tmp_path / "signoff"), tmp_path / "reports")
+    text, pictures = _report([_signoff(tmp_path / "signoff")], tmp_path / "reports")
     tables = read_tables(text)
 
     header, rows = tables["Arcs at tt_1p20V_25C"]
@@ -112,7 +122,7 @@ def test_two_compared_corners_give_their_medians_worst_errors_and_histograms(tmp
 
 
 def test_the_six_corners_without_a_kit_library_are_listed(tmp_path):
-    text, _ = _report(_signoff(tmp_path / "signoff"), tmp_path / "reports")
+    text, _ = _report([_signoff(tmp_path / "signoff")], tmp_path / "reports")
     header, rows = read_tables(text)["Corners not compared"]
     assert [r[0] for r in rows] == [c for c in CORNERS if c not in ERRORS]
     assert "Arcs at tt_1p20V_m40C" not in read_tables(text)
@@ -121,9 +131,9 @@ def test_the_six_corners_without_a_kit_library_are_listed(tmp_path):
 def test_a_corner_without_a_kit_library_is_listed_as_not_compared(tmp_path):
     errors = {"tt_1p20V_25C": ERRORS["tt_1p20V_25C"]}
     folder = _signoff(tmp_path / "signoff", errors=errors, noted=["tt_ztc_25C"])
-    text, _ = _report(folder, tmp_path / "reports", corners=["tt_1p20V_25C", "tt_ztc_25C"])
+    text, _ = _report([folder], tmp_path / "reports", corners=["tt_1p20V_25C", "tt_ztc_25C"])
     _, rows = read_tables(text)["Corners not compared"]
-    assert rows == [["tt_ztc_25C", "the kit ships none of its cells at tt_ztc_25C"]]
+    assert rows == [["tt_ztc_25C", "signoff", "the kit ships none of its cells at tt_ztc_25C"]]
 
 
 def test_worst_error_takes_the_first_of_equal_magnitudes():
@@ -134,8 +144,8 @@ def test_worst_error_takes_the_first_of_equal_magnitudes():
 
 def test_histograms_are_the_same_bytes_on_a_second_run(tmp_path):
     folder = _signoff(tmp_path / "signoff")
-    _, first = _report(folder, tmp_path / "first")
-    _, second = _report(folder, tmp_path / "second")
+    _, first = _report([folder], tmp_path / "first")
+    _, second = _report([folder], tmp_path / "second")
     assert [p.read_bytes() for p in first] == [p.read_bytes() for p in second]
 
 
@@ -145,14 +155,14 @@ def test_a_compared_corner_without_its_csv_fails(tmp_path):
     folder = _signoff(tmp_path / "signoff")
     (folder / "models" / "reference.tt_1p50V_25C.csv").unlink()
     with pytest.raises(kit.KitReportError, match="reference.tt_1p50V_25C.csv is missing"):
-        _report(folder, tmp_path / "reports")
+        _report([folder], tmp_path / "reports")
 
 
 def test_a_csv_of_a_corner_that_was_not_compared_fails(tmp_path):
     folder = _signoff(tmp_path / "signoff")
     _write_csv(folder / "models" / "reference.tt_ztc_25C.csv", ERRORS["tt_1p20V_25C"])
     with pytest.raises(kit.KitReportError, match="tt_ztc_25C, which signoff did not compare"):
-        _report(folder, tmp_path / "reports")
+        _report([folder], tmp_path / "reports")
 
 
 @pytest.mark.parametrize(
@@ -172,7 +182,7 @@ def test_a_garbled_csv_fails(tmp_path, text, message):
     folder = _signoff(tmp_path / "signoff")
     (folder / "models" / "reference.tt_1p20V_25C.csv").write_text(text)
     with pytest.raises(kit.KitReportError, match=message):
-        _report(folder, tmp_path / "reports")
+        _report([folder], tmp_path / "reports")
 
 
 def test_an_entry_given_twice_fails(tmp_path):
@@ -181,21 +191,21 @@ def test_an_entry_given_twice_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines + [lines[1]]) + "\n")
     with pytest.raises(kit.KitReportError, match="given twice"):
-        _report(folder, tmp_path / "reports")
+        _report([folder], tmp_path / "reports")
 
 
-# report.json against the configuration
+# report.json against the run
 
 def test_a_corner_neither_compared_nor_noted_fails(tmp_path):
     folder = _signoff(tmp_path / "signoff", noted=[c for c in CORNERS if c not in ERRORS and c != "tt_ztc_125C"])
-    with pytest.raises(kit.KitReportError, match="neither compares nor notes the corner tt_ztc_125C"):
-        _report(folder, tmp_path / "reports")
+    with pytest.raises(kit.KitReportError, match="tt_ztc_125C of this run is neither compared nor noted"):
+        _report([folder], tmp_path / "reports")
 
 
-def test_a_corner_that_the_configuration_does_not_have_fails(tmp_path):
+def test_a_corner_that_the_run_does_not_have_fails(tmp_path):
     folder = _signoff(tmp_path / "signoff")
-    with pytest.raises(kit.KitReportError, match="which the configuration does not have"):
-        _report(folder, tmp_path / "reports", corners=[c for c in CORNERS if c != "tt_1p50V_25C"])
+    with pytest.raises(kit.KitReportError, match="tt_1p50V_25C, which is not a corner of this run"):
+        _report([folder], tmp_path / "reports", corners=[c for c in CORNERS if c != "tt_1p50V_25C"])
 
 
 def test_a_missing_report_or_reference_check_fails(tmp_path):
@@ -205,16 +215,16 @@ def test_a_missing_report_or_reference_check_fails(tmp_path):
     report["checks"]["reference"]["items"] = []
     (folder / "report.json").write_text(json.dumps(report))
     with pytest.raises(kit.KitReportError, match="has no items"):
-        _report(folder, tmp_path / "reports")
+        _report([folder], tmp_path / "reports")
 
     del report["checks"]["reference"]
     (folder / "report.json").write_text(json.dumps(report))
     with pytest.raises(kit.KitReportError, match="has no reference check"):
-        _report(folder, tmp_path / "reports")
+        _report([folder], tmp_path / "reports")
 
     (folder / "report.json").unlink()
     with pytest.raises(kit.KitReportError, match="report.json is missing"):
-        _report(folder, tmp_path / "reports")
+        _report([folder], tmp_path / "reports")
 
 
 # our median against signoff's figure
@@ -222,13 +232,13 @@ def test_a_missing_report_or_reference_check_fails(tmp_path):
 def test_a_median_that_disagrees_with_the_figure_fails(tmp_path):
     folder = _signoff(tmp_path / "signoff", medians={"tt_1p20V_25C": 2.0, "tt_1p50V_25C": 3.01})
     with pytest.raises(kit.KitReportError, match="kit_median_error_tt_1p50V_25C_plain_pct = 3.010000"):
-        _report(folder, tmp_path / "reports")
+        _report([folder], tmp_path / "reports")
 
 
 def test_the_signed_median_is_not_taken_for_the_figure(tmp_path):
     folder = _signoff(tmp_path / "signoff", medians={"tt_1p20V_25C": 1.0, "tt_1p50V_25C": 3.0})
     with pytest.raises(kit.KitReportError, match="tt_1p20V_25C"):
-        _report(folder, tmp_path / "reports")
+        _report([folder], tmp_path / "reports")
 
 
 def test_a_missing_figure_fails(tmp_path):
@@ -237,13 +247,13 @@ def test_a_missing_figure_fails(tmp_path):
     del report["figures"]["kit_median_error_tt_1p20V_25C_plain_pct"]
     (folder / "report.json").write_text(json.dumps(report))
     with pytest.raises(kit.KitReportError, match="no figure kit_median_error_tt_1p20V_25C_plain_pct"):
-        _report(folder, tmp_path / "reports")
+        _report([folder], tmp_path / "reports")
 
 
 def test_a_figure_within_the_rounding_of_the_csv_passes(tmp_path):
     # four decimals on 100 ps leave about 1e-4 % open around each error
     folder = _signoff(tmp_path / "signoff", medians={"tt_1p20V_25C": 2.00005, "tt_1p50V_25C": 3.0})
-    text, _ = _report(folder, tmp_path / "reports")
+    text, _ = _report([folder], tmp_path / "reports")
     assert "gives kit_median_error_tt_1p20V_25C_plain_pct = 2.000050 %" in text
 
 
@@ -266,7 +276,7 @@ def test_constraint_rows_take_their_own_median_against_signoffs_constraint_figur
         "figures": {"kit_median_error_tt_1p20V_25C_plain_pct": 10.0, "kit_median_error_tt_1p20V_25C_constraints_pct": 5.0},
     }
     (signoff / "report.json").write_text(json.dumps(report))
-    paths = kit_report(signoff, tmp_path / "out", ["tt_1p20V_25C"], run=("abc1234", "2026-12-20"))
+    paths = kit_report([signoff], tmp_path / "out", ["tt_1p20V_25C"], run=("abc1234", "2026-12-20"))
     text = paths[0].read_text()
     assert "### Constraints at tt_1p20V_25C" in text
     assert "| CLK-D | hold_rising | 2 | -2.500 | 7.500 | -10.000 |" in text
@@ -274,4 +284,43 @@ def test_constraint_rows_take_their_own_median_against_signoffs_constraint_figur
     report["figures"]["kit_median_error_tt_1p20V_25C_constraints_pct"] = 10.0
     (signoff / "report.json").write_text(json.dumps(report))
     with pytest.raises(KitReportError, match="constraints"):
-        kit_report(signoff, tmp_path / "out", ["tt_1p20V_25C"], run=("abc1234", "2026-12-20"))
+        kit_report([signoff], tmp_path / "out", ["tt_1p20V_25C"], run=("abc1234", "2026-12-20"))
+
+
+# plain and extracted netlists
+
+def test_plain_and_extracted_medians_stand_side_by_side(tmp_path):
+    text, _ = _report(_both(tmp_path), tmp_path / "reports", corners=RUN_CORNERS)
+    tables = read_tables(text)
+
+    header, rows = tables["Plain and extracted netlists at tt_1p20V_25C"]
+    row = {r[0]: r[3:] for r in rows}
+    assert header[3:] == ["plain median error (%)", "plain worst error (%)",
+                          "extracted median error (%)", "extracted worst error (%)"]
+    assert row[FLIP_FLOP[0]] == ["+1.000", "+5.000", "-3.000", "-5.000"]
+    assert row[LATCH[0]] == ["+1.000", "-6.000", "not compared in this run", "not compared in this run"]
+    assert row[GATE[0]] == ["not compared in this run", "not compared in this run", "+1.000", "+4.000"]
+    assert row["all arcs"] == ["+1.000", "-6.000", "-2.000", "-5.000"]
+
+    _, rows = tables["Plain and extracted netlists at tt_1p50V_25C"]
+    assert rows[-1][5:] == ["not compared in this run", "not compared in this run"]
+    assert "Arcs at tt_1p20V_25C_pex" in tables
+    assert [r[0] for r in tables["Configurations read"][1]] == ["oltherm", "oltherm_pex"]
+
+
+def test_an_extracted_corner_without_its_csv_fails(tmp_path):
+    folders = _both(tmp_path)
+    (folders[1] / "models" / "reference.tt_1p20V_25C_pex.csv").unlink()
+    with pytest.raises(kit.KitReportError, match="reference.tt_1p20V_25C_pex.csv is missing"):
+        _report(folders, tmp_path / "reports", corners=RUN_CORNERS)
+
+
+def test_an_extracted_median_that_disagrees_with_the_extracted_figure_fails(tmp_path):
+    with pytest.raises(kit.KitReportError, match="kit_median_error_tt_1p20V_25C_pex_extracted_pct = 2.000000"):
+        _report(_both(tmp_path, median=2.0), tmp_path / "reports", corners=RUN_CORNERS)
+
+
+def test_a_corner_claimed_by_two_configurations_fails(tmp_path):
+    folders = [_signoff(tmp_path / "oltherm"), _signoff(tmp_path / "oltherm_full", noted=[])]
+    with pytest.raises(kit.KitReportError, match="corner tt_1p20V_25C is in the reference checks of both"):
+        _report(folders, tmp_path / "reports")
