@@ -6,8 +6,8 @@ the plan was drafted, and the last one after the review), and the plan was fixed
 This table follows each fix into the repository. It names the test or run that covers a finding
 whose part is built, and the row of ``signoff/pending`` for a part that is not built yet. Later
 tables hold the findings made while the cells, the devices, the cell supply, the report, the
-four further cells, the cache's entry check, the paths and formats and the constraints were built,
-and the cases of the second review (issue 5).
+four further cells, the cache's entry check, the paths and formats, the constraints and the
+extracted netlists were built, and the cases of the second review (issue 5).
 
 First review
 ------------
@@ -846,3 +846,89 @@ settle check on its first run. The table gives the change of the delay in percen
 A first version with a short gap of 0.3 ns at 1.2 V moved the flip-flop's delays by up to 0.14 %,
 because D changed too close to the clock edge at 0.80 V. The short gap is now 0.6 ns at 1.2 V, which
 is 1.35 ns at 0.80 V. The latch's D to Q change is row 16.
+
+Extracted netlists
+------------------
+
+Issue 20 added ``oltherm extract``, the extracted corners tt_1p20V_25C_pex and tt_1p50V_25C_pex,
+the cell supply on the extracted netlists and the sign-off configurations of both corners. The
+review of that plan also read the thick-oxide devices and the other three cells' constraints, which
+are not built yet, so their rows name their line of ``signoff/pending``. Rows 32 to 37 are the
+plan's, rows X1 on were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 32
+     - The non-sequential setup of sg13g2_sdfbbp_1 under the push-out rule alone comes out near
+       82 ps, where Q falls on time and returns high once RESET_B rises.
+     - high
+     - The switch rule also requires the output to stay within 10 % of the new rail until the
+       cycle ends.
+     - Not built: ``oltherm_plan:unbuilt:constraint-arcs``.
+   * - 33
+     - The thick-oxide thresholds bend 7.6 mV (nMOS) and 9.7 mV (pMOS) from the chord, so their
+       residuals of 3.3 and 4.2 mV fail a 3 mV gate.
+     - high
+     - The specification holds the thick-oxide residual to a class bound of 6 mV with the bend as
+       its reason.
+     - Not built: ``oltherm_plan:unbuilt:thick-oxide-devices``.
+   * - 34
+     - Counting transistors refuses sg13g2_dfrbpq_2, whose two-finger output devices become two
+       devices each in the extracted netlist (34 device lines against 32).
+     - medium
+     - The extraction check compares the total gate width for each device model and gate net
+       within 1 %.
+     - ``tests/test_extract.py`` accepts a two-finger device split in two and refuses a missing
+       device. ``oltherm extract`` passes all six cells in ``make full``.
+   * - 35
+     - The latch recovery of sg13g2_dllrq_1 has no clock-to-Q delay to push out.
+     - medium
+     - The latch recovery is timed from RESET_B to Q under the switch rule.
+     - Not built: ``oltherm_plan:unbuilt:constraint-arcs``.
+   * - 36
+     - The plan said nine halvings serve every bracket, but the thick-oxide bracket of 2.8 V needs
+       eleven.
+     - low
+     - The count follows the bracket, as the code always did.
+     - ``tests/test_bisect.py`` counts eleven halvings for 0.5 V to 3.3 V.
+   * - 37
+     - ``make`` then ``make check`` on a clean clone ended in SIGNOFF FAIL. The sample run wrote
+       the constraint groups that ``make`` had left for tt_ztc_125C into its library, and it
+       replaced the six-cell library of ``make``.
+     - high
+     - The Liberty stage writes constraint groups only for the corners that the run names, and each
+       of their files must be there. ``make check`` builds into ``build/ci``.
+     - ``tests/test_liberty.py`` leaves another corner's constraint file out of the library, and
+       ``make`` then ``make check`` in one clone (closing note of issue 20).
+   * - X1
+     - The gate width as W times fingers times multiplier refuses every multi-finger device: the
+       kit's ``w`` is the width of all fingers together (its model gives each finger w/ng), so the
+       plain ``w=1.48u ng=2`` output device of sg13g2_dfrbpq_2 would count 2.96 um against the
+       extraction's two devices of 0.74 um.
+     - medium
+     - The total gate width is ``w`` times ``m``.
+     - ``tests/test_extract.py`` holds the kit's convention and the split device.
+   * - X2
+     - The kit's netlist names a node ``Db`` where the extraction writes ``db``.
+     - low
+     - Nets are compared without regard to case, as SPICE reads them.
+     - ``tests/cases/extract/split.spice`` names a gate net in the other case.
+   * - X3
+     - On the extracted netlists of sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 a reset with CLK high is
+       1.2 % to 8.6 % slower when D is low than when it stays high, where the plain netlists differ
+       by at most 0.3 %. ``signoff run signoff/oltherm_pex.toml`` found the RESET_B to Q_N rise
+       between grid points 8.2 % slower (723.7 ps against 664.5 ps at 1.885 ns and 17.7 fF), in the
+       state CLK=1, D=0 that our benches never ran.
+     - high
+     - The clear and preset benches with the clock (or the latch) closed take D to the other level
+       after the closing edge. A probe over 36 points of three corners found this state the
+       slower one on both netlists, within -0.10 % on the plain ones.
+     - ``tests/test_extracted.py`` holds the state's 5 % margin at signoff's point, and
+       ``tests/test_benches.py`` the side pins of each pair.

@@ -237,8 +237,12 @@ The clock is a side state of every clear and preset arc of a flip-flop, so each 
 CLK resting low and one with CLK resting high, and the slower is written. With CLK low the master
 latch is open, and D is held at the level that fights the asynchronous pin (high for a reset, low
 for a set). At 1.2 V, 25 C, 0.1 ns and 10 fF the reset of sg13g2_dfrbp_1 took 299.3 ps (Q) and
-275.7 ps (Q_N) with CLK low, and 288.6 ps and 265.1 ps with CLK high. For sg13g2_dllrq_1 the side
-state is GATE_N, with the latch open (D high) or closed. Liberty has no timing type for a clear
+275.7 ps (Q_N) with CLK low, and 288.6 ps and 265.1 ps with CLK high. With CLK high the master is
+closed, and D moves to the other level after the clock edge (low for a reset, high for a set). On
+the plain netlists that moves the delay by -0.10 % to +0.29 %, but on the extracted netlists of
+sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 the reset is 1.2 % to 8.6 % slower with D low (design review
+row X3). For sg13g2_dllrq_1 the side state is GATE_N, with the latch open (D high) or closed and
+D then low. Liberty has no timing type for a clear
 that is released while the latch is open, so the rising arc of sg13g2_dllrq_1 is written as a
 ``preset``, as the kit's own library writes it.
 
@@ -506,8 +510,11 @@ cell still compares rather than rewrites.
 its own found supply and at the shared supply. A change above 1 % at the own supply fails the check
 unless the cell stands in ``signoff/pending`` under ``oltherm_plan:found-supply:CELL`` with its
 figure. A cell above 1 % at the shared supply keeps its tables in the library, because they are
-right, and must stand there under ``oltherm_plan:found-supply-shared:CELL`` with its figure. A row
-of a cell that is within 1 % fails the check until it is removed.
+right, and must stand there under ``oltherm_plan:found-supply-shared:CELL`` with its figure. Where
+the run also bisected the extracted netlists, the check reruns each cell at its own supply on its
+extracted netlist, and a cell above 1 % there stands under
+``oltherm_plan:found-supply-extracted:CELL``. A row of a cell that is within 1 % fails the check
+until it is removed.
 
 The full run at commit 6be9dfc on 2026-12-20 (``make full`` on 8 cores, whose ``oltherm report`` is
 published in ``reports/cells.md``) gave these figures.

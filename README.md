@@ -16,7 +16,7 @@ make check
 | `make` | creates `.venv` with `python3 -m venv`, installs the package with its test extras (`pip install -e '.[test]'`), then runs the main job `oltherm all`: the device stages, the extracted netlists, the cell supply of every built cell on both netlists (which rewrites the generated `signoff/found_supply.toml` and `reports/found_supply.json`), and every built cell at every fixed, found-supply and extracted corner, written to `build/lib/oltherm_CORNER.lib` |
 | `make check` | the test command: `pytest -q`, then into `build/ci`, so that it neither reads nor replaces what `make` built: `oltherm all --sample ci --constraint-corner tt_ztc_25C` (at the committed found supply), `oltherm check unseen device-supply found-supply mapping paths constraints`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm.toml`, `signoff run signoff/oltherm_pex.toml`, `oltherm report --kit`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
 | `make full` | the full library: `oltherm all --constraint-corner all` over every cell, the same own checks, report and direction check, then `signoff run signoff/oltherm_full.toml`, `signoff run signoff/oltherm_pex_full.toml`, `oltherm report --kit --signoff oltherm_full --signoff oltherm_pex_full` and the pending guard. The full run's Liberty stays under `build/lib/`, the CI sample's under `build/ci/lib/`, and `lib/` holds the CI sample's |
-| `make release` | refuses while `signoff/pending` holds a row (`oltherm pending --release`), then runs `make full` with `signoff run --release` |
+| `make release` | refuses while `signoff/pending` holds a row (`oltherm pending --release`), then runs `make check` and `make full` with `signoff run --release`, so that all four configurations are signed off for the release |
 
 The package needs Python 3.11 or newer. Give another interpreter with `make PYTHON=...`. pip keeps its cache in `build/pip-cache` rather than under HOME.
 
@@ -69,7 +69,7 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | reports | `oltherm report` | `reports/devices.md`, `reports/cells.md` and their PNG plots; `--publish` copies the Markdown to the committed `reports/` | yes |
 | kit histograms | `oltherm report --kit` | `reports/kit.md` and `reports/kit/*.png`, from `signoff/NAME/` | yes |
 
-`oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, extract, ztc --cells, cells, constraints, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, the Liberty stage also `--constraint-corner` (the corners whose constraint tables it writes; no other constraint file is read), and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm ztc` takes `--devices`, `--cells` or both.
+`oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, extract, ztc --cells, cells, constraints, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, the Liberty stage also `--constraint-corner` (the corners whose constraint tables it writes; no other constraint file is read), and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm ztc` takes `--devices`, `--cells` or both, and `--netlists plain` or `--netlists both` (the cells on their extracted netlists as well; the default in a run over every built cell).
 
 The found supply is shared by the whole library. A run of `oltherm ztc --cells` (or `oltherm all`) with no `--sample` or `--cell` bisects every built cell, takes the midpoint of the lowest and highest own supply, rounded to 10 mV, and rewrites `signoff/found_supply.toml` (the corners tt_ztc_25C and tt_ztc_125C, which `signoff/oltherm.toml` includes) and `reports/found_supply.json` (each cell's own supply). Commit both after such a run. A sample run characterises its cells at the committed supply and fails when a cell's own supply lies more than 2 mV from the committed one.
 
