@@ -389,7 +389,7 @@ def parser():
                    help="bisect the cells on the plain netlists, or on the extracted ones as well "
                         "(default: both in a run over every built cell, else plain)")
     p = common("check", cmd_check, "own checks against fresh ngspice -b runs (default: all)")
-    p.add_argument("names", nargs="*", help="unseen, device-supply, found-supply, mapping, paths, direction (after oltherm report)")
+    p.add_argument("names", nargs="*", help="unseen, device-supply, found-supply, mapping, paths, constraints, direction (after oltherm report)")
     p = common("report", cmd_report, "devices.md, cells.md and their plots under build/reports")
     p.add_argument("--temp", type=temperature, action="append", help="C, sweep every swept cell at this temperature too; repeat for more")
     p.add_argument("--publish", action="store_true", help="copy the Markdown reports to reports/, where they are committed")
@@ -398,7 +398,7 @@ def parser():
     p.add_argument("--signoff", action="append",
                    help="signoff configuration whose build/signoff/NAME to read; repeat for more (default: oltherm)")
     p.add_argument("--quiet", action="store_true", help="no progress bar")
-    stage("cells", cmd_cells, "measure the cell tables at the fixed and found-supply corners")
+    stage("cells", cmd_cells, "measure the cell tables at the fixed, found-supply and extracted corners")
     p = cell_choice(common("constraints", cmd_constraints, "measure the constraint and pulse-width tables"))
     p.add_argument("--constraint-corner", action="append", help="a corner by name, or all (default: the found-supply pair)")
     p = stage("liberty", cmd_liberty, "write one Liberty file a corner")
