@@ -711,3 +711,112 @@ worst error in ``build/reports/kit.md``. The other corners are listed there as n
 corner's median of the absolute error must equal signoff's figure within the rounding of the CSV's
 printed digits, so that our figure and signoff's cannot drift apart. Constraint rows form a group of
 their own, whose median is held to signoff's constraint figure in the same way.
+
+The extracted corners come from their own configurations (``oltherm_pex`` and
+``oltherm_pex_full``), so ``oltherm report --kit`` reads several signoff folders at once. Each corner
+of the run must be compared or noted by exactly one of them. Beside the sections of each corner,
+``kit.md`` sets each plain corner next to its extracted twin, with each arc's signed median and
+worst error on both netlists.
+
+Extracted netlists
+------------------
+
+The kit ships each cell's layout, and ``signoff extract`` turns it into a flat netlist with the
+capacitance of every wire. It extracts the layout with Magic (``extract no resistance``,
+``ext2spice cthresh 0``), compares the result with the kit's netlist in netgen, and writes
+``build/extracted/CELL.spice`` in the schematic's port order and with its net names. The wires come
+out as capacitors to the supplies and between nets, and no resistor is written, so the extracted
+netlist has the same nodes as the plain one.
+
+``oltherm extract`` runs it for the cells of the run and checks each file against the kit's plain
+netlist before any bench includes it. The subcircuit must have the cell's name and the kit's port
+order, and the total gate width of each device model on each gate net must agree within 1 %. The
+kit's ``w`` is the width of all fingers together (its model gives each of ``ng`` fingers
+``w/ng``), so the total is ``w`` times ``m``. The extraction writes each finger as a device of its
+own: the plain output stage of sg13g2_dfrbpq_2 is ``w=1.48u ng=2``, and the extracted one two
+devices of 0.74 um, which is why devices are not counted (34 device lines against 32). Net names
+are compared without regard to case, since the kit writes ``Db`` where the extraction writes
+``db``.
+
+A corner carries its netlist. At tt_1p20V_25C_pex and tt_1p50V_25C_pex a bench includes the cell's
+extracted file by its absolute path in place of ``sg13g2_stdcell.spice``, and the cache key follows
+the file through the bench's include closure. The extracted devices set ``pre_layout=0``. With the
+kit's default of 1, which the plain netlist takes, the model adds an estimate of the overlap and
+fringe capacitance that an extraction is meant to bring instead. So the two netlists differ both by
+the wires and by that estimate, and a cell can come out faster or slower on its layout.
+
+The full run at commit ff9817f (``make full`` on 6 cores) gave these differences of the extracted
+tables from the plain ones, over every entry of the six cells' tables at 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - quantity, 1.2 V
+     - median (%)
+     - 10th to 90th percentile (%)
+     - largest moves
+   * - delay
+     - +1.1
+     - -3.8 to +5.6
+     - sg13g2_dlhq_1 GATE to Q fall +10.2 (median), up to +16.1; sg13g2_dfrbp_1 CLK to Q rise -4.6,
+       down to -11.4; sg13g2_lgcp_1 CLK to GCLK -6.4 and -5.4
+   * - transition
+     - +0.5
+     - 0.0 to +4.5
+     - at the smallest loads only, where the wire capacitance is a large part of the load
+   * - pin capacitance (19 input pins, rising edge)
+     - -1.8
+     - -15.3 to +49.4 (all pins)
+     - RESET_B of both reset flip-flops +48 % and +49 % (3.93 fF to 5.84 fF and 5.88 fF), SET_B of
+       sg13g2_sdfbbp_1 +39 %, CLK of sg13g2_lgcp_1 -15 %
+
+At 1.5 V the delay's median is +0.8 % and the pin capacitance's -3.0 %, with the same cells at the
+ends. The flip-flops' clock-to-Q rise gets faster on the layout and the latch's gate-to-Q slower,
+so no single factor would turn a plain table into an extracted one.
+
+Each cell's own supply is also bisected on its extracted netlist in a run over every built cell
+(``oltherm ztc --cells``), and ``oltherm check found-supply`` reruns it at 25 C and 125 C in fresh
+``ngspice -b`` decks on the same file. The shared supply and the found-supply corners stay on the
+plain netlists. The full run at ff9817f gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - own supply (V)
+     - dfrbp_1
+     - dfrbpq_2
+     - sdfbbp_1
+     - dlhq_1
+     - dllrq_1
+     - lgcp_1
+   * - plain netlist
+     - 1.1869
+     - 1.1773
+     - 1.1363
+     - 1.1445
+     - 1.1582
+     - 1.1910
+   * - extracted netlist
+     - 1.1896
+     - 1.1855
+     - 1.1445
+     - 1.1350
+     - 1.1691
+     - 1.2293
+   * - shift (mV)
+     - +2.7
+     - +8.2
+     - +8.2
+     - -9.5
+     - +10.9
+     - +38.3
+
+The layout moves five cells' supplies by about 10 mV at most, and the clock gate's by 38 mV, so on
+its layout the clock gate sits further from the shared 1.16 V than any cell does on its plain
+netlist. ``reports/cells.md`` gives the change from 25 C to 125 C at each supply by direct runs.
+
+The kit's typical tables lie nearer to the plain netlists' than a pure layout effect would suggest,
+because the kit's delays at 25 C come out within a few percent of both. ``signoff run`` compares both
+extracted corners with the kit's typical tables under the 10 % bound (``reports/kit.md``).
