@@ -932,3 +932,12 @@ plan's, rows X1 on were found while building.
        slower one on both netlists, within -0.10 % on the plain ones.
      - ``tests/test_extracted.py`` holds the state's 5 % margin at signoff's point, and
        ``tests/test_benches.py`` the side pins of each pair.
+   * - X4
+     - A path deck at tt_1p20V_25C_pex that still included the plain netlist (the first build, before
+       the path check took each corner's netlist) gave a worst path end of -7.23 % against the
+       extracted library, inside the 10 % bound, so the path check's own figure would not catch it.
+     - medium
+     - The path deck includes the extracted file of each mapped cell at an extracted corner. With it
+       the worst path end there is +1.24 % (``reports/paths.md``, ``make full`` at ff9817f).
+     - ``tests/test_paths.py`` renders the deck at an extracted corner and requires each extracted
+       file and no plain netlist, and fails a missing extracted file.

@@ -809,14 +809,20 @@ plain netlists. The full run at ff9817f gave:
      - +2.7
      - +8.2
      - +8.2
-     - -9.5
+     - -9.6
      - +10.9
      - +38.3
 
 The layout moves five cells' supplies by about 10 mV at most, and the clock gate's by 38 mV, so on
 its layout the clock gate sits further from the shared 1.16 V than any cell does on its plain
-netlist. ``reports/cells.md`` gives the change from 25 C to 125 C at each supply by direct runs.
+netlist. ``reports/cells.md`` gives both supplies with the bisection's change at each. The direct
+runs of ``oltherm check found-supply`` on the extracted netlists gave changes of -0.03 % to -0.08 %
+there.
 
-The kit's typical tables lie nearer to the plain netlists' than a pure layout effect would suggest,
-because the kit's delays at 25 C come out within a few percent of both. ``signoff run`` compares both
-extracted corners with the kit's typical tables under the 10 % bound (``reports/kit.md``).
+``signoff run`` compares both extracted corners with the kit's typical tables under the 10 % bound
+of the specification. In the same run the median of the absolute error over every delay and slew
+entry was 1.213 % at tt_1p20V_25C_pex and 1.240 % at tt_1p50V_25C_pex, against 1.784 % and 1.685 %
+on the plain netlists, so the kit's typical tables lie nearer to our extracted libraries than to our
+plain ones. The signed medians moved from -1.53 % and -1.35 % (plain) to -0.56 % and -0.64 %
+(extracted). ``reports/kit.md`` gives each arc's median and worst error on both netlists side by
+side.
