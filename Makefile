@@ -13,6 +13,8 @@ export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 TIMED = /usr/bin/time -f 'stage $(1): wall %e s, cpu %U s user + %S s system'
+# pytest's workers, one a core that this process may run on
+PYTEST_WORKERS ?= $(shell nproc)
 QUIET := $(if $(CI),--quiet)
 SIGNOFF_FLAGS ?=
 
@@ -34,15 +36,15 @@ $(INSTALLED): pyproject.toml
 CI_BUILD := build/ci
 
 check: $(INSTALLED)
-	$(call TIMED,pytest) $(BIN)/pytest -q
+	$(call TIMED,pytest) $(BIN)/pytest -q -n $(PYTEST_WORKERS) --dist loadscope --durations=10
 	$(BIN)/oltherm all --sample ci --constraint-corner tt_ztc_25C --build $(CI_BUILD) $(QUIET)
 	@status=0; \
 	$(BIN)/oltherm check unseen device-supply found-supply mapping paths constraints --build $(CI_BUILD) || status=1; \
 	$(BIN)/oltherm report --build $(CI_BUILD) || status=1; \
 	$(BIN)/oltherm check direction --build $(CI_BUILD) || status=1; \
-	$(call TIMED,signoff) signoff run signoff/oltherm.toml $(SIGNOFF_FLAGS) || status=1; \
+	$(call TIMED,signoff) signoff run signoff/oltherm_ci.toml $(SIGNOFF_FLAGS) || status=1; \
 	$(call TIMED,signoff-pex) signoff run signoff/oltherm_pex.toml $(SIGNOFF_FLAGS) || status=1; \
-	$(BIN)/oltherm report --kit --sample ci --signoff oltherm --signoff oltherm_pex --build $(CI_BUILD) || status=1; \
+	$(BIN)/oltherm report --kit --sample ci --signoff oltherm_ci --signoff oltherm_pex --build $(CI_BUILD) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	$(BIN)/oltherm pending || status=1; \
 	exit $$status

@@ -437,6 +437,18 @@ plus and minus 20 ps that doubles at most five times, and a search whose window 
 fail, or whose pass side lies towards the shorter constraint, stops with an error that names the
 window. The first entry of a table starts from a cold window around zero.
 
+Where the committed Liberty sample in ``lib/`` holds the entry, the search starts from that value
+instead. The sample must be the corner's library (``oltherm_CORNER``) at the corner's supply and
+temperature, and the table must lie on the run's index with a finite number in every entry, or the
+table starts as above and the stage names it on stderr. A stay value was written 1 ps past the pass
+end of a bracket no wider than 0.5 ps, so the start's bracket runs from that pass end back by 0.5 ps
+and holds the same fail and pass again, and the entry takes two transients. A switch start's bracket
+is 0.04 ps either side of the value, narrower than Brent's 0.1 ps, so its two ends settle the root.
+Either bracket widens as any other does, and where it still holds no fail below a pass, the entry is
+searched from the straight line or the cold window with the runs already made. A stale start
+therefore costs transients and never sets the value, which always comes from a bracket that holds a
+fail and a pass.
+
 A minimum pulse width is the shortest pulse after which the cell still captures D (CLK high and
 low), clears Q (RESET_B low), passes D (GATE high) or pulses GCLK (CLK high and low), by the switch
 rule. A pulse narrower than its own ramps never reaches the rail and counts as a fail, so no width

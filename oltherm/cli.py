@@ -239,7 +239,7 @@ def kit_stage(args, run):
     with timed("report --kit"):
         try:
             paths = kit_report(
-                [SIGNOFF_OUT / name for name in args.signoff or ["oltherm"]], args.build / "reports",
+                [SIGNOFF_OUT / name for name in args.signoff or ["oltherm_ci"]], args.build / "reports",
                 [c.name for c in sample_corners(args.sample, all_corners())], run=run,
                 command=shlex.join(["oltherm", *args.argv]),
             )
@@ -306,6 +306,9 @@ def cmd_sta(args):
 
 
 def cmd_all(args):
+    cells, corners = _cells(args), _corners(args)
+    print(f"oltherm all: {len(cells)} cells ({', '.join(cells)}) at {len(corners)} corners "
+          f"({', '.join(c.name for c in corners)})", file=sys.stderr, flush=True)
     cmd_devices(args)
     cmd_fits(args)
     device_supply(args)
@@ -396,7 +399,7 @@ def parser():
     p.add_argument("--kit", action="store_true", help="only kit.md and the kit histograms, from signoff's reference CSV files")
     p.add_argument("--sample", help="with --kit: the sample whose corners the configurations cover (ci)")
     p.add_argument("--signoff", action="append",
-                   help="signoff configuration whose build/signoff/NAME to read; repeat for more (default: oltherm)")
+                   help="signoff configuration whose build/signoff/NAME to read; repeat for more (default: oltherm_ci)")
     p.add_argument("--quiet", action="store_true", help="no progress bar")
     stage("cells", cmd_cells, "measure the cell tables at the fixed, found-supply and extracted corners")
     p = cell_choice(common("constraints", cmd_constraints, "measure the constraint and pulse-width tables"))

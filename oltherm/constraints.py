@@ -460,14 +460,15 @@ def condition_of(bench, vdd, temp, constrained, related):
     return Condition(vdd, temp, constrained, constrained if bench.pulse else related)
 
 
-def table_job(bench_name, vdd, temp, constrained_slews, related_slews, cache_dir):
-    """Job: every entry of one bench's table, each from a warm start off its solved neighbours.
+def table_job(bench_name, vdd, temp, constrained_slews, related_slews, cache_dir, starts=None):
+    """Job: every entry of one bench's table, each from its committed value or off its solved neighbours.
 
-    Returns the values in ns by [constrained][related] index, and each entry's transients.
+    starts holds the committed sample's value of each entry in ns by [constrained][related] index, None
+    where there is none. Returns the values in ns by the same index, and each entry's transients.
     """
     from oltherm.kit import liberty_header
     from oltherm.runs import worker_session
-    from oltherm.search import find_boundary, warm_guess
+    from oltherm.search import search_from, warm_guess
 
     if not Path(cache_dir).is_absolute():
         raise ValueError(f"cache folder {cache_dir} must be absolute: workers run in their own folders")
@@ -482,12 +483,15 @@ def table_job(bench_name, vdd, temp, constrained_slews, related_slews, cache_dir
             condition = condition_of(bench, vdd, temp, constrained, related)
             runner = Runner(session, bench, condition, header, cache_dir)
             reference = reference_delay(runner)
-            guess = warm_guess(solved, (i, j))
-            if guess is None:
-                guess, width = cold_window(bench, condition, header)
-            else:
-                width = WARM_WIDTH_NS
-            found = find_boundary(lambda x: runner.margin(x, reference), bench.rule, guess, width)
+
+            def fallback():
+                guess = warm_guess(solved, (i, j))
+                if guess is None:
+                    return cold_window(bench, condition, header)
+                return guess, WARM_WIDTH_NS
+
+            committed = None if starts is None else starts[i][j]
+            found = search_from(lambda x: runner.margin(x, reference), bench.rule, committed, fallback)
             values[i][j] = found.value
             solved[(i, j)] = found.value
             transients[i][j] = runner.runs

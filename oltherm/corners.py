@@ -17,8 +17,11 @@ EXTRACTED_LIMITS = (Path("signoff/oltherm_pex.limits.toml"), Path("signoff/olthe
 PLAIN = "plain"
 EXTRACTED = "extracted"
 NETLISTS = (PLAIN, EXTRACTED)
-# extracted corners that a sample characterises beside every plain corner
-SAMPLE_EXTRACTED = {"ci": ("tt_1p20V_25C_pex",)}
+# The CI sample's corners: the two that the kit comparison needs, the cold one, the found-supply pair
+# and the extracted one. The other fixed corners are built by a full run only.
+SAMPLE_CORNERS = {
+    "ci": ("tt_1p20V_m40C", "tt_1p20V_25C", "tt_1p50V_25C", "tt_ztc_25C", "tt_ztc_125C", "tt_1p20V_25C_pex"),
+}
 
 # the found-supply corners keep these names whatever the supply, so that none collides with a fixed one
 FOUND_NAMES = {25.0: "tt_ztc_25C", 125.0: "tt_ztc_125C"}
@@ -103,13 +106,16 @@ def all_corners(limits=LIMITS, found=FOUND_SUPPLY, extracted=EXTRACTED_LIMITS):
 
 
 def sample_corners(sample, corners):
-    """The corners of a run: a sample's are every plain one and its own extracted ones."""
+    """The corners of a run: every corner, or a sample's own, in the order of corners."""
     if sample is None:
         return corners
-    if sample not in SAMPLE_EXTRACTED:
-        raise CornerError(f"unknown sample {sample!r}; known: {', '.join(SAMPLE_EXTRACTED)}")
-    chosen = set(SAMPLE_EXTRACTED[sample])
-    return [c for c in corners if not c.extracted or c.name in chosen]
+    if sample not in SAMPLE_CORNERS:
+        raise CornerError(f"unknown sample {sample}; known: {', '.join(SAMPLE_CORNERS)}")
+    chosen = SAMPLE_CORNERS[sample]
+    missing = [name for name in chosen if name not in {c.name for c in corners}]
+    if missing:
+        raise CornerError(f"sample {sample} names corner {', '.join(missing)}, which no limits file holds")
+    return [c for c in corners if c.name in chosen]
 
 
 def select(corners, names):

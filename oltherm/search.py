@@ -27,6 +27,11 @@ STAY_GUARD = 1e-3
 
 WIDENINGS = 5
 
+# Half-width of the first bracket around a committed value where the output must switch, ns. Brent's
+# method stops once its bracket is narrower than SWITCH_TOLERANCE, so this bracket settles the root
+# with its two ends wherever it holds a sign change.
+COMMITTED_WIDTH = 0.04e-3
+
 
 class SearchError(ValueError):
     """The search found no boundary; window is the span of offsets it measured, in ns."""
@@ -132,7 +137,8 @@ class _Search:
                 continue
 
     def stay(self):
-        while self.high - self.low > STAY_RESOLUTION:
+        # a bracket of exactly the resolution, as a committed start gives, is not split for rounding's sake
+        while self.high - self.low > STAY_RESOLUTION * (1 + 1e-9):
             self.narrow((self.low + self.high) / 2)
 
         # The capture step moves with the time step by up to 0.7 ps, so the value is written 1 ps
@@ -217,3 +223,48 @@ def warm_guess(solved, at):
     # nearest single entry
     nearest = min(solved, key=lambda key: (abs(key[0] - at[0]) + abs(key[1] - at[1]), key))
     return solved[nearest]
+
+
+def committed_window(rule, value):
+    """Guess and half-width of a search that starts from a committed value, ns.
+
+    A stay value was written STAY_GUARD past the pass end of a bracket no wider than STAY_RESOLUTION,
+    so the bracket that ends at that pass end and spans the resolution holds the same fail and pass.
+    A switch value lies within SWITCH_TOLERANCE of its root and mostly much nearer, so a bracket of
+    COMMITTED_WIDTH either side mostly holds the root.
+    """
+    if rule not in RULES:
+        raise ValueError(f"rule {rule!r} is not one of {', '.join(RULES)}")
+    if not math.isfinite(value):
+        raise ValueError(f"committed value {value} ns is not a number")
+    if rule == STAY:
+        return value - STAY_GUARD - STAY_RESOLUTION / 2, STAY_RESOLUTION / 2
+    return value, COMMITTED_WIDTH
+
+
+def search_from(measure, rule, committed, fallback, widenings=WIDENINGS):
+    """The boundary searched first around a committed value, and from fallback's (guess, width) if that fails.
+
+    The committed bracket widens as any other does. Where it still holds no pass below a fail, the
+    search starts again from fallback() with the offsets already run, so a stale or wrong start
+    costs transients but never sets the result.
+    """
+    if committed is None:
+        return find_boundary(measure, rule, *fallback(), widenings=widenings)
+
+    measured = {}
+
+    def remembered(x):
+        if x not in measured:
+            measured[x] = measure(x)
+        return measured[x]
+
+    try:
+        found = find_boundary(remembered, rule, *committed_window(rule, committed), widenings=widenings)
+    except SearchError:
+        found = None
+    if found is not None:
+        return found
+
+    again = find_boundary(remembered, rule, *fallback(), widenings=widenings)
+    return Boundary(again.value, rule, len(measured), again.widenings, again.bracket)

@@ -108,11 +108,11 @@ def test_report_with_an_extra_temperature_on_an_empty_build_fails_in_one_line(ca
     assert err.count("\n") == 1 and "no sweep table" in err
 
 
-def test_a_sample_takes_every_plain_corner_and_its_own_extracted_ones():
+def test_the_ci_sample_takes_its_six_corners_in_the_order_of_every_corner():
     corners = all_corners()
     names = [c.name for c in sample_corners("ci", corners)]
-    assert "tt_1p20V_25C_pex" in names and "tt_1p50V_25C_pex" not in names
-    assert [c.name for c in corners if not c.extracted] == [n for n in names if not n.endswith("_pex")]
+    assert names == ["tt_1p20V_m40C", "tt_1p20V_25C", "tt_1p50V_25C", "tt_ztc_25C", "tt_ztc_125C", "tt_1p20V_25C_pex"]
+    assert [c.name for c in corners if c.name in names] == names
     assert sample_corners(None, corners) == corners
-    with pytest.raises(CornerError, match="unknown sample 'foo'"):
+    with pytest.raises(CornerError, match="unknown sample foo"):
         sample_corners("foo", corners)

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).parent.parent
-FAULTS = tomllib.loads((ROOT / "signoff" / "oltherm.toml").read_text()).get("fault", [])
+FAULTS = tomllib.loads((ROOT / "signoff" / "oltherm_ci.toml").read_text()).get("fault", [])
 
 
 def test_every_fault_of_the_configuration_has_its_patch():

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from oltherm.search import (
+    COMMITTED_WIDTH,
     STAY,
     STAY_GUARD,
     STAY_RESOLUTION,
@@ -10,7 +11,9 @@ from oltherm.search import (
     SWITCH_TOLERANCE,
     WIDENINGS,
     SearchError,
+    committed_window,
     find_boundary,
+    search_from,
     stay_margin,
     switch_margin,
     warm_guess,
@@ -203,6 +206,84 @@ def test_a_measure_that_gives_nan_or_raises_makes_the_search_raise(rule):
     with pytest.raises(RuntimeError, match="tran failed") as failure:
         find_boundary(failing, rule, 0.05, 0.01)
     assert "in a " + rule + " search" in failure.value.__notes__[0]
+
+
+# starts from the committed sample
+
+ROOT_NS = 0.0573
+RULES = [(SWITCH, push_out(ROOT_NS)), (STAY, capture(ROOT_NS))]
+COLD = (0.0, 0.2)
+
+
+def started(margin, rule, committed):
+    measure = Counted(margin)
+    found = search_from(measure, rule, committed, lambda: COLD)
+    assert len(set(measure.offsets)) == len(measure.offsets) == found.transients
+    return found
+
+
+def resolution(rule):
+    return STAY_RESOLUTION if rule == STAY else SWITCH_TOLERANCE
+
+
+@pytest.mark.parametrize("rule, margin", RULES)
+def test_a_start_on_its_own_value_finds_it_again_in_a_few_transients(rule, margin):
+    cold = search(margin, rule, *COLD)
+    again = started(margin, rule, cold.value)
+
+    assert_on_root(again, ROOT_NS)
+    assert again.value == pytest.approx(cold.value, abs=resolution(rule))
+    assert again.widenings == 0
+    # a stay start runs its own fail and pass ends again; a switch start's bracket is narrower than Brent's
+    # tolerance, so its two ends settle it
+    assert again.transients == 2
+    assert again.transients < cold.transients
+
+
+@pytest.mark.parametrize("rule, margin", RULES)
+@pytest.mark.parametrize("off", [-0.03, 0.03, -0.0015, 0.0015], ids=["30ps-early", "30ps-late", "1p5ps-early", "1p5ps-late"])
+def test_a_start_off_the_root_or_on_its_wrong_side_ends_where_a_cold_search_does(rule, margin, off):
+    cold = search(margin, rule, *COLD)
+    found = started(margin, rule, cold.value + off)
+
+    assert_on_root(found, ROOT_NS)
+    assert found.value == pytest.approx(cold.value, abs=resolution(rule))
+
+
+@pytest.mark.parametrize("rule, margin", RULES)
+def test_a_narrow_bracket_without_a_sign_change_widens(rule, margin):
+    guess, width = committed_window(rule, ROOT_NS + 0.002)
+    assert width <= max(COMMITTED_WIDTH, STAY_RESOLUTION)
+    with pytest.raises(SearchError, match="no fail"):
+        find_boundary(margin, rule, guess, width, widenings=0)
+
+    found = started(margin, rule, ROOT_NS + 0.002)
+    assert found.widenings > 0
+    assert_on_root(found, ROOT_NS)
+
+
+@pytest.mark.parametrize("rule, margin", RULES)
+def test_a_start_too_far_to_widen_to_falls_back_to_the_cold_window(rule, margin):
+    cold = search(margin, rule, *COLD)
+    # 150 ps lie beyond five widenings of either narrow bracket, and inside the cold window
+    found = started(margin, rule, ROOT_NS - 0.15)
+    assert found.value == pytest.approx(cold.value, abs=resolution(rule))
+    assert found.transients > cold.transients
+
+
+@pytest.mark.parametrize("rule, margin", RULES)
+def test_a_missing_start_searches_as_a_cold_search_does(rule, margin):
+    cold = search(margin, rule, *COLD)
+    found = started(margin, rule, None)
+    assert (found.value, found.transients) == (cold.value, cold.transients)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_a_start_that_is_no_number_is_refused(value):
+    with pytest.raises(ValueError, match="not a number"):
+        search_from(push_out(ROOT_NS), SWITCH, value, lambda: COLD)
+    with pytest.raises(ValueError, match="rule"):
+        committed_window("both", 0.05)
 
 
 # warm guesses

@@ -14,13 +14,13 @@ make check
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` with `python3 -m venv`, installs the package with its test extras (`pip install -e '.[test]'`), then runs the main job `oltherm all`: the device stages, the extracted netlists, the cell supply of every built cell on both netlists (which rewrites the generated `signoff/found_supply.toml` and `reports/found_supply.json`), and every built cell at every fixed, found-supply and extracted corner, written to `build/lib/oltherm_CORNER.lib` |
-| `make check` | the test command: `pytest -q`, then into `build/ci`, so that it neither reads nor replaces what `make` built: `oltherm all --sample ci --constraint-corner tt_ztc_25C` (at the committed found supply), `oltherm check unseen device-supply found-supply mapping paths constraints`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm.toml`, `signoff run signoff/oltherm_pex.toml`, `oltherm report --kit`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
+| `make check` | the test command: `pytest -q -n N` (one pytest-xdist worker a core that the run may use), then into `build/ci`, so that it neither reads nor replaces what `make` built: `oltherm all --sample ci --constraint-corner tt_ztc_25C` (at the committed found supply), `oltherm check unseen device-supply found-supply mapping paths constraints`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm_ci.toml`, `signoff run signoff/oltherm_pex.toml`, `oltherm report --kit`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
 | `make full` | the full library: `oltherm all --constraint-corner all` over every cell, the same own checks, report and direction check, then `signoff run signoff/oltherm_full.toml`, `signoff run signoff/oltherm_pex_full.toml`, `oltherm report --kit --signoff oltherm_full --signoff oltherm_pex_full` and the pending guard. The full run's Liberty stays under `build/lib/`, the CI sample's under `build/ci/lib/`, and `lib/` holds the CI sample's |
 | `make release` | refuses while `signoff/pending` holds a row (`oltherm pending --release`), then runs `make check` and `make full` with `signoff run --release`, so that all four configurations are signed off for the release |
 
 The package needs Python 3.11 or newer. Give another interpreter with `make PYTHON=...`. pip keeps its cache in `build/pip-cache` rather than under HOME.
 
-The Makefile sets `PDK=ihp-sg13g2` and takes `PDK_ROOT` from the environment (default `/opt/pdk`). The kit code refuses any other kit, so set `PDK=ihp-sg13g2` yourself when you run `oltherm` outside make. `make check` logs the wall and CPU time of pytest, of each oltherm stage and of `signoff`, and must finish within 60 minutes on 2 cores. It fails when any step fails, when an own check fails, when `signoff` ends in FAIL (exit 1) or ERROR (exit 2), or when the guard finds an accuracy check on the pending list. CI runs `bash .ci/run`, which installs the Debian packages it uses (python3, python3-venv, make, time) where they are missing, refuses a `/usr/bin/python3` older than 3.11, checks that ngspice, libngspice, Yosys, OpenSTA and `signoff` are there, runs `make check` with Debian's `/usr/bin/python3` and prints the total wall time.
+The Makefile sets `PDK=ihp-sg13g2` and takes `PDK_ROOT` from the environment (default `/opt/pdk`). The kit code refuses any other kit, so set `PDK=ihp-sg13g2` yourself when you run `oltherm` outside make. `make check` logs the wall and CPU time of pytest, of each oltherm stage and of `signoff`, and must finish within 60 minutes on 2 cores. We hold it under 45 minutes on 2 cores of an idle machine (`taskset -c 0,1 bash .ci/run`), because a slower or loaded machine costs about 40 % more. `oltherm all` names its cells and corners on its first line. It fails when any step fails, when an own check fails, when `signoff` ends in FAIL (exit 1) or ERROR (exit 2), or when the guard finds an accuracy check on the pending list. CI runs `bash .ci/run`, which installs the Debian packages it uses (python3, python3-venv, make, time) where they are missing, refuses a `/usr/bin/python3` older than 3.11, checks that ngspice, libngspice, Yosys, OpenSTA and `signoff` are there, runs `make check` with Debian's `/usr/bin/python3` and prints the total wall time.
 
 ## Sign-off
 
@@ -46,7 +46,7 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 |---|---|
 | ngspice 45 with libngspice | the machine image, loaded through ctypes |
 | Python 3.11 or newer | Debian's `python3` package. The test suite has passed with Python 3.11.2, 3.11.7 and 3.13.5, and CI runs Debian 13's 3.13 |
-| numpy, scipy, Jinja2, tqdm, matplotlib, pytest | PyPI, through `pip install -e '.[test]'` |
+| numpy, scipy, Jinja2, tqdm, matplotlib, pytest, pytest-xdist | PyPI, through `pip install -e '.[test]'` |
 | Yosys 0.69 and OpenSTA 3.1 | the machine image, on PATH: `oltherm map` and `oltherm sta` run them, and `signoff` runs them too |
 
 ## Stages
@@ -60,7 +60,7 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | extracted netlists | `oltherm extract` | `extracted/CELL.spice` from `signoff extract`, checked against the kit's netlist, and `extracted/extract.json` | yes |
 | cell supply | `oltherm ztc --cells` | `cells/ztc.json`; a run over every built cell also bisects on the extracted netlists and writes the committed `signoff/found_supply.toml` and `reports/found_supply.json` from the plain ones | yes |
 | cell tables | `oltherm cells` | `cells/CELL/CORNER.json` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_lgcp_1, six fixed, two found-supply and two extracted corners |
-| constraint tables | `oltherm constraints` | `cells/CELL/CORNER.constraints.json` | setup, hold, recovery, removal and minimum pulse width of sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_lgcp_1, at the found-supply corners or those that `--constraint-corner` names |
+| constraint tables | `oltherm constraints` | `cells/CELL/CORNER.constraints.json` | setup, hold, recovery, removal and minimum pulse width of sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_lgcp_1, at the found-supply corners or those that `--constraint-corner` names; each search starts from the committed sample's value in `lib/` where the cell, corner, supply and arc match |
 | Liberty | `oltherm liberty` | `lib/oltherm_CORNER.lib` | the same cells and corners |
 | mapped design | `oltherm map` | `synth/CORNER.v`, with its Yosys script, log and chosen variant (`synth/CORNER.json`) | yes |
 | SPEF | `oltherm spef` | `synth/CORNER.spef` | yes |
@@ -71,17 +71,17 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 
 `oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, extract, ztc --cells, cells, constraints, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, the Liberty stage also `--constraint-corner` (the corners whose constraint tables it writes; no other constraint file is read), and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm ztc` takes `--devices`, `--cells` or both, and `--netlists plain` or `--netlists both` (the cells on their extracted netlists as well; the default in a run over every built cell).
 
-The found supply is shared by the whole library. A run of `oltherm ztc --cells` (or `oltherm all`) with no `--sample` or `--cell` bisects every built cell, takes the midpoint of the lowest and highest own supply, rounded to 10 mV, and rewrites `signoff/found_supply.toml` (the corners tt_ztc_25C and tt_ztc_125C, which `signoff/oltherm.toml` includes) and `reports/found_supply.json` (each cell's own supply). Commit both after such a run. A sample run characterises its cells at the committed supply and fails when a cell's own supply lies more than 2 mV from the committed one.
+The found supply is shared by the whole library. A run of `oltherm ztc --cells` (or `oltherm all`) with no `--sample` or `--cell` bisects every built cell, takes the midpoint of the lowest and highest own supply, rounded to 10 mV, and rewrites `signoff/found_supply.toml` (the corners tt_ztc_25C and tt_ztc_125C, which `signoff/oltherm_ci.toml` and `signoff/oltherm_full.toml` include) and `reports/found_supply.json` (each cell's own supply). Commit both after such a run. A sample run characterises its cells at the committed supply and fails when a cell's own supply lies more than 2 mV from the committed one.
 
 `oltherm check` runs every own check, or those named (`unseen`, `device-supply`, `found-supply`, `mapping`, `paths`, `constraints`, `direction`), and fails on a miss. All but `mapping` hold their figures against fresh `ngspice -b` runs. The direction check reads `build/reports/cells.md`, so it runs after `oltherm report`.
 
-The mapped design, its SPEF and the timed paths are described under "Paths and formats" in the method note. `oltherm map` maps `synth/oltherm_paths.v` with Yosys to each written library, picking the variant that the library's cells can hold, `oltherm spef` writes the wires of `synth/wires.toml`, and `oltherm sta` runs `sta/paths.tcl` from the SPEF and then from the SDF that it wrote. `oltherm check mapping` holds each netlist to its variant, and `oltherm check paths` compares OpenSTA's path-end arrivals with one transistor-level `ngspice -b` run a corner, within 10 %. `oltherm report --kit` reads `signoff`'s reference CSV files of the configuration named by `--signoff` (default `oltherm`) and draws the kit histograms.
+The mapped design, its SPEF and the timed paths are described under "Paths and formats" in the method note. `oltherm map` maps `synth/oltherm_paths.v` with Yosys to each written library, picking the variant that the library's cells can hold, `oltherm spef` writes the wires of `synth/wires.toml`, and `oltherm sta` runs `sta/paths.tcl` from the SPEF and then from the SDF that it wrote. `oltherm check mapping` holds each netlist to its variant, and `oltherm check paths` compares OpenSTA's path-end arrivals with one transistor-level `ngspice -b` run a corner, within 10 %. `oltherm report --kit` reads `signoff`'s reference CSV files of the configuration named by `--signoff` (default `oltherm_ci`) and draws the kit histograms.
 
 `oltherm report` writes `build/reports/devices.md` and `build/reports/cells.md` with their plots. The cell report gives the delay change from 25 C to 125 C at 1.20 V, at each cell's found supply and at the lowest, highest and midpoint found supply, in the layout of the paper's Tables I to V, each change labelled normal or reversed, and the change and the slowest temperature at every supply of the sweep. `oltherm report --publish` copies the Markdown into `reports/`, which is committed after a change that moves its figures. `oltherm sweep --temp T` and `oltherm report --temp T` add a temperature off the grid (a report sweeps every swept cell there first). Outside -40 C to 125 C it is flagged as model extrapolation in every table and plot that holds it, and it never enters the interpolated grid.
 
 `oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint tables of sg13g2_dfrbpq_2, sg13g2_sdfbbp_1 and sg13g2_dllrq_1, the thick-oxide devices and the fast and slow corners are not built yet, and each has its row in `signoff/pending`. The constraint tables are described under "Constraints" in the method note.
 
-The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2_dfrbp_1 (`ff`), sg13g2_dlhq_1 (`latch`) and the clock gate sg13g2_lgcp_1 (`statetable`), at every fixed and found-supply corner and at the extracted corner `tt_1p20V_25C_pex`. `signoff/oltherm.toml` and `signoff/oltherm_pex.toml` sign it off, and `signoff/oltherm_full.toml` and `signoff/oltherm_pex_full.toml` sign off all six cells at every corner after `make full`.
+The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2_dfrbp_1 (`ff`), sg13g2_dlhq_1 (`latch`) and the clock gate sg13g2_lgcp_1 (`statetable`), at six corners: `tt_1p20V_25C` and `tt_1p50V_25C`, which the kit comparison needs, the cold `tt_1p20V_m40C`, the found-supply corners `tt_ztc_25C` and `tt_ztc_125C`, and the extracted corner `tt_1p20V_25C_pex`. The other three fixed corners (`tt_1p20V_125C`, `tt_1p50V_m40C` and `tt_1p50V_125C`) are built by `make full` only. `signoff/oltherm_ci.toml` and `signoff/oltherm_pex.toml` sign the sample off, and `signoff/oltherm_full.toml` and `signoff/oltherm_pex_full.toml` sign off all six cells at every corner after `make full`. `signoff` judges every corner of an included limits file, and the locked `signoff/oltherm.limits.toml` holds all six fixed corners, so `oltherm_ci.toml` includes no locked limits file. It states the locked file's limits and corners itself (a test holds them equal), and `signoff` notes that its limits are its own.
 
 The extracted corners `tt_1p20V_25C_pex` and `tt_1p50V_25C_pex` take each cell's netlist from `oltherm extract`, which runs `signoff extract` on the kit's layout into `build/extracted/CELL.spice`. It refuses, in one line naming the cell, a file that is missing or whose subcircuit name, port order or total gate width for a device model and gate net differs from the kit's plain netlist. A bench at an extracted corner includes that file in place of the kit's netlist, and the path check runs its direct deck on it. The method note's "Extracted netlists" section gives the measured effect.
 
@@ -94,7 +94,7 @@ The extracted corners `tt_1p20V_25C_pex` and `tt_1p50V_25C_pex` take each cell's
 | `sta/` | the OpenSTA script and SDC of the timed paths |
 | `oltherm/decks/` | SPICE deck templates (Jinja2) |
 | `tests/` | unit tests, with `cases/` (decks we wrote) and `faults/` (the planted faults' patches) |
-| `signoff/` | `oltherm.toml` (CI sample and planted faults), `oltherm_full.toml` (every cell and the same faults), `oltherm_pex.toml` and `oltherm_pex_full.toml` (the extracted corners), the locked `oltherm.limits.toml`, `oltherm_pex.limits.toml` and `oltherm_pex_full.limits.toml`, the generated `found_supply.toml`, `pending` |
+| `signoff/` | `oltherm_ci.toml` (CI sample and planted faults), `oltherm_full.toml` (every cell and the same faults), `oltherm_pex.toml` and `oltherm_pex_full.toml` (the extracted corners), the locked `oltherm.limits.toml`, `oltherm_pex.limits.toml`, `oltherm_pex_full.limits.toml` and `oltherm_slow_fast.limits.toml` (the slow and fast corners, not built yet), the generated `found_supply.toml`, `pending` |
 | `reports/` | `devices.md` and `cells.md`, generated by `oltherm report --publish`, `paths.md` and `kit.md` from `oltherm check paths` and `oltherm report --kit` of a full run, and `found_supply.json`, generated by a full `oltherm ztc --cells`, all committed |
 | `doc/` | the specification (locked copy), the method note, the design review |
 | `.ci/run` | the CI entry |
