@@ -6,8 +6,8 @@ the plan was drafted, and the last one after the review), and the plan was fixed
 This table follows each fix into the repository. It names the test or run that covers a finding
 whose part is built, and the row of ``signoff/pending`` for a part that is not built yet. Later
 tables hold the findings made while the cells, the devices, the cell supply, the report, the
-four further cells, the cache's entry check, the paths and formats, the constraints and the
-extracted netlists were built, and the cases of the second review (issue 5).
+four further cells, the cache's entry check, the paths and formats, the constraints, the
+extracted netlists and the shorter CI were built, and the cases of the second review (issue 5).
 
 First review
 ------------
@@ -941,3 +941,73 @@ plan's, rows X1 on were found while building.
        the worst path end there is +1.24 % (``reports/paths.md``, ``make full`` at ff9817f).
      - ``tests/test_paths.py`` renders the deck at an extracted corner and requires each extracted
        file and no plain netlist, and fails a missing extracted file.
+
+CI time
+-------
+
+Issue 29 cut the CI sample from nine corners to six, started each constraint search from the
+committed sample's value and ran pytest on every core through pytest-xdist. We read the change for
+failing cases. The rows are numbered I1 on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - I1
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of 76f9db5 took 4309 s on an idle machine,
+       past the specification's 60 minutes and far past the 45 minutes that we hold.
+     - high
+     - The sample runs at six corners, the constraint searches start from the committed sample and
+       pytest runs one worker a core. No cell, corner of ``make full`` or gate was dropped.
+     - The CI run at 81f2f5a on 2 cores of an idle machine: 2616 s (closing note of issue 29).
+   * - I2
+     - A sample configuration that includes the locked ``oltherm.limits.toml`` is judged at all six
+       fixed corners, so leaving three of them out of the sample fails ``liberty`` for each
+       missing file, and a configuration named ``oltherm`` must include the locked file.
+     - medium
+     - ``signoff/oltherm_ci.toml`` states the locked file's limits and its three sample corners
+       itself, and ``signoff/oltherm_full.toml`` still includes the locked file.
+     - ``tests/test_configurations.py`` holds the limits and corners equal to the locked file's.
+   * - I3
+     - A committed value that no longer matches the cell (a changed bench, another supply or an
+       older index) would set the written value if the search trusted it.
+     - high
+     - The sample must name the corner, its supply and temperature and the run's index, and the
+       start's bracket must still hold a fail below a pass. Otherwise it widens, and then falls back
+       to the straight line or the cold window with the runs already made.
+     - ``tests/test_search.py`` (starts 30 ps and 1.5 ps off on either side, a bracket without a sign
+       change, a start too far to widen to, a missing start) and ``tests/test_committed_starts.py``
+       (the reader's refusals and one entry of each rule from a start 30 ps off in ngspice).
+   * - I4
+     - A stay start's bracket of exactly 0.5 ps came out a rounding error wider than the
+       resolution and was split once more, one more transient and a value 0.25 ps off the
+       committed one.
+     - low
+     - The bisection stops at the resolution with a relative slack of 1e-9.
+     - ``tests/test_search.py``: a start on its own value finds it again in two transients.
+   * - I5
+     - Two pytest-xdist workers that shared a run folder or a cache would overwrite each other's
+       decks and results.
+     - medium
+     - Every test builds under its own ``tmp_path``, and pytest-xdist gives each worker its own
+       base folder. ``--dist loadscope`` keeps a module's fixtures on one worker.
+     - ``make check`` at 81f2f5a: 1019 passed and 9 xfailed with two workers, and the clone's
+       ``git status`` was clean afterwards.
+   * - I6
+     - A stale ``lib/`` costs time, not accuracy: with no start, a table goes back to about 160
+       transients, and CI would pass 45 minutes again unseen.
+     - low
+     - The constraint stage logs how many entries start from the committed sample, and
+       ``make check`` logs each stage's wall and CPU time.
+     - The CI log: ``constraints: 248 of 248 entries start from the committed sample in lib``.
+   * - I7
+     - A fault at ``tt_1p20V_125C``, ``tt_1p50V_m40C`` or ``tt_1p50V_125C`` alone no longer shows in CI.
+     - medium
+     - ``make full`` builds and signs off those corners, and ``tt_1p20V_m40C`` and
+       ``tt_ztc_125C`` keep a cold and a hot corner in CI.
+     - ``signoff run signoff/oltherm_full.toml`` in ``make full``.

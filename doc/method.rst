@@ -461,9 +461,10 @@ flip-flop's hold table at tt_1p50V_25C.
 The tables use the kit's 4 by 4 constraint index and its 4-point pulse-width index, with the output
 loaded by 10 fF. ``oltherm all`` writes them at the two found-supply corners and ``make full`` at
 every corner. CI builds them for the sample at tt_ztc_25C alone, because a table costs about 160
-transients. ``oltherm check constraints`` searches one entry of each kind again in fresh
-``ngspice -b`` runs with half the session's time step and holds it within 5 % or 2 ps, and reruns one
-entry of each stay table at a 1 ps step, where the output must stay put at the written value.
+transients from cold starts and about 43 from the committed sample. ``oltherm check constraints``
+searches one entry of each kind again in fresh ``ngspice -b`` runs with half the session's time step
+and holds it within 5 % or 2 ps, and reruns one entry of each stay table at a 1 ps step, where the
+output must stay put at the written value.
 
 In the sample run at c25256d (``oltherm all --sample ci
 --constraint-corner tt_ztc_25C``), the 248 entries of the three cells took 2450 transients, 9.9 a
@@ -472,6 +473,14 @@ point: 9.6 for the switch tables, 9.2 for the pulse widths and 10.6 for the stay
 entry within 0.4 ps of the written one, and each stay table stayed put at a 1 ps step. ``signoff
 run`` judged one entry of each constraint and pulse width at tt_ztc_25C, and each worked at its
 value and was disturbed 30 % short of it.
+
+In the CI run at 81f2f5a (``taskset -c 0,1 bash .ci/run`` on an idle machine), all 248 entries
+started from the committed sample, and they took 661 transients, 2.7 a point: 3.0 for the switch
+tables (the reference delay and the two ends of the bracket), 2.6 for the pulse widths and 2.0 for
+the stay tables, with 2 to 5 for a single entry. They took 705 CPU s. Every stay value came out equal
+to the committed one, and every switch value within 0.04 ps of it but one, which widened once and
+came out 0.09 ps away, inside Brent's 0.1 ps. ``oltherm check constraints`` found every searched
+entry within 0.37 ps of the written one.
 
 The full run at 99cb858 (``make full``) wrote the three cells' tables at all eight corners and ended
 in SIGNOFF PASS with 1274 of 1274 arc items. ``oltherm check constraints`` searched 88 entries again
