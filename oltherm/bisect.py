@@ -36,7 +36,7 @@ def change_pct(cold, hot):
 
 
 def halvings_for(low, high, resolution=RESOLUTION):
-    """Halvings that bring the bracket below the resolution: 9 for both 0.5 to 1.5 V and 0.8 to 1.5 V."""
+    """Halvings that bring the bracket below the resolution: 9 for 0.5 to 1.5 V and 0.8 to 1.5 V, 11 for 0.5 to 3.3 V."""
     if not high > low:
         raise ValueError(f"bracket {low} V to {high} V is empty")
     return max(0, math.floor(math.log2((high - low) / resolution)) + 1)

@@ -380,7 +380,7 @@ def parser():
         p.add_argument("--corner", action="append", help="a corner by name, fixed or found-supply; repeat for more")
         return p
 
-    sweeps(common("devices", cmd_devices, "the Id table and the linear sweeps of both devices"))
+    sweeps(common("devices", cmd_devices, "the Id table and the linear sweeps of every device entry"))
     common("fits", cmd_fits, "thresholds, KT1, Ute and the model's supply from the device sweeps")
     p = cell_choice(common("sweep", cmd_sweep, "the reference-point delay of each cell over VDD and temperature"))
     p.add_argument("--temp", type=temperature, action="append", help="C, a temperature beside the grid's; repeat for more")

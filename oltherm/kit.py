@@ -100,7 +100,8 @@ def kit_from_env(environ=None):
     if name != KIT:
         raise KitError(f"kit {name!r} is not supported; oltherm characterises {KIT}")
     kit = Kit(Path(root), name)
-    for path in (kit.spiceinit, kit.models / "cornerMOSlv.lib", kit.netlist, kit.lef, kit.tech_lef, kit.liberty):
+    models = [kit.models / model_file for model_file in ("cornerMOSlv.lib", "cornerMOShv.lib")]
+    for path in (kit.spiceinit, *models, kit.netlist, kit.lef, kit.tech_lef, kit.liberty):
         if not path.is_file():
             raise KitError(f"kit file missing: {path}")
     return kit

@@ -5,6 +5,7 @@ the slowest temperature against VDD, and the delay curves. `oltherm check direct
 reruns what it states, so its tables are written through oltherm.markdown and its labels here.
 """
 
+import math
 from pathlib import Path
 
 import matplotlib
@@ -54,11 +55,12 @@ def _checked(data, path):
 
 
 def plot_device(path, device, table, supply):
+    oxide = device.oxide
     figure, axes = plt.subplots(1, 2, figsize=(10, 4))
     colours = plt.cm.coolwarm([k / (len(dev.TEMPS) - 1) for k in range(len(dev.TEMPS))])
     for row, temp, colour in zip(table, dev.TEMPS, colours):
         for axis in axes:
-            axis.plot(dev.ID_VDD, [1e6 * i for i in row], color=colour, label=f"{temp:g} C")
+            axis.plot(oxide.id_vdd, [1e6 * i for i in row], color=colour, label=f"{temp:g} C")
     for axis in axes:
         axis.axvline(supply, color="black", linestyle=":", linewidth=1)
         axis.set_xlabel("VDD = |VGS| = |VDS| (V)")
@@ -66,11 +68,74 @@ def plot_device(path, device, table, supply):
         axis.grid(alpha=0.3)
     axes[1].set_yscale("log")
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"{dev.DEVICES[device]}, W = {dev.W_UM:g} um, L = {dev.L_UM:g} um; dotted: supply of equal Id at 25 C and 125 C")
+    figure.suptitle(
+        f"{device.model} ({oxide.name} oxide), W = {oxide.w_um:g} um, L = {oxide.l_um:g} um; "
+        "dotted: supply of equal Id at 25 C and 125 C"
+    )
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=110)
     plt.close(figure)
+
+
+def table_change_at(table, oxide, vdd):
+    """Change of |Id| from 25 C to 125 C at vdd, cubic in ln|Id| along the table's supply axis."""
+    cubic = GridCubic(dev.TEMPS, oxide.id_vdd, [[math.log(i) for i in row] for row in table])
+    return change_pct(math.exp(cubic(dev.T0_C, vdd)), math.exp(cubic(dev.HOT_C, vdd)))
+
+
+def device_rows(table, fits, found, unseen, supply):
+    """The rows of the device table, each a function of the device's model name."""
+
+    def stated(model, vdd):
+        for entry in supply[model]["stated"]:
+            if entry["vdd_v"] == vdd:
+                return f"{entry['table_change_pct']:+.2f}, {entry['table_direction']}"
+        return "outside the table"
+
+    def at_supply_of(kind):
+        def cell(model):
+            oxide = dev.DEVICES[model].oxide
+            other = dict(oxide.devices).get(kind)
+            if other is None:
+                return "no such device"
+            vdd = found[other]["supply_v"]
+            return f"{table_change_at(table[model], oxide, vdd):+.2f} at {vdd:.4f} V"
+        return cell
+
+    def worst(model, key, unit_key):
+        record = unseen[model][key]
+        return f"{record[unit_key]:+.2f} at {record['temp_c']:g} C"
+
+    def hand(model, figure):
+        record = next(r for r in unseen[model]["hand"] if r["figure"] == figure)
+        return f"{record['hand']:+.4g} ({record['deviation_pct']:+.1f} %)"
+
+    return {
+        "oxide": lambda m: f"{dev.DEVICES[m].oxide.name}, {dev.DEVICES[m].oxide.model_file}",
+        "W / L (um)": lambda m: f"{dev.DEVICES[m].oxide.w_um:g} / {dev.DEVICES[m].oxide.l_um:g}",
+        "supply by bisection (V)": lambda m: f"{found[m]['supply_v']:.4f}",
+        "change there, 25 C to 125 C (%)": lambda m: f"{found[m]['change_pct']:+.3f}",
+        "supply from the alpha-power model (V)": lambda m: f"{fits[m]['predicted_supply_v']:.4f}",
+        "Vt(T0) of the fit, T0 = 25 C (V)": lambda m: f"{fits[m]['vt0']:+.4f}",
+        "KT1 (V)": lambda m: f"{fits[m]['kt1']:+.4f}",
+        "KT1 from -40 C and 125 C by hand (V), deviation": lambda m: hand(m, "kt1"),
+        "Ute": lambda m: f"{fits[m]['ute']:+.3f}",
+        "Ute from -40 C and 125 C by hand, deviation": lambda m: hand(m, "ute"),
+        "worst unseen Id error (%)": lambda m: "{:+.2f} at {:g} V, {:g} C".format(
+            unseen[m]["worst_id_error_pct"]["error_pct"], unseen[m]["worst_id_error_pct"]["vdd_v"], unseen[m]["worst_id_error_pct"]["temp_c"]
+        ),
+        "worst threshold residual, unseen temperatures (mV)": lambda m: worst(m, "worst_residual_mv", "residual_mv"),
+        "bound of the residual (mV)": lambda m: f"{unseen[m]['residual_bound_mv']:g}",
+        "worst residual of the second-order fit (mV)": lambda m: worst(m, "worst_quadratic_residual_mv", "quadratic_residual_mv"),
+        "threshold bend from the -40 C to 125 C chord (mV)": lambda m: "{:+.2f} at {:g} C".format(
+            fits[m]["bend"]["bend_mv"], fits[m]["bend"]["temp_c"]
+        ),
+        "Id change 25 C to 125 C at 1.2 V (%)": lambda m: stated(m, 1.2),
+        "Id change 25 C to 125 C at 3.3 V (%)": lambda m: stated(m, 3.3),
+        "Id change at its oxide's nMOS supply (%)": at_supply_of("nmos"),
+        "Id change at its oxide's pMOS supply (%)": at_supply_of("pmos"),
+    }
 
 
 def device_report(build, out=None, run=None):
@@ -82,48 +147,33 @@ def device_report(build, out=None, run=None):
     supply = _checked(read_json(build / "checks" / "device_supply.json", "oltherm check device-supply"), "device_supply.json")
 
     pictures = []
-    for device in dev.DEVICES:
-        picture = build / "reports" / f"id_{dev.DEVICES[device]}.png"
-        plot_device(picture, device, table[device], found[device]["supply_v"])
+    for model, device in dev.DEVICES.items():
+        picture = build / "reports" / f"id_{model}.png"
+        plot_device(picture, device, table[model], found[model]["supply_v"])
         pictures.append(picture)
 
     commit, date = run or run_name()
-    rows = {
-        "supply by bisection (V)": lambda d: f"{found[d]['supply_v']:.4f}",
-        "change there, 25 C to 125 C (%)": lambda d: f"{found[d]['change_pct']:+.3f}",
-        "supply from the fitted model (V)": lambda d: f"{fits[d]['predicted_supply_v']:.4f}",
-        "Vt(T0) of the fit, T0 = 25 C (V)": lambda d: f"{fits[d]['vt0']:+.4f}",
-        "KT1 (V)": lambda d: f"{fits[d]['kt1']:+.4f}",
-        "Ute": lambda d: f"{fits[d]['ute']:+.3f}",
-        "worst unseen Id error (%)": lambda d: "{:+.2f} at {:g} V, {:g} C".format(
-            unseen[d]["worst_id_error_pct"]["error_pct"], unseen[d]["worst_id_error_pct"]["vdd_v"], unseen[d]["worst_id_error_pct"]["temp_c"]
-        ),
-        "worst threshold residual (mV)": lambda d: "{:+.2f} at {:g} C".format(
-            unseen[d]["worst_residual_mv"]["residual_mv"], unseen[d]["worst_residual_mv"]["temp_c"]
-        ),
-        "Id change 25 C to 125 C at 1.2 V (%)": lambda d: "{:+.2f}, {}".format(
-            supply[d]["table_change_pct"], supply[d]["table_direction"]
-        ),
-    }
+    rows = device_rows(table, fits, found, unseen, supply)
     lines = [
         "# Devices",
         "",
         "Generated by `oltherm report`; edit the generator, not this file.",
         f"The figures come from {', '.join(f'`{s}`' for s in STAGES)}, run at commit {commit} on {date}.",
         "",
-        f"| figure | {' | '.join(dev.DEVICES.values())} |",
+        f"| figure | {' | '.join(dev.DEVICES)} |",
         "|---|" + "---|" * len(dev.DEVICES),
     ]
-    lines += [f"| {name} | {' | '.join(cell(d) for d in dev.DEVICES)} |" for name, cell in rows.items()]
+    lines += [f"| {name} | {' | '.join(cell(m) for m in dev.DEVICES)} |" for name, cell in rows.items()]
     lines += [
         "",
-        f"W = {dev.W_UM:g} um, L = {dev.L_UM:g} um, one finger, section mos_tt of cornerMOSlv.lib. The Id table is "
-        "|Id| at |VGS| = |VDS| = VDD. The thresholds are extracted by ELR at |VDS| = 50 mV, and KT1 and Ute are "
-        "fitted over the Id table's temperatures with T0 = 25 C in kelvin.",
-        f"`oltherm check unseen` compared the table and the fit with fresh ngspice runs at the unseen points and gave "
-        f"{unseen['verdict']}. `oltherm check device-supply` ran each found supply plus and minus 10 mV and 1.2 V directly "
-        f"and gave {supply['verdict']}.",
-        f"The plots of Id against VDD at each temperature are {' and '.join(f'`{p.as_posix()}`' for p in pictures)}.",
+        "Every device has one finger and section mos_tt of its model file. The Id table is |Id| at |VGS| = |VDS| = VDD. "
+        "The thresholds are extracted by ELR at |VDS| = 50 mV, and KT1 and Ute are fitted over the Id table's "
+        "temperatures with T0 = 25 C in kelvin. The second-order fit is in the same variable, T/T0 - 1, and is "
+        "reported beside the paper's straight line, not used.",
+        f"`oltherm check unseen` compared the tables and the fits with fresh ngspice runs at the unseen points and gave "
+        f"{unseen['verdict']}. `oltherm check device-supply` ran each found supply plus and minus 10 mV, and 1.2 V and "
+        f"3.3 V where an oxide's table holds them, directly and gave {supply['verdict']}.",
+        f"The plots of Id against VDD at each temperature are {', '.join(f'`{p.as_posix()}`' for p in pictures)}.",
         "",
     ]
     out = out or build / "reports"

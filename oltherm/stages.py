@@ -264,27 +264,30 @@ def device_paths(build):
 
 
 def devices_stage(jobs, settings=dev.Settings(), build=BUILD):
-    """The Id table and the linear sweeps of both devices at every table temperature."""
+    """The Id table and the linear sweeps of every device entry at every table temperature."""
+    oxides = dev.OXIDES
     paths = device_paths(build)
     cache = (build / "cache").resolve()
-    with Pool(min(jobs, 2), build / "runs") as pool:
-        id_job = pool.submit(dev.sweep_job, "id", settings, dev.id_sweeps(), str(cache))
-        linear_job = pool.submit(dev.sweep_job, "linear", settings, dev.linear_sweeps(settings), str(cache))
+    work = [(oxide, "id", dev.id_sweeps(oxide)) for oxide in oxides]
+    work += [(oxide, "linear", dev.linear_sweeps(oxide, settings)) for oxide in oxides]
+    with Pool(min(jobs, len(work)), build / "runs") as pool:
+        futures = [pool.submit(dev.sweep_job, oxide, bench, settings, sweeps, str(cache)) for oxide, bench, sweeps in work]
         try:
-            id_results, linear_results = id_job.result(), linear_job.result()
+            results = [future.result() for future in futures]
         except Exception as error:
             raise StageFailed(f"device sweeps failed: {error}") from None
 
-    results = id_results + linear_results
-    ran = sum(not r["cached"] for r in results)
-    print(f"devices: {ran} DC sweeps run, {len(results) - ran} from the cache", file=sys.stderr)
+    swept = [r for job in results for r in job]
+    ran = sum(not r["cached"] for r in swept)
+    print(f"devices: {ran} DC sweeps run, {len(swept) - ran} from the cache", file=sys.stderr)
 
-    table = {d: [dev.magnitudes(r, dev.ID_VECTORS, d) for r in id_results] for d in dev.DEVICES}
-    linear = {}
-    for device in dev.DEVICES:
-        linear[device] = {}
-        for sweep, result in zip(dev.linear_sweeps(settings), linear_results):
-            linear[device][sweep.temp] = (sweep.grid(), dev.magnitudes(result, dev.LINEAR_VECTORS, device))
+    table, linear = {}, {}
+    for (oxide, bench, sweeps), job in zip(work, results):
+        for model, device in dev.device_map([oxide]).items():
+            if bench == "id":
+                table[model] = [dev.magnitude(r, device, device.id_vector) for r in job]
+            else:
+                linear[model] = {s.temp: (s.grid(), dev.magnitude(r, device, device.linear_vector)) for s, r in zip(sweeps, job)}
     dev.write_id_table(paths["id"], table)
     dev.write_linear(paths["linear"], linear)
     write_json(paths["settings"], {"generated": "by oltherm devices", **settings.to_json()})
@@ -292,7 +295,7 @@ def devices_stage(jobs, settings=dev.Settings(), build=BUILD):
 
 
 def fits_stage(build=BUILD):
-    """Thresholds, KT1, Ute and the model's supply of both devices from the sweeps."""
+    """Thresholds, KT1, Ute and the model's supply of every device from the sweeps."""
     paths = device_paths(build)
     linear = dev.read_linear(paths["linear"])
     table = dev.read_id_table(paths["id"])
@@ -300,7 +303,7 @@ def fits_stage(build=BUILD):
         "generated": "by oltherm fits",
         "t0_k": dev.T0,
         "overdrive_v": dev.OVERDRIVE,
-        "devices": {d: dev.device_fits(d, linear[d], table[d]) for d in dev.DEVICES},
+        "devices": {m: dev.device_fits(d, linear[m], table[m]) for m, d in dev.DEVICES.items()},
     }
     write_json(paths["fits"], result)
     return result
@@ -312,9 +315,9 @@ def device_supply_stage(jobs, build=BUILD):
     settings = dev.read_settings(paths["settings"])
     cache = (build / "cache").resolve()
     with Pool(min(jobs, len(dev.DEVICES)), build / "runs") as pool:
-        futures = {d: pool.submit(dev.supply_job, d, settings, str(cache)) for d in dev.DEVICES}
+        futures = {m: pool.submit(dev.supply_job, d, settings, str(cache)) for m, d in dev.DEVICES.items()}
         try:
-            found = {d: future.result() for d, future in futures.items()}
+            found = {m: future.result() for m, future in futures.items()}
         except Exception as error:
             raise StageFailed(f"device supply failed: {error}") from None
     ran = sum(entry["ngspice_runs"] for entry in found.values())

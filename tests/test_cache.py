@@ -7,7 +7,7 @@ import pytest
 
 from conftest import CLK_TO_Q, REFERENCE
 from oltherm.cells import CELLS
-from oltherm.devices import Settings, id_sweeps, sweep_entry_fault, sweep_job
+from oltherm.devices import OXIDES, Settings, bench_vectors, id_sweeps, sweep_entry_fault, sweep_job
 from oltherm.measure import MAX_DOUBLINGS, point_entry_fault, schedule
 from oltherm.runs import Pool, cache_get, cache_path, measure_points
 
@@ -93,15 +93,23 @@ def test_entry_of_wider_first_gaps_is_read_against_them(header):
 # the shape of a sweep entry
 
 def test_sweep_entry_is_read_against_its_vectors_and_grid():
-    sweep = id_sweeps()[0]
+    oxide = OXIDES[1]
+    vectors = bench_vectors(oxide, "id")
+    assert vectors == ["vm_sg13_hv_nmos#branch", "vm_sg13_hv_pmos#branch"]
+    sweep = id_sweeps(oxide)[0]
     count = len(sweep.grid())
-    sound = {"vmn#branch": [1e-6] * count, "vmp#branch": [-1e-6] * count}
-    assert sweep_entry_fault(sound, "id", sweep) is None
+    assert count == 67
+    nmos, pmos = vectors
+    sound = {nmos: [1e-6] * count, pmos: [-1e-6] * count}
+    assert sweep_entry_fault(sound, vectors, sweep) is None
 
-    assert "vectors" in sweep_entry_fault({}, "id", sweep)
-    assert f"not a list of {count}" in sweep_entry_fault({**sound, "vmn#branch": [1e-6] * (count - 1)}, "id", sweep)
-    garbled = {**sound, "vmp#branch": [-1e-6] * (count - 1) + ["x"]}
-    assert "not a finite number" in sweep_entry_fault(garbled, "id", sweep)
+    assert "vectors" in sweep_entry_fault({}, vectors, sweep)
+    # an entry of the other oxide's bench holds other vectors
+    thin = {name: [1e-6] * count for name in bench_vectors(OXIDES[0], "id")}
+    assert "vectors" in sweep_entry_fault(thin, vectors, sweep)
+    assert f"not a list of {count}" in sweep_entry_fault({**sound, nmos: [1e-6] * (count - 1)}, vectors, sweep)
+    garbled = {**sound, pmos: [-1e-6] * (count - 1) + ["x"]}
+    assert "not a finite number" in sweep_entry_fault(garbled, vectors, sweep)
 
 
 # reading the cache
@@ -178,14 +186,14 @@ def test_damaged_sweep_is_run_again(capfd, tmp_path):
 
 
 def damaged_sweep_is_run_again(capfd, pool, tmp_path):
-    sweeps = id_sweeps()[:1]
+    sweeps = id_sweeps(OXIDES[0])[:1]
     cache = tmp_path / "cache"
-    (clean,) = pool.submit(sweep_job, "id", Settings(), sweeps, str(cache)).result()
+    (clean,) = pool.submit(sweep_job, OXIDES[0], "id", Settings(), sweeps, str(cache)).result()
     (path,) = cache.rglob("*.json")
     path.write_text(path.read_text()[:40])
     capfd.readouterr()
 
-    (again,) = pool.submit(sweep_job, "id", Settings(), sweeps, str(cache)).result()
+    (again,) = pool.submit(sweep_job, OXIDES[0], "id", Settings(), sweeps, str(cache)).result()
     assert not again["cached"]
     assert again == {**clean, "cached": False}
     assert str(path) in capfd.readouterr().err

@@ -6,13 +6,17 @@ import pytest
 
 from oltherm.checks import device_supply, unseen
 from oltherm.checks.direct import direct_currents, direct_sweeps
-from oltherm.checks.common import CheckFailed, deviation_pct
+from oltherm.checks.common import CheckFailed, deviation_pct, verdict
 from oltherm import devices as dev
 from oltherm.cli import main
+from oltherm.report import device_report
 from oltherm.runs import JobFailed
+from oltherm.spice import batch_run, read_wrdata
 from oltherm.stages import device_supply_stage, devices_stage, fits_stage
 
 pytestmark = pytest.mark.spice
+THIN, THICK = dev.OXIDES
+MODELS = list(dev.DEVICES)
 
 
 @pytest.fixture(scope="module")
@@ -34,18 +38,20 @@ def copy_of(device_build, tmp_path):
 # the session's sweeps against fresh ngspice -b decks with .temp
 
 @pytest.mark.parametrize("temp", [-40.0, 125.0, 25.0])
-def test_table_rows_match_direct_runs_at_their_temperature(device_build, tmp_path, temp):
+@pytest.mark.parametrize("oxide, vdd", [(THIN, 0.8), (THICK, 2.5)], ids=["thin", "thick"])
+def test_table_rows_match_direct_runs_at_their_temperature(device_build, tmp_path, oxide, vdd, temp):
     table = dev.read_id_table(device_build / "devices" / "id.csv")
-    direct = direct_currents(dev.Settings(), temp, 0.8, tmp_path)
-    for device in dev.DEVICES:
-        row = table[device][dev.TEMPS.index(temp)]
-        assert row[dev.ID_VDD.index(0.8)] == pytest.approx(direct[device], rel=1e-4)
+    direct = direct_currents(oxide, dev.Settings(), temp, vdd, tmp_path)
+    assert set(direct) == set(oxide.models)
+    for model in oxide.models:
+        row = table[model][dev.TEMPS.index(temp)]
+        assert row[oxide.id_vdd.index(vdd)] == pytest.approx(direct[model], rel=1e-4)
 
 
 def test_temperature_reaches_the_table(device_build):
     table = dev.read_id_table(device_build / "devices" / "id.csv")
-    for device in dev.DEVICES:
-        cold, hot = table[device][0], table[device][-1]
+    for model in dev.DEVICES:
+        cold, hot = table[model][0], table[model][-1]
         # below threshold the hot device leaks far more
         assert hot[0] > 5 * cold[0]
 
@@ -55,41 +61,44 @@ def test_temperature_reaches_the_table(device_build):
 @pytest.fixture(scope="module")
 def direct_extractions(tmp_path_factory):
     folder = tmp_path_factory.mktemp("direct")
-    return {t: direct_sweeps(dev.Settings(), t, folder / f"{t:g}") for t in (dev.COLD_C, dev.HOT_C)}
+    found = {t: {} for t in (dev.COLD_C, dev.HOT_C)}
+    for oxide in dev.OXIDES:
+        for t in found:
+            found[t].update(direct_sweeps(oxide, dev.Settings(), t, folder / f"{oxide.name}_{t:g}"))
+    return found
 
 
 def celsius_kt1(device, linear):
     """KT1 as a fit against T/T0 - 1 in degrees Celsius would give it."""
-    polarity = dev.POLARITY[device]
-    vts = [polarity * dev.elr_threshold(*linear[t]) for t in dev.TEMPS]
+    vts = [device.polarity * dev.elr_threshold(*linear[t]) for t in dev.TEMPS]
     slope, _ = np.polyfit([t / dev.T0_C - 1 for t in dev.TEMPS], vts, 1)
-    return dev.EQUATION_SIGN[device] * slope
+    return dev.EQUATION_SIGN[device.kind] * slope
 
 
-@pytest.mark.parametrize("device", ["nmos", "pmos"])
-def test_kt1_equals_t0_times_dvt_dt_from_direct_extractions(device_build, direct_extractions, device):
-    fit = dev.read_fits(device_build / "devices" / "fits.json")[device]
-    polarity = dev.POLARITY[device]
-    cold, hot = (polarity * dev.elr_threshold(*direct_extractions[t][device]) for t in (dev.COLD_C, dev.HOT_C))
+@pytest.mark.parametrize("model", MODELS)
+def test_kt1_equals_t0_times_dvt_dt_from_direct_extractions(device_build, direct_extractions, model):
+    device = dev.DEVICES[model]
+    fit = dev.read_fits(device_build / "devices" / "fits.json")[model]
+    cold, hot = (device.polarity * dev.elr_threshold(*direct_extractions[t][model]) for t in (dev.COLD_C, dev.HOT_C))
     hand = dev.hand_kt1(device, cold, hot)
 
     assert abs(deviation_pct(fit["kt1"], hand)) <= unseen.HAND_PCT
     assert abs(deviation_pct(2 * fit["kt1"], hand)) > unseen.HAND_PCT
-    linear = dev.read_linear(device_build / "devices" / "linear.csv")[device]
+    linear = dev.read_linear(device_build / "devices" / "linear.csv")[model]
     wrong_unit = celsius_kt1(device, linear)
     assert abs(deviation_pct(wrong_unit, hand)) > unseen.HAND_PCT
-    # the review's figure for the nMOS: -0.214 V in kelvin, -0.018 V in Celsius
-    if device == "nmos":
+    # the review's figure for the thin-oxide nMOS: -0.214 V in kelvin, -0.018 V in Celsius
+    if model == "sg13_lv_nmos":
         assert fit["kt1"] == pytest.approx(-0.214, abs=0.005)
         assert wrong_unit == pytest.approx(-0.018, abs=0.001)
 
 
-@pytest.mark.parametrize("device", ["nmos", "pmos"])
-def test_ute_equals_its_hand_value_from_direct_extractions(device_build, direct_extractions, device):
-    fit = dev.read_fits(device_build / "devices" / "fits.json")[device]
+@pytest.mark.parametrize("model", MODELS)
+def test_ute_equals_its_hand_value_from_direct_extractions(device_build, direct_extractions, model):
+    fit = dev.read_fits(device_build / "devices" / "fits.json")[model]
     currents = []
     for temp in (dev.COLD_C, dev.HOT_C):
-        vgs, current = direct_extractions[temp][device]
+        vgs, current = direct_extractions[temp][model]
         currents.append(dev.current_at_overdrive(vgs, current, dev.elr_threshold(vgs, current)))
     hand = dev.hand_ute(*currents)
 
@@ -104,9 +113,32 @@ def test_unseen_device_points_pass(copy_of):
     # the delay half needs the cells' sweep, which this build does not make; CI runs the whole check
     result, failures = unseen.unseen_devices(copy_of, 2)
     assert failures == []
-    for device in dev.DEVICES:
-        assert len(result[device]["id"]) == 16
-        assert len(result[device]["threshold"]) == 4
+    for model in dev.DEVICES:
+        assert len(result[model]["id"]) == 16
+        assert len(result[model]["threshold"]) == 4
+    assert {r["vdd_v"] for r in result["sg13_hv_nmos"]["id"]} == set(THICK.unseen_vdd_v)
+    assert result["sg13_hv_pmos"]["residual_bound_mv"] == 6.0
+    assert result["sg13_lv_pmos"]["residual_bound_mv"] == 3.0
+
+
+def test_unseen_check_fails_on_a_thick_oxide_table_at_25_C_copied_to_every_temperature(copy_of):
+    path = copy_of / "devices" / "id.csv"
+    lines = path.read_text().splitlines()
+    at_25 = {}
+    for line in lines[1:]:
+        model, temp, vdd, current = line.split(",")
+        if model.startswith("sg13_hv_") and float(temp) == 25.0:
+            at_25[(model, vdd)] = current
+    copied = [lines[0]]
+    for line in lines[1:]:
+        model, temp, vdd, current = line.split(",")
+        copied.append(",".join([model, temp, vdd, at_25.get((model, vdd), current)]))
+    path.write_text("\n".join(copied) + "\n")
+
+    _, failures = unseen.unseen_devices(copy_of, 2)
+    assert failures
+    assert {f.split()[0] for f in failures} == {"sg13_hv_nmos", "sg13_hv_pmos"}
+    assert all(" Id at " in f for f in failures)
 
 
 @pytest.mark.parametrize("damage", ["no table", "garbled table", "unknown cell"])
@@ -135,14 +167,14 @@ def garble(path, line, text):
 
 
 def test_unseen_check_fails_on_a_garbled_table(copy_of):
-    garble(copy_of / "devices" / "id.csv", 10, "nmos,-40,0.525,one micro")
+    garble(copy_of / "devices" / "id.csv", 10, "sg13_lv_nmos,-40,0.525,one micro")
     with pytest.raises(SystemExit, match="FAIL"):
         main(["check", "unseen", "--build", str(copy_of), "--jobs", "2"])
 
 
 @pytest.mark.parametrize("name, line", [("linear.csv", 200), ("id.csv", 3)])
 def test_fits_fail_on_a_garbled_sweep_file(copy_of, name, line):
-    garble(copy_of / "devices" / name, line, "pmos,25,0.2,0.05,")
+    garble(copy_of / "devices" / name, line, "sg13_lv_pmos,25,0.2,0.05,")
     assert main(["fits", "--build", str(copy_of)]) == 1
 
 
@@ -155,10 +187,10 @@ def test_device_supply_check_passes(copy_of):
     assert device_supply.device_supply_check(copy_of, 2)["verdict"] == "pass"
 
 
-def edit_ztc(build, edit):
+def edit_ztc(build, edit, model):
     path = build / "devices" / "ztc.json"
     data = json.loads(path.read_text())
-    edit(data["devices"]["pmos"])
+    edit(data["devices"][model])
     path.write_text(json.dumps(data))
 
 
@@ -171,24 +203,34 @@ def swapped(entry):
         probe["change_pct"] = -probe["change_pct"]
 
 
+@pytest.mark.parametrize("model", ["sg13_lv_pmos", "sg13_hv_nmos"])
 @pytest.mark.parametrize("edit", [moved, swapped], ids=["supply-50-mV-off", "sense-swapped"])
-def test_device_supply_check_fails_on_a_wrong_supply(copy_of, edit):
-    edit_ztc(copy_of, edit)
-    with pytest.raises(CheckFailed, match="do not bracket"):
+def test_device_supply_check_fails_on_a_wrong_supply(copy_of, edit, model):
+    edit_ztc(copy_of, edit, model)
+    with pytest.raises(CheckFailed, match=f"{model}: direct changes .* do not bracket") as raised:
         device_supply.device_supply_check(copy_of, 2)
+    assert str(raised.value).count("do not bracket") == 1
 
 
-def test_device_supply_check_fails_on_a_table_off_at_1p2_V(copy_of):
+@pytest.mark.parametrize("model, vdd", [("sg13_lv_pmos", "1.2"), ("sg13_hv_pmos", "3.3")])
+def test_device_supply_check_fails_on_a_table_off_at_a_stated_supply(copy_of, model, vdd):
     path = copy_of / "devices" / "id.csv"
     lines = path.read_text().splitlines()
-    # raise the pMOS at 125 C and 1.2 V by 0.21 points of its change
-    index = next(k for k, line in enumerate(lines) if line.startswith("pmos,125,1.2,"))
+    # raise the device at 125 C by 0.21 points of its change
+    index = next(k for k, line in enumerate(lines) if line.startswith(f"{model},125,{vdd},"))
     current = float(lines[index].rsplit(",", 1)[1])
-    cold = float(next(line for line in lines if line.startswith("pmos,25,1.2,")).rsplit(",", 1)[1])
-    lines[index] = f"pmos,125,1.2,{current + 0.0021 * cold!r}"
+    cold = float(next(line for line in lines if line.startswith(f"{model},25,{vdd},")).rsplit(",", 1)[1])
+    lines[index] = f"{model},125,{vdd},{current + 0.0021 * cold!r}"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(CheckFailed, match="table's change at 1.2 V"):
+    with pytest.raises(CheckFailed, match=f"{model}: the table's change at {vdd} V") as raised:
         device_supply.device_supply_check(copy_of, 2)
+    assert str(raised.value).count("table's change") == 1
+
+
+def test_device_supply_check_states_3p3_V_for_the_thick_oxide_alone(copy_of):
+    result = device_supply.device_supply_check(copy_of, 2)
+    assert [s["vdd_v"] for s in result["sg13_lv_nmos"]["stated"]] == [1.2]
+    assert [s["vdd_v"] for s in result["sg13_hv_nmos"]["stated"]] == [1.2, 3.3]
 
 
 def test_a_sweep_that_stops_short_fails_and_caches_nothing(pool, tmp_path):
@@ -196,6 +238,85 @@ def test_a_sweep_that_stops_short_fails_and_caches_nothing(pool, tmp_path):
     # 0.07 V steps end at 1.49 V, short of the 1.5 V asked for
     short = dev.Sweep(25.0, "vvdd", 0.3, 1.5, 0.07)
     with pytest.raises(JobFailed, match="short of 1.5"):
-        pool.submit(dev.sweep_job, "id", dev.Settings(), [short], str(cache)).result()
+        pool.submit(dev.sweep_job, THIN, "id", dev.Settings(), [short], str(cache)).result()
     assert not cache.exists() or not any(cache.rglob("*.json"))
-    assert any((tmp_path / "runs").rglob("failed/device_id.*.sp"))
+    assert any((tmp_path / "runs").rglob("failed/device_thin_id.*.sp"))
+
+
+def test_a_thick_oxide_bracket_without_a_sign_change_names_both_ends(pool, tmp_path):
+    # the nMOS current change crosses zero near 0.85 V, below this bracket
+    job = pool.submit(dev.supply_job, dev.DEVICES["sg13_hv_nmos"], dev.Settings(), str(tmp_path / "cache"), (1.5, 3.3))
+    with pytest.raises(JobFailed, match=r"no sign change between 1\.5000 V \(-[0-9.]+ %\) and 3\.3000 V \(-[0-9.]+ %\)"):
+        job.result()
+
+
+# the written threshold method against a hand extraction
+
+# the gm peak of each thick-oxide device at 25 C and |VDS| = 50 mV lies within 10 mV of these
+PEAKS = {"sg13_hv_nmos": 0.95, "sg13_hv_pmos": 1.01}
+
+
+@pytest.mark.parametrize("model", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_thick_oxide_threshold_against_a_hand_extraction_of_five_points(device_build, tmp_path, model):
+    device = dev.DEVICES[model]
+    low, high = PEAKS[model] - 0.02, PEAKS[model] + 0.02
+    vector = f"i({device.linear_vector[0].split('#')[0]})"
+    control = [f"dc vg {low:g} {high:g} 0.01", "set wr_singlescale", "set wr_vecnames", f"wrdata five.txt {vector}"]
+    batch_run(dev.bench_text(THICK, "linear", dev.Settings(), direct=True, temp=25.0, control=control), tmp_path)
+    columns = read_wrdata(tmp_path / "five.txt", ["v-sweep", vector])
+    vgs, current = columns["v-sweep"], device.linear_vector[1] * columns[vector]
+    assert len(vgs) == 5
+
+    # by hand: gm by central differences at the inner three points, and the tangent at the largest
+    gm = [(current[k + 1] - current[k - 1]) / (vgs[k + 1] - vgs[k - 1]) for k in (1, 2, 3)]
+    k = 1 + int(np.argmax(gm))
+    assert k == 2, "the peak is not at the middle point"
+    hand = vgs[k] - current[k] / gm[k - 1] - dev.LINEAR_VDS / 2
+
+    written = dev.elr_threshold(*dev.read_linear(device_build / "devices" / "linear.csv")[model][25.0])
+    assert abs(written - hand) <= 0.002
+
+
+
+# the device report
+
+@pytest.fixture
+def checked(copy_of):
+    result, failures = unseen.unseen_devices(copy_of, 2)
+    assert failures == []
+    verdict(copy_of, "unseen", result, failures)
+    device_supply.device_supply_check(copy_of, 2)
+    return copy_of
+
+
+def report_rows(path):
+    rows = {}
+    for line in path.read_text().splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if line.startswith("| ") and len(cells) == 1 + len(dev.DEVICES):
+            rows[cells[0]] = dict(zip(dev.DEVICES, cells[1:]))
+    return rows
+
+
+def test_device_report_holds_both_oxides_side_by_side(checked, tmp_path):
+    paths = device_report(checked, out=tmp_path, run=("0000000", "2026-12-21"))
+    rows = report_rows(tmp_path / "devices.md")
+    assert rows["figure"] == {m: m for m in dev.DEVICES}
+    assert rows["oxide"]["sg13_hv_pmos"] == "thick, cornerMOShv.lib"
+    assert rows["W / L (um)"]["sg13_hv_nmos"] == "1 / 0.45"
+    assert rows["bound of the residual (mV)"] == {"sg13_lv_nmos": "3", "sg13_lv_pmos": "3", "sg13_hv_nmos": "6", "sg13_hv_pmos": "6"}
+    assert rows["Id change 25 C to 125 C at 3.3 V (%)"]["sg13_lv_nmos"] == "outside the table"
+    assert rows["Id change 25 C to 125 C at 3.3 V (%)"]["sg13_hv_nmos"].endswith(", falls")
+    assert len([p for p in paths if p.suffix == ".png"]) == 4
+
+
+@pytest.mark.parametrize("model, other", [("sg13_hv_pmos", "sg13_hv_nmos"), ("sg13_lv_nmos", "sg13_lv_pmos")])
+def test_change_at_the_other_devices_supply_against_direct_runs(checked, tmp_path, model, other):
+    device_report(checked, out=tmp_path, run=("0000000", "2026-12-21"))
+    kind = dev.DEVICES[other].kind
+    stated = report_rows(tmp_path / "devices.md")[f"Id change at its oxide's {kind[0]}MOS supply (%)"]
+    value, _, vdd = stated[model].partition(" at ")
+    vdd = float(vdd.removesuffix(" V"))
+    oxide = dev.DEVICES[model].oxide
+    cold, hot = (direct_currents(oxide, dev.Settings(), t, vdd, tmp_path / f"{t:g}")[model] for t in (dev.T0_C, dev.HOT_C))
+    assert float(value) == pytest.approx(100 * (hot - cold) / cold, abs=0.02)

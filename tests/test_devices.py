@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -7,6 +8,8 @@ from oltherm import devices as dev
 from oltherm.spice import SpiceError, read_wrdata
 
 VDS = 0.05
+THIN_N, THIN_P = dev.DEVICES["sg13_lv_nmos"], dev.DEVICES["sg13_lv_pmos"]
+THICK_N, THICK_P = dev.DEVICES["sg13_hv_nmos"], dev.DEVICES["sg13_hv_pmos"]
 
 
 # threshold extraction
@@ -44,16 +47,20 @@ def test_constant_current_threshold_by_hand():
     vgs = np.arange(0.0, 1.0005, 0.001)
     # 100 mV a decade from 1 nA at 0 V: 769.2 nA at 0.1 * log10(769.2)
     current = 1e-9 * 10 ** (vgs / 0.1)
-    assert dev.cc_threshold(vgs, current) == pytest.approx(0.1 * math.log10(100e-9 / 0.13 / 1e-9), abs=1e-6)
+    level = THIN_N.oxide.cc_current
+    assert level == pytest.approx(100e-9 / 0.13)
+    assert dev.cc_threshold(vgs, current, level) == pytest.approx(0.1 * math.log10(100e-9 / 0.13 / 1e-9), abs=1e-6)
+    # 222.2 nA for the thick oxide's L of 0.45 um
+    assert dev.cc_threshold(vgs, current, THICK_N.oxide.cc_current) == pytest.approx(0.1 * math.log10(100e-9 / 0.45 / 1e-9), abs=1e-6)
     with pytest.raises(dev.DeviceDataError, match="cross"):
-        dev.cc_threshold(vgs, current * 1e3)
+        dev.cc_threshold(vgs, current * 1e3, level)
 
 
 # equations 3 to 5
 
-@pytest.mark.parametrize("device", ["nmos", "pmos"])
+@pytest.mark.parametrize("device", [THIN_N, THIN_P, THICK_N, THICK_P], ids=lambda d: d.model)
 def test_fit_returns_the_line_it_was_given_through_equation_3_or_4(device):
-    polarity = dev.POLARITY[device]
+    polarity = device.polarity
     slope = -0.2 * polarity  # |Vt| falls with temperature for both devices
     temps = dev.TEMPS
     thresholds = [polarity * 0.5 + slope * dev.reduced(t) for t in temps]
@@ -66,6 +73,37 @@ def test_fit_returns_the_line_it_was_given_through_equation_3_or_4(device):
         assert dev.threshold(fit, device, t) == pytest.approx(polarity * 0.5 + slope * dev.reduced(t))
 
 
+def test_second_order_fit_returns_the_parabola_it_was_given():
+    temps = dev.TEMPS
+    thresholds = [0.64 - 0.17 * dev.reduced(t) + 0.05 * dev.reduced(t) ** 2 for t in temps]
+    coefficients = dev.fit_quadratic(temps, thresholds)
+    assert coefficients == pytest.approx([0.05, -0.17, 0.64])
+    # off the table's temperatures: at 40 C, T/T0 - 1 = 15 / 298.15
+    x = 15 / 298.15
+    assert dev.quadratic_threshold(coefficients, 40.0) == pytest.approx(0.64 - 0.17 * x + 0.05 * x * x)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["sagging", "bulging"])
+def test_chord_bend_by_hand(sign):
+    # the chord runs from 0.70 V at -40 C to 0.52 V at 125 C; at 50 C it is at 0.70 - 0.18 * 90 / 165
+    temps = dev.TEMPS
+    chord = [0.70 - 0.18 * (t + 40) / 165 for t in temps]
+    thresholds = [c + sign * (0.0076 if t == 50.0 else 0.003 if t == 0.0 else 0.0) for c, t in zip(chord, temps)]
+    bend = dev.chord_bend(temps, thresholds)
+    assert bend["temp_c"] == 50.0
+    assert bend["bend_mv"] == pytest.approx(sign * 7.6)
+
+
+@pytest.mark.parametrize(
+    "departures, expected", [((-0.004, 0.006), (50.0, 6.0)), ((-0.006, 0.004), (0.0, -6.0))], ids=["largest-last", "largest-first"]
+)
+def test_chord_bend_takes_the_largest_departure_in_either_order(departures, expected):
+    temps = [-40.0, 0.0, 50.0, 125.0]
+    thresholds = [0.5, 0.5 + departures[0], 0.5 + departures[1], 0.5]
+    bend = dev.chord_bend(temps, thresholds)
+    assert (bend["temp_c"], round(bend["bend_mv"], 6)) == expected
+
+
 def test_reduced_temperature_is_in_kelvin():
     assert dev.reduced(25.0) == 0
     assert dev.reduced(125.0) == pytest.approx(100 / 298.15)
@@ -73,8 +111,8 @@ def test_reduced_temperature_is_in_kelvin():
 
 def test_hand_kt1_and_ute_by_hand():
     # 0.1 V over 165 K times 298.15 K
-    assert dev.hand_kt1("nmos", 0.6, 0.5) == pytest.approx(-298.15 * 0.1 / 165)
-    assert dev.hand_kt1("pmos", -0.6, -0.5) == pytest.approx(-298.15 * 0.1 / 165)
+    assert dev.hand_kt1(THIN_N, 0.6, 0.5) == pytest.approx(-298.15 * 0.1 / 165)
+    assert dev.hand_kt1(THICK_P, -0.6, -0.5) == pytest.approx(-298.15 * 0.1 / 165)
     ratio = (398.15 / 233.15) ** -1.5
     assert dev.hand_ute(1.0, ratio) == pytest.approx(-1.5)
 
@@ -88,7 +126,7 @@ def test_mobility_exponent_of_a_power_law():
 
 
 def test_alpha_power_fit_recovers_its_parameters():
-    vdd = np.array(dev.ID_VDD)
+    vdd = np.array(THIN_N.oxide.id_vdd)
     current = 3e-4 * np.clip(vdd - 0.42, 1e-3, None) ** 1.6
     fit = dev.fit_alpha_power(vdd, current, vt=0.45)
     assert fit["alpha"] == pytest.approx(1.6, rel=1e-4)
@@ -96,9 +134,9 @@ def test_alpha_power_fit_recovers_its_parameters():
     assert fit["from_v"] == pytest.approx(0.65)
 
 
-@pytest.mark.parametrize("device", ["nmos", "pmos"])
+@pytest.mark.parametrize("device", [THIN_N, THICK_P], ids=lambda d: d.model)
 def test_predicted_supply_makes_the_model_currents_equal(device):
-    polarity = dev.POLARITY[device]
+    polarity = device.polarity
     fit = {"vt0": polarity * 0.5, "kt1": -0.21}
     alpha = {"va": 0.45, "alpha": 1.5}
     ute = -0.8
@@ -122,8 +160,8 @@ def test_predicted_supply_makes_the_model_currents_equal(device):
 
 # files
 
-def write_table(path, value=lambda device, t, v: 1e-6 * (1 + v) * (2 if device == "pmos" else 1)):
-    table = {d: [[value(d, t, v) for v in dev.ID_VDD] for t in dev.TEMPS] for d in dev.DEVICES}
+def write_table(path, value=lambda device, t, v: 1e-6 * (1 + v) * (2 if device.kind == "pmos" else 1)):
+    table = {m: [[value(d, t, v) for v in d.oxide.id_vdd] for t in dev.TEMPS] for m, d in dev.DEVICES.items()}
     dev.write_id_table(path, table)
     return table
 
@@ -145,11 +183,12 @@ def test_id_table_reads_back_what_was_written(tmp_path):
         (lambda lines: lines[:7] + [lines[7].rsplit(",", 1)[0] + ",nan"] + lines[8:], "not finite"),
         (lambda lines: lines[:7] + [lines[7].rsplit(",", 1)[0] + ",-1e-6"] + lines[8:], "not positive"),
         (lambda lines: lines[:1] + [lines[1].replace(",0.3,", ",0.31,")] + lines[2:], "grid"),
+        (lambda lines: lines[:1] + [lines[1].replace(",0.3,", ",3.3,")] + lines[2:], "not on the grid of sg13_lv_nmos"),
         (lambda lines: lines[:7] + [lines[7].split(",", 1)[1]] + lines[8:], "cannot read"),
         (lambda lines: lines[:1], "lacks"),
         (lambda lines: [], "header"),
     ],
-    ids=["short", "duplicate", "header", "text", "nan", "negative", "off-grid", "no-device", "empty", "no-header"],
+    ids=["short", "duplicate", "header", "text", "nan", "negative", "off-grid", "other-oxide-grid", "no-device", "empty", "no-header"],
 )
 def test_garbled_id_table_raises(tmp_path, damage, message):
     path = tmp_path / "id.csv"
@@ -166,8 +205,10 @@ def test_missing_files_raise(tmp_path):
 
 
 def write_linear(path, step=0.001):
-    vgs = np.arange(0.0, 1.0 + step / 2, step)
-    sweeps = {d: {t: (vgs, 1e-9 * 10 ** (vgs / 0.1)) for t in dev.TEMPS} for d in dev.DEVICES}
+    sweeps = {}
+    for model, device in dev.DEVICES.items():
+        vgs = np.arange(0.0, device.oxide.vgs_stop_v + step / 2, step)
+        sweeps[model] = {t: (vgs, 1e-9 * 10 ** (vgs / 0.1)) for t in dev.TEMPS}
     dev.write_linear(path, sweeps)
 
 
@@ -183,16 +224,47 @@ def test_linear_sweeps_with_uneven_steps_or_a_missing_temperature_raise(tmp_path
         dev.read_linear(path)
 
 
+def test_a_thick_oxide_sweep_that_stops_at_the_thin_oxide_end_raises(tmp_path):
+    path = tmp_path / "linear.csv"
+    write_linear(path)
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines if not (line.startswith("sg13_hv_nmos,25,") and float(line.split(",")[2]) > 1.5)]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(dev.DeviceDataError, match="sg13_hv_nmos at 25 C ends at 1.5 V, not 3.6 V"):
+        dev.read_linear(path)
+
+
+def fit_entry(**change):
+    return {"vt0": 0.5, "kt1": -0.2, "ute": -0.8, "quadratic": [0.01, -0.2, 0.5], **change}
+
+
+def fits_text(**change):
+    """fits.json with every device sound, then the changes to sg13_hv_pmos."""
+    devices = {m: fit_entry() for m in dev.DEVICES}
+    devices["sg13_hv_pmos"] = fit_entry(**change)
+    return json.dumps({"devices": devices})
+
+
+def test_sound_fits_read_back(tmp_path):
+    path = tmp_path / "fits.json"
+    path.write_text(fits_text())
+    fits = dev.read_fits(path)
+    assert set(fits) == set(dev.DEVICES)
+    assert fits["sg13_hv_pmos"]["quadratic"] == [0.01, -0.2, 0.5]
+
+
 @pytest.mark.parametrize(
     "text, message",
     [
         ("{", "not JSON"),
-        ('{"devices": {"nmos": {"vt0": 0.5, "kt1": -0.2, "ute": -0.8}}}', "not a number"),
-        ('{"devices": {"nmos": {"vt0": 0.5, "kt1": "x", "ute": -0.8}, "pmos": {}}}', "kt1"),
-        ('{"devices": {"nmos": {"vt0": 0.5, "kt1": true, "ute": -0.8}, "pmos": {}}}', "kt1"),
+        ('{"devices": {"sg13_lv_nmos": {"vt0": 0.5, "kt1": -0.2, "ute": -0.8, "quadratic": [0, 0, 0.5]}}}', "not a number"),
+        (fits_text(kt1="x"), "kt1"),
+        (fits_text(kt1=True), "kt1"),
+        (fits_text(quadratic=[0.1, 0.5]), "three coefficients"),
+        (fits_text(quadratic=[0.1, "a", 0.5]), "quadratic"),
         ("[]", "no devices"),
     ],
-    ids=["cut", "pmos-missing", "string", "boolean", "list"],
+    ids=["cut", "devices-missing", "string", "boolean", "two-coefficients", "text-coefficient", "list"],
 )
 def test_garbled_fits_raise(tmp_path, text, message):
     path = tmp_path / "fits.json"

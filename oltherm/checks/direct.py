@@ -13,43 +13,45 @@ from oltherm.spice import SpiceError, batch_run, read_wrdata
 DIRECT_STEP = 0.5
 
 
-def direct_currents(settings, temp, vdd, folder):
-    """|Id| of both devices at one supply and temperature from a fresh ngspice -b operating point."""
-    control = ["op"] + [f"let id_{d} = i({vector.split('#')[0]})" for d, (vector, _) in dev.ID_VECTORS.items()]
-    control.append("print " + " ".join(f"id_{d}" for d in dev.DEVICES))
-    deck = dev.bench_text("id", settings, direct=True, temp=temp, vdd=vdd, control=control)
+def direct_currents(oxide, settings, temp, vdd, folder):
+    """|Id| of every device of an oxide at one supply and temperature from a fresh ngspice -b operating point."""
+    devices = dev.device_map([oxide])
+    control = ["op"] + [f"let id_{m} = i({d.id_vector[0].split('#')[0]})" for m, d in devices.items()]
+    control.append("print " + " ".join(f"id_{m}" for m in devices))
+    deck = dev.bench_text(oxide, "id", settings, direct=True, temp=temp, vdd=vdd, control=control)
     meas = batch_run(deck, folder)
     currents = {}
-    for device, (_, sign) in dev.ID_VECTORS.items():
-        value = meas.get(f"id_{device}")
+    for model, device in devices.items():
+        value = meas.get(f"id_{model}")
         if value is None:
-            raise CheckFailed(f"{folder}: ngspice printed no id_{device}")
+            raise CheckFailed(f"{folder}: ngspice printed no id_{model}")
+        sign = device.id_vector[1]
         if not sign * value > 0:
-            raise CheckFailed(f"{folder}: |Id| of {device} is {sign * value}, not positive")
-        currents[device] = sign * value
+            raise CheckFailed(f"{folder}: |Id| of {model} is {sign * value}, not positive")
+        currents[model] = sign * value
     return currents
 
 
-def direct_sweeps(settings, temp, folder):
-    """The linear sweeps of both devices at one temperature from a fresh ngspice -b."""
-    vectors = [f"i({vector.split('#')[0]})" for vector, _ in dev.LINEAR_VECTORS.values()]
+def direct_sweeps(oxide, settings, temp, folder):
+    """The linear sweeps of every device of an oxide at one temperature from a fresh ngspice -b."""
+    devices = dev.device_map([oxide])
+    vectors = {m: f"i({d.linear_vector[0].split('#')[0]})" for m, d in devices.items()}
     control = [
-        f"dc vg 0 {dev.num(dev.VGS_STOP)} {dev.num(settings.vgs_step)}",
+        f"dc vg 0 {dev.num(oxide.vgs_stop_v)} {dev.num(settings.vgs_step)}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata linear.txt " + " ".join(vectors),
+        "wrdata linear.txt " + " ".join(vectors.values()),
     ]
-    deck = dev.bench_text("linear", settings, direct=True, temp=temp, control=control)
+    deck = dev.bench_text(oxide, "linear", settings, direct=True, temp=temp, control=control)
     batch_run(deck, folder)
-    columns = read_wrdata(folder / "linear.txt", ["v-sweep"] + vectors)
+    columns = read_wrdata(folder / "linear.txt", ["v-sweep"] + list(vectors.values()))
     sweeps = {}
-    for (device, (_, sign)), name in zip(dev.LINEAR_VECTORS.items(), vectors):
-        current = sign * columns[name]
+    for model, device in devices.items():
+        current = device.linear_vector[1] * columns[vectors[model]]
         if not all(value > 0 for value in current):
-            raise CheckFailed(f"{folder}: |Id| of {device} is not positive over the sweep")
-        sweeps[device] = (columns["v-sweep"], current)
+            raise CheckFailed(f"{folder}: |Id| of {model} is not positive over the sweep")
+        sweeps[model] = (columns["v-sweep"], current)
     return sweeps
-
 
 
 def direct_delays(bench, point, folder, kit, header, netlist=None):

@@ -24,7 +24,6 @@ from oltherm.stages import StageFailed, swept_cells
 from oltherm.tables import GridCubic
 
 ID_ERROR_PCT = 5.0
-RESIDUAL_MV = 3.0
 HAND_PCT = 5.0
 
 
@@ -38,6 +37,15 @@ def unseen_check(build, jobs):
     return verdict(build, "unseen", result, failures + delay_failures)
 
 
+def residual_failures(device, records):
+    """A line for each threshold residual past the bound of the device's oxide."""
+    bound = device.oxide.residual_mv
+    return [
+        f"{device.model} threshold at {r['temp_c']:g} C is {r['residual_mv']:+.2f} mV off, past {bound:g} mV"
+        for r in misses(records, "residual_mv", bound)
+    ]
+
+
 def unseen_devices(build, jobs):
     """Id table and threshold fit at the unseen points against direct runs; KT1 and Ute by hand."""
     folder = build / "devices"
@@ -46,66 +54,79 @@ def unseen_devices(build, jobs):
     fits = dev.read_fits(folder / "fits.json")
     runs = run_folder(build / "checks" / "runs", "unseen")
 
-    points = [(t, v) for t in dev.UNSEEN_TEMPS for v in dev.UNSEEN_VDD]
     sweep_temps = dev.UNSEEN_TEMPS + (dev.COLD_C, dev.HOT_C)
+    points = {oxide.name: [(t, v) for t in dev.UNSEEN_TEMPS for v in oxide.unseen_vdd_v] for oxide in dev.OXIDES}
+    id_calls = {
+        (oxide.name, t, v): (direct_currents, oxide, settings, t, v, runs / oxide.name / f"id_{t:g}C_{v:g}V")
+        for oxide in dev.OXIDES for t, v in points[oxide.name]
+    }
+    sweep_calls = {
+        (oxide.name, t): (direct_sweeps, oxide, settings, t, runs / oxide.name / f"linear_{t:g}C")
+        for oxide in dev.OXIDES for t in sweep_temps
+    }
     try:
-        currents = parallel(jobs, [(direct_currents, settings, t, v, runs / f"id_{t:g}C_{v:g}V") for t, v in points])
-        sweeps = parallel(jobs, [(direct_sweeps, settings, t, runs / f"linear_{t:g}C") for t in sweep_temps])
+        direct_id = dict(zip(id_calls, parallel(jobs, list(id_calls.values()))))
+        sweeps = dict(zip(sweep_calls, parallel(jobs, list(sweep_calls.values()))))
     except SpiceError as error:
         raise CheckFailed(f"a direct run failed: {error}") from None
-    sweeps = dict(zip(sweep_temps, sweeps))
 
-    result = {"limits": {"id_error_pct": ID_ERROR_PCT, "residual_mv": RESIDUAL_MV, "hand_pct": HAND_PCT}}
+    result = {"limits": {"id_error_pct": ID_ERROR_PCT, "hand_pct": HAND_PCT,
+                         "residual_mv": {o.name: o.residual_mv for o in dev.OXIDES}}}
     failures = []
-    for device in dev.DEVICES:
-        cubic = GridCubic(dev.TEMPS, dev.ID_VDD, [[math.log(i) for i in row] for row in table[device]])
+    for model, device in dev.DEVICES.items():
+        oxide = device.oxide
+        cubic = GridCubic(dev.TEMPS, oxide.id_vdd, [[math.log(i) for i in row] for row in table[model]])
         id_records = []
-        for (temp, vdd), direct in zip(points, currents):
+        for temp, vdd in points[oxide.name]:
+            direct = direct_id[(oxide.name, temp, vdd)]
             interpolated = math.exp(cubic(temp, vdd))
             id_records.append(
-                {"temp_c": temp, "vdd_v": vdd, "table_a": interpolated, "direct_a": direct[device],
-                 "error_pct": deviation_pct(interpolated, direct[device])}
+                {"temp_c": temp, "vdd_v": vdd, "table_a": interpolated, "direct_a": direct[model],
+                 "error_pct": deviation_pct(interpolated, direct[model])}
             )
 
-        polarity = dev.POLARITY[device]
-        extracted = {t: polarity * dev.elr_threshold(*sweeps[t][device]) for t in sweep_temps}
+        linear = {t: sweeps[(oxide.name, t)][model] for t in sweep_temps}
+        extracted = {t: device.polarity * dev.elr_threshold(*linear[t]) for t in sweep_temps}
+        fit = fits[model]
         vt_records = [
-            {"temp_c": t, "fit_v": dev.threshold(fits[device], device, t), "direct_v": extracted[t],
-             "residual_mv": 1e3 * (dev.threshold(fits[device], device, t) - extracted[t])}
+            {"temp_c": t, "fit_v": dev.threshold(fit, device, t), "direct_v": extracted[t],
+             "residual_mv": 1e3 * (dev.threshold(fit, device, t) - extracted[t]),
+             "quadratic_residual_mv": 1e3 * (dev.quadratic_threshold(fit["quadratic"], t) - extracted[t])}
             for t in dev.UNSEEN_TEMPS
         ]
 
-        cold, hot = (dev.current_at_overdrive(*sweeps[t][device], abs(extracted[t])) for t in (dev.COLD_C, dev.HOT_C))
+        cold, hot = (dev.current_at_overdrive(*linear[t], abs(extracted[t])) for t in (dev.COLD_C, dev.HOT_C))
         hand = {"kt1": dev.hand_kt1(device, extracted[dev.COLD_C], extracted[dev.HOT_C]), "ute": dev.hand_ute(cold, hot)}
         hand_records = [
-            {"figure": name, "fit": fits[device][name], "hand": hand[name],
-             "deviation_pct": deviation_pct(fits[device][name], hand[name])}
+            {"figure": name, "fit": fit[name], "hand": hand[name], "deviation_pct": deviation_pct(fit[name], hand[name])}
             for name in ("kt1", "ute")
         ]
 
         worst_id = worst(id_records, "error_pct")
         worst_vt = worst(vt_records, "residual_mv")
-        result[device] = {
+        result[model] = {
+            "oxide": oxide.name,
             "id": id_records,
             "threshold": vt_records,
             "hand": hand_records,
             "worst_id_error_pct": worst_id,
             "worst_residual_mv": worst_vt,
+            "worst_quadratic_residual_mv": worst(vt_records, "quadratic_residual_mv"),
+            "residual_bound_mv": oxide.residual_mv,
         }
         for record in misses(id_records, "error_pct", ID_ERROR_PCT):
-            failures.append(f"{device} Id at {record['vdd_v']:g} V, {record['temp_c']:g} C is {record['error_pct']:+.2f} % off")
-        for record in misses(vt_records, "residual_mv", RESIDUAL_MV):
-            failures.append(f"{device} threshold at {record['temp_c']:g} C is {record['residual_mv']:+.2f} mV off")
+            failures.append(f"{model} Id at {record['vdd_v']:g} V, {record['temp_c']:g} C is {record['error_pct']:+.2f} % off")
+        failures += residual_failures(device, vt_records)
         for record in misses(hand_records, "deviation_pct", HAND_PCT):
-            failures.append(f"{device} {record['figure']} {record['fit']:.4g} is {record['deviation_pct']:+.1f} % from its hand value {record['hand']:.4g}")
+            failures.append(f"{model} {record['figure']} {record['fit']:.4g} is {record['deviation_pct']:+.1f} % from its hand value {record['hand']:.4g}")
         print(
-            f"check unseen: {device} worst Id error {worst_id['error_pct']:+.2f} % at {worst_id['vdd_v']:g} V, "
-            f"{worst_id['temp_c']:g} C; worst threshold residual {worst_vt['residual_mv']:+.2f} mV at {worst_vt['temp_c']:g} C",
+            f"check unseen: {model} worst Id error {worst_id['error_pct']:+.2f} % at {worst_id['vdd_v']:g} V, "
+            f"{worst_id['temp_c']:g} C; worst threshold residual {worst_vt['residual_mv']:+.2f} mV at {worst_vt['temp_c']:g} C "
+            f"(bound {oxide.residual_mv:g} mV)",
             file=sys.stderr,
         )
-    result["ngspice_runs"] = len(points) + len(sweep_temps)
+    result["ngspice_runs"] = len(id_calls) + len(sweep_calls)
     return result, failures
-
 
 
 def table_cells(build):

@@ -1,19 +1,23 @@
 * {{ name }}
-.lib cornerMOSlv.lib mos_tt
+.lib {{ model_file }} {{ section }}
 .option reltol={{ reltol }}
 {% if direct %}
 .temp {{ temp }}
 {% endif %}
 .param vdd={{ vdd }}
 
-* one supply, an ammeter a device; each device is diode-connected so that |VGS| = |VDS| = VDD
+* one supply and an ammeter a device; each device is diode-connected so that |VGS| = |VDS| = VDD
 vvdd vdd 0 {vdd}
-vmn vdd dn 0
-vmp vdd sp 0
+{% for device in devices %}
 
-* nMOS: source and bulk on ground, pMOS: source and bulk on the supply
-xmn dn dn 0 0 sg13_lv_nmos w={{ w }} l={{ l }} ng={{ ng }}
-xmp 0 0 sp sp sg13_lv_pmos w={{ w }} l={{ l }} ng={{ ng }}
+* {{ device.model }}: source and bulk on {{ "ground" if device.kind == "nmos" else "the supply" }}
+vm_{{ device.model }} vdd {{ device.model }}_t 0
+{% if device.kind == "nmos" %}
+x{{ device.model }} {{ device.model }}_t {{ device.model }}_t 0 0 {{ device.model }} w={{ w }} l={{ l }} ng={{ ng }}
+{% else %}
+x{{ device.model }} 0 0 {{ device.model }}_t {{ device.model }}_t {{ device.model }} w={{ w }} l={{ l }} ng={{ ng }}
+{% endif %}
+{% endfor %}
 {% if direct %}
 
 .control

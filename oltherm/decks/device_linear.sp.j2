@@ -1,20 +1,25 @@
 * {{ name }}
-.lib cornerMOSlv.lib mos_tt
+.lib {{ model_file }} {{ section }}
 .option reltol={{ reltol }}
 {% if direct %}
 .temp {{ temp }}
 {% endif %}
 .param vds={{ vds }}
 
-* one gate sweep serves both devices; the pMOS gate follows it inverted
+* one gate sweep serves every device; a pMOS gate follows it inverted
 vg g 0 0
 egp gp 0 g 0 -1
-vdn dn 0 {vds}
-vdp dp 0 {-vds}
+{% for device in devices %}
 
-* sources and bulks on ground
-xmn dn g 0 0 sg13_lv_nmos w={{ w }} l={{ l }} ng={{ ng }}
-xmp dp gp 0 0 sg13_lv_pmos w={{ w }} l={{ l }} ng={{ ng }}
+* {{ device.model }}: source and bulk on ground
+{% if device.kind == "nmos" %}
+vd_{{ device.model }} {{ device.model }}_d 0 {vds}
+x{{ device.model }} {{ device.model }}_d g 0 0 {{ device.model }} w={{ w }} l={{ l }} ng={{ ng }}
+{% else %}
+vd_{{ device.model }} {{ device.model }}_d 0 {-vds}
+x{{ device.model }} {{ device.model }}_d gp 0 0 {{ device.model }} w={{ w }} l={{ l }} ng={{ ng }}
+{% endif %}
+{% endfor %}
 {% if direct %}
 
 .control

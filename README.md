@@ -1,6 +1,6 @@
 # oltherm
 
-oltherm characterises the IHP SG13G2 low-voltage devices and six sg13g2_stdcell sequential cells (three flip-flops, two latches and the clock gate) over supply and temperature with ngspice, finds the supply at which a device's current or a cell's clock-to-Q delay stops depending on temperature, and writes Liberty that OpenSTA and Yosys read. It follows the method of "Reversed Temperature-Dependent Propagation Delay Characteristics in Nanometer CMOS Circuits" and is specified in the oltherm specification. Every number in a written model comes from our own ngspice runs.
+oltherm characterises the IHP SG13G2 low-voltage and thick-oxide devices and six sg13g2_stdcell sequential cells (three flip-flops, two latches and the clock gate) over supply and temperature with ngspice, finds the supply at which a device's current or a cell's clock-to-Q delay stops depending on temperature, and writes Liberty that OpenSTA and Yosys read. It follows the method of "Reversed Temperature-Dependent Propagation Delay Characteristics in Nanometer CMOS Circuits" and is specified in the oltherm specification. Every number in a written model comes from our own ngspice runs.
 
 ## Set-up
 
@@ -33,7 +33,8 @@ The kit is the IHP SG13G2 open PDK under `$PDK_ROOT/ihp-sg13g2`. We read these f
 | file | use |
 |---|---|
 | `libs.tech/ngspice/.spiceinit` | OSDI models (PSP 103) and the source path, written into each run folder with `set num_threads=1` |
-| `libs.tech/ngspice/models/cornerMOSlv.lib`, section `mos_tt` | device models |
+| `libs.tech/ngspice/models/cornerMOSlv.lib`, section `mos_tt` | low-voltage device models (the cells and the thin-oxide devices) |
+| `libs.tech/ngspice/models/cornerMOShv.lib`, section `mos_tt` | thick-oxide device models |
 | `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` | cell netlists, without parasitics |
 | `libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds` | cell layouts, which `signoff extract` turns into the extracted netlists (capacitance only) |
 | `libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` | header only: thresholds, slew derate, units and the 7 by 7 delay index |
@@ -69,7 +70,7 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | reports | `oltherm report` | `reports/devices.md`, `reports/cells.md` and their PNG plots; `--publish` copies the Markdown to the committed `reports/` | yes |
 | kit histograms | `oltherm report --kit` | `reports/kit.md` and `reports/kit/*.png`, from `signoff/NAME/` | yes |
 
-`oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, extract, ztc --cells, cells, constraints, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, the Liberty stage also `--constraint-corner` (the corners whose constraint tables it writes; no other constraint file is read), and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. `oltherm ztc` takes `--devices`, `--cells` or both, and `--netlists plain` or `--netlists both` (the cells on their extracted netlists as well; the default in a run over every built cell).
+`oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, extract, ztc --cells, cells, constraints, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, the Liberty stage also `--constraint-corner` (the corners whose constraint tables it writes; no other constraint file is read), and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. The device stages, their checks and the device report loop over the oxides of `oltherm/devices.toml`, an entry each (model file and section, device names, W, L, fingers, Id grid, unseen supplies, linear sweep range, bisection bracket and the threshold residual bound with its reason), so that another device needs an entry and no code. An entry missing a field is refused in one line. `oltherm ztc` takes `--devices`, `--cells` or both, and `--netlists plain` or `--netlists both` (the cells on their extracted netlists as well; the default in a run over every built cell).
 
 The found supply is shared by the whole library. A run of `oltherm ztc --cells` (or `oltherm all`) with no `--sample` or `--cell` bisects every built cell, takes the midpoint of the lowest and highest own supply, rounded to 10 mV, and rewrites `signoff/found_supply.toml` (the corners tt_ztc_25C and tt_ztc_125C, which `signoff/oltherm_ci.toml` and `signoff/oltherm_full.toml` include) and `reports/found_supply.json` (each cell's own supply). Commit both after such a run. A sample run characterises its cells at the committed supply and fails when a cell's own supply lies more than 2 mV from the committed one.
 
@@ -79,7 +80,7 @@ The mapped design, its SPEF and the timed paths are described under "Paths and f
 
 `oltherm report` writes `build/reports/devices.md` and `build/reports/cells.md` with their plots. The cell report gives the delay change from 25 C to 125 C at 1.20 V, at each cell's found supply and at the lowest, highest and midpoint found supply, in the layout of the paper's Tables I to V, each change labelled normal or reversed, and the change and the slowest temperature at every supply of the sweep. `oltherm report --publish` copies the Markdown into `reports/`, which is committed after a change that moves its figures. `oltherm sweep --temp T` and `oltherm report --temp T` add a temperature off the grid (a report sweeps every swept cell there first). Outside -40 C to 125 C it is flagged as model extrapolation in every table and plot that holds it, and it never enters the interpolated grid.
 
-`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint tables of sg13g2_dfrbpq_2, sg13g2_sdfbbp_1 and sg13g2_dllrq_1, the thick-oxide devices and the fast and slow corners are not built yet, and each has its row in `signoff/pending`. The constraint tables are described under "Constraints" in the method note.
+`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint tables of sg13g2_dfrbpq_2, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 and the fast and slow corners are not built yet, and each has its row in `signoff/pending`. The constraint tables are described under "Constraints" in the method note.
 
 The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2_dfrbp_1 (`ff`), sg13g2_dlhq_1 (`latch`) and the clock gate sg13g2_lgcp_1 (`statetable`), at six corners: `tt_1p20V_25C` and `tt_1p50V_25C`, which the kit comparison needs, the cold `tt_1p20V_m40C`, the found-supply corners `tt_ztc_25C` and `tt_ztc_125C`, and the extracted corner `tt_1p20V_25C_pex`. The other three fixed corners (`tt_1p20V_125C`, `tt_1p50V_m40C` and `tt_1p50V_125C`) are built by `make full` only. `signoff/oltherm_ci.toml` and `signoff/oltherm_pex.toml` sign the sample off, and `signoff/oltherm_full.toml` and `signoff/oltherm_pex_full.toml` sign off all six cells at every corner after `make full`. `signoff` judges every corner of an included limits file, and the locked `signoff/oltherm.limits.toml` holds all six fixed corners, so `oltherm_ci.toml` includes no locked limits file. It states the locked file's limits and corners itself (a test holds them equal), and `signoff` notes that its limits are its own.
 
