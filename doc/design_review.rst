@@ -226,9 +226,9 @@ numbered D1 on, apart from the numbers of the plan's own review.
        -0.01 % or less elsewhere. ngspice's default ``reltol`` leaves a step in the current between
        1.125 V and 1.15 V, which ``reltol=1e-5`` removes.
      - low
-     - None. The error is 50 times below the 5 % bound. The benches write their ``reltol``, and the
-       method note gives the spread.
-     - The spread runs of the method note.
+     - None at first, since the error is 50 times below the 5 % bound. Row T2 later set the device
+       benches to ``reltol=1e-5``.
+     - The spread runs of the method note, and row T2.
    * - D4
      - A figure of the device report that no check re-ran could be wrong by a factor of 2 or a
        swapped sense (the device supply, the direction at 1.2 V).
@@ -1011,3 +1011,78 @@ failing cases. The rows are numbered I1 on.
      - ``make full`` builds and signs off those corners, and ``tt_1p20V_m40C`` and
        ``tt_ztc_125C`` keep a cold and a hot corner in CI.
      - ``signoff run signoff/oltherm_full.toml`` in ``make full``.
+
+Thick-oxide devices
+-------------------
+
+Issue 21 made each oxide an entry of ``oltherm/devices.toml`` and added ``sg13_hv_nmos`` and
+``sg13_hv_pmos`` to the device stages, fits, bisection, checks and report. Every device file now
+names a device by its model name. We read the change for failing cases. The rows are numbered T1 on,
+and row 33 of the plan's review is T3 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - With the devices keyed ``nmos`` and ``pmos`` and one model file in the benches, a third
+       device would need code in the stages, checks and report, and the thick and thin nMOS would
+       share a key.
+     - medium
+     - Each oxide is an entry (model file, section, devices, geometry, Id grid, unseen supplies,
+       sweep range, bracket, residual bound and reason). The bench templates loop over its devices.
+       An entry with a missing, wrong or unknown field is refused in one line.
+     - ``tests/test_device_entries.py``: a made-up entry (``nokit.lib``, ``nokit_nmos``) renders its
+       benches, and each missing field and 15 wrong values are refused.
+   * - T2
+     - The thick-oxide Id table at 2.5 V and 125 C was 330 ppm off a fresh operating point, past the
+       1e-4 of the test that holds table rows against direct runs. At ``reltol=1e-3`` a DC sweep
+       point can stop short of convergence, by up to 630 ppm on the thin oxide at 1.2 V.
+     - low
+     - The device benches run at ``reltol=1e-5``, which brings every third grid point of both
+       tables within 0.45 ppm at -15 C and 125 C for 0.4 s more.
+     - ``tests/test_device_checks.py``: table rows of both oxides at three temperatures against
+       direct runs within 1e-4.
+   * - T3
+     - The thick-oxide threshold bends 7.6 mV (nMOS) and 9.6 mV (pMOS, 9.7 mV in the specification)
+       from its chord, so the straight line leaves -3.28 mV and +4.16 mV at 40 C and a clean build
+       would fail a 3 mV gate.
+     - high
+     - The residual bound is a field of the entry, 6 mV for the thick oxide with its reason. An entry
+       refuses a bound past 3 mV without a reason and any past 6 mV. A second-order fit is reported
+       beside the paper's form and leaves 0.05 mV or less.
+     - ``tests/test_judging.py``: 6.01 mV fails and 5.99 mV passes on the thick oxide, 3.01 mV and
+       4 mV fail and 2.99 mV passes on the thin one; the table of the method note.
+   * - T4
+     - A row of one oxide at a supply that only the other oxide's grid holds (a thin-oxide row at
+       3.3 V), or a thick-oxide linear sweep that stops at the thin oxide's 1.5 V, would still read.
+     - medium
+     - Each device's rows are read against its own entry's grid and sweep end.
+     - ``tests/test_devices.py``: both are refused.
+   * - T5
+     - A table copied from 25 C to every temperature on the thick oxide alone, or the planted faults
+       on a thick-oxide device, must still fail the unseen check.
+     - high
+     - The unseen check runs every entry's unseen supplies and temperatures directly. The pMOS sign
+       fault fails both pMOS thresholds, and the dropped temperature fails all four Id tables.
+     - ``tests/test_device_checks.py`` (the copied table fails with thick-oxide misses alone), the
+       fault runs of ``signoff run signoff/oltherm_ci.toml``.
+   * - T6
+     - The report states the change of each device's current at the other device's supply of its
+       oxide, interpolated in ``ln|Id|``, a figure that no check reruns.
+     - medium
+     - None in the check. The figure is informative and carries no bound.
+     - ``tests/test_device_checks.py``: at one point of each oxide it agrees with direct runs within
+       0.02 percentage points.
+   * - T7
+     - A bracket without a sign change on the 0.5 V to 3.3 V range must not return an end.
+     - medium
+     - The shared bisection raises, naming both ends and their changes. The thick-oxide bracket
+       takes 11 halvings (row 36).
+     - ``tests/test_device_checks.py``: 1.5 V to 3.3 V on ``sg13_hv_nmos`` fails with both ends.
+

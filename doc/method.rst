@@ -8,10 +8,14 @@ This note describes how oltherm measures the devices and fits them to the equati
 Devices
 -------
 
-The devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with W = 1 um, L = 0.13 um and one finger,
-from section ``mos_tt`` of ``cornerMOSlv.lib``. Both sit in each of two benches, and every sweep is
-a DC sweep in the worker's libngspice session. A point script calls ``reset``, sets the temperature
-with ``option temp`` and runs the sweep.
+The devices come in two oxides, an entry each in ``oltherm/devices.toml``. The thin oxide is
+``sg13_lv_nmos`` and ``sg13_lv_pmos`` of ``cornerMOSlv.lib`` with W = 1 um and L = 0.13 um, and the
+thick oxide is ``sg13_hv_nmos`` and ``sg13_hv_pmos`` of ``cornerMOShv.lib`` with W = 1 um and
+L = 0.45 um, the shortest length that the kit's own I/O cells use. Both take section ``mos_tt`` and
+one finger. The two devices of an oxide sit in each of its two benches, and every sweep is a DC
+sweep in the worker's libngspice session. A point script calls ``reset``, sets the temperature with
+``option temp`` and runs the sweep. The stages, fits, checks and the report loop over the entries,
+and every file names a device by its model name.
 
 .. list-table::
    :header-rows: 1
@@ -23,15 +27,21 @@ with ``option temp`` and runs the sweep.
    * - Id table
      - each device diode-connected to one supply through its own ammeter, the nMOS source and bulk
        on ground, the pMOS source and bulk on the supply, so that abs(VGS) = abs(VDS) = VDD
-     - VDD from 0.30 V to 1.50 V in 25 mV steps, at -40, -15, 0, 25, 50, 75, 100 and 125 C
+     - VDD from 0.30 V to 1.50 V in 25 mV steps (thin oxide) or to 3.60 V in 50 mV steps (thick
+       oxide), at -40, -15, 0, 25, 50, 75, 100 and 125 C
    * - linear sweeps
      - source and bulk on ground, the drain at 50 mV (nMOS) or -50 mV (pMOS), one gate source with
        the pMOS gate driven inverted through a unity voltage-controlled source
-     - abs(VGS) from 0 V to 1.5 V in 1 mV steps, at the same temperatures
+     - abs(VGS) from 0 V to 1.5 V (thin oxide) or 3.6 V (thick oxide) in 1 mV steps, at the same
+       temperatures
 
-Both benches carry ``.option reltol`` (ngspice's default of 1e-3 unless asked otherwise). The Id
-table is interpolated in ``ln|Id|`` with a cubic in both axes, because Id grows exponentially below
-threshold.
+Both benches carry ``.option reltol=1e-5``. A DC sweep starts each point from the solution of the
+one before, and at ngspice's default of 1e-3 some points of the Id table stopped short of the
+converged current. At every third supply of both tables at -15 C and 125 C the sweep was up to
+630 ppm (thin-oxide pMOS, 1.2 V) and 330 ppm (thick-oxide pMOS, 2.5 V) off a fresh ``ngspice -b``
+operating point, and at 1e-5 within 0.45 ppm. The tighter tolerance made the device stage 0.4 s
+longer. The Id table is interpolated in ``ln|Id|`` with a cubic in both axes, because Id grows
+exponentially below threshold.
 
 Threshold voltage
 ~~~~~~~~~~~~~~~~~
@@ -43,10 +53,15 @@ meets zero current at Vt + VDS/2::
 
    Vt = VGS_peak - Id(VGS_peak) / gm_peak - VDS / 2
 
-The peak lies at 0.887 V (nMOS) and 0.752 V (pMOS) at 25 C. The constant-current threshold, at
-100 nA times W/L (769 nA), is extracted beside it by log-linear interpolation and is written to
-``fits.json`` with its own fit. It sits about 95 mV (nMOS) and 20 mV (pMOS) below the ELR value. The
-pMOS threshold is handled as a signed (negative) voltage.
+The peak lies at 0.887 V (nMOS) and 0.752 V (pMOS) of the thin oxide and at 0.952 V and 1.012 V of
+the thick oxide at 25 C, so the five-point window sits far inside either sweep and the same bias
+points serve both oxides. A hand extraction from a direct sweep of five points 10 mV apart around
+each thick-oxide peak (gm by central differences, the tangent at the middle point) came within
+0.02 mV of the written method (``tests/test_device_checks.py``). The constant-current threshold, at
+100 nA times W/L (769 nA thin, 222 nA thick), is extracted beside it by log-linear interpolation and
+is written to ``fits.json`` with its own fit. At 25 C it sits 94 mV (nMOS) and 20 mV (pMOS) below
+the ELR value on the thin oxide, and 32 mV below (nMOS) and 14 mV above (pMOS) on the thick oxide.
+The pMOS threshold is handled as a signed (negative) voltage.
 
 The threshold is regressed linearly on T/T0 - 1, with T and T0 = 298.15 K (25 C) in kelvin, over the
 eight temperatures of the Id table. The intercept is Vt(T0), and the slope is stored as KT1 with the
@@ -56,13 +71,69 @@ function evaluates both equations from the stored values::
    Vt(T) = Vt(T0) + s * KT1 * (T / T0 - 1),   s = +1 (nMOS), -1 (pMOS)
 
 ``oltherm check unseen`` extracts the threshold the same way from fresh ``ngspice -b`` runs at -30,
-40, 90 and 115 C, which no table or fit sees, and holds the fit's prediction within 3 mV of them.
+40, 90 and 115 C, which no table or fit sees, and holds the fit's prediction within 3 mV (thin
+oxide) or 6 mV (thick oxide) of them. The thick oxide's class bound and its reason are part of its
+entry, and an entry refuses a bound past 3 mV without a reason and any bound past 6 mV.
 
 The pMOS threshold of the kit's PSP model bends with temperature. Its largest departure from the
 chord between -40 C and 125 C is 6.1 mV, at 50 C, so any straight line of equation 4 leaves about
 3 mV somewhere. The fit's residuals at the table's own temperatures reach -3.47 mV and -3.48 mV at
 -40 C and 125 C, which no bound judges. At the unseen temperatures they are -2.12, +2.63, +0.66 and
 -2.06 mV. The nMOS threshold bends by at most 0.8 mV, and its unseen residuals stay within 0.31 mV.
+
+The thick-oxide threshold bends more. Its largest departure from the chord between -40 C and
+125 C is +7.59 mV (nMOS) and -9.60 mV (pMOS), both at 50 C, so the straight line of equation 3 or 4
+leaves more than 3 mV at 40 C and the entry holds the residual to the class bound of 6 mV. To show
+that the bend, not the extraction, leaves the residual, a second-order fit in the same variable,
+Vt = a x^2 + b x + Vt(T0) with x = T/T0 - 1, is written to ``fits.json`` beside the paper's form and
+judged by no bound. The unseen check reports its residual next to the straight line's. The figures
+below are from ``oltherm devices``, ``oltherm fits`` and ``oltherm check unseen`` at commit 12b8abd
+on 2026-12-21, the run of ``reports/devices.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - figure
+     - sg13_lv_nmos
+     - sg13_lv_pmos
+     - sg13_hv_nmos
+     - sg13_hv_pmos
+     - unit
+   * - bend from the chord
+     - +0.80 (75 C)
+     - -6.08 (50 C)
+     - +7.59 (50 C)
+     - -9.60 (50 C)
+     - mV
+   * - straight line, unseen residuals at -30, 40, 90, 115 C
+     - +0.22, -0.30, -0.25, +0.24
+     - -2.12, +2.63, +0.66, -2.06
+     - +2.64, -3.28, -0.81, +2.57
+     - -3.36, +4.16, +0.94, -3.25
+     - mV
+   * - straight line, worst residual at the table's temperatures
+     - +0.55 (125 C)
+     - -3.48 (125 C)
+     - +4.38 (-40 C)
+     - -5.65 (-40 C)
+     - mV
+   * - second-order fit, worst unseen residual
+     - -0.19 (90 C)
+     - +0.03 (90 C)
+     - -0.02 (90 C)
+     - -0.05 (90 C)
+     - mV
+   * - second-order coefficient a
+     - -0.0083
+     - +0.0798
+     - -0.0998
+     - +0.1267
+     - V
+
+The second-order fit takes the thick-oxide residuals below 0.1 mV, so the straight line's 3.3 mV and
+4.2 mV at 40 C are the curvature of the kit's model. KT1 stays the paper's slope, because equations
+3 and 4 have no second-order term.
 
 To see how much the residuals owe to the extraction's resolution, the device stages and the unseen
 check were run again with the gate step halved to 0.5 mV, with ``reltol`` tightened to 1e-5, and
@@ -72,8 +143,8 @@ The directly extracted thresholds moved by at most 0.0008 mV and the unseen resi
 0.0002 mV, so the worst residuals stayed at -0.30 mV (nMOS, 40 C) and +2.63 mV (pMOS, 40 C). The
 pMOS residual is the bend of the model, not noise of the extraction. The tighter ``reltol`` did move
 the worst unseen Id error, from -0.07 % (nMOS) and -0.09 % (pMOS) at 1.1375 V to -0.01 %, because
-the default tolerance leaves a small step in the current between 1.125 V and 1.15 V. Both are far
-inside the 5 % bound, so the tables keep the default.
+the default tolerance leaves a small step in the current between 1.125 V and 1.15 V. The benches
+have run at 1e-5 since the thick oxide was added, for the reason given under the benches.
 
 KT1 and Ute are each held against a hand value from two direct extractions at -40 C and 125 C in
 the unseen check, within 5 %. For KT1 the hand value is T0 (Vt(125 C) - Vt(-40 C)) / 165 K with the
@@ -91,31 +162,73 @@ ln(mu(125 C)/mu(-40 C)) / ln(398.15 K / 233.15 K).
 
 The degradation bracket of equation 5 depends on (Vgsteff + 2 Vt(T)) / TOXE. The fixed overdrive
 holds Vgsteff, but Vt still falls with temperature, so the field term is 19.0 % (nMOS) and 21.6 %
-(pMOS) larger at -40 C than at 125 C. Part of the degradation's change is therefore folded into
-Ute, and the regression's intercept (-0.024 nMOS, -0.003 pMOS in ln) shows the curvature this
-leaves.
+(pMOS) larger at -40 C than at 125 C on the thin oxide, and 12.7 % and 27.4 % on the thick oxide.
+Part of the degradation's change is therefore folded into Ute, and the regression's intercept
+(-0.024 and -0.003 thin, -0.003 and -0.012 thick, nMOS first, in ln) shows the curvature this
+leaves. At 25 C the overdrive puts the thick-oxide gates at about 0.94 V of their sweep to 3.6 V.
 
 Device supply
 ~~~~~~~~~~~~~
 
 ``oltherm ztc --devices`` bisects, for each device, the change 100 (Id(125 C) - Id(25 C)) / Id(25 C)
-at abs(VGS) = abs(VDS) = VDD on 0.50 V to 1.50 V. It probes both ends, halves the bracket nine
-times (below 2 mV) and returns the probed supply with the smallest change, with every probe. Each
-probe is two single-point DC sweeps in the session.
+at abs(VGS) = abs(VDS) = VDD on its entry's bracket, 0.50 V to 1.50 V for the thin oxide and 0.50 V
+to 3.30 V for the thick oxide. It probes both ends, halves the bracket until it is narrower than
+2 mV (nine times for the thin oxide, eleven for the thick) and returns the probed supply with the
+smallest change, with every probe. Each probe is two single-point DC sweeps in the session. A
+bracket whose ends have the same sign is refused with both ends and their changes.
 
 As a second method, an alpha-power law ln Id = ln K + alpha ln(VDD - Va) is fitted to the 25 C
-curve from 0.2 V above the ELR threshold up to 1.5 V, and the fitted threshold shift and mobility
-exponent move it to 125 C::
+curve from 0.2 V above the ELR threshold up to the end of the Id table (1.5 V or 3.6 V), and the
+fitted threshold shift and mobility exponent move it to 125 C::
 
    Id(VDD, T) = K (T / T0)^Ute (VDD - Va - dVt(T))^alpha
    VDD = Va + dVt(125 C) / (1 - r),   r = (398.15 K / 298.15 K)^(-Ute / alpha)
 
 where dVt is the change of abs(Vt). This model takes its threshold shift at 50 mV drain bias and its
 mobility at 0.3 V overdrive, while the devices of the bisection are in saturation at VDS = VDD, so
-it lands 30 mV to 80 mV above the bisection (``reports/devices.md``). ``oltherm check device-supply``
-holds the bisection's supply against fresh ``ngspice -b`` runs 10 mV either side of it, whose changes
-must have the signs of the bracket's ends, and the Id table's change at 1.2 V against a direct run
-within 0.2 percentage points.
+it lands above the bisection, by 33 mV (nMOS) and 73 mV (pMOS) on the thin oxide and by 13 mV and
+22 mV on the thick oxide (``reports/devices.md``). ``oltherm check device-supply`` holds the
+bisection's supply against fresh ``ngspice -b`` runs 10 mV either side of it, whose changes must
+have the signs of the bracket's ends, and the Id table's change at 1.2 V, and at 3.3 V where the
+table reaches it, against direct runs within 0.2 percentage points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure, 12b8abd
+     - sg13_lv_nmos
+     - sg13_lv_pmos
+     - sg13_hv_nmos
+     - sg13_hv_pmos
+   * - supply by bisection
+     - 0.9492 V
+     - 1.0820 V
+     - 0.8486 V
+     - 1.2957 V
+   * - supply from the alpha-power model
+     - 0.9819 V
+     - 1.1547 V
+     - 0.8612 V
+     - 1.3179 V
+   * - alpha, Va
+     - 1.49, 0.559 V
+     - 1.74, 0.466 V
+     - 1.37, 0.721 V
+     - 1.73, 0.660 V
+   * - Id change, 25 C to 125 C, at 1.2 V
+     - -8.85 %
+     - -2.94 %
+     - -20.63 %
+     - +4.87 %
+   * - Id change, 25 C to 125 C, at 3.3 V
+     - outside the table
+     - outside the table
+     - -13.91 %
+     - -16.78 %
+
+At 1.2 V the thick-oxide pMOS is the one device whose current still rises with temperature, because
+its supply of equal current lies above 1.2 V.
 
 Cells
 -----
