@@ -1085,4 +1085,15 @@ and row 33 of the plan's review is T3 here.
      - The shared bisection raises, naming both ends and their changes. The thick-oxide bracket
        takes 11 halvings (row 36).
      - ``tests/test_device_checks.py``: 1.5 V to 3.3 V on ``sg13_hv_nmos`` fails with both ends.
+   * - T8
+     - The two device faults ran the whole unseen check, its delay half included, though they touch
+       only the device stages. The clean run and the two faults took 36 s and 66 s of the 283 s of
+       signoff's fault runs on 2 cores (CI run at 330cb91).
+     - low
+     - ``oltherm check unseen-devices`` runs the device half alone and is the command of both device
+       faults. ``oltherm check unseen`` still runs both halves in ``make check``, and a run of every
+       check leaves the device half out. The unseen check reads every input before its first direct
+       run.
+     - ``tests/test_device_checks.py`` (the device half alone, and its failure on a missing file),
+       the fault runs of ``signoff run signoff/oltherm_ci.toml``.
 

@@ -189,9 +189,9 @@ def cmd_sweep(args):
 
 
 def cmd_check(args):
-    from oltherm.checks import CHECKS, CheckFailed
+    from oltherm.checks import CHECKS, DEFAULT, CheckFailed
 
-    names = args.names or list(CHECKS)
+    names = args.names or DEFAULT
     unknown = [n for n in names if n not in CHECKS]
     if unknown:
         raise SystemExit(f"oltherm check: no check {', '.join(unknown)}; known: {', '.join(CHECKS)}")
@@ -392,7 +392,8 @@ def parser():
                    help="bisect the cells on the plain netlists, or on the extracted ones as well "
                         "(default: both in a run over every built cell, else plain)")
     p = common("check", cmd_check, "own checks against fresh ngspice -b runs (default: all)")
-    p.add_argument("names", nargs="*", help="unseen, device-supply, found-supply, mapping, paths, constraints, direction (after oltherm report)")
+    p.add_argument("names", nargs="*", help="unseen, device-supply, found-supply, mapping, paths, constraints, direction (after oltherm report); "
+                   "unseen-devices, the device half of unseen, runs only when named")
     p = common("report", cmd_report, "devices.md, cells.md and their plots under build/reports")
     p.add_argument("--temp", type=temperature, action="append", help="C, sweep every swept cell at this temperature too; repeat for more")
     p.add_argument("--publish", action="store_true", help="copy the Markdown reports to reports/, where they are committed")

@@ -90,7 +90,7 @@ class Oxide:
     @property
     def id_vdd(self):
         start, stop, step = self.id_vdd_v
-        return tuple(round(start + step * k, 4) for k in range(round((stop - start) / step) + 1))
+        return tuple(round(start + step * k, 9) for k in range(round((stop - start) / step) + 1))
 
     @property
     def id_step(self):

@@ -19,7 +19,7 @@ PROJECT = "oltherm"
 # signoff's checks of the models against ngspice and against the kit's tables
 ACCURACY_CHECKS = ("arcs", "reference")
 # our own gates that hold a model against direct runs
-OWN_GATES = ("unseen", "device-supply", "paths", "found-supply")
+OWN_GATES = ("unseen", "unseen-devices", "device-supply", "paths", "found-supply")
 # a goal on the kit comparison, with a made-up corner, to test wildcard items against
 KIT_MEDIAN_FIGURE = "kit_median_error_tt_1p20V_25C_constraints_pct"
 

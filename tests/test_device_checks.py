@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from oltherm.checks import device_supply, unseen
+from oltherm.checks import DEFAULT, device_supply, unseen
 from oltherm.checks.direct import direct_currents, direct_sweeps
 from oltherm.checks.common import CheckFailed, deviation_pct, verdict
 from oltherm import devices as dev
@@ -109,16 +109,40 @@ def test_ute_equals_its_hand_value_from_direct_extractions(device_build, direct_
 
 # the checks on a clean build, and on missing or garbled inputs
 
-def test_unseen_device_points_pass(copy_of):
+@pytest.fixture(scope="module")
+def checked(device_build, tmp_path_factory):
+    """A copy of the device build with both device checks run on it, and the unseen check's result."""
+    build = tmp_path_factory.mktemp("checked")
+    shutil.copytree(device_build / "devices", build / "devices")
     # the delay half needs the cells' sweep, which this build does not make; CI runs the whole check
-    result, failures = unseen.unseen_devices(copy_of, 2)
-    assert failures == []
+    result, failures = unseen.unseen_devices(build, 2)
+    verdict(build, "unseen", result, failures)
+    supply = device_supply.device_supply_check(build, 2)
+    return build, result, supply
+
+
+def test_unseen_device_points_pass(checked):
+    _, result, _ = checked
+    assert result["verdict"] == "pass"
     for model in dev.DEVICES:
         assert len(result[model]["id"]) == 16
         assert len(result[model]["threshold"]) == 4
     assert {r["vdd_v"] for r in result["sg13_hv_nmos"]["id"]} == set(THICK.unseen_vdd_v)
     assert result["sg13_hv_pmos"]["residual_bound_mv"] == 6.0
     assert result["sg13_lv_pmos"]["residual_bound_mv"] == 3.0
+
+
+def test_the_device_half_of_the_unseen_check_runs_alone_and_only_when_named(copy_of):
+    assert "unseen-devices" not in DEFAULT and "unseen" in DEFAULT
+    main(["check", "unseen-devices", "--build", str(copy_of), "--jobs", "2"])
+    written = json.loads((copy_of / "checks" / "unseen_devices.json").read_text())
+    assert written["verdict"] == "pass"
+    assert set(dev.DEVICES) <= set(written)
+    assert not (copy_of / "checks" / "unseen.json").exists()
+
+    (copy_of / "devices" / "fits.json").unlink()
+    with pytest.raises(SystemExit, match="FAIL in unseen-devices"):
+        main(["check", "unseen-devices", "--build", str(copy_of), "--jobs", "2"])
 
 
 def test_unseen_check_fails_on_a_thick_oxide_table_at_25_C_copied_to_every_temperature(copy_of):
@@ -183,8 +207,8 @@ def test_fits_fail_on_a_missing_sweep_file(copy_of):
     assert main(["fits", "--build", str(copy_of)]) == 1
 
 
-def test_device_supply_check_passes(copy_of):
-    assert device_supply.device_supply_check(copy_of, 2)["verdict"] == "pass"
+def test_device_supply_check_passes(checked):
+    assert checked[2]["verdict"] == "pass"
 
 
 def edit_ztc(build, edit, model):
@@ -227,8 +251,8 @@ def test_device_supply_check_fails_on_a_table_off_at_a_stated_supply(copy_of, mo
     assert str(raised.value).count("table's change") == 1
 
 
-def test_device_supply_check_states_3p3_V_for_the_thick_oxide_alone(copy_of):
-    result = device_supply.device_supply_check(copy_of, 2)
+def test_device_supply_check_states_3p3_V_for_the_thick_oxide_alone(checked):
+    result = checked[2]
     assert [s["vdd_v"] for s in result["sg13_lv_nmos"]["stated"]] == [1.2]
     assert [s["vdd_v"] for s in result["sg13_hv_nmos"]["stated"]] == [1.2, 3.3]
 
@@ -280,15 +304,6 @@ def test_thick_oxide_threshold_against_a_hand_extraction_of_five_points(device_b
 
 # the device report
 
-@pytest.fixture
-def checked(copy_of):
-    result, failures = unseen.unseen_devices(copy_of, 2)
-    assert failures == []
-    verdict(copy_of, "unseen", result, failures)
-    device_supply.device_supply_check(copy_of, 2)
-    return copy_of
-
-
 def report_rows(path):
     rows = {}
     for line in path.read_text().splitlines():
@@ -298,9 +313,15 @@ def report_rows(path):
     return rows
 
 
-def test_device_report_holds_both_oxides_side_by_side(checked, tmp_path):
-    paths = device_report(checked, out=tmp_path, run=("0000000", "2026-12-21"))
-    rows = report_rows(tmp_path / "devices.md")
+@pytest.fixture(scope="module")
+def report(checked, tmp_path_factory):
+    out = tmp_path_factory.mktemp("report")
+    paths = device_report(checked[0], out=out, run=("0000000", "2026-12-21"))
+    return paths, report_rows(out / "devices.md")
+
+
+def test_device_report_holds_both_oxides_side_by_side(report):
+    paths, rows = report
     assert rows["figure"] == {m: m for m in dev.DEVICES}
     assert rows["oxide"]["sg13_hv_pmos"] == "thick, cornerMOShv.lib"
     assert rows["W / L (um)"]["sg13_hv_nmos"] == "1 / 0.45"
@@ -311,10 +332,9 @@ def test_device_report_holds_both_oxides_side_by_side(checked, tmp_path):
 
 
 @pytest.mark.parametrize("model, other", [("sg13_hv_pmos", "sg13_hv_nmos"), ("sg13_lv_nmos", "sg13_lv_pmos")])
-def test_change_at_the_other_devices_supply_against_direct_runs(checked, tmp_path, model, other):
-    device_report(checked, out=tmp_path, run=("0000000", "2026-12-21"))
+def test_change_at_the_other_devices_supply_against_direct_runs(report, tmp_path, model, other):
     kind = dev.DEVICES[other].kind
-    stated = report_rows(tmp_path / "devices.md")[f"Id change at its oxide's {kind[0]}MOS supply (%)"]
+    stated = report[1][f"Id change at its oxide's {kind[0]}MOS supply (%)"]
     value, _, vdd = stated[model].partition(" at ")
     vdd = float(vdd.removesuffix(" V"))
     oxide = dev.DEVICES[model].oxide

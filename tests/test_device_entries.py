@@ -105,6 +105,15 @@ def test_a_third_entry_renders_its_benches_with_no_change_of_code(tmp_path):
     assert third.cc_current == pytest.approx(100e-9 * 4)
 
 
+def test_a_fine_grid_keeps_every_supply_exact(tmp_path):
+    entry = third_entry(id_vdd_v="[0.40, 0.50, 0.00625]", unseen_vdd_v="[0.403125]", bracket_v="[0.41, 0.49]")
+    oxides = dev.load_entries(entries_with(tmp_path, entry))
+    grid = oxides[-1].id_vdd
+    assert len(grid) == 17
+    assert grid[1] == 0.40625 and grid[3] == 0.41875 and grid[-1] == 0.5
+    assert dev.id_sweeps(oxides[-1])[0].grid() == pytest.approx(grid, abs=1e-12)
+
+
 @pytest.mark.parametrize("field", list(dev.FIELDS))
 def test_an_entry_missing_a_field_is_refused_in_one_line(tmp_path, field):
     path = entries_with(tmp_path, third_entry(**{field: None}))

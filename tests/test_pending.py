@@ -69,6 +69,7 @@ def marked(tmp_path, *marker):
         "oltherm:goals:kit_*  any kit goal",
         "oltherm:goals  every goal",
         "oltherm:check:unseen  Id at 0.4375 V",
+        "oltherm:check:unseen-devices  threshold at 40 C",
         "oltherm:check:unseen/delay  sg13g2_dlhq_1 at 0.875 V",
         "oltherm:check:paths  path 3 is 12 % off",
         "oltherm_plan:check:paths  under another NAME",

@@ -13,7 +13,7 @@ from oltherm.checks.direction import direction_check
 from oltherm.checks.found_supply import found_supply_check
 from oltherm.checks.mapping import mapping_check
 from oltherm.checks.paths import paths_check
-from oltherm.checks.unseen import unseen_check
+from oltherm.checks.unseen import unseen_check, unseen_devices_check
 
 CHECKS = {
     "unseen": unseen_check,
@@ -23,6 +23,9 @@ CHECKS = {
     "paths": paths_check,
     "constraints": constraints_check,
     "direction": direction_check,
+    "unseen-devices": unseen_devices_check,
 }
+# unseen-devices is the device half of unseen, so a run of every check leaves it out
+DEFAULT = [name for name in CHECKS if name != "unseen-devices"]
 
-__all__ = ["CHECKS", "CheckFailed"]
+__all__ = ["CHECKS", "CheckFailed", "DEFAULT"]

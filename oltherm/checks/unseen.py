@@ -29,12 +29,21 @@ HAND_PCT = 5.0
 
 def unseen_check(build, jobs):
     """The Id and delay tables and the threshold fits at the unseen points against direct runs."""
-    result, failures = unseen_devices(build, jobs)
-    delays, delay_failures = unseen_delays(build, jobs)
+    # every input is read before the first direct run, so that a missing one fails at once
+    inputs = device_inputs(build)
+    tables = delay_tables(build)
+    result, failures = unseen_devices(build, jobs, inputs)
+    delays, delay_failures = unseen_delays(build, jobs, tables)
     result["cells"] = delays
     result["limits"].update(delay_error_pct=DELAY_ERROR_PCT, delay_error_ps=DELAY_ERROR_PS)
     result["ngspice_runs"] += delays["ngspice_runs"]
     return verdict(build, "unseen", result, failures + delay_failures)
+
+
+def unseen_devices_check(build, jobs):
+    """The device half of the unseen check alone, for a fault that touches only the device stages."""
+    result, failures = unseen_devices(build, jobs)
+    return verdict(build, "unseen_devices", result, failures)
 
 
 def residual_failures(device, records):
@@ -46,12 +55,15 @@ def residual_failures(device, records):
     ]
 
 
-def unseen_devices(build, jobs):
-    """Id table and threshold fit at the unseen points against direct runs; KT1 and Ute by hand."""
+def device_inputs(build):
+    """The settings, Id table and fits of the device stages."""
     folder = build / "devices"
-    settings = dev.read_settings(folder / "sweeps.json")
-    table = dev.read_id_table(folder / "id.csv")
-    fits = dev.read_fits(folder / "fits.json")
+    return dev.read_settings(folder / "sweeps.json"), dev.read_id_table(folder / "id.csv"), dev.read_fits(folder / "fits.json")
+
+
+def unseen_devices(build, jobs, inputs=None):
+    """Id table and threshold fit at the unseen points against direct runs; KT1 and Ute by hand."""
+    settings, table, fits = device_inputs(build) if inputs is None else inputs
     runs = run_folder(build / "checks" / "runs", "unseen")
 
     sweep_temps = dev.UNSEEN_TEMPS + (dev.COLD_C, dev.HOT_C)
@@ -137,17 +149,22 @@ def table_cells(build):
         raise CheckFailed(str(error)) from None
 
 
-def unseen_delays(build, jobs):
-    """The delay tables, cubic in VDD and temperature, at the unseen points against direct runs."""
-    kit = kit_from_env()
-    header = liberty_header(kit.liberty)
-    cells = table_cells(build)
+def delay_tables(build):
+    """The delay table of each cell under build/cells; a missing or garbled one fails."""
     tables = {}
-    for name in cells:
+    for name in table_cells(build):
         try:
             tables[name] = sup.read_sweep(sup.sweep_path(build, name))
         except sup.CellDataError as error:
             raise CheckFailed(str(error)) from None
+    return tables
+
+
+def unseen_delays(build, jobs, tables):
+    """The delay tables, cubic in VDD and temperature, at the unseen points against direct runs."""
+    kit = kit_from_env()
+    header = liberty_header(kit.liberty)
+    cells = list(tables)
     runs = run_folder(build / "checks" / "runs", "unseen_delay")
     points = [(t, v) for t in sup.UNSEEN_TEMPS for v in sup.UNSEEN_VDD]
     direct, ran = reference_delays([(n, t, v) for n in cells for t, v in points], runs, jobs, kit, header)
