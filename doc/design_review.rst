@@ -1096,4 +1096,14 @@ and row 33 of the plan's review is T3 here.
        run.
      - ``tests/test_device_checks.py`` (the device half alone, and its failure on a missing file),
        the fault runs of ``signoff run signoff/oltherm_ci.toml``.
+   * - T9
+     - ``oltherm ztc --cells`` without ``--cell`` or ``--sample`` bisected every cell of the cell
+       table, while the README promises every built cell. In the bisection fault of the CI sample it
+       ran 90 transients for the three cells that the sample never sweeps, 116 s of the fault's
+       build on 2 cores (CI run at 330cb91).
+     - low
+     - A full run bisects every cell with a sweep table, in the cell table's order, and refuses a
+       build with none in one line. ``make`` sweeps every cell first, so its runs are unchanged.
+     - ``tests/test_cli.py`` (the built cells in table order, a chosen cell, the sample, and an
+       empty build), the fault runs of ``signoff run signoff/oltherm_ci.toml``.
 

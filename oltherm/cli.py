@@ -117,6 +117,14 @@ def _full(args):
     return not args.sample and not args.cell
 
 
+def _supply_cells(args):
+    """The named or sample cells, or in a full run every built cell (one with a sweep table), in table order."""
+    if not _full(args):
+        return _cells(args)
+    built = set(swept_cells(args.build))
+    return [name for name in CELLS if name in built]
+
+
 def _corners(args):
     """The named corners, or a sample's, or every corner."""
     if args.corner:
@@ -167,7 +175,7 @@ def cell_supply(args):
     netlists = getattr(args, "netlists", None)
     extracted = None if netlists is None else netlists == "both"
     with timed("ztc-cells"):
-        result = cell_supply_stage(_cells(args), args.jobs, args.build, full=_full(args), extracted=extracted)
+        result = cell_supply_stage(_supply_cells(args), args.jobs, args.build, full=_full(args), extracted=extracted)
     for name, entry in result["cells"].items():
         if "no_crossing" in entry:
             low, high = entry["no_crossing"]["low"], entry["no_crossing"]["high"]

@@ -119,9 +119,9 @@ def device_rows(table, fits, found, unseen, supply):
         "supply from the alpha-power model (V)": lambda m: f"{fits[m]['predicted_supply_v']:.4f}",
         "Vt(T0) of the fit, T0 = 25 C (V)": lambda m: f"{fits[m]['vt0']:+.4f}",
         "KT1 (V)": lambda m: f"{fits[m]['kt1']:+.4f}",
-        "KT1 from -40 C and 125 C by hand (V), deviation": lambda m: hand(m, "kt1"),
+        "KT1 hand value from -40 C and 125 C (V), deviation of the fit": lambda m: hand(m, "kt1"),
         "Ute": lambda m: f"{fits[m]['ute']:+.3f}",
-        "Ute from -40 C and 125 C by hand, deviation": lambda m: hand(m, "ute"),
+        "Ute hand value from -40 C and 125 C, deviation of the fit": lambda m: hand(m, "ute"),
         "worst unseen Id error (%)": lambda m: "{:+.2f} at {:g} V, {:g} C".format(
             unseen[m]["worst_id_error_pct"]["error_pct"], unseen[m]["worst_id_error_pct"]["vdd_v"], unseen[m]["worst_id_error_pct"]["temp_c"]
         ),

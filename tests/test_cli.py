@@ -102,6 +102,24 @@ def test_a_run_is_full_by_its_command_line_not_by_its_cells(argv, full):
     assert cli._full(cli.parser().parse_args(argv)) is full
 
 
+def test_a_full_cell_supply_run_takes_every_built_cell_in_table_order(tmp_path):
+    for name in ("sg13g2_lgcp_1", "sg13g2_dfrbp_1"):
+        (tmp_path / "cells" / name).mkdir(parents=True)
+        (tmp_path / "cells" / name / "vdd_temp.csv").write_text("")
+    full = cli.parser().parse_args(["ztc", "--cells", "--build", str(tmp_path)])
+    assert cli._supply_cells(full) == ["sg13g2_dfrbp_1", "sg13g2_lgcp_1"]
+    chosen = cli.parser().parse_args(["ztc", "--cells", "--cell", "sg13g2_dllrq_1", "--build", str(tmp_path)])
+    assert cli._supply_cells(chosen) == ["sg13g2_dllrq_1"]
+    sample = cli.parser().parse_args(["ztc", "--cells", "--sample", "ci", "--build", str(tmp_path)])
+    assert cli._supply_cells(sample) == ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_lgcp_1"]
+
+
+def test_a_full_cell_supply_run_on_an_empty_build_fails_in_one_line(capsys, tmp_path):
+    assert cli.main(["ztc", "--cells", "--build", str(tmp_path)]) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and "no sweep table" in err
+
+
 def test_report_with_an_extra_temperature_on_an_empty_build_fails_in_one_line(capsys, tmp_path):
     assert cli.main(["report", "--temp", "150", "--build", str(tmp_path)]) == 1
     err = capsys.readouterr().err
