@@ -9,7 +9,6 @@ gives KT1, and the current at a fixed overdrive gives Ute.
 
 import hashlib
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -116,14 +115,22 @@ class Device:
         return POLARITY[self.kind]
 
     @property
+    def id_source(self):
+        """The Id bench's ammeter, whose current is +|Id| for either kind."""
+        return f"vm_{self.model}"
+
+    @property
+    def linear_source(self):
+        """The linear bench's drain source, whose current is -|Id| for an nMOS and +|Id| for a pMOS."""
+        return f"vd_{self.model}"
+
+    @property
     def id_vector(self):
-        """The Id bench's ammeter, positive for either kind."""
-        return f"vm_{self.model}#branch", 1
+        return f"{self.id_source}#branch", 1
 
     @property
     def linear_vector(self):
-        """The linear bench's drain source, whose current is -|Id| for an nMOS and +|Id| for a pMOS."""
-        return f"vd_{self.model}#branch", -self.polarity
+        return f"{self.linear_source}#branch", -self.polarity
 
 
 def _text(value):
@@ -200,13 +207,7 @@ def make_oxide(entry, where):
 def load_entries(path=ENTRIES):
     """The device entries of a TOML file, each checked, with every device name used once."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise DeviceEntryError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DeviceEntryError(f"{path}: not TOML ({error})") from None
-    entries = data.get("oxide")
+    entries = files.read_toml(path, DeviceEntryError).get("oxide")
     if not isinstance(entries, list) or not entries:
         raise DeviceEntryError(f"{path}: no [[oxide]] entry")
     oxides = []
@@ -284,7 +285,7 @@ class Sweep:
 
 def bench_vectors(oxide, bench):
     """Every current vector of a bench; a cache entry holds them all, since its key is the deck alone."""
-    devices = [Device(model, kind, oxide) for kind, model in oxide.devices]
+    devices = device_map([oxide]).values()
     return [(d.id_vector if bench == "id" else d.linear_vector)[0] for d in devices]
 
 

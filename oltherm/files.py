@@ -3,6 +3,7 @@
 import csv
 import json
 import math
+import tomllib
 from pathlib import Path
 
 
@@ -64,6 +65,17 @@ def read_json(path, stage, error=DataError):
         return json.loads(path.read_text())
     except json.JSONDecodeError as err:
         raise error(f"{path}: not JSON ({err})") from None
+
+
+def read_toml(path, error=DataError):
+    """A TOML file as a dict; one that cannot be read or parsed raises error in one line."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as err:
+        raise error(f"{path}: cannot be read ({err.strerror})") from None
+    except tomllib.TOMLDecodeError as err:
+        raise error(f"{path}: not TOML ({err})") from None
 
 
 def number(data, key, where, error=DataError):

@@ -7,11 +7,11 @@ corner is named only in a comment. The reader gives each net's total R and C for
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from oltherm.cells import CELLS
+from oltherm.files import read_toml
 
 WIRES = Path(__file__).resolve().parent.parent / "synth" / "wires.toml"
 SEGMENT_UM = 50.0
@@ -110,12 +110,7 @@ def layer_rc(tech_lef_path, layer):
 def read_wires(path):
     """The [[wire]] entries of the wires file, each with a net, a layer and a positive length_um."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SpefError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpefError(f"{path}: {error}") from None
+    data = read_toml(path, SpefError)
     unknown = set(data) - {"wire"}
     if unknown:
         raise SpefError(f"{path}: unknown keys {sorted(unknown)}")

@@ -265,11 +265,10 @@ def device_paths(build):
 
 def devices_stage(jobs, settings=dev.Settings(), build=BUILD):
     """The Id table and the linear sweeps of every device entry at every table temperature."""
-    oxides = dev.OXIDES
     paths = device_paths(build)
     cache = (build / "cache").resolve()
-    work = [(oxide, "id", dev.id_sweeps(oxide)) for oxide in oxides]
-    work += [(oxide, "linear", dev.linear_sweeps(oxide, settings)) for oxide in oxides]
+    work = [(oxide, "id", dev.id_sweeps(oxide)) for oxide in dev.OXIDES]
+    work += [(oxide, "linear", dev.linear_sweeps(oxide, settings)) for oxide in dev.OXIDES]
     with Pool(min(jobs, len(work)), build / "runs") as pool:
         futures = [pool.submit(dev.sweep_job, oxide, bench, settings, sweeps, str(cache)) for oxide, bench, sweeps in work]
         try:

@@ -284,7 +284,7 @@ PEAKS = {"sg13_hv_nmos": 0.95, "sg13_hv_pmos": 1.01}
 def test_thick_oxide_threshold_against_a_hand_extraction_of_five_points(device_build, tmp_path, model):
     device = dev.DEVICES[model]
     low, high = PEAKS[model] - 0.02, PEAKS[model] + 0.02
-    vector = f"i({device.linear_vector[0].split('#')[0]})"
+    vector = f"i({device.linear_source})"
     control = [f"dc vg {low:g} {high:g} 0.01", "set wr_singlescale", "set wr_vecnames", f"wrdata five.txt {vector}"]
     batch_run(dev.bench_text(THICK, "linear", dev.Settings(), direct=True, temp=25.0, control=control), tmp_path)
     columns = read_wrdata(tmp_path / "five.txt", ["v-sweep", vector])

@@ -16,7 +16,7 @@ DIRECT_STEP = 0.5
 def direct_currents(oxide, settings, temp, vdd, folder):
     """|Id| of every device of an oxide at one supply and temperature from a fresh ngspice -b operating point."""
     devices = dev.device_map([oxide])
-    control = ["op"] + [f"let id_{m} = i({d.id_vector[0].split('#')[0]})" for m, d in devices.items()]
+    control = ["op"] + [f"let id_{m} = i({d.id_source})" for m, d in devices.items()]
     control.append("print " + " ".join(f"id_{m}" for m in devices))
     deck = dev.bench_text(oxide, "id", settings, direct=True, temp=temp, vdd=vdd, control=control)
     meas = batch_run(deck, folder)
@@ -35,7 +35,7 @@ def direct_currents(oxide, settings, temp, vdd, folder):
 def direct_sweeps(oxide, settings, temp, folder):
     """The linear sweeps of every device of an oxide at one temperature from a fresh ngspice -b."""
     devices = dev.device_map([oxide])
-    vectors = {m: f"i({d.linear_vector[0].split('#')[0]})" for m, d in devices.items()}
+    vectors = {m: f"i({d.linear_source})" for m, d in devices.items()}
     control = [
         f"dc vg 0 {dev.num(oxide.vgs_stop_v)} {dev.num(settings.vgs_step)}",
         "set wr_singlescale",
