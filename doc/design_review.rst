@@ -7,7 +7,8 @@ This table follows each fix into the repository. It names the test or run that c
 whose part is built, and the row of ``signoff/pending`` for a part that is not built yet. Later
 tables hold the findings made while the cells, the devices, the cell supply, the report, the
 four further cells, the cache's entry check, the paths and formats, the constraints, the
-extracted netlists and the shorter CI were built, and the cases of the second review (issue 5).
+extracted netlists, the shorter CI and the thick-oxide devices were built, the cases of the second
+review (issue 5), and the repairs of the stage files, the cache key and the names (issue 23).
 
 First review
 ------------
@@ -1107,3 +1108,114 @@ and row 33 of the plan's review is T3 here.
      - ``tests/test_cli.py`` (the built cells in table order, a chosen cell, the sample, and an
        empty build), the fault runs of ``signoff run signoff/oltherm_ci.toml``.
 
+
+Stage files, cache key and names
+--------------------------------
+
+Issue 23 mended five faults of one family, found by small runs in a scratch clone: a result made
+under other conditions was used as current, and bad input was refused late or with a traceback.
+Each stage file now records its conditions and each reader compares them, the cache key holds the
+header's numbers and the rules' versions, every name of the command line is resolved before a
+stage runs, and every stage file is written through a rename and read by one strict reader. The
+first five rows are the issue's cases; the rest came up while mending them. The rows are numbered S1
+on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - S1
+     - After a full ``ztc --cells`` moved the found supply from 1.16 V to 1.18 V, ``oltherm liberty``
+       wrote ``nom_voltage : 1.18`` over tables measured at 1.16 V, because it compared only the
+       index, and the constraint file recorded no supply or temperature.
+     - high
+     - Cell tables and constraint files record the corner's process, supply, temperature and
+       netlist and the rules' versions, every sweep row its process, netlist and rules. The Liberty
+       stage, the constraint check, the unseen check and the report refuse a file made under other
+       conditions, in one line naming the file and both values.
+     - ``tests/test_liberty.py`` (a cell table and a constraint file at 1.16 V read for 1.18 V, and
+       the same for temperature, netlist, process and rules), ``tests/test_constraints.py`` (the
+       check's reader), ``tests/test_supply.py`` (a sweep row of another process, netlist or rules).
+   * - S2
+     - A header with 40 % output thresholds was given the cached 129.13 ps of the kit's header, where
+       a fresh build gave 121.26 ps: the output thresholds never reach the deck, and the key held
+       the deck alone.
+     - high
+     - The key of every point and constraint run holds the header's nine numbers and the versions of
+       the measurement and judging rules (``RULES_VERSION`` in ``measure.py`` and
+       ``constraints.py``).
+     - ``tests/test_cache_key.py``: each header number, the slew derate and each version, one at a
+       time, give a new key; two renders of a point give one.
+   * - S3
+     - A misspelt ``--constraint-corner`` was refused after devices, fits, both supplies, the sweep
+       and the cell tables had run, with exit 1. ``--sample foo`` and ``--cell bogus`` also exited 1,
+       and ``--sample foo`` printed a ``KeyError``'s quotes.
+     - medium
+     - ``check_names`` in ``cli.py`` resolves every cell, sample, corner, constraint corner, check
+       and bench name straight after the command line is read and refuses an unknown one in one line
+       with exit 2.
+     - ``tests/test_cli.py``: twelve misspelt names, each exit 2 with no build folder written.
+   * - S4
+     - ``oltherm all --sample ci --corner tt_1p20V_25C`` measured constraints at both found-supply
+       corners, about 1,900 CPU s each, and left them in ``build/cells/``.
+     - medium
+     - ``all`` and ``liberty`` take constraint corners among the run's own corners, by default the
+       found-supply ones among them; with none, the constraint stage says so and measures nothing.
+       A named constraint corner outside the run's corners is refused with exit 2.
+     - ``tests/test_cli.py``: the constraint corners of seven command lines, and a run at a fixed
+       corner that never calls the constraint stage.
+   * - S5
+     - A ``--build`` that is a plain file, a file in place of ``build/lib`` and a cell table cut to
+       3,000 bytes each ended in a Python traceback.
+     - medium
+     - Stage files are written through a temporary file and a rename and read by
+       ``files.read_record`` and ``read_rows``. A file where a folder is needed is named by
+       ``files.make_folder``, and ``main()`` turns any other ``OSError`` into one line with exit 1.
+     - ``tests/test_cli.py``: each of the three, and a file in place of the build folder for seven
+       stages, end in one line with exit 1.
+   * - S6
+     - ``oltherm check paths`` reads the timed paths of ``build/lib/oltherm_CORNER.lib`` but runs its
+       direct deck at the corner's current supply. After a found-supply move of 20 mV the two would
+       differ by about 3 %, inside its 10 % bound, so the check would pass on a stale library.
+     - medium
+     - The check refuses a library whose name, ``nom_voltage`` or ``nom_temperature`` is not the
+       corner's.
+     - ``tests/test_liberty.py``: a library of another supply, temperature or corner, and a missing
+       or garbled one.
+   * - S7
+     - The sweep file's damage tests picked words by column number. With the three label columns in
+       front they would still have passed, refused for the labels they hit and not for the damage
+       they name.
+     - low
+     - The tests count the label columns, and each asserts that its refusal is not one of
+       conditions.
+     - ``tests/test_supply.py``, the damaged table cases.
+   * - S8
+     - A rules version raised by hand can be forgotten, and then the cache gives values of the old
+       rules.
+     - medium
+     - A test takes a digest of the code and constants that turn a run into a cached value and fails
+       on any change until the digest is recorded again, with the version raised where a value can
+       move.
+     - ``tests/test_cache_key.py``, the recorded digests of both rule sets.
+   * - S9
+     - The OpenSTA logs that the path check reads were made from whatever library was there when
+       ``oltherm sta`` ran, so a check after a new Liberty stage but before a new ``oltherm sta``
+       would hold old arrivals against a direct run at the new conditions.
+     - medium
+     - ``oltherm sta`` records the SHA-256 of the library it read in ``build/synth/CORNER.sta.json``,
+       and the path check refuses logs whose record is missing or names another library.
+     - ``tests/test_paths.py``: a rewritten library and a missing record are refused.
+   * - S10
+     - ``build/cells/ztc.json``, the device files, the mapped netlists and the SPEF record no
+       conditions.
+     - low
+     - None yet. None of them depends on a corner's supply or temperature: the bisections and the
+       device sweeps run at their own fixed conditions, and the mapped design and the SPEF are the
+       same at every supply. Issue 27 adds the process to the conditions.
+     - Not covered by a test.

@@ -504,8 +504,13 @@ index alone, linear interpolation put the CLK to Q_N fall of sg13g2_dfrbp_1 at 1
 the Liberty writer gives each index a template of its own, named by its largest load
 (``oltherm_delay_300ff``, ``oltherm_delay_600ff``).
 
-Every measured point is kept in ``build/cache/`` under a hash of its deck and the kit files that the
-deck reads, so a point whose deck is unchanged is not run again. Before a stage uses an entry, the
+Every measured point is kept in ``build/cache/`` under a hash of its deck, the kit files that the
+deck reads, the header's thresholds and slew derate, and the version of the measurement's rules
+(``RULES_VERSION`` in ``oltherm/measure.py``: the edges placed and measured, the thresholds read, the
+settle check, the doublings and the retry). A constraint run adds the version of its judging rules
+(``RULES_VERSION`` in ``oltherm/constraints.py``). The output thresholds never reach the deck, so
+without them in the key a header with other thresholds would have been given the cached values. A
+point whose deck, header and rules are unchanged is not run again. Before a stage uses an entry, the
 entry is read against the shape that the run wrote. It must hold a finite delay and transition
 above zero for every edge that the bench measures, and a stop time that follows from its doublings.
 An entry that is cut short or fails that reading is moved to ``build/cache/damaged/``, named once on
@@ -513,6 +518,19 @@ stderr, and its point is measured again, for example::
 
    oltherm: damaged cache entry build/cache/1e/1e5f...8050.json (fields [], expected ['doublings',
    'runs', 'shifted', 'stop', 'values']), moved to build/cache/damaged/1e5f...8050.json; measuring again
+
+Every file that one stage hands to the next records the conditions it was made under. A cell table
+and a constraint file record the corner's process, supply, temperature and netlist and the rules'
+versions, and every row of a sweep its process, netlist and rules beside its supply and temperature.
+The Liberty stage and the own checks refuse a file whose conditions differ from the corner's, in one
+line that names the file and both values, for example after a full run has moved the found supply::
+
+   oltherm: build/cells/sg13g2_lgcp_1/tt_ztc_25C.json was made at vdd 1.16 V, corner tt_ztc_25C
+   takes 1.18 V; run oltherm cells again
+
+Every stage file is written to a temporary file beside it and renamed, so that a stopped run leaves
+no half-written file, and read by one strict reader that names the file in one line when it is cut
+short or garbled.
 
 Constraints
 ~~~~~~~~~~~

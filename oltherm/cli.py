@@ -7,8 +7,8 @@ import shlex
 import sys
 from pathlib import Path
 
-from oltherm.cells import CELLS, sample_cells
-from oltherm.corners import CornerError, all_corners, found_corners, plain_corners, sample_corners, select
+from oltherm.cells import CELLS, SAMPLES
+from oltherm.corners import FOUND_NAMES, CornerError, all_corners, plain_corners, sample_corners
 from oltherm.devices import RELTOL, VGS_STEP, Settings
 from oltherm.extract import ExtractError
 from oltherm.files import DataError
@@ -39,6 +39,10 @@ class Parser(argparse.ArgumentParser):
 
     def error(self, message):
         self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+class Refused(ValueError):
+    """A name on the command line that no cell, sample, corner, check or bench has."""
 
 
 # values of the command line
@@ -101,15 +105,29 @@ def doublings(text):
     return _whole(text, 0)
 
 
-# stages
+# names of the command line, resolved before any stage runs
+
+def _known(what, names, known, among=""):
+    """Refuse the names that are not among known, in one line that lists the known ones."""
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise Refused(f"no {what} {', '.join(unknown)}{among}; known: {', '.join(known) or 'none'}")
+
+
+def _sample(args):
+    sample = getattr(args, "sample", None)
+    if sample is not None:
+        _known("sample", [sample], list(SAMPLES))
+    return sample
+
 
 def _cells(args):
+    """The named cells, or a sample's, or every cell."""
+    sample = _sample(args)
     if args.cell:
-        unknown = [c for c in args.cell if c not in CELLS]
-        if unknown:
-            raise SystemExit(f"oltherm: no entry for {', '.join(unknown)}")
-        return args.cell
-    return sample_cells(args.sample)
+        _known("cell", args.cell, list(CELLS))
+        return list(dict.fromkeys(args.cell))
+    return list(SAMPLES[sample]) if sample else list(CELLS)
 
 
 def _full(args):
@@ -127,9 +145,37 @@ def _supply_cells(args):
 
 def _corners(args):
     """The named corners, or a sample's, or every corner."""
+    corners = all_corners()
     if args.corner:
-        return select(all_corners(), args.corner)
-    return sample_corners(args.sample, all_corners())
+        known = {c.name: c for c in corners}
+        _known("corner", args.corner, list(known))
+        return [known[name] for name in dict.fromkeys(args.corner)]
+    return sample_corners(_sample(args), corners)
+
+
+def check_names(args):
+    """Resolve every cell, sample, corner, check and bench name of the command line, or refuse it.
+
+    Runs straight after the command line is read, so that a misspelt name stops the command before
+    any stage has run or written anything.
+    """
+    if hasattr(args, "cell"):
+        _cells(args)
+    else:
+        _sample(args)
+    if hasattr(args, "corner"):
+        _corners(args)
+    if hasattr(args, "constraint_corner"):
+        constraint_corners(args)
+    if args.command == "check":
+        from oltherm.checks import CHECKS
+
+        _known("check", args.names, list(CHECKS))
+    if args.command == "point":
+        _known("bench", [args.bench], [b.name for b in CELLS[args.cell_name].benches()], f" of {args.cell_name}")
+
+
+# stages
 
 
 def cmd_devices(args):
@@ -200,9 +246,6 @@ def cmd_check(args):
     from oltherm.checks import CHECKS, DEFAULT, CheckFailed
 
     names = args.names or DEFAULT
-    unknown = [n for n in names if n not in CHECKS]
-    if unknown:
-        raise SystemExit(f"oltherm check: no check {', '.join(unknown)}; known: {', '.join(CHECKS)}")
     failed = []
     for name in names:
         with timed(f"check {name}"):
@@ -248,7 +291,7 @@ def kit_stage(args, run):
         try:
             paths = kit_report(
                 [SIGNOFF_OUT / name for name in args.signoff or ["oltherm_ci"]], args.build / "reports",
-                [c.name for c in sample_corners(args.sample, all_corners())], run=run,
+                [c.name for c in sample_corners(_sample(args), all_corners())], run=run,
                 command=shlex.join(["oltherm", *args.argv]),
             )
         except KitReportError as error:
@@ -272,11 +315,30 @@ def cmd_liberty(args):
 
 
 def constraint_corners(args):
-    """The cells with constraint benches and the corners of their tables: plain corners only."""
+    """The cells with constraint benches and the plain corners of their tables.
+
+    `all` and `liberty` take constraint corners among the run's own corners only: by default the
+    found-supply corners among them, so that a run with --corner measures or writes no constraint
+    table at a corner it did not name. `constraints` takes both found-supply corners by default.
+    A named corner outside those is refused; `all` names every one of them.
+    """
     from oltherm.constraint_stage import cell_benches
 
-    names = getattr(args, "constraint_corner", None) or [c.name for c in found_corners()]
-    corners = plain_corners() if names == ["all"] else select(plain_corners(), names)
+    plain = plain_corners()
+    if args.command == "constraints":
+        among, where = plain, "plain corners"
+    else:
+        run = {c.name for c in _corners(args)}
+        among, where = [c for c in plain if c.name in run], "plain corners of the run"
+    known = {c.name: c for c in among}
+    names = getattr(args, "constraint_corner", None)
+    if not names:
+        corners = [c for c in among if c.name in FOUND_NAMES.values()]
+    elif names == ["all"]:
+        corners = among
+    else:
+        _known("constraint corner", names, list(known), f" among the {where}")
+        corners = [known[name] for name in dict.fromkeys(names)]
     cells = [name for name in _cells(args) if cell_benches(name)]
     return cells, corners
 
@@ -285,6 +347,12 @@ def cmd_constraints(args):
     from oltherm.constraint_stage import constraints_stage
 
     cells, corners = constraint_corners(args)
+    if not corners:
+        print("constraints: the run names no found-supply corner and no --constraint-corner; none measured", file=sys.stderr)
+        return
+    if not cells:
+        print("constraints: no cell of the run has constraint benches yet; none measured", file=sys.stderr)
+        return
     with timed("constraints"):
         for path in constraints_stage(cells, corners, args.jobs, args.build, progress=not args.quiet):
             print(path)
@@ -338,8 +406,6 @@ def cmd_point(args):
 
     cell = CELLS[args.cell_name]
     benches = {b.name: b for b in cell.benches()}
-    if args.bench not in benches:
-        raise SystemExit(f"oltherm: {args.cell_name} has benches {', '.join(benches)}")
     point = Point(args.vdd, args.temp, args.slew, args.load)
     note = extrapolated(args.temp)
     if note:
@@ -447,10 +513,18 @@ def main(argv=None):
     if args.command == "ztc" and not (args.devices or args.cells):
         top.error("ztc needs --devices, --cells or both")
     try:
+        check_names(args)
         args.fn(args)
-    except (StageFailed, JobFailed, KitError, DataError, CornerError, ExtractError, KeyError, FileNotFoundError) as error:
+    except Refused as error:
+        top.error(str(error))
+    except (StageFailed, JobFailed, KitError, DataError, CornerError, ExtractError, KeyError) as error:
         text = str(error).strip().splitlines()
         print(f"oltherm: {text[0] if text else type(error).__name__}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        # a file where a folder should be, an unreadable or unwritable file: its name and the reason
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"oltherm: {where}{error.strerror or str(error).strip().splitlines()[0]}", file=sys.stderr)
         return 1
     return 0
 

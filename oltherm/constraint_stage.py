@@ -1,12 +1,13 @@
 """The constraint stage: every constraint and pulse-width table of the cells at the chosen corners."""
 
-import json
 import math
 import sys
 from pathlib import Path
 
-from oltherm.constraints import BENCHES, table_job
+from oltherm.constraints import BENCHES, RULES_VERSION, table_job
+from oltherm.files import check_conditions, read_record, write_json
 from oltherm.kit import constraint_index, kit_from_env
+from oltherm.measure import RULES_VERSION as MEASURE_RULES
 from oltherm.runs import Pool
 from oltherm.stages import BUILD, StageFailed, failed_jobs, run_jobs
 
@@ -20,6 +21,27 @@ class NoStart(ValueError):
 
 def constraint_path(build, cell, corner):
     return build / "cells" / cell / f"{corner}.constraints.json"
+
+
+CONSTRAINT_FIELDS = ("cell", "corner", "conditions", "constraints", "pulse_widths", "transients")
+
+
+def constraint_conditions(corner):
+    """What a constraint file records of how it was made: the corner's conditions and the rules' versions."""
+    return {**corner.conditions(), "rules": {"measure": MEASURE_RULES, "constraint": RULES_VERSION}}
+
+
+def read_constraint_file(path, name, corner, error):
+    """A cell's constraint file for a corner: refused when missing, garbled, of another cell or conditions."""
+    stage = f"oltherm constraints for {corner.name}"
+    data = read_record(path, stage, CONSTRAINT_FIELDS, error)
+    if data["cell"] != name or data["corner"] != corner.name:
+        raise error(f"{path} holds {data['cell']} at {data['corner']}, not {name} at {corner.name}")
+    check_conditions(path, data["conditions"], constraint_conditions(corner), f"corner {corner.name}", stage, error)
+    for key in ("constraints", "pulse_widths"):
+        if not isinstance(data[key], list) or not all(isinstance(entry, dict) for entry in data[key]):
+            raise error(f"{path}: {key} is not a list of entries; run {stage} again")
+    return data
 
 
 def _numbers(where, text):
@@ -200,10 +222,9 @@ def constraints_stage(cells, corners, jobs, build=BUILD, progress=True, sample_l
             transients += sum(sum(counts) for counts in runs.values())
             points += sum(len(counts) for counts in runs.values())
             path = constraint_path(build, name, corner.name)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            data = {"cell": name, "corner": corner.name, "constraints": constraints, "pulse_widths": pulses,
-                    "transients": runs}
-            path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+            data = {"cell": name, "corner": corner.name, "conditions": constraint_conditions(corner),
+                    "constraints": constraints, "pulse_widths": pulses, "transients": runs}
+            write_json(path, data)
             written.append(path)
     if points:
         print(f"constraints: {transients} transients for {points} entries, {transients / points:.1f} a point", file=sys.stderr)

@@ -17,6 +17,7 @@ import numpy as np
 
 from oltherm.cells import Edge
 from oltherm.decks import render
+from oltherm import measure
 from oltherm.measure import (
     FIXED_SLEW_NS,
     NS,
@@ -29,6 +30,7 @@ from oltherm.measure import (
     full_ramp,
     point_deck,
     point_key,
+    rules_text,
     settled,
     thresholds,
 )
@@ -42,6 +44,10 @@ FAR_NS = 1.0
 MAX_STEP_PS = 5.0
 # half-width of a search's first bracket around a warm guess, ns
 WARM_WIDTH_NS = 0.02
+# The version of the rules by which a run is judged: the test cycle's timing, what judge_run takes
+# from the waves, the settle check at the end and the retry. Raise it with any change of them; it
+# enters every run's cache key and every constraint file.
+RULES_VERSION = 1
 
 
 class ConstraintError(RuntimeError):
@@ -366,6 +372,11 @@ def entry_fault(entry, bench):
     return None
 
 
+def run_rules(header):
+    """The rules text of a constraint run's key: the header's numbers, the measurement's and the judging's versions."""
+    return rules_text(header, {"measure": measure.RULES_VERSION, "constraint": RULES_VERSION})
+
+
 def bench_text(bench, kit, header):
     nominal = Condition(1.2, 25.0, 0.1, 0.1)
     return render(bench, kit, params(bench, nominal, FAR_NS, header))
@@ -393,7 +404,7 @@ class Runner:
         """
         bench, condition = self.bench, self.condition
         script, stop = self._script(offset_ns, False)
-        key = point_key(self.loaded["key"], point_deck(self.loaded["text"], script))
+        key = point_key(self.loaded["key"], point_deck(self.loaded["text"], script), run_rules(self.header))
         cached = cache_get(self.cache_dir, key, lambda entry: entry_fault(entry, bench))
         if cached is not None:
             return cached

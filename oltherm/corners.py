@@ -44,6 +44,10 @@ class Corner:
     def extracted(self):
         return self.netlist == EXTRACTED
 
+    def conditions(self):
+        """What a stage's file made at this corner records, and what a reader of it compares."""
+        return {"process": self.process, "vdd": self.vdd, "temp": self.temp, "netlist": self.netlist}
+
 
 def _read(path, netlist=PLAIN):
     path = Path(path)
@@ -124,5 +128,5 @@ def select(corners, names):
     known = {c.name: c for c in corners}
     missing = [n for n in names if n not in known]
     if missing:
-        raise KeyError(f"unknown corner {', '.join(missing)}; known: {', '.join(known)}")
+        raise CornerError(f"unknown corner {', '.join(missing)}; known: {', '.join(known)}")
     return [known[n] for n in names]

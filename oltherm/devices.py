@@ -37,6 +37,9 @@ VGS_STEP = 0.001
 # A DC sweep starts each point from the last one's solution. At ngspice's default of 1e-3 some
 # points stopped up to 0.06 % from a fresh operating point, at 1e-5 within 1 ppm.
 RELTOL = 1e-5
+# A sweep's cache entry holds the raw vectors that its deck names, so no rule kept here shapes it;
+# this version enters its key beside the deck, and is raised if one ever does.
+SWEEP_RULES = "device DC sweep, raw vectors, version 1"
 
 KELVIN = 273.15
 T0_C = 25.0
@@ -312,7 +315,7 @@ def run_sweeps(session, oxide, bench, text, sweeps, cache_dir):
     for sweep in sweeps:
         script = sweep.script()
         deck = point_deck(loaded["text"], script)
-        key = point_key(loaded["key"], deck)
+        key = point_key(loaded["key"], deck, SWEEP_RULES)
         result = cache_get(cache_dir, key, lambda entry: sweep_entry_fault(entry, vectors, sweep))
         if result is None:
             deck_path = session.folder / "failed" / f"{name}.{hashlib.sha1(deck.encode()).hexdigest()[:12]}.sp"

@@ -6,13 +6,13 @@ width for each device model and gate net as the kit's plain netlist. Transistors
 because the extraction writes each finger of a multi-finger device as a device of its own.
 """
 
-import json
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 from oltherm.corners import EXTRACTED
+from oltherm.files import make_folder, write_json
 
 SIGNOFF_CONFIG = Path("signoff/oltherm_pex_full.toml")
 # total gate widths may differ by this much, for rounding of the layout's widths
@@ -168,7 +168,7 @@ def run_signoff_extract(cells, folder, jobs, config=SIGNOFF_CONFIG):
 def extract_stage(cells, build, jobs, kit):
     """Extract the cells and check each file against the kit's netlist; writes extracted/extract.json."""
     folder = Path(build) / "extracted"
-    folder.mkdir(parents=True, exist_ok=True)
+    make_folder(folder)
     for cell in cells:
         path = extracted_path(build, cell)
         if path.exists():
@@ -185,5 +185,5 @@ def extract_stage(cells, build, jobs, kit):
             file=sys.stderr,
         )
     summary = folder / "extract.json"
-    summary.write_text(json.dumps({"generated": "by oltherm extract", "cells": records}, indent=1, sort_keys=True) + "\n")
+    write_json(summary, {"generated": "by oltherm extract", "cells": records})
     return [extracted_path(build, cell) for cell in cells]

@@ -22,7 +22,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from oltherm.files import number, read_json  # noqa: E402
+from oltherm.files import make_folder, number, read_json, write_text  # noqa: E402
 from oltherm.markdown import table  # noqa: E402
 from oltherm.provenance import run_name  # noqa: E402
 
@@ -301,7 +301,7 @@ def plot_arc(path, corner, arc, entries):
     figure.tight_layout()
 
     # Leave out the Software key, because it names the matplotlib version and would change an unchanged histogram.
-    path.parent.mkdir(parents=True, exist_ok=True)
+    make_folder(path.parent)
     figure.savefig(path, dpi=100, metadata={"Software": None})
     plt.close(figure)
 
@@ -495,7 +495,7 @@ def kit_report(signoff_dirs, out_dir, corners, run=None, command="oltherm report
             "",
         ]
 
-    out_dir.mkdir(parents=True, exist_ok=True)
+    make_folder(out_dir)
     path = out_dir / "kit.md"
-    path.write_text("\n".join(lines))
+    write_text(path, "\n".join(lines))
     return [path] + pictures

@@ -1,7 +1,10 @@
 """The Liberty writer: one file a corner from the cell tables and the kit's header."""
 
+import re
+
 import numpy as np
 
+from oltherm.files import check_conditions, read_text, write_text
 from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS
 from oltherm.tables import ArcTable
 
@@ -318,6 +321,23 @@ def write_library(path, corner, header, cells):
         lines += ["  " + line for line in cell_lines(cell, data)]
     lines.append("}")
     text = "\n".join(line.rstrip() for line in lines) + "\n"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    write_text(path, text)
     return text
+
+
+def check_library(path, corner, error):
+    """Refuse a written library that is not the corner's or was written at another supply or temperature."""
+    text = read_text(path, "oltherm liberty", error)
+    name = re.search(r"^library\s*\(\s*([^)\s]+)\s*\)", text, flags=re.M)
+    if not name or name.group(1) != f"oltherm_{corner.name}":
+        raise error(f"{path} holds the library {name.group(1) if name else 'of no name'}, not oltherm_{corner.name}")
+    found = {}
+    for key, attribute in (("vdd", "nom_voltage"), ("temp", "nom_temperature")):
+        match = re.search(rf"^\s*{attribute}\s*:\s*([^;\s]+)\s*;", text, flags=re.M)
+        try:
+            found[key] = float(match.group(1)) if match else None
+        except ValueError:
+            found[key] = None
+        if found[key] is None:
+            raise error(f"{path} has no readable {attribute}; run oltherm liberty again")
+    check_conditions(path, found, {"vdd": corner.vdd, "temp": corner.temp}, f"corner {corner.name}", "oltherm liberty", error)

@@ -9,12 +9,20 @@ few picoseconds and a slightly shorter step.
 """
 
 import hashlib
+import json
 import math
 from dataclasses import dataclass
 
 import numpy as np
 
+from oltherm.kit import HEADER_NUMBERS
 from oltherm.spice import SessionDead, SpiceError
+
+# The version of the rules in this module by which a run becomes a table value: the edges placed and
+# measured, the thresholds read, the settle check, the doublings and the retry. Raise it with any
+# change of them; it enters every point's cache key and every cell table, so that old values are
+# measured again and old tables refused.
+RULES_VERSION = 1
 
 NS = 1e-9
 PF = 1e-12
@@ -230,8 +238,18 @@ def measure_capacitance(bench, waves, starts, stop, vdd):
 
 # one point through a session
 
-def point_key(bench_key, deck):
-    return hashlib.sha256((bench_key + "\0" + deck).encode()).hexdigest()
+def rules_text(header, rules):
+    """The part of a cache key that the deck does not hold: the header's numbers and the rules' versions.
+
+    The output thresholds, for one, are read by the measurement and never reach the deck.
+    """
+    numbers = {name: header[name] for name in HEADER_NUMBERS}
+    return json.dumps({"header": numbers, "rules": rules}, sort_keys=True)
+
+
+def point_key(bench_key, deck, rules):
+    """Key of one run: the bench key (session, include closure), the rules text and the deck."""
+    return hashlib.sha256((bench_key + "\0" + rules + "\0" + deck).encode()).hexdigest()
 
 
 def point_deck(bench_text, script):

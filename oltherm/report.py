@@ -17,7 +17,7 @@ from oltherm import devices as dev  # noqa: E402
 from oltherm import supply as sup  # noqa: E402
 from oltherm.bisect import change_pct  # noqa: E402
 from oltherm.corners import EXTRACTED  # noqa: E402
-from oltherm.files import read_json  # noqa: E402
+from oltherm.files import make_folder, read_json, write_text  # noqa: E402
 from oltherm.kit import extrapolated  # noqa: E402
 from oltherm.markdown import table  # noqa: E402
 from oltherm.provenance import run_name  # noqa: E402
@@ -73,7 +73,7 @@ def plot_device(path, device, table, supply):
         "dotted: supply of equal Id at 25 C and 125 C"
     )
     figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
+    make_folder(path.parent)
     figure.savefig(path, dpi=110)
     plt.close(figure)
 
@@ -177,9 +177,9 @@ def device_report(build, out=None, run=None):
         "",
     ]
     out = out or build / "reports"
-    out.mkdir(parents=True, exist_ok=True)
+    make_folder(out)
     path = out / "devices.md"
-    path.write_text("\n".join(lines))
+    write_text(path, "\n".join(lines))
     return [path] + pictures
 
 
@@ -300,7 +300,7 @@ def plot_changes(path, curves, founds, shared_v):
 
 def _save(figure, path):
     figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
+    make_folder(path.parent)
     figure.savefig(path, dpi=110)
     plt.close(figure)
 
@@ -457,18 +457,18 @@ def cell_report(build, out=None, run=None, command="oltherm report", found_json=
         f"The plots are {', '.join(f'`{p.as_posix()}`' for p in pictures)}.",
         "",
     ]
-    out.mkdir(parents=True, exist_ok=True)
+    make_folder(out)
     path = out / "cells.md"
-    path.write_text("\n".join(lines))
+    write_text(path, "\n".join(lines))
     return [path] + pictures
 
 
 def publish(paths, folder=REPORTS):
     """Copy the Markdown reports into the committed reports folder."""
-    folder.mkdir(parents=True, exist_ok=True)
+    make_folder(folder)
     copied = []
     for path in paths:
         if path.suffix == ".md":
             copied.append(folder / path.name)
-            copied[-1].write_text(path.read_text())
+            write_text(copied[-1], path.read_text())
     return copied

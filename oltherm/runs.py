@@ -18,6 +18,8 @@ from pathlib import Path
 
 from oltherm.decks import render
 from oltherm.kit import liberty_header
+from oltherm import measure
+from oltherm.files import make_folder
 from oltherm.measure import (
     Point,
     control_script,
@@ -25,6 +27,7 @@ from oltherm.measure import (
     point_deck,
     point_entry_fault,
     point_key,
+    rules_text,
     run_point,
     schedule,
     time_step,
@@ -80,8 +83,7 @@ class Pool:
 
     def __init__(self, workers, runs_dir):
         self.size = max(1, int(workers))
-        self.runs_dir = Path(runs_dir)
-        self.runs_dir.mkdir(parents=True, exist_ok=True)
+        self.runs_dir = make_folder(runs_dir)
         # numpy's BLAS in each worker would start a thread a core; ngspice itself is held by num_threads
         os.environ.update(OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
         self._context = multiprocessing.get_context("spawn")
@@ -233,7 +235,7 @@ def cache_get(cache_dir, key, fault_of):
 
 def cache_put(cache_dir, key, result):
     path = cache_path(cache_dir, key)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    make_folder(path.parent)
     temporary = path.with_suffix(f".{os.getpid()}.tmp")
     temporary.write_text(json.dumps(result, sort_keys=True))
     temporary.replace(path)
@@ -245,12 +247,17 @@ def bench_text(bench, kit, header, netlist=None):
     return render(bench, kit, deck_params(bench, NOMINAL, header), netlist=netlist)
 
 
+def point_rules(header):
+    """The rules text of a table point's key: the header's numbers and the measurement's version."""
+    return rules_text(header, {"measure": measure.RULES_VERSION})
+
+
 def point_cache_key(bench, loaded, point, header, first_doublings=0):
-    """Key of a point: the bench key (session, include closure) and the deck of its first attempt."""
+    """Key of a point: the bench key (session, include closure), the rules and the deck of its first attempt."""
     params = deck_params(bench, point, header, first_doublings)
     _, stop = schedule(bench, point, header, first_doublings)
     script = control_script(params, point.temp, time_step(point), stop)
-    return point_key(loaded["key"], point_deck(loaded["text"], script))
+    return point_key(loaded["key"], point_deck(loaded["text"], script), point_rules(header))
 
 
 def measure_points(bench, points, cache_dir, first_doublings=0, netlist=None):

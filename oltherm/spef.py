@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from oltherm.cells import CELLS
-from oltherm.files import read_toml
+from oltherm.files import read_toml, write_text
 
 WIRES = Path(__file__).resolve().parent.parent / "synth" / "wires.toml"
 SEGMENT_UM = 50.0
@@ -246,7 +246,7 @@ def write_spef(path, netlist, wires, rc_by_layer, corner_name):
     lines.append("")
     for wire in wires:
         lines += _d_net(netlist, wire, rc_by_layer[wire.layer])
-    Path(path).write_text("\n".join(lines))
+    write_text(path, "\n".join(lines))
 
 
 # reader

@@ -10,6 +10,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from oltherm.files import make_folder
+
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
 SDC = Path(__file__).resolve().parent.parent / "sta" / "paths.sdc"
 # a run of the small design takes about a second
@@ -75,7 +77,7 @@ def run_sta(script, folder, name):
     if shutil.which("sta") is None:
         raise StaError("OpenSTA (sta) is not on PATH")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    make_folder(folder)
     tcl = folder / f"{name}.tcl"
     tcl.write_text(script)
     log = folder / f"{name}.log"

@@ -1,6 +1,5 @@
 """The device, cell table and Liberty stages, and their time and run accounting."""
 
-import json
 import os
 import resource
 import sys
@@ -18,10 +17,10 @@ from oltherm.cells import CELLS
 from oltherm.corners import EXTRACTED as EXTRACTED_NETLIST
 from oltherm.corners import PLAIN as PLAIN_NETLIST
 from oltherm.extract import ExtractError, netlist_file
-from oltherm.files import write_json
+from oltherm.files import check_conditions, read_record, write_json
 from oltherm.kit import cell_delay_index, extrapolated, kit_from_env, lef_area, liberty_header
-from oltherm.liberty import write_library
-from oltherm.measure import FIXED_SLEW_NS, Point
+from oltherm.liberty import cell_lines, write_library
+from oltherm.measure import FIXED_SLEW_NS, RULES_VERSION, Point
 from oltherm.provenance import run_name
 from oltherm.runs import Pool, measure_points
 from oltherm.tables import EDGE_QUANTITIES, ArcTable, slowest, table_index
@@ -88,6 +87,26 @@ def cell_path(build, cell, corner):
     return build / "cells" / cell / f"{corner}.json"
 
 
+CELL_TABLE_FIELDS = ("cell", "corner", "conditions", "area", "index_1", "index_2", "arcs", "capacitance", "runs")
+
+
+def table_conditions(corner):
+    """What a cell table records of how it was made: the corner's conditions and the measurement's rules."""
+    return {**corner.conditions(), "rules": {"measure": RULES_VERSION}}
+
+
+def read_cell_table(path, name, corner, index, error=StageFailed):
+    """A cell table for a corner: refused when garbled, of another cell, index or conditions."""
+    data = read_record(path, "oltherm cells", CELL_TABLE_FIELDS, error)
+    if data["cell"] != name or data["corner"] != corner.name:
+        raise error(f"{path} holds {data['cell']} at {data['corner']}, not {name} at {corner.name}")
+    check_conditions(path, data["conditions"], table_conditions(corner), f"corner {corner.name}", "oltherm cells", error)
+    if (not isinstance(data["index_1"], list) or not isinstance(data["index_2"], list)
+            or tuple(data["index_1"]) != index[0] or tuple(data["index_2"]) != index[1]):
+        raise error(f"{path} was measured on another index; run oltherm cells again")
+    return data
+
+
 def cells_stage(cells, corners, jobs, build=BUILD, progress=True):
     """Measure every arc table and pin capacitance of the cells at the corners, each on its corner's netlist."""
     kit = kit_from_env()
@@ -130,8 +149,7 @@ def cells_stage(cells, corners, jobs, build=BUILD, progress=True):
                 totals["cpu_s"] += stats["cpu_s"]
                 totals["measured_points"] += stats["measured_points"]
             path = cell_path(build, name, corner.name)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+            write_json(path, data)
             written.append(path)
 
     if totals["measured_points"]:
@@ -189,9 +207,7 @@ def assemble(cell, corner, index, results, area):
     return {
         "cell": cell.name,
         "corner": corner.name,
-        "vdd": corner.vdd,
-        "temp": corner.temp,
-        "netlist": corner.netlist,
+        "conditions": table_conditions(corner),
         "area": area,
         "index_1": list(index[0]),
         "index_2": list(index[1]),
@@ -213,10 +229,13 @@ def _count(stats, result):
 def liberty_stage(cells, corners, build=BUILD, constraint_cells=(), constraint_corners=()):
     """One Liberty file a corner from the cell tables; a missing table is an error.
 
-    Constraint and pulse-width groups are written for the cells and corners of constraint_cells and
-    constraint_corners alone, the ones that the run measured or named, and each of their files must be
-    there. A constraint file that an earlier run left for another corner is never read.
+    Every table must have been made at the corner's conditions. Constraint and pulse-width groups
+    are written for the cells and corners of constraint_cells and constraint_corners alone, the ones
+    that the run measured or named, and each of their files must be there. A constraint file that an
+    earlier run left for another corner is never read.
     """
+    from oltherm.constraint_stage import constraint_path, read_constraint_file
+
     kit = kit_from_env()
     header = liberty_header(kit.liberty)
     constrained = {c.name for c in constraint_corners}
@@ -225,20 +244,18 @@ def liberty_stage(cells, corners, build=BUILD, constraint_cells=(), constraint_c
         entries = []
         for name in cells:
             path = cell_path(build, name, corner.name)
-            if not path.is_file():
-                raise StageFailed(f"{path} is missing; run oltherm cells first")
-            data = json.loads(path.read_text())
-            index = cell_index(kit, name)
-            if tuple(data["index_1"]) != index[0] or tuple(data["index_2"]) != index[1]:
-                raise StageFailed(f"{path} was measured on another index")
-            if data.get("netlist", PLAIN_NETLIST) != corner.netlist:
-                raise StageFailed(f"{path} was measured on the {data.get('netlist', PLAIN_NETLIST)} netlist, the corner takes the {corner.netlist} one")
+            data = read_cell_table(path, name, corner, cell_index(kit, name))
+            read = [path]
             if name in constraint_cells and corner.name in constrained:
-                extra = build / "cells" / name / f"{corner.name}.constraints.json"
-                if not extra.is_file():
-                    raise StageFailed(f"{extra} is missing; run oltherm constraints for {corner.name} first")
-                tables = json.loads(extra.read_text())
+                extra = constraint_path(build, name, corner.name)
+                tables = read_constraint_file(extra, name, corner, StageFailed)
                 data["constraints"], data["pulse_widths"] = tables["constraints"], tables["pulse_widths"]
+                read.append(extra)
+            try:
+                cell_lines(CELLS[name], data)
+            except (ValueError, KeyError, TypeError, IndexError, AttributeError) as error:
+                text = str(error).strip().splitlines()
+                raise StageFailed(f"{' and '.join(map(str, read))}: {text[0] if text else type(error).__name__}") from None
             entries.append((CELLS[name], data))
         path = build / "lib" / f"oltherm_{corner.name}.lib"
         write_library(path, corner, header, entries)

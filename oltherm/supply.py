@@ -17,9 +17,9 @@ import numpy as np
 from oltherm import devices as dev
 from oltherm.bisect import RESOLUTION, NoCrossing, bisect_supply, change_pct
 from oltherm.cells import CELLS
-from oltherm.corners import FOUND_NAMES, found_pair
-from oltherm.files import DataError, grid_index, number, read_json, read_rows, write_json, write_rows
-from oltherm.measure import Point
+from oltherm.corners import FOUND_NAMES, FOUND_PROCESS, PLAIN, found_pair
+from oltherm.files import DataError, check_conditions, grid_index, number, read_json, read_rows, write_json, write_rows, write_text
+from oltherm.measure import RULES_VERSION, Point
 from oltherm.runs import measure_points
 
 REFERENCE_SLEW_NS = 0.1
@@ -37,7 +37,12 @@ ROUNDING_V = Decimal("0.01")
 # a sample cell's own supply may lie this far from the full run's
 SAMPLE_MV = 2.0
 
-SWEEP_COLUMNS = ("vdd_v", "temp_c", "rise_ns", "fall_ns", "mean_ns")
+# Each row names the process, the netlist and the measurement's rules it was made under beside its
+# supply and temperature, and a reader refuses a row made under other ones.
+SWEEP_LABELS = ("process", "netlist", "rules")
+SWEEP_CONDITIONS = {"process": FOUND_PROCESS, "netlist": PLAIN, "rules": f"measure {RULES_VERSION}"}
+SWEEP_NUMBERS = ("vdd_v", "temp_c", "rise_ns", "fall_ns", "mean_ns")
+SWEEP_COLUMNS = SWEEP_LABELS + SWEEP_NUMBERS
 FOUND_SUPPLY_TOML = Path("signoff/found_supply.toml")
 FOUND_SUPPLY_JSON = Path("reports/found_supply.json")
 
@@ -89,13 +94,22 @@ def extra_sweep_path(build, cell):
 
 
 def write_sweep(path, rows):
-    write_rows(path, SWEEP_COLUMNS, ([f"{row[c]:.10g}" for c in SWEEP_COLUMNS] for row in rows))
+    labels = [SWEEP_CONDITIONS[c] for c in SWEEP_LABELS]
+    write_rows(path, SWEEP_COLUMNS, (labels + [f"{row[c]:.10g}" for c in SWEEP_NUMBERS] for row in rows))
+
+
+def _sweep_rows(path, stage):
+    """(line number, numbers) of each row of a sweep file, each made under the sweep's conditions."""
+    for number, labels, values in read_rows(path, SWEEP_COLUMNS, stage, CellDataError, labels=len(SWEEP_LABELS)):
+        check_conditions(f"{path} line {number}", dict(zip(SWEEP_LABELS, labels)), SWEEP_CONDITIONS, "the sweep",
+                         stage, CellDataError)
+        yield number, values
 
 
 def read_sweep(path):
     """The rise, fall and mean delay as arrays [temperature][VDD] on the sweep's grid, in ns."""
-    table = {q: np.full((len(SWEEP_TEMPS), len(SWEEP_VDD)), np.nan) for q in SWEEP_COLUMNS[2:]}
-    for number, _, (vdd, temp, rise, fall, mean) in read_rows(path, SWEEP_COLUMNS, "oltherm sweep", CellDataError):
+    table = {q: np.full((len(SWEEP_TEMPS), len(SWEEP_VDD)), np.nan) for q in SWEEP_NUMBERS[2:]}
+    for number, (vdd, temp, rise, fall, mean) in _sweep_rows(path, "oltherm sweep"):
         t, v = grid_index(SWEEP_TEMPS, temp), grid_index(SWEEP_VDD, vdd)
         if t is None or v is None:
             raise CellDataError(f"{path} line {number}: {vdd} V, {temp} C is not on the sweep's grid")
@@ -105,7 +119,7 @@ def read_sweep(path):
             raise CellDataError(f"{path} line {number}: mean {mean} is not the mean of {rise} and {fall}")
         if not np.isnan(table["mean_ns"][t][v]):
             raise CellDataError(f"{path} line {number}: {vdd} V, {temp} C is given twice")
-        for name, value in zip(SWEEP_COLUMNS[2:], (rise, fall, mean)):
+        for name, value in zip(SWEEP_NUMBERS[2:], (rise, fall, mean)):
             table[name][t][v] = value
     missing = int(np.isnan(table["mean_ns"]).sum())
     if missing:
@@ -125,16 +139,16 @@ def read_extra_sweep(path):
     interpolated, and every supply of the sweep must be present at each of their temperatures.
     """
     rows = {}
-    for number, _, (vdd, temp, rise, fall, mean) in read_rows(path, SWEEP_COLUMNS, "oltherm sweep --temp", CellDataError):
+    for number, (vdd, temp, rise, fall, mean) in _sweep_rows(path, "oltherm sweep --temp"):
         v = grid_index(SWEEP_VDD, vdd)
         if v is None or grid_index(SWEEP_TEMPS, temp) is not None:
             raise CellDataError(f"{path} line {number}: {vdd} V, {temp} C is not an extra temperature at a sweep supply")
         if not all(x > 0 for x in (rise, fall, mean)) or abs(mean - (rise + fall) / 2) > 1e-9 * mean:
             raise CellDataError(f"{path} line {number}: the delays are not positive, or the mean is not theirs")
-        table = rows.setdefault(temp, {q: np.full(len(SWEEP_VDD), np.nan) for q in SWEEP_COLUMNS[2:]})
+        table = rows.setdefault(temp, {q: np.full(len(SWEEP_VDD), np.nan) for q in SWEEP_NUMBERS[2:]})
         if not np.isnan(table["mean_ns"][v]):
             raise CellDataError(f"{path} line {number}: {vdd} V, {temp} C is given twice")
-        for name, value in zip(SWEEP_COLUMNS[2:], (rise, fall, mean)):
+        for name, value in zip(SWEEP_NUMBERS[2:], (rise, fall, mean)):
             table[name][v] = value
     if not rows:
         raise CellDataError(f"{path} holds no rows")
@@ -276,8 +290,7 @@ def write_found_supply(record, toml_path=FOUND_SUPPLY_TOML, json_path=FOUND_SUPP
         # the corners follow from the values, so the TOML must be the one that the old header gives
         if old_toml == found_supply_toml({**record, "generated": old["generated"]}):
             return False
-    toml_path.parent.mkdir(parents=True, exist_ok=True)
-    toml_path.write_text(found_supply_toml(record))
+    write_text(toml_path, found_supply_toml(record))
     write_json(json_path, record)
     return True
 

@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from oltherm.files import write_json
+from oltherm.files import make_folder, write_json
 from oltherm.netlist import NetlistError, read_netlist
 from oltherm.stages import StageFailed
 
@@ -422,7 +422,7 @@ def map_library(lib_path, out_folder, corner_name, design=None):
     lib_path, out_folder = Path(lib_path), Path(out_folder)
 
     # Remove the last run's files first, so that a failed run leaves no netlist for the check.
-    out_folder.mkdir(parents=True, exist_ok=True)
+    make_folder(out_folder)
     script, log, netlist_path, result_path = (out_folder / f"{corner_name}.{ext}" for ext in ("ys", "log", "v", "json"))
     for path in (script, log, netlist_path, result_path):
         path.unlink(missing_ok=True)

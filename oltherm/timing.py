@@ -1,11 +1,13 @@
 """The mapped design's SPEF and OpenSTA stages, one corner a mapped netlist under build/synth."""
 
+import hashlib
 import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from oltherm import spef as spf
 from oltherm import sta
+from oltherm.files import read_record, write_json
 from oltherm.kit import kit_from_env
 from oltherm.netlist import NetlistError, read_netlist
 from oltherm.stages import StageFailed
@@ -92,7 +94,26 @@ def sta_corner(build, corner):
                 ends[f"{name} {edge} {source}"] = report["arrival_ns"]
     except sta.StaError as error:
         raise StageFailed(f"{corner}: {error}") from None
+    write_json(sta_record_path(build, corner), {"generated": "by oltherm sta", "library": str(lib),
+                                                "library_sha256": file_digest(lib)})
     return ends
+
+
+def file_digest(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def sta_record_path(build, corner):
+    return build / "synth" / f"{corner}.sta.json"
+
+
+def check_sta_library(build, corner, error):
+    """Refuse OpenSTA logs of a corner that were made from another version of its written library."""
+    lib = build / "lib" / f"oltherm_{corner}.lib"
+    path = sta_record_path(build, corner)
+    record = read_record(path, "oltherm sta", ("library_sha256",), error)
+    if not lib.is_file() or record["library_sha256"] != file_digest(lib):
+        raise error(f"{path}: the OpenSTA logs of {corner} were made from another {lib}; run oltherm sta again")
 
 
 def sta_stage(build, jobs):

@@ -1,3 +1,5 @@
+import hashlib
+import inspect
 import os
 import shutil
 from pathlib import Path
@@ -5,9 +7,12 @@ from pathlib import Path
 import pytest
 
 from conftest import CLK_TO_Q, REFERENCE
+from oltherm import constraints as con
+from oltherm import measure
 from oltherm.extract import SIGNOFF_CONFIG, extracted_path, run_signoff_extract
-from oltherm.kit import Kit, KitError, kit_from_env
-from oltherm.runs import bench_text, cache_get, cache_put, point_cache_key
+from oltherm.kit import HEADER_NUMBERS, Kit, KitError, kit_from_env
+from oltherm.measure import point_key as point_key_of
+from oltherm.runs import bench_text, cache_get, cache_put, point_cache_key, point_rules
 from oltherm.spice import Session, include_closure, osdi_files, source_path, spiceinit_text
 
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
@@ -97,3 +102,86 @@ def test_unknown_kit_fails(monkeypatch, tmp_path):
     with pytest.raises(KitError):
         Session(tmp_path / "run")
     assert not Session._open
+
+
+# the rules that the deck does not hold
+
+def test_two_renders_of_one_point_give_one_key(kit, header, tmp_path):
+    # each call renders the bench afresh; the run folder does not enter the key
+    assert point_key(kit, header, tmp_path / "run") == point_key(kit, header, tmp_path / "other")
+
+
+@pytest.mark.parametrize("name", HEADER_NUMBERS)
+def test_each_header_number_enters_the_rules_of_the_key(header, name):
+    deck = "* the same deck\n.end\n"
+    base = point_key_of("bench", deck, point_rules(header))
+    changed = dict(header, **{name: header[name] * 0.8})
+    assert point_key_of("bench", deck, point_rules(changed)) != base
+    assert point_key_of("bench", deck, point_rules(dict(header))) == base
+
+
+@pytest.mark.parametrize(
+    "names",
+    [("output_threshold_pct_rise",), ("output_threshold_pct_fall",), ("input_threshold_pct_rise",),
+     ("input_threshold_pct_fall",), ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"),
+     ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"), ("slew_derate_from_library",)],
+)
+def test_a_point_measures_again_when_a_header_threshold_or_the_derate_changes(kit, header, tmp_path, names):
+    # the output thresholds never reach the deck; the slew thresholds are changed in pairs, since one
+    # ramp serves both edges and the measurement refuses unequal spans
+    base = point_key(kit, header, tmp_path / "run")
+    changed = dict(header, **{name: header[name] * 0.8 for name in names})
+    assert point_key(kit, changed, tmp_path / "run") != base
+
+
+def test_a_point_measures_again_when_the_rules_version_changes(kit, header, tmp_path, monkeypatch):
+    base = point_key(kit, header, tmp_path / "run")
+    monkeypatch.setattr(measure, "RULES_VERSION", measure.RULES_VERSION + 1)
+    assert point_key(kit, header, tmp_path / "run") != base
+
+
+def test_a_constraint_run_measures_again_when_either_rules_version_or_the_header_changes(header, monkeypatch):
+    base = con.run_rules(header)
+    assert con.run_rules(dict(header)) == base
+    assert con.run_rules(dict(header, output_threshold_pct_rise=40.0)) != base
+    monkeypatch.setattr(con, "RULES_VERSION", con.RULES_VERSION + 1)
+    judged = con.run_rules(header)
+    monkeypatch.undo()
+    monkeypatch.setattr(measure, "RULES_VERSION", measure.RULES_VERSION + 1)
+    assert len({base, judged, con.run_rules(header)}) == 3
+
+
+# The rules' versions are raised by hand. These digests of the code and constants that turn a run
+# into a cached value make a change of them fail here until the digest is recorded again, beside a
+# raised version where the change can move a value, or alone where it cannot (a comment, a name).
+MEASURE_RULES = {
+    "functions": ("thresholds", "full_ramp", "estimate", "schedule", "deck_params", "time_step", "control_script",
+                  "crossing", "value_at", "settled", "settle_times", "unsettled", "measure_delays",
+                  "measure_capacitance", "run_point"),
+    "constants": ("SETTLE_FRACTION", "MAX_DOUBLINGS", "SHIFT", "RETRY_STEP", "TOFF", "FIXED_SLEW_NS", "SETTLE_LEAD"),
+    "recorded": (1, "4ae165547a073a53"),
+}
+CONSTRAINT_RULES = {
+    "functions": ("_prelude_schedule", "_reference_point", "schedule", "params", "time_step", "crossing", "judge_run",
+                  "outputs_settled", "Runner"),
+    "constants": ("LOAD_PF", "FAR_NS", "MAX_STEP_PS", "BENCHES"),
+    "recorded": (1, "dc89e3b593d5da67"),
+}
+
+
+def rules_digest(module, rules):
+    digest = hashlib.sha256()
+    for name in rules["functions"]:
+        digest.update(inspect.getsource(getattr(module, name)).encode())
+    for name in rules["constants"]:
+        digest.update(f"{name}={getattr(module, name)!r}".encode())
+    return digest.hexdigest()[:16]
+
+
+@pytest.mark.parametrize("module, rules", [(measure, MEASURE_RULES), (con, CONSTRAINT_RULES)], ids=["measure", "constraint"])
+def test_the_rules_version_was_recorded_with_the_rules_it_names(module, rules):
+    version, digest = rules["recorded"]
+    assert (module.RULES_VERSION, rules_digest(module, rules)) == (version, digest), (
+        f"the rules of {module.__name__} changed: raise its RULES_VERSION if a cached value can move, "
+        f"and record the version with the new digest here"
+    )

@@ -1,9 +1,11 @@
 import dataclasses
+import json
 import re
 
 import pytest
 
 from oltherm import cli
+from oltherm.cells import CELLS
 from oltherm.corners import CornerError, all_corners, sample_corners
 from oltherm.kit import extrapolated
 from oltherm.measure import Point
@@ -134,3 +136,146 @@ def test_the_ci_sample_takes_its_six_corners_in_the_order_of_every_corner():
     assert sample_corners(None, corners) == corners
     with pytest.raises(CornerError, match="unknown sample foo"):
         sample_corners("foo", corners)
+
+
+# names refused straight after the command line is read
+
+@pytest.mark.parametrize(
+    "argv, says",
+    [
+        (["all", "--cell", "sg13g2_lgcp_1", "--corner", "tt_1p20V_25C", "--constraint-corner", "tt_ztc_25c"],
+         "no constraint corner tt_ztc_25c among the plain corners of the run"),
+        (["all", "--corner", "tt_1p20V_25c"], "no corner tt_1p20V_25c;"),
+        (["cells", "--sample", "ci", "--corner", "tt_1p20V_25C", "--corner", "tt_ztc_25"], "no corner tt_ztc_25;"),
+        (["all", "--sample", "foo"], "no sample foo;"),
+        (["ztc", "--cells", "--sample", "foo"], "no sample foo;"),
+        (["report", "--kit", "--sample", "foo"], "no sample foo;"),
+        (["all", "--cell", "bogus"], "no cell bogus;"),
+        (["sweep", "--cell", "sg13g2_dfrbp_1", "--cell", "sg13g2_dfrbp_2"], "no cell sg13g2_dfrbp_2;"),
+        (["check", "unseen", "unsen"], "no check unsen;"),
+        (["constraints", "--constraint-corner", "tt_1p20V_25C_pex"], "no constraint corner tt_1p20V_25C_pex among the plain corners;"),
+        (["liberty", "--corner", "tt_1p20V_25C", "--constraint-corner", "tt_ztc_25C"],
+         "no constraint corner tt_ztc_25C among the plain corners of the run;"),
+        (["point", "sg13g2_lgcp_1", "sg13g2_lgcp_1.clk_to_q"] + [w for pair in GOOD.items() for w in pair],
+         "no bench sg13g2_lgcp_1.clk_to_q of sg13g2_lgcp_1;"),
+    ],
+)
+def test_a_misspelt_name_exits_2_before_any_stage_runs(capsys, tmp_path, argv, says):
+    build = tmp_path / "build"
+    with pytest.raises(SystemExit) as stop:
+        cli.main(argv + ["--build", str(build)])
+    assert stop.value.code == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and err.startswith("oltherm: error: ") and says in err, err
+    assert "'" not in err
+    # no stage ran: none of them wrote the build folder
+    assert not build.exists()
+
+
+def _constraint_corners(argv):
+    args = cli.parser().parse_args(argv)
+    return [c.name for c in cli.constraint_corners(args)[1]]
+
+
+@pytest.mark.parametrize(
+    "argv, expected",
+    [
+        (["all", "--sample", "ci", "--corner", "tt_1p20V_25C"], []),
+        (["all", "--sample", "ci", "--corner", "tt_1p20V_25C", "--corner", "tt_ztc_125C"], ["tt_ztc_125C"]),
+        (["liberty", "--sample", "ci", "--corner", "tt_ztc_25C"], ["tt_ztc_25C"]),
+        (["all", "--sample", "ci"], ["tt_ztc_25C", "tt_ztc_125C"]),
+        (["all", "--sample", "ci", "--constraint-corner", "tt_ztc_25C"], ["tt_ztc_25C"]),
+        (["all", "--sample", "ci", "--corner", "tt_1p20V_25C", "--corner", "tt_1p20V_25C_pex", "--constraint-corner", "all"],
+         ["tt_1p20V_25C"]),
+        (["constraints", "--sample", "ci"], ["tt_ztc_25C", "tt_ztc_125C"]),
+    ],
+)
+def test_constraint_corners_are_the_found_supply_ones_among_the_runs_corners(argv, expected):
+    assert _constraint_corners(argv) == expected
+
+
+def test_a_run_at_a_corner_without_constraint_corners_measures_none(monkeypatch, capsys, tmp_path):
+    import oltherm.constraint_stage
+
+    def measured(*args, **kwargs):
+        raise AssertionError("the constraint stage ran")
+
+    monkeypatch.setattr(oltherm.constraint_stage, "constraints_stage", measured)
+    args = cli.parser().parse_args(["all", "--sample", "ci", "--corner", "tt_1p20V_25C", "--build", str(tmp_path)])
+    cli.cmd_constraints(args)
+    assert "none measured" in capsys.readouterr().err
+
+
+# a damaged build folder ends in one line with exit 1
+
+def _cell_table(build, cell, corner):
+    """A made-up cell table at the corner's conditions, as the cells stage writes it."""
+    from oltherm.kit import kit_from_env
+    from oltherm.stages import cell_index, cell_path, table_conditions
+
+    from test_liberty import made_up
+
+    data = dict(made_up(CELLS[cell], cell_index(kit_from_env(), cell)), cell=cell, corner=corner.name,
+                conditions=table_conditions(corner), runs={})
+    path = cell_path(build, cell, corner.name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1))
+    return path
+
+
+# a fixed corner, whose Liberty stage reads no constraint file by default
+LIBERTY = ["liberty", "--cell", "sg13g2_lgcp_1", "--corner", "tt_1p20V_25C"]
+
+
+def _corner():
+    (corner,) = [c for c in all_corners() if c.name == "tt_1p20V_25C"]
+    return corner
+
+
+def _one_line_exit_1(capsys, argv, says):
+    assert cli.main(argv) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and err.startswith("oltherm: ") and says in err, err
+    assert "Traceback" not in err
+
+
+def test_the_liberty_stage_writes_a_table_made_at_its_corner(capsys, tmp_path):
+    corner = _corner()
+    _cell_table(tmp_path, "sg13g2_lgcp_1", corner)
+    assert cli.main(LIBERTY + ["--build", str(tmp_path)]) == 0
+    assert f"nom_voltage : {corner.vdd:g};" in (tmp_path / "lib" / "oltherm_tt_1p20V_25C.lib").read_text()
+
+
+def test_a_cell_table_cut_short_ends_in_one_line(capsys, tmp_path):
+    corner = _corner()
+    path = _cell_table(tmp_path, "sg13g2_lgcp_1", corner)
+    path.write_bytes(path.read_bytes()[:3000])
+    _one_line_exit_1(capsys, LIBERTY + ["--build", str(tmp_path)], f"{path}: not JSON")
+    assert not (tmp_path / "lib").exists()
+
+
+def test_a_cell_table_of_another_supply_ends_in_one_line_naming_both(capsys, tmp_path):
+    corner = _corner()
+    path = _cell_table(tmp_path, "sg13g2_lgcp_1", dataclasses.replace(corner, vdd=1.18))
+    says = f"{path} was made at vdd 1.18 V, corner tt_1p20V_25C takes 1.2 V"
+    _one_line_exit_1(capsys, LIBERTY + ["--build", str(tmp_path)], says)
+
+
+def test_a_file_in_place_of_build_lib_ends_in_one_line(capsys, tmp_path):
+    corner = _corner()
+    _cell_table(tmp_path, "sg13g2_lgcp_1", corner)
+    (tmp_path / "lib").write_text("not a folder\n")
+    _one_line_exit_1(capsys, LIBERTY + ["--build", str(tmp_path)], f"{tmp_path / 'lib'} is a file, where a folder is needed")
+
+
+@pytest.mark.parametrize(
+    "argv",
+    [["cells", "--cell", "sg13g2_lgcp_1", "--corner", "tt_1p20V_25C", "--quiet"], ["devices"], ["sweep", "--cell", "sg13g2_lgcp_1"],
+     ["extract", "--cell", "sg13g2_lgcp_1"], ["fits"], ["report"], LIBERTY],
+)
+def test_a_file_in_place_of_the_build_folder_ends_in_one_line(capsys, tmp_path, argv):
+    build = tmp_path / "build"
+    build.write_text("not a folder\n")
+    assert cli.main(argv + ["--build", str(build)]) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and err.startswith("oltherm: ") and str(build) in err, err

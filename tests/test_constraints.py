@@ -6,11 +6,12 @@ import math
 import pytest
 
 from oltherm import constraints as con
-from oltherm.checks.constraints import DirectRunner, judge_entry
-from oltherm.constraint_stage import liberty_entries
+from oltherm.checks.common import CheckFailed
+from oltherm.checks.constraints import DirectRunner, judge_entry, written_value
+from oltherm.constraint_stage import constraint_conditions, constraint_path, liberty_entries, read_constraint_file
 from oltherm.corners import Corner
 from oltherm.runs import Pool
-from oltherm.stages import StageFailed, liberty_stage
+from oltherm.stages import StageFailed
 
 CONDITION = con.Condition(1.2, 25.0, 0.0186, 0.0186)
 SETUP = con.CONSTRAINT_BENCHES["sg13g2_dfrbp_1.setup.d_rise"]
@@ -88,14 +89,34 @@ def test_rise_and_fall_benches_fill_one_group_and_pulses_their_sides():
     assert {e["pin"]: sorted(k for k in ("high", "low") if k in e) for e in pulses} == {"CLK": ["high", "low"], "RESET_B": ["low"]}
 
 
-def test_a_garbled_constraint_file_fails_the_liberty_stage(tmp_path, monkeypatch):
+@pytest.mark.parametrize("text, says", [
+    ('{"constraints": [', "not JSON"),
+    ("[]", "not a JSON object"),
+    ('{"cell": "sg13g2_dfrbp_1"}', "lacks corner, conditions, constraints, pulse_widths, transients"),
+])
+def test_a_garbled_constraint_file_fails_in_one_line_naming_it(tmp_path, text, says):
     corner = Corner("tt_ztc_25C", "tt", 1.16, 25.0)
-    folder = tmp_path / "cells" / "sg13g2_dfrbp_1"
-    folder.mkdir(parents=True)
-    (folder / f"{corner.name}.json").write_text("{}")
-    (folder / f"{corner.name}.constraints.json").write_text('{"constraints": [')
-    with pytest.raises((StageFailed, ValueError, KeyError)):
-        liberty_stage(["sg13g2_dfrbp_1"], [corner], tmp_path, ["sg13g2_dfrbp_1"], [corner])
+    path = tmp_path / f"{corner.name}.constraints.json"
+    path.write_text(text)
+    for error in (StageFailed, CheckFailed):
+        with pytest.raises(error) as refused:
+            read_constraint_file(path, "sg13g2_dfrbp_1", corner, error)
+        assert str(refused.value).startswith(f"{path}") and says in str(refused.value)
+        assert "\n" not in str(refused.value)
+
+
+def test_the_check_refuses_a_constraint_file_made_at_another_supply(tmp_path):
+    made, asked = Corner("tt_ztc_25C", "tt", 1.16, 25.0), Corner("tt_ztc_25C", "tt", 1.18, 25.0)
+    path = constraint_path(tmp_path, SETUP.cell, made.name)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({
+        "cell": SETUP.cell, "corner": made.name, "conditions": constraint_conditions(made), "transients": {},
+        "constraints": [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "rise": [[0.1] * 4] * 4}],
+        "pulse_widths": [],
+    }))
+    assert written_value(tmp_path, SETUP, made) == 0.1
+    with pytest.raises(CheckFailed, match=f"^{path} was made at vdd 1.16 V, corner tt_ztc_25C takes 1.18 V;"):
+        written_value(tmp_path, SETUP, asked)
 
 
 # the check's judging

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import re
 import shutil
@@ -8,8 +9,9 @@ import pytest
 from oltherm.cells import CELLS
 from oltherm.corners import Corner
 from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS, KitError, cell_delay_index, constraint_index, liberty_header
-from oltherm.liberty import write_library
-from oltherm.stages import StageFailed, cell_index, liberty_stage
+from oltherm.liberty import check_library, write_library
+from oltherm.constraint_stage import constraint_conditions
+from oltherm.stages import StageFailed, cell_index, liberty_stage, table_conditions
 from oltherm.tables import EDGE_QUANTITIES, QUANTITIES, ArcTable
 
 NUMBERS = {
@@ -838,12 +840,13 @@ def _stage_folder(kit, tmp_path, corners, cell="sg13g2_dfrbp_1"):
     for corner in corners:
         folder = tmp_path / "cells" / cell
         folder.mkdir(parents=True, exist_ok=True)
-        data = dict(made_up(CELLS[cell], index), cell=cell, corner=corner.name, vdd=corner.vdd, temp=corner.temp)
+        data = dict(made_up(CELLS[cell], index), cell=cell, corner=corner.name, conditions=table_conditions(corner), runs={})
         (folder / f"{corner.name}.json").write_text(json.dumps(data))
         tables = constrained(cell)
-        (folder / f"{corner.name}.constraints.json").write_text(
-            json.dumps({"constraints": tables["constraints"], "pulse_widths": tables["pulse_widths"]})
-        )
+        (folder / f"{corner.name}.constraints.json").write_text(json.dumps({
+            "cell": cell, "corner": corner.name, "conditions": constraint_conditions(corner),
+            "constraints": tables["constraints"], "pulse_widths": tables["pulse_widths"], "transients": {},
+        }))
 
 
 FOUND = (Corner("tt_ztc_25C", "tt", 1.16, 25.0), Corner("tt_ztc_125C", "tt", 1.16, 125.0))
@@ -866,8 +869,91 @@ def test_a_constraint_file_the_run_names_must_be_there(kit, tmp_path):
         liberty_stage(["sg13g2_dfrbp_1"], list(FOUND[:1]), tmp_path, ["sg13g2_dfrbp_1"], [FOUND[0]])
 
 
-def test_a_table_of_the_other_netlist_is_refused(kit, tmp_path):
-    extracted = Corner("tt_1p20V_25C_pex", "tt", 1.2, 25.0, "extracted")
-    _stage_folder(kit, tmp_path, [extracted])
-    with pytest.raises(StageFailed, match="measured on the plain netlist, the corner takes the extracted one"):
-        liberty_stage(["sg13g2_dfrbp_1"], [extracted], tmp_path)
+# files made at tt_ztc_25C at 1.16 V, read for a corner of the same name under other conditions
+MADE = FOUND[0]
+OTHER_CONDITIONS = [
+    ({"vdd": 1.18}, "was made at vdd 1.16 V, corner tt_ztc_25C takes 1.18 V"),
+    ({"temp": 40.0}, "was made at temp 25 C, corner tt_ztc_25C takes 40 C"),
+    ({"netlist": "extracted"}, "was made at netlist plain, corner tt_ztc_25C takes extracted"),
+    ({"process": "ss"}, "was made at process tt, corner tt_ztc_25C takes ss"),
+]
+
+
+@pytest.mark.parametrize("changed, says", OTHER_CONDITIONS, ids=["vdd", "temp", "netlist", "process"])
+def test_a_cell_table_made_under_other_conditions_is_refused(kit, tmp_path, changed, says):
+    _stage_folder(kit, tmp_path, [MADE])
+    asked = dataclasses.replace(MADE, **changed)
+    path = tmp_path / "cells" / "sg13g2_dfrbp_1" / "tt_ztc_25C.json"
+    with pytest.raises(StageFailed) as refused:
+        liberty_stage(["sg13g2_dfrbp_1"], [asked], tmp_path)
+    assert str(refused.value).startswith(f"{path} {says}")
+    assert "\n" not in str(refused.value)
+    assert not (tmp_path / "lib").exists()
+
+
+@pytest.mark.parametrize("changed, says", OTHER_CONDITIONS, ids=["vdd", "temp", "netlist", "process"])
+def test_a_constraint_file_made_under_other_conditions_is_refused(kit, tmp_path, changed, says):
+    asked = dataclasses.replace(MADE, **changed)
+    _stage_folder(kit, tmp_path, [asked])
+    path = tmp_path / "cells" / "sg13g2_dfrbp_1" / "tt_ztc_25C.constraints.json"
+    data = json.loads(path.read_text())
+    data["conditions"] = constraint_conditions(MADE)
+    path.write_text(json.dumps(data))
+    with pytest.raises(StageFailed) as refused:
+        liberty_stage(["sg13g2_dfrbp_1"], [asked], tmp_path, ["sg13g2_dfrbp_1"], [asked])
+    assert str(refused.value).startswith(f"{path} {says}")
+    assert not (tmp_path / "lib").exists()
+
+
+def test_a_table_made_under_other_rules_is_refused(kit, tmp_path):
+    _stage_folder(kit, tmp_path, [MADE])
+    path = tmp_path / "cells" / "sg13g2_dfrbp_1" / "tt_ztc_25C.json"
+    data = json.loads(path.read_text())
+    data["conditions"]["rules"] = {"measure": 0}
+    path.write_text(json.dumps(data))
+    with pytest.raises(StageFailed, match="was made at rules"):
+        liberty_stage(["sg13g2_dfrbp_1"], [MADE], tmp_path)
+
+
+def test_a_table_that_records_no_conditions_is_refused(kit, tmp_path):
+    _stage_folder(kit, tmp_path, [MADE])
+    path = tmp_path / "cells" / "sg13g2_dfrbp_1" / "tt_ztc_25C.json"
+    data = json.loads(path.read_text())
+    del data["conditions"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(StageFailed, match="lacks conditions; run oltherm cells again"):
+        liberty_stage(["sg13g2_dfrbp_1"], [MADE], tmp_path)
+
+
+def test_tables_made_at_the_corners_conditions_are_written(kit, tmp_path):
+    _stage_folder(kit, tmp_path, [MADE])
+    (path,) = liberty_stage(["sg13g2_dfrbp_1"], [MADE], tmp_path, ["sg13g2_dfrbp_1"], [MADE])
+    assert "nom_voltage : 1.16;" in path.read_text() and "setup_rising" in path.read_text()
+
+
+# a written library read back by the path check
+
+def test_the_path_check_refuses_a_library_of_another_supply_or_temperature(header, tmp_path):
+    path = tmp_path / "oltherm_tt_ztc_25C.lib"
+    write_library(path, MADE, header, [(CELLS["sg13g2_dlhq_1"], made_up(CELLS["sg13g2_dlhq_1"], SMALL))])
+    check_library(path, MADE, StageFailed)
+    for changed, says in ((dict(vdd=1.18), "vdd 1.16 V, corner tt_ztc_25C takes 1.18 V"),
+                          (dict(temp=125.0), "temp 25 C, corner tt_ztc_25C takes 125 C")):
+        with pytest.raises(StageFailed, match=f"^{path} was made at {says}"):
+            check_library(path, dataclasses.replace(MADE, **changed), StageFailed)
+    with pytest.raises(StageFailed, match="not oltherm_tt_ztc_125C"):
+        check_library(path, FOUND[1], StageFailed)
+
+
+@pytest.mark.parametrize("damage", ["missing", "no nom_voltage", "garbled nom_temperature"])
+def test_the_path_check_refuses_a_missing_or_garbled_library(header, tmp_path, damage):
+    path = tmp_path / "oltherm_tt_ztc_25C.lib"
+    text = write_library(path, MADE, header, [(CELLS["sg13g2_dlhq_1"], made_up(CELLS["sg13g2_dlhq_1"], SMALL))])
+    if damage == "missing":
+        path.unlink()
+    elif damage == "no nom_voltage":
+        path.write_text(text.replace("nom_voltage", "nom_volts"))
+    else:
+        path.write_text(text.replace("nom_temperature : 25;", "nom_temperature : warm;"))
+    with pytest.raises(StageFailed, match=str(path)):
+        check_library(path, MADE, StageFailed)

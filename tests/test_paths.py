@@ -15,7 +15,7 @@ from oltherm.extract import extracted_path
 from oltherm.kit import kit_from_env, liberty_header
 from oltherm.netlist import read_netlist
 from oltherm.synth import map_stage
-from oltherm.timing import read_variant, spef_stage, sta_corner, sta_stage
+from oltherm.timing import check_sta_library, read_variant, spef_stage, sta_corner, sta_stage
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -230,6 +230,19 @@ def test_a_spef_whose_header_says_pf_for_ff_fails_the_read_back(build, variant, 
     _, failures = _caps(copy_of, variant, kit)
     assert len(failures) == 2 * len(variant["nets"])
     assert all("fF of wire" in f for f in failures)
+
+
+def test_opensta_logs_of_another_library_are_refused(build, tmp_path):
+    copy_of = tmp_path / "build"
+    shutil.copytree(build, copy_of)
+    check_sta_library(copy_of, CORNER, CheckFailed)
+    lib = copy_of / "lib" / f"oltherm_{CORNER}.lib"
+    lib.write_text(lib.read_text().replace("oltherm liberty", "oltherm liberty, written again", 1))
+    with pytest.raises(CheckFailed, match=f"OpenSTA logs of {CORNER} were made from another {lib}; run oltherm sta again"):
+        check_sta_library(copy_of, CORNER, CheckFailed)
+    (copy_of / "synth" / f"{CORNER}.sta.json").unlink()
+    with pytest.raises(CheckFailed, match="sta.json is missing; run oltherm sta first"):
+        check_sta_library(copy_of, CORNER, CheckFailed)
 
 
 # the direct run

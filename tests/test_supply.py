@@ -173,28 +173,62 @@ def test_delay_table_missing_or_garbled_fails(tmp_path, damage):
     path = tmp_path / "vdd_temp.csv"
     sup.write_sweep(path, _rows())
     lines = path.read_text().splitlines()
+    # the numbers follow the process, netlist and rules labels of each row
+    first = len(sup.SWEEP_LABELS)
     if damage == "missing":
         path.unlink()
     else:
+        words = lines[5].split(",")
         if damage == "header":
-            lines[0] = "vdd_v,temp_c,rise_ns,fall_ns"
+            lines[0] = ",".join(sup.SWEEP_COLUMNS[:-1])
         elif damage == "word":
-            lines[5] = lines[5].replace(lines[5].split(",")[2], "fast")
+            lines[5] = ",".join(words[:first + 2] + ["fast"] + words[first + 3:])
         elif damage == "off-grid":
-            lines[5] = "0.83," + ",".join(lines[5].split(",")[1:])
+            lines[5] = ",".join(words[:first] + ["0.83"] + words[first + 1:])
         elif damage == "twice":
             lines[6] = lines[5]
         elif damage == "short":
             lines = lines[:-1]
         elif damage == "mean":
-            words = lines[5].split(",")
-            lines[5] = ",".join(words[:4] + [str(float(words[4]) * 1.01)])
+            lines[5] = ",".join(words[:first + 4] + [str(float(words[first + 4]) * 1.01)])
         elif damage == "negative":
-            words = lines[5].split(",")
-            lines[5] = ",".join(words[:2] + ["-" + words[2]] + words[3:])
+            lines[5] = ",".join(words[:first + 2] + ["-" + words[first + 2]] + words[first + 3:])
         path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(sup.CellDataError):
+    with pytest.raises(sup.CellDataError) as refused:
         sup.read_sweep(path)
+    # each damage is refused for its own fault, never for the labels it left alone
+    assert "was made at" not in str(refused.value)
+
+
+@pytest.mark.parametrize(
+    "label, value", [("process", "ss"), ("netlist", "extracted"), ("rules", "measure 0")],
+)
+def test_a_sweep_row_made_under_other_conditions_is_refused_naming_both(tmp_path, label, value):
+    path = tmp_path / "vdd_temp.csv"
+    sup.write_sweep(path, _rows())
+    lines = path.read_text().splitlines()
+    words = lines[7].split(",")
+    words[sup.SWEEP_LABELS.index(label)] = value
+    lines[7] = ",".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    wanted = sup.SWEEP_CONDITIONS[label]
+    with pytest.raises(sup.CellDataError, match=f"^{path} line 8 was made at {label} {value}, the sweep takes {wanted};"):
+        sup.read_sweep(path)
+    extra = tmp_path / "vdd_temp_extra.csv"
+    sup.write_sweep(extra, [dict(row, temp_c=150.0) for row in _rows() if row["temp_c"] == sup.SWEEP_TEMPS[0]])
+    lines = extra.read_text().splitlines()
+    lines[1] = lines[1].replace(sup.SWEEP_CONDITIONS[label], value, 1)
+    extra.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sup.CellDataError, match=f"^{extra} line 2 was made at {label} {value}"):
+        sup.read_extra_sweep(extra)
+
+
+def test_the_sweep_records_its_process_netlist_and_rules_on_every_row(tmp_path):
+    path = tmp_path / "vdd_temp.csv"
+    sup.write_sweep(path, _rows())
+    lines = path.read_text().splitlines()
+    assert lines[0].split(",")[:3] == ["process", "netlist", "rules"]
+    assert all(line.split(",")[:3] == ["tt", "plain", "measure 1"] for line in lines[1:])
 
 
 def test_the_sweep_grid_is_the_specifications():

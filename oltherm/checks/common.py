@@ -1,9 +1,10 @@
 """Judging, run folders and the verdict file that every own check shares."""
 
-import json
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
+
+from oltherm.files import write_json
 
 DELAY_ERROR_PCT = 5.0
 DELAY_ERROR_PS = 2.0
@@ -59,8 +60,7 @@ def verdict(build, name, result, failures):
     result["verdict"] = "fail" if failures else "pass"
     result["failures"] = failures
     path = build / "checks" / f"{name}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+    write_json(path, result)
     if failures:
         raise CheckFailed(f"check {name.replace('_', '-')}: FAIL\n" + "\n".join(failures))
     print(f"check {name.replace('_', '-')}: pass, {result['ngspice_runs']} ngspice -b runs ({path})", file=sys.stderr)

@@ -6,13 +6,12 @@ stay-put table's entry is also run once at its written value with a 1 ps step, w
 must stay put, because a step boundary moves with the time step.
 """
 
-import json
 import math
 import sys
 
 from oltherm import constraints as con
 from oltherm.checks.common import DELAY_ERROR_PCT, DELAY_ERROR_PS, CheckFailed, parallel, run_folder, verdict
-from oltherm.constraint_stage import constraint_path
+from oltherm.constraint_stage import constraint_path, read_constraint_file
 from oltherm.corners import CornerError, all_corners
 from oltherm.decks import render
 from oltherm.kit import constraint_index, kit_from_env, liberty_header
@@ -122,12 +121,10 @@ def judge_entry(record, limit_pct=DELAY_ERROR_PCT, limit_ps=DELAY_ERROR_PS):
 
 
 def written_value(build, bench, corner):
-    """The written entry of a bench's table at a corner, from the constraint stage's file."""
-    path = constraint_path(build, bench.cell, corner)
-    if not path.is_file():
-        raise CheckFailed(f"{path} is missing; run oltherm constraints first")
+    """The written entry of a bench's table at a corner, from the constraint stage's file made at its conditions."""
+    path = constraint_path(build, bench.cell, corner.name)
+    data = read_constraint_file(path, bench.cell, corner, CheckFailed)
     try:
-        data = json.loads(path.read_text())
         if bench.pulse:
             (entry,) = [e for e in data["pulse_widths"] if e["pin"] == bench.pin]
             value = entry["high" if bench.side == "rise" else "low"][PULSE_ENTRY]
@@ -151,9 +148,13 @@ def constraints_check(build, jobs):
         corners = {c.name: c for c in all_corners()}
     except (CornerError, FileNotFoundError) as error:
         raise CheckFailed(str(error)) from None
-    present = sorted({p.name.split(".")[0] for p in (build / "cells").glob("*/*.constraints.json")}) if (build / "cells").is_dir() else []
-    if not present:
+    files = sorted((build / "cells").glob("*/*.constraints.json")) if (build / "cells").is_dir() else []
+    if not files:
         raise CheckFailed(f"{build / 'cells'} holds no constraint tables; run oltherm constraints first")
+    unknown = [path for path in files if path.name.split(".")[0] not in corners]
+    if unknown:
+        raise CheckFailed(f"{unknown[0]} is of a corner that no limits file or found_supply.toml names")
+    present = sorted({path.name.split(".")[0] for path in files})
 
     folder = run_folder(build / "checks" / "runs", "constraints")
     calls = []
@@ -167,7 +168,7 @@ def constraints_check(build, jobs):
                 condition = con.condition_of(bench, corner.vdd, corner.temp, pulse_index[PULSE_ENTRY], None)
             else:
                 condition = con.condition_of(bench, corner.vdd, corner.temp, index[0][ENTRY[0]], index[1][ENTRY[1]])
-            written = written_value(build, bench, name)
+            written = written_value(build, bench, corner)
             calls.append((direct_entry, bench, condition, written, kit, header, folder / name / bench.name))
     try:
         records = parallel(jobs, calls)

@@ -17,14 +17,16 @@ from oltherm.checks.common import CheckFailed, parallel, run_folder, verdict
 from oltherm.corners import CornerError, all_corners
 from oltherm.decks import _env
 from oltherm.extract import ExtractError, netlist_file
+from oltherm.files import write_text
 from oltherm.kit import kit_from_env, liberty_header, subckt_ports
+from oltherm.liberty import check_library
 from oltherm.markdown import table
 from oltherm.measure import NS, PF, fmt, full_ramp, thresholds
 from oltherm.netlist import NetlistError, read_netlist
 from oltherm.provenance import run_name
 from oltherm.spice import SpiceError, batch_run
 from oltherm.stages import StageFailed
-from oltherm.timing import read_variant
+from oltherm.timing import check_sta_library, read_variant
 
 PATH_ERROR_PCT = 10.0
 # OpenSTA's wire capacitance against the model's, to catch a slip in the SPEF's unit header
@@ -399,6 +401,9 @@ def paths_check(build, jobs, corners=None):
             variant = read_variant(build, name)
         except StageFailed as error:
             raise CheckFailed(str(error)) from None
+        # the timed paths are the library's, so it must be the one written at the corner's supply and temperature
+        check_library(build / "lib" / f"oltherm_{name}.lib", known[name], CheckFailed)
+        check_sta_library(build, name, CheckFailed)
         calls.append((corner_check, build, known[name], variant, kit, header, folder))
     results = parallel(jobs, calls)
 
@@ -469,6 +474,5 @@ def write_report(path, result, corners, run=None):
         rows.append([net, f"{mine[0]['model_pf'] * 1e3:.3f}", f"{mine[0]['spef_pf'] * 1e3:.3f}",
                      f"{read[0]:.3f}" if read[0] == read[-1] else f"{read[0]:.3f} to {read[-1]:.3f}", str(len(mine))])
     lines += table("Wire capacitance", ["net", "model (fF)", "SPEF (fF)", "OpenSTA (fF)", "corners"], rows)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    write_text(path, "\n".join(lines) + "\n")
     return path

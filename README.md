@@ -65,22 +65,22 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | Liberty | `oltherm liberty` | `lib/oltherm_CORNER.lib` | the same cells and corners |
 | mapped design | `oltherm map` | `synth/CORNER.v`, with its Yosys script, log and chosen variant (`synth/CORNER.json`) | yes |
 | SPEF | `oltherm spef` | `synth/CORNER.spef` | yes |
-| OpenSTA | `oltherm sta` | `synth/CORNER.sdf` and the logs of both runs (`synth/CORNER.sta_spef.log`, `synth/CORNER.sta_sdf.log`) | yes |
+| OpenSTA | `oltherm sta` | `synth/CORNER.sdf`, the logs of both runs (`synth/CORNER.sta_spef.log`, `synth/CORNER.sta_sdf.log`) and the digest of the library they read (`synth/CORNER.sta.json`) | yes |
 | own checks | `oltherm check` | `checks/*.json`, and `reports/paths.md` from the path check | `unseen`, `device-supply`, `found-supply`, `mapping`, `paths`, `constraints` and `direction` |
 | reports | `oltherm report` | `reports/devices.md`, `reports/cells.md` and their PNG plots; `--publish` copies the Markdown to the committed `reports/` | yes |
 | kit histograms | `oltherm report --kit` | `reports/kit.md` and `reports/kit/*.png`, from `signoff/NAME/` | yes |
 
-`oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, extract, ztc --cells, cells, constraints, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, the Liberty stage also `--constraint-corner` (the corners whose constraint tables it writes; no other constraint file is read), and each logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. The device stages, their checks and the device report loop over the oxides of `oltherm/devices.toml`, an entry each (model file and section, device names, W, L, fingers, Id grid, unseen supplies, linear sweep range, bisection bracket and the threshold residual bound with its reason), so that another device needs an entry and no code. An entry missing a field is refused in one line. `oltherm ztc` takes `--devices`, `--cells` or both, and `--netlists plain` or `--netlists both` (the cells on their extracted netlists as well; the default in a run over every built cell). Without `--cell` or `--sample`, `oltherm ztc --cells` bisects every built cell, that is every cell with a sweep table in the build.
+`oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, extract, ztc --cells, cells, constraints, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, the Liberty stage also `--constraint-corner` (the corners whose constraint tables it writes; no other constraint file is read). `oltherm all` and `oltherm liberty` take constraint corners among the run's own corners: by default the found-supply corners among them, so that a run with `--corner tt_1p20V_25C` measures and writes no constraint table, and `all` names every plain one of them. Each stage logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. The device stages, their checks and the device report loop over the oxides of `oltherm/devices.toml`, an entry each (model file and section, device names, W, L, fingers, Id grid, unseen supplies, linear sweep range, bisection bracket and the threshold residual bound with its reason), so that another device needs an entry and no code. An entry missing a field is refused in one line. `oltherm ztc` takes `--devices`, `--cells` or both, and `--netlists plain` or `--netlists both` (the cells on their extracted netlists as well; the default in a run over every built cell). Without `--cell` or `--sample`, `oltherm ztc --cells` bisects every built cell, that is every cell with a sweep table in the build.
 
 The found supply is shared by the whole library. A run of `oltherm ztc --cells` (or `oltherm all`) with no `--sample` or `--cell` bisects every built cell, takes the midpoint of the lowest and highest own supply, rounded to 10 mV, and rewrites `signoff/found_supply.toml` (the corners tt_ztc_25C and tt_ztc_125C, which `signoff/oltherm_ci.toml` and `signoff/oltherm_full.toml` include) and `reports/found_supply.json` (each cell's own supply). Commit both after such a run. A sample run characterises its cells at the committed supply and fails when a cell's own supply lies more than 2 mV from the committed one.
 
 `oltherm check` runs every own check, or those named (`unseen`, `device-supply`, `found-supply`, `mapping`, `paths`, `constraints`, `direction`), and fails on a miss. `unseen-devices` is the device half of `unseen` and runs only when named, as the command of the two device faults, which touch only the device stages. All but `mapping` hold their figures against fresh `ngspice -b` runs. The direction check reads `build/reports/cells.md`, so it runs after `oltherm report`.
 
-The mapped design, its SPEF and the timed paths are described under "Paths and formats" in the method note. `oltherm map` maps `synth/oltherm_paths.v` with Yosys to each written library, picking the variant that the library's cells can hold, `oltherm spef` writes the wires of `synth/wires.toml`, and `oltherm sta` runs `sta/paths.tcl` from the SPEF and then from the SDF that it wrote. `oltherm check mapping` holds each netlist to its variant, and `oltherm check paths` compares OpenSTA's path-end arrivals with one transistor-level `ngspice -b` run a corner, within 10 %. `oltherm report --kit` reads `signoff`'s reference CSV files of the configuration named by `--signoff` (default `oltherm_ci`) and draws the kit histograms.
+The mapped design, its SPEF and the timed paths are described under "Paths and formats" in the method note. `oltherm map` maps `synth/oltherm_paths.v` with Yosys to each written library, picking the variant that the library's cells can hold, `oltherm spef` writes the wires of `synth/wires.toml`, and `oltherm sta` runs `sta/paths.tcl` from the SPEF and then from the SDF that it wrote. `oltherm check mapping` holds each netlist to its variant, and `oltherm check paths` compares OpenSTA's path-end arrivals with one transistor-level `ngspice -b` run a corner, within 10 %. It refuses a library whose name, `nom_voltage` or `nom_temperature` is not the corner's, and OpenSTA logs made from another version of the library. `oltherm report --kit` reads `signoff`'s reference CSV files of the configuration named by `--signoff` (default `oltherm_ci`) and draws the kit histograms.
 
 `oltherm report` writes `build/reports/devices.md` and `build/reports/cells.md` with their plots. The cell report gives the delay change from 25 C to 125 C at 1.20 V, at each cell's found supply and at the lowest, highest and midpoint found supply, in the layout of the paper's Tables I to V, each change labelled normal or reversed, and the change and the slowest temperature at every supply of the sweep. `oltherm report --publish` copies the Markdown into `reports/`, which is committed after a change that moves its figures. `oltherm sweep --temp T` and `oltherm report --temp T` add a temperature off the grid (a report sweeps every swept cell there first). Outside -40 C to 125 C it is flagged as model extrapolation in every table and plot that holds it, and it never enters the interpolated grid.
 
-`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line is refused in one line with exit 2, and a failed job ends its stage in one line that names the deck, with exit 1. The constraint tables of sg13g2_dfrbpq_2, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 and the fast and slow corners are not built yet, and each has its row in `signoff/pending`. The constraint tables are described under "Constraints" in the method note.
+`oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line, and every cell, sample, corner, check and bench name that none has, is refused in one line with exit 2 before any stage runs. A failed job ends its stage in one line that names the deck, with exit 1, and so does a stage file that is missing, cut short or garbled, or made under other conditions than the corner's (each cell table and constraint file records the process, supply, temperature, netlist and rules' versions it was made under, and each sweep row its process, netlist and rules), and a file where a folder is needed. Every stage file is written through a temporary file and a rename. A point's cache key holds its deck, the kit files it reads, the header's thresholds and slew derate, and the version of the measurement's rules, and a constraint run's also the version of its judging rules, so that a change of any of them measures again. The constraint tables of sg13g2_dfrbpq_2, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 and the fast and slow corners are not built yet, and each has its row in `signoff/pending`. The constraint tables are described under "Constraints" in the method note.
 
 The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2_dfrbp_1 (`ff`), sg13g2_dlhq_1 (`latch`) and the clock gate sg13g2_lgcp_1 (`statetable`), at six corners: `tt_1p20V_25C` and `tt_1p50V_25C`, which the kit comparison needs, the cold `tt_1p20V_m40C`, the found-supply corners `tt_ztc_25C` and `tt_ztc_125C`, and the extracted corner `tt_1p20V_25C_pex`. The other three fixed corners (`tt_1p20V_125C`, `tt_1p50V_m40C` and `tt_1p50V_125C`) are built by `make full` only. `signoff/oltherm_ci.toml` and `signoff/oltherm_pex.toml` sign the sample off, and `signoff/oltherm_full.toml` and `signoff/oltherm_pex_full.toml` sign off all six cells at every corner after `make full`. `signoff` judges every corner of an included limits file, and the locked `signoff/oltherm.limits.toml` holds all six fixed corners, so `oltherm_ci.toml` includes no locked limits file. It states the locked file's limits and corners itself (a test holds them equal), and `signoff` notes that its limits are its own.
 
