@@ -10,7 +10,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from oltherm.files import make_folder
+from oltherm.files import make_folder, write_text
 
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
 SDC = Path(__file__).resolve().parent.parent / "sta" / "paths.sdc"
@@ -79,7 +79,7 @@ def run_sta(script, folder, name):
     folder = Path(folder)
     make_folder(folder)
     tcl = folder / f"{name}.tcl"
-    tcl.write_text(script)
+    write_text(tcl, script)
     log = folder / f"{name}.log"
     try:
         done = subprocess.run(
@@ -88,7 +88,7 @@ def run_sta(script, folder, name):
     except subprocess.TimeoutExpired:
         raise StaError(f"OpenSTA did not finish {tcl} within {TIMEOUT_S} s") from None
     lines = (done.stdout + done.stderr).splitlines()
-    log.write_text("\n".join(lines) + "\n")
+    write_text(log, "\n".join(lines) + "\n")
     trouble = [line for line in lines if TROUBLE.search(line)]
     if done.returncode != 0 or trouble:
         first = trouble[0].strip() if trouble else f"exit status {done.returncode}"

@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from oltherm.files import make_folder, write_json
+from oltherm.files import make_folder, write_json, write_text
 from oltherm.netlist import NetlistError, read_netlist
 from oltherm.stages import StageFailed
 
@@ -429,7 +429,7 @@ def map_library(lib_path, out_folder, corner_name, design=None):
 
     cells = read_cells(lib_path)
     variant = pick_variant(cells, design, str(lib_path))
-    script.write_text(yosys_script(design, variant, lib_path, netlist_path))
+    write_text(script, yosys_script(design, variant, lib_path, netlist_path))
     run_yosys(script, log)
 
     try:
