@@ -7,6 +7,7 @@ from pathlib import Path
 from oltherm.constraints import BENCHES, RULES_VERSION, table_job
 from oltherm.files import check_conditions, read_record, write_json
 from oltherm.kit import constraint_index, kit_from_env
+from oltherm.liberty import read_library
 from oltherm.measure import RULES_VERSION as MEASURE_RULES
 from oltherm.runs import Pool
 from oltherm.stages import BUILD, StageFailed, failed_jobs, run_jobs
@@ -56,28 +57,6 @@ def _same(axis, index):
     return len(axis) == len(index) and all(math.isclose(a, b, rel_tol=1e-5) for a, b in zip(axis, index))
 
 
-def _library(path, corner):
-    """The library group of a committed sample written at the corner's conditions."""
-    from oltherm.synth import parse_liberty
-
-    if not path.is_file():
-        raise NoStart(f"{path} is missing")
-    try:
-        library = parse_liberty(path.read_text(), str(path))
-    except (StageFailed, OSError, UnicodeDecodeError) as error:
-        raise NoStart(str(error).splitlines()[0]) from None
-    if library.args != [f"oltherm_{corner.name}"]:
-        raise NoStart(f"{path} holds the library {', '.join(library.args)}, not oltherm_{corner.name}")
-    for attribute, wanted in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
-        try:
-            value = float(library.attributes.get(attribute, "nan"))
-        except ValueError:
-            value = math.nan
-        if not math.isclose(value, wanted, rel_tol=1e-9, abs_tol=1e-9):
-            raise NoStart(f"{path} has {attribute} {library.attributes.get(attribute)}, the corner {wanted:g}")
-    return library
-
-
 def _templates(library, path):
     """{template name: (index_1, index_2, ...)} of the library's lu_table_template groups."""
     templates = {}
@@ -124,7 +103,7 @@ def committed_starts(path, corner, name, benches, index, pulse_index):
     does not hold, or holds at other conditions or on another index, has no start.
     """
     try:
-        library = _library(Path(path), corner)
+        library = read_library(Path(path), corner, NoStart)
         templates = _templates(library, path)
     except NoStart as error:
         return {}, str(error)

@@ -121,12 +121,3 @@ def sample_corners(sample, corners):
         raise CornerError(f"sample {sample} names corner {', '.join(missing)}, which no limits file holds")
     return [c for c in corners if c.name in chosen]
 
-
-def select(corners, names):
-    if not names:
-        return corners
-    known = {c.name: c for c in corners}
-    missing = [n for n in names if n not in known]
-    if missing:
-        raise CornerError(f"unknown corner {', '.join(missing)}; known: {', '.join(known)}")
-    return [known[n] for n in names]

@@ -1,7 +1,5 @@
 """The Liberty writer: one file a corner from the cell tables and the kit's header."""
 
-import re
-
 import numpy as np
 
 from oltherm.files import check_conditions, read_text, write_text
@@ -325,19 +323,30 @@ def write_library(path, corner, header, cells):
     return text
 
 
-def check_library(path, corner, error):
-    """Refuse a written library that is not the corner's or was written at another supply or temperature."""
+def read_library(path, corner, error):
+    """The library group of a written library, refused unless it is the corner's at its supply and temperature.
+
+    The constraint stage reads the committed sample through it, and the path check the library whose
+    paths OpenSTA timed.
+    """
+    # both modules import this one
+    from oltherm.stages import StageFailed
+    from oltherm.synth import parse_liberty
+
     text = read_text(path, "oltherm liberty", error)
-    name = re.search(r"^library\s*\(\s*([^)\s]+)\s*\)", text, flags=re.M)
-    if not name or name.group(1) != f"oltherm_{corner.name}":
-        raise error(f"{path} holds the library {name.group(1) if name else 'of no name'}, not oltherm_{corner.name}")
+    try:
+        library = parse_liberty(text, str(path))
+    except StageFailed as failure:
+        raise error(str(failure).splitlines()[0]) from None
+    if library.args != [f"oltherm_{corner.name}"]:
+        raise error(f"{path} holds the library {', '.join(library.args)}, not oltherm_{corner.name}")
     found = {}
     for key, attribute in (("vdd", "nom_voltage"), ("temp", "nom_temperature")):
-        match = re.search(rf"^\s*{attribute}\s*:\s*([^;\s]+)\s*;", text, flags=re.M)
         try:
-            found[key] = float(match.group(1)) if match else None
+            found[key] = float(library.attributes.get(attribute, "nan"))
         except ValueError:
-            found[key] = None
-        if found[key] is None:
+            found[key] = float("nan")
+        if not np.isfinite(found[key]):
             raise error(f"{path} has no readable {attribute}; run oltherm liberty again")
     check_conditions(path, found, {"vdd": corner.vdd, "temp": corner.temp}, f"corner {corner.name}", "oltherm liberty", error)
+    return library

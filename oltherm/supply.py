@@ -18,7 +18,17 @@ from oltherm import devices as dev
 from oltherm.bisect import RESOLUTION, NoCrossing, bisect_supply, change_pct
 from oltherm.cells import CELLS
 from oltherm.corners import FOUND_NAMES, FOUND_PROCESS, PLAIN, found_pair
-from oltherm.files import DataError, check_conditions, grid_index, number, read_json, read_rows, write_json, write_rows, write_text
+from oltherm.files import (
+    DataError,
+    check_conditions,
+    grid_index,
+    number,
+    read_json,
+    read_rows,
+    write_json,
+    write_rows,
+    write_text,
+)
 from oltherm.measure import RULES_VERSION, Point
 from oltherm.runs import measure_points
 

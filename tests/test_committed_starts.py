@@ -60,7 +60,7 @@ def test_a_sample_at_another_supply_or_temperature_gives_no_start(tmp_path, indi
     vdd = _sample_vdd()
     found, note = starts(SAMPLE, indices, corner=found_pair(vdd + 0.02)[0])
     assert found == {}
-    assert f"nom_voltage {vdd:g}" in note and f"{vdd + 0.02:g}" in note
+    assert f"was made at vdd {vdd:g} V, corner tt_ztc_25C takes {vdd + 0.02:g} V" in note
 
     found, note = starts(SAMPLE, indices, corner=found_pair(vdd)[1])
     assert found == {}
@@ -68,7 +68,7 @@ def test_a_sample_at_another_supply_or_temperature_gives_no_start(tmp_path, indi
 
     path = edited(tmp_path, "nom_temperature : 25;", "nom_temperature : 26;")
     found, note = starts(path, indices)
-    assert found == {} and "nom_temperature 26" in note
+    assert found == {} and "was made at temp 26 C, corner tt_ztc_25C takes 25 C" in note
 
 
 def test_a_missing_or_cut_short_sample_gives_no_start(tmp_path, indices):

@@ -9,7 +9,7 @@ import pytest
 from oltherm.cells import CELLS
 from oltherm.corners import Corner
 from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS, KitError, cell_delay_index, constraint_index, liberty_header
-from oltherm.liberty import check_library, write_library
+from oltherm.liberty import read_library, write_library
 from oltherm.constraint_stage import constraint_conditions
 from oltherm.stages import StageFailed, cell_index, liberty_stage, table_conditions
 from oltherm.tables import EDGE_QUANTITIES, QUANTITIES, ArcTable
@@ -936,13 +936,13 @@ def test_tables_made_at_the_corners_conditions_are_written(kit, tmp_path):
 def test_the_path_check_refuses_a_library_of_another_supply_or_temperature(header, tmp_path):
     path = tmp_path / "oltherm_tt_ztc_25C.lib"
     write_library(path, MADE, header, [(CELLS["sg13g2_dlhq_1"], made_up(CELLS["sg13g2_dlhq_1"], SMALL))])
-    check_library(path, MADE, StageFailed)
+    read_library(path, MADE, StageFailed)
     for changed, says in ((dict(vdd=1.18), "vdd 1.16 V, corner tt_ztc_25C takes 1.18 V"),
                           (dict(temp=125.0), "temp 25 C, corner tt_ztc_25C takes 125 C")):
         with pytest.raises(StageFailed, match=f"^{path} was made at {says}"):
-            check_library(path, dataclasses.replace(MADE, **changed), StageFailed)
+            read_library(path, dataclasses.replace(MADE, **changed), StageFailed)
     with pytest.raises(StageFailed, match="not oltherm_tt_ztc_125C"):
-        check_library(path, FOUND[1], StageFailed)
+        read_library(path, FOUND[1], StageFailed)
 
 
 @pytest.mark.parametrize("damage", ["missing", "no nom_voltage", "garbled nom_temperature"])
@@ -956,4 +956,4 @@ def test_the_path_check_refuses_a_missing_or_garbled_library(header, tmp_path, d
     else:
         path.write_text(text.replace("nom_temperature : 25;", "nom_temperature : warm;"))
     with pytest.raises(StageFailed, match=str(path)):
-        check_library(path, MADE, StageFailed)
+        read_library(path, MADE, StageFailed)

@@ -19,7 +19,7 @@ from oltherm.decks import _env
 from oltherm.extract import ExtractError, netlist_file
 from oltherm.files import write_text
 from oltherm.kit import kit_from_env, liberty_header, subckt_ports
-from oltherm.liberty import check_library
+from oltherm.liberty import read_library
 from oltherm.markdown import table
 from oltherm.measure import NS, PF, fmt, full_ramp, thresholds
 from oltherm.netlist import NetlistError, read_netlist
@@ -402,7 +402,7 @@ def paths_check(build, jobs, corners=None):
         except StageFailed as error:
             raise CheckFailed(str(error)) from None
         # the timed paths are the library's, so it must be the one written at the corner's supply and temperature
-        check_library(build / "lib" / f"oltherm_{name}.lib", known[name], CheckFailed)
+        read_library(build / "lib" / f"oltherm_{name}.lib", known[name], CheckFailed)
         check_sta_library(build, name, CheckFailed)
         calls.append((corner_check, build, known[name], variant, kit, header, folder))
     results = parallel(jobs, calls)
