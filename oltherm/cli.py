@@ -11,12 +11,11 @@ from oltherm.cells import CELLS, SAMPLES
 from oltherm.corners import FOUND_NAMES, CornerError, all_corners, plain_corners, sample_corners
 from oltherm.devices import RELTOL, VGS_STEP, Settings
 from oltherm.extract import ExtractError
-from oltherm.files import DataError
+from oltherm.files import DataError, StageFailed
 from oltherm.kit import KitError, extrapolated
 from oltherm.runs import JobFailed
 from oltherm.stages import (
     BUILD,
-    StageFailed,
     cell_supply_stage,
     cells_stage,
     default_jobs,

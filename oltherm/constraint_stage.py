@@ -4,13 +4,12 @@ import math
 import sys
 from pathlib import Path
 
-from oltherm.constraints import BENCHES, RULES_VERSION, table_job
-from oltherm.files import check_conditions, read_record, write_json
+from oltherm.constraints import BENCHES, constraint_conditions, constraint_path, table_job
+from oltherm.files import StageFailed, write_json
 from oltherm.kit import constraint_index, kit_from_env
-from oltherm.liberty import read_library
-from oltherm.measure import RULES_VERSION as MEASURE_RULES
+from oltherm.liberty.reader import read_library
 from oltherm.runs import Pool
-from oltherm.stages import BUILD, StageFailed, failed_jobs, run_jobs
+from oltherm.stages import BUILD, failed_jobs, run_jobs
 
 # the committed Liberty sample, whose constraint values start the searches where they match
 SAMPLE_LIB = Path("lib")
@@ -18,31 +17,6 @@ SAMPLE_LIB = Path("lib")
 
 class NoStart(ValueError):
     pass
-
-
-def constraint_path(build, cell, corner):
-    return build / "cells" / cell / f"{corner}.constraints.json"
-
-
-CONSTRAINT_FIELDS = ("cell", "corner", "conditions", "constraints", "pulse_widths", "transients")
-
-
-def constraint_conditions(corner):
-    """What a constraint file records of how it was made: the corner's conditions and the rules' versions."""
-    return {**corner.conditions(), "rules": {"measure": MEASURE_RULES, "constraint": RULES_VERSION}}
-
-
-def read_constraint_file(path, name, corner, error):
-    """A cell's constraint file for a corner: refused when missing, garbled, of another cell or conditions."""
-    stage = f"oltherm constraints for {corner.name}"
-    data = read_record(path, stage, CONSTRAINT_FIELDS, error)
-    if data["cell"] != name or data["corner"] != corner.name:
-        raise error(f"{path} holds {data['cell']} at {data['corner']}, not {name} at {corner.name}")
-    check_conditions(path, data["conditions"], constraint_conditions(corner), f"corner {corner.name}", stage, error)
-    for key in ("constraints", "pulse_widths"):
-        if not isinstance(data[key], list) or not all(isinstance(entry, dict) for entry in data[key]):
-            raise error(f"{path}: {key} is not a list of entries; run {stage} again")
-    return data
 
 
 def _numbers(where, text):

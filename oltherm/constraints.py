@@ -17,6 +17,7 @@ import numpy as np
 
 from oltherm.cells import Edge
 from oltherm.decks import render
+from oltherm.files import check_conditions, read_record
 from oltherm import measure
 from oltherm.measure import (
     FIXED_SLEW_NS,
@@ -507,3 +508,30 @@ def table_job(bench_name, vdd, temp, constrained_slews, related_slews, cache_dir
             solved[(i, j)] = found.value
             transients[i][j] = runner.runs
     return {"bench": bench_name, "values": values, "transients": transients}
+
+
+# the constraint file of a cell at a corner
+
+def constraint_path(build, cell, corner):
+    return build / "cells" / cell / f"{corner}.constraints.json"
+
+
+CONSTRAINT_FIELDS = ("cell", "corner", "conditions", "constraints", "pulse_widths", "transients")
+
+
+def constraint_conditions(corner):
+    """What a constraint file records of how it was made: the corner's conditions and the rules' versions."""
+    return {**corner.conditions(), "rules": {"measure": measure.RULES_VERSION, "constraint": RULES_VERSION}}
+
+
+def read_constraint_file(path, name, corner, error):
+    """A cell's constraint file for a corner: refused when missing, garbled, of another cell or conditions."""
+    stage = f"oltherm constraints for {corner.name}"
+    data = read_record(path, stage, CONSTRAINT_FIELDS, error)
+    if data["cell"] != name or data["corner"] != corner.name:
+        raise error(f"{path} holds {data['cell']} at {data['corner']}, not {name} at {corner.name}")
+    check_conditions(path, data["conditions"], constraint_conditions(corner), f"corner {corner.name}", stage, error)
+    for key in ("constraints", "pulse_widths"):
+        if not isinstance(data[key], list) or not all(isinstance(entry, dict) for entry in data[key]):
+            raise error(f"{path}: {key} is not a list of entries; run {stage} again")
+    return data

@@ -13,6 +13,10 @@ class DataError(RuntimeError):
     """A stage's file that is missing, garbled or incomplete, or made under other conditions."""
 
 
+class StageFailed(RuntimeError):
+    """A stage that cannot go on: a failed job, a refused input or a tool that failed; one line for the user."""
+
+
 def make_folder(folder, error=DataError):
     """Create folder and its parents; a file where one of them should be raises error in one line."""
     folder = Path(folder)

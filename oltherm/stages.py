@@ -14,22 +14,19 @@ from tqdm import tqdm
 from oltherm import devices as dev
 from oltherm import supply as sup
 from oltherm.cells import CELLS
+from oltherm.constraints import constraint_path, read_constraint_file
 from oltherm.corners import EXTRACTED as EXTRACTED_NETLIST
 from oltherm.corners import PLAIN as PLAIN_NETLIST
 from oltherm.extract import ExtractError, netlist_file
-from oltherm.files import check_conditions, read_record, write_json
+from oltherm.files import StageFailed, check_conditions, read_record, write_json
 from oltherm.kit import cell_delay_index, extrapolated, kit_from_env, lef_area, liberty_header
-from oltherm.liberty import cell_lines, write_library
+from oltherm.liberty.writer import cell_lines, write_library
 from oltherm.measure import FIXED_SLEW_NS, RULES_VERSION, Point
 from oltherm.provenance import run_name
 from oltherm.runs import Pool, measure_points
 from oltherm.tables import EDGE_QUANTITIES, ArcTable, slowest, table_index
 
 BUILD = Path("build")
-
-
-class StageFailed(RuntimeError):
-    pass
 
 
 def first_line(error):
@@ -234,8 +231,6 @@ def liberty_stage(cells, corners, build=BUILD, constraint_cells=(), constraint_c
     that the run measured or named, and each of their files must be there. A constraint file that an
     earlier run left for another corner is never read.
     """
-    from oltherm.constraint_stage import constraint_path, read_constraint_file
-
     kit = kit_from_env()
     header = liberty_header(kit.liberty)
     constrained = {c.name for c in constraint_corners}

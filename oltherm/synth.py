@@ -15,9 +15,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from oltherm.files import make_folder, write_json, write_text
+from oltherm.files import StageFailed, make_folder, write_json, write_text
+from oltherm.liberty.reader import LibertyError, parse_liberty
 from oltherm.netlist import NetlistError, read_netlist
-from oltherm.stages import StageFailed
 
 SYNTH = Path(__file__).resolve().parent.parent / "synth"
 VARIANTS = SYNTH / "variants.toml"
@@ -70,97 +70,6 @@ class Design:
     variants: tuple
 
 
-# Liberty text
-
-@dataclass
-class Group:
-    name: str
-    args: list
-    attributes: dict
-    groups: list
-
-
-LIBERTY_COMMENT = re.compile(r"/\*.*?\*/", re.S)
-CONTINUATION = re.compile(r"\\[ \t]*\r?\n")
-TOKEN = re.compile(r'\s*(?:("(?:[^"\\\n]|\\.)*")|([(){}:;,])|([^\s(){}:;,"]+))')
-
-
-def _tokens(text, where):
-    text = CONTINUATION.sub(" ", LIBERTY_COMMENT.sub(" ", text)).rstrip()
-    tokens, position = [], 0
-    while position < len(text):
-        found = TOKEN.match(text, position)
-        if not found or found.end() == position:
-            line = text.count("\n", 0, position) + 1
-            raise StageFailed(f"{where} line {line}: cannot read {text[position:position + 40].strip()!r}")
-        string, mark, word = found.groups()
-        tokens.append(("string", string[1:-1]) if string is not None else ("mark", mark) if mark else ("word", word))
-        position = found.end()
-    return tokens
-
-
-def _expect(tokens, i, mark, where):
-    if i >= len(tokens) or tokens[i] != ("mark", mark):
-        got = tokens[i][1] if i < len(tokens) else "the end of the file"
-        raise StageFailed(f"{where}: expected {mark!r}, got {got!r}")
-    return i + 1
-
-
-def _value(tokens, i, stop, where):
-    """The words and strings up to the stop mark, split at commas."""
-    values, piece = [], []
-    while i < len(tokens) and tokens[i] != ("mark", stop):
-        kind, text = tokens[i]
-        if (kind, text) == ("mark", ","):
-            values.append(" ".join(piece))
-            piece = []
-        elif kind == "mark":
-            raise StageFailed(f"{where}: unexpected {text!r}")
-        else:
-            piece.append(text)
-        i += 1
-    if piece or values:
-        values.append(" ".join(piece))
-    return values, _expect(tokens, i, stop, where)
-
-
-def _body(tokens, i, group, where):
-    while i < len(tokens) and tokens[i] != ("mark", "}"):
-        kind, name = tokens[i]
-        if kind != "word":
-            raise StageFailed(f"{where}: expected a name in {group.name}, got {name!r}")
-        i += 1
-        if i < len(tokens) and tokens[i] == ("mark", ":"):
-            values, i = _value(tokens, i + 1, ";", where)
-            group.attributes[name] = " ".join(values)
-            continue
-        i = _expect(tokens, i, "(", where)
-        args, i = _value(tokens, i, ")", where)
-        if i < len(tokens) and tokens[i] == ("mark", "{"):
-            child = Group(name, args, {}, [])
-            i = _body(tokens, i + 1, child, where)
-            group.groups.append(child)
-        else:
-            i = _expect(tokens, i, ";", where)
-            group.attributes[name] = args
-    return _expect(tokens, i, "}", where)
-
-
-def parse_liberty(text, where="library"):
-    """The library group of a Liberty text; anything it cannot read is an error."""
-    tokens = _tokens(text, where)
-    if len(tokens) < 2 or tokens[0] != ("word", "library"):
-        raise StageFailed(f"{where}: no library group")
-    i = _expect(tokens, 1, "(", where)
-    args, i = _value(tokens, i, ")", where)
-    library = Group("library", args, {}, [])
-    i = _expect(tokens, i, "{", where)
-    i = _body(tokens, i, library, where)
-    if i != len(tokens):
-        raise StageFailed(f"{where}: text after the library group")
-    return library
-
-
 def _cell(group, where):
     if len(group.args) != 1:
         raise StageFailed(f"{where}: a cell group with the names {group.args}")
@@ -180,7 +89,10 @@ def read_cells(path):
     path = Path(path)
     if not path.is_file():
         raise StageFailed(f"{path} is missing")
-    library = parse_liberty(path.read_text(), str(path))
+    try:
+        library = parse_liberty(path.read_text(), str(path))
+    except LibertyError as error:
+        raise StageFailed(str(error)) from None
     cells = {}
     for group in library.groups:
         if group.name != "cell":

@@ -7,10 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 from oltherm import spef as spf
 from oltherm import sta
-from oltherm.files import read_record, write_json
+from oltherm.files import StageFailed, read_record, write_json
 from oltherm.kit import kit_from_env
 from oltherm.netlist import NetlistError, read_netlist
-from oltherm.stages import StageFailed
 
 CLOCK_SLEW_NS = 0.1
 

@@ -10,7 +10,8 @@ from oltherm.corners import CornerError, all_corners, sample_corners
 from oltherm.kit import extrapolated
 from oltherm.measure import Point
 from oltherm.runs import measure_points
-from oltherm.stages import StageFailed, failed_jobs, run_jobs
+from oltherm.files import StageFailed
+from oltherm.stages import failed_jobs, run_jobs
 
 from conftest import CLK_TO_Q
 

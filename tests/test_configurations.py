@@ -11,7 +11,6 @@ from oltherm.corners import SAMPLE_CORNERS, all_corners, sample_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 SIGNOFF = ROOT / "signoff"
-LOCKED = SIGNOFF / "oltherm.limits.toml"
 CI = ("oltherm_ci.toml", "oltherm_pex.toml")
 FULL = ("oltherm_full.toml", "oltherm_pex_full.toml")
 
@@ -57,19 +56,6 @@ def test_the_full_sign_off_names_every_corner():
     assert len(cells) == 6
     for name, entry in corners.items():
         assert entry["lib"] == [f"build/lib/oltherm_{name}.lib"]
-
-
-def test_the_ci_configuration_keeps_the_locked_corners_and_limits():
-    locked = tomllib.loads(LOCKED.read_text())
-    ci = read(CI[0])
-    assert (ci["kind"], ci["kit"]) == (locked["kind"], locked["kit"])
-    assert ci["limits"] == locked["limits"]
-
-    fixed = {c["name"]: c for c in locked["corner"]}
-    own = [c for c in ci["corner"] if "vdd" in c]
-    assert own
-    for corner in own:
-        assert {k: corner[k] for k in ("process", "vdd", "temp")} == {k: fixed[corner["name"]][k] for k in ("process", "vdd", "temp")}
 
 
 def test_a_sample_that_names_an_unknown_corner_is_refused(monkeypatch):

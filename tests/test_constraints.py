@@ -8,10 +8,11 @@ import pytest
 from oltherm import constraints as con
 from oltherm.checks.common import CheckFailed
 from oltherm.checks.constraints import DirectRunner, judge_entry, written_value
-from oltherm.constraint_stage import constraint_conditions, constraint_path, liberty_entries, read_constraint_file
+from oltherm.constraint_stage import liberty_entries
+from oltherm.constraints import constraint_conditions, constraint_path, read_constraint_file
 from oltherm.corners import Corner
+from oltherm.files import StageFailed
 from oltherm.runs import Pool
-from oltherm.stages import StageFailed
 
 CONDITION = con.Condition(1.2, 25.0, 0.0186, 0.0186)
 SETUP = con.CONSTRAINT_BENCHES["sg13g2_dfrbp_1.setup.d_rise"]

@@ -7,11 +7,13 @@ import subprocess
 import pytest
 
 from oltherm.cells import CELLS
+from oltherm.constraints import constraint_conditions
 from oltherm.corners import Corner
 from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS, KitError, cell_delay_index, constraint_index, liberty_header
-from oltherm.liberty import read_library, write_library
-from oltherm.constraint_stage import constraint_conditions
-from oltherm.stages import StageFailed, cell_index, liberty_stage, table_conditions
+from oltherm.liberty.reader import read_library
+from oltherm.liberty.writer import write_library
+from oltherm.files import StageFailed
+from oltherm.stages import cell_index, liberty_stage, table_conditions
 from oltherm.tables import EDGE_QUANTITIES, QUANTITIES, ArcTable
 
 NUMBERS = {

@@ -11,9 +11,9 @@ from oltherm.checks.common import CheckFailed
 from oltherm.checks.mapping import mapping_check
 from oltherm.corners import Corner
 from oltherm.kit import HEADER_NUMBERS
-from oltherm.liberty import write_library
+from oltherm.liberty.writer import write_library
 from oltherm.netlist import read_netlist
-from oltherm.stages import StageFailed
+from oltherm.files import StageFailed
 from oltherm.synth import map_stage
 from oltherm.tables import EDGE_QUANTITIES, ArcTable
 

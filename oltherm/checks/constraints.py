@@ -11,7 +11,7 @@ import sys
 
 from oltherm import constraints as con
 from oltherm.checks.common import DELAY_ERROR_PCT, DELAY_ERROR_PS, CheckFailed, parallel, run_folder, verdict
-from oltherm.constraint_stage import constraint_path, read_constraint_file
+from oltherm.constraints import constraint_path, read_constraint_file
 from oltherm.corners import CornerError, all_corners
 from oltherm.decks import render
 from oltherm.kit import constraint_index, kit_from_env, liberty_header

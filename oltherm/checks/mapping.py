@@ -6,7 +6,7 @@ from pathlib import Path
 from oltherm import synth
 from oltherm.checks.common import parallel, verdict
 from oltherm.netlist import NetlistError, read_netlist
-from oltherm.stages import StageFailed
+from oltherm.files import StageFailed
 
 
 def judge_corner(build, corner, design, nets):

@@ -17,15 +17,14 @@ from oltherm.checks.common import CheckFailed, parallel, run_folder, verdict
 from oltherm.corners import CornerError, all_corners
 from oltherm.decks import _env
 from oltherm.extract import ExtractError, netlist_file
-from oltherm.files import write_text
+from oltherm.files import StageFailed, write_text
 from oltherm.kit import kit_from_env, liberty_header, subckt_ports
-from oltherm.liberty import read_library
+from oltherm.liberty.reader import read_library
 from oltherm.markdown import table
 from oltherm.measure import NS, PF, fmt, full_ramp, thresholds
 from oltherm.netlist import NetlistError, read_netlist
 from oltherm.provenance import run_name
 from oltherm.spice import SpiceError, batch_run
-from oltherm.stages import StageFailed
 from oltherm.timing import check_sta_library, read_variant
 
 PATH_ERROR_PCT = 10.0

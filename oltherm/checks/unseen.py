@@ -18,9 +18,10 @@ from oltherm.checks.common import (
     worst,
 )
 from oltherm.checks.direct import direct_currents, direct_sweeps, reference_delays
+from oltherm.files import StageFailed
 from oltherm.kit import kit_from_env, liberty_header
 from oltherm.spice import SpiceError
-from oltherm.stages import StageFailed, swept_cells
+from oltherm.stages import swept_cells
 from oltherm.tables import GridCubic
 
 ID_ERROR_PCT = 5.0

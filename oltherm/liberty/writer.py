@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from oltherm.files import check_conditions, read_text, write_text
+from oltherm.files import write_text
 from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS
 from oltherm.tables import ArcTable
 
@@ -22,6 +22,18 @@ def number(value):
 def _values(array):
     rows = [", ".join(number(v) for v in row) for row in array]
     return ", \\\n".join(f'"{row}"' for row in rows)
+
+
+def sdf_condition(when):
+    """The SDF condition of a Liberty `when` that is a product of pins, each plain or inverted ("CLK&!D")."""
+    terms = []
+    for literal in when.split("&"):
+        literal = literal.strip()
+        pin = literal.removeprefix("!").strip()
+        if not pin.isidentifier():
+            raise ValueError(f"when {when!r} is not a product of pins")
+        terms.append(f"{pin} == 1'b{0 if literal.startswith('!') else 1}")
+    return " && ".join(terms)
 
 
 def _index(values):
@@ -280,6 +292,8 @@ def cell_lines(cell, data):
                 f"      timing_type : {arc['timing_type']};",
                 f"      timing_sense : {arc['timing_sense']};",
             ]
+            if arc.get("when") is not None:
+                lines += [f'      when : "{arc["when"]}";', f'      sdf_cond : "{sdf_condition(arc["when"])}";']
             for quantity in table.quantities:
                 lines += [
                     f"      {quantity} ({template}) {{",
@@ -321,32 +335,3 @@ def write_library(path, corner, header, cells):
     text = "\n".join(line.rstrip() for line in lines) + "\n"
     write_text(path, text)
     return text
-
-
-def read_library(path, corner, error):
-    """The library group of a written library, refused unless it is the corner's at its supply and temperature.
-
-    The constraint stage reads the committed sample through it, and the path check the library whose
-    paths OpenSTA timed.
-    """
-    # both modules import this one
-    from oltherm.stages import StageFailed
-    from oltherm.synth import parse_liberty
-
-    text = read_text(path, "oltherm liberty", error)
-    try:
-        library = parse_liberty(text, str(path))
-    except StageFailed as failure:
-        raise error(str(failure).splitlines()[0]) from None
-    if library.args != [f"oltherm_{corner.name}"]:
-        raise error(f"{path} holds the library {', '.join(library.args)}, not oltherm_{corner.name}")
-    found = {}
-    for key, attribute in (("vdd", "nom_voltage"), ("temp", "nom_temperature")):
-        try:
-            found[key] = float(library.attributes.get(attribute, "nan"))
-        except ValueError:
-            found[key] = float("nan")
-        if not np.isfinite(found[key]):
-            raise error(f"{path} has no readable {attribute}; run oltherm liberty again")
-    check_conditions(path, found, {"vdd": corner.vdd, "temp": corner.temp}, f"corner {corner.name}", "oltherm liberty", error)
-    return library

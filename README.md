@@ -82,7 +82,7 @@ The mapped design, its SPEF and the timed paths are described under "Paths and f
 
 `oltherm point CELL BENCH` measures one point and marks a temperature outside -40 C to 125 C as model extrapolation. `oltherm pending` is the pending guard, and `oltherm pending --release` also fails on any row. A bad value on the command line, and every cell, sample, corner, check and bench name that none has, is refused in one line with exit 2 before any stage runs. A failed job ends its stage in one line that names the deck, with exit 1, and so does a stage file that is missing, cut short or garbled, or made under other conditions than the corner's (each cell table and constraint file records the process, supply, temperature, netlist and rules' versions it was made under, and each sweep row its process, netlist and rules), and a file where a folder is needed. Every stage file is written through a temporary file and a rename. A point's cache key holds its deck, the kit files it reads, the header's thresholds and slew derate, and the version of the measurement's rules, and a constraint run's also the version of its judging rules, so that a change of any of them measures again. The constraint tables of sg13g2_dfrbpq_2, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 and the fast and slow corners are not built yet, and each has its row in `signoff/pending`. The constraint tables are described under "Constraints" in the method note.
 
-The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2_dfrbp_1 (`ff`), sg13g2_dlhq_1 (`latch`) and the clock gate sg13g2_lgcp_1 (`statetable`), at six corners: `tt_1p20V_25C` and `tt_1p50V_25C`, which the kit comparison needs, the cold `tt_1p20V_m40C`, the found-supply corners `tt_ztc_25C` and `tt_ztc_125C`, and the extracted corner `tt_1p20V_25C_pex`. The other three fixed corners (`tt_1p20V_125C`, `tt_1p50V_m40C` and `tt_1p50V_125C`) are built by `make full` only. `signoff/oltherm_ci.toml` and `signoff/oltherm_pex.toml` sign the sample off, and `signoff/oltherm_full.toml` and `signoff/oltherm_pex_full.toml` sign off all six cells at every corner after `make full`. `signoff` judges every corner of an included limits file, and the locked `signoff/oltherm.limits.toml` holds all six fixed corners, so `oltherm_ci.toml` includes no locked limits file. It states the locked file's limits and corners itself (a test holds them equal), and `signoff` notes that its limits are its own.
+The CI sample (`--sample ci`) holds one cell of each Liberty state group: sg13g2_dfrbp_1 (`ff`), sg13g2_dlhq_1 (`latch`) and the clock gate sg13g2_lgcp_1 (`statetable`), at six corners: `tt_1p20V_25C` and `tt_1p50V_25C`, which the kit comparison needs, the cold `tt_1p20V_m40C`, the found-supply corners `tt_ztc_25C` and `tt_ztc_125C`, and the extracted corner `tt_1p20V_25C_pex`. The other three fixed corners (`tt_1p20V_125C`, `tt_1p50V_m40C` and `tt_1p50V_125C`) are built by `make full` only. `signoff/oltherm_ci.toml` and `signoff/oltherm_pex.toml` sign the sample off, and `signoff/oltherm_full.toml` and `signoff/oltherm_pex_full.toml` sign off all six cells at every corner after `make full`. `signoff` judges every corner of an included limits file, so the sample's limits and its three fixed corners come from their own locked file, `signoff/oltherm_ci.limits.toml`, and the full library's six from `signoff/oltherm.limits.toml`. Each configuration adds only what follows the build: the corners' Liberty paths, the cells, the rebuilt views, the goals and the faults.
 
 The extracted corners `tt_1p20V_25C_pex` and `tt_1p50V_25C_pex` take each cell's netlist from `oltherm extract`, which runs `signoff extract` on the kit's layout into `build/extracted/CELL.spice`. It refuses, in one line naming the cell, a file that is missing or whose subcircuit name, port order or total gate width for a device model and gate net differs from the kit's plain netlist. A bench at an extracted corner includes that file in place of the kit's netlist, and the path check runs its direct deck on it. The method note's "Extracted netlists" section gives the measured effect.
 
@@ -90,12 +90,12 @@ The extracted corners `tt_1p20V_25C_pex` and `tt_1p50V_25C_pex` take each cell's
 
 | path | contents |
 |---|---|
-| `oltherm/` | the package: kit access, libngspice session, worker pool and cache, benches, measurement, device sweeps and fits, bisection, tables and interpolation, Liberty writer, Yosys mapping, SPEF writer, OpenSTA runs, own checks (`oltherm/checks/`, a module a check), reports, pending guard |
+| `oltherm/` | the package: kit access, libngspice session, worker pool and cache, benches, measurement, device sweeps and fits, bisection, tables and interpolation, the Liberty writer and reader (`oltherm/liberty/`), Yosys mapping, SPEF writer, OpenSTA runs, own checks (`oltherm/checks/`, a module a check), reports, pending guard. No module imports one that imports it back |
 | `synth/` | the path design's RTL, its variants and the wires of its long nets |
 | `sta/` | the OpenSTA script and SDC of the timed paths |
 | `oltherm/decks/` | SPICE deck templates (Jinja2) |
 | `tests/` | unit tests, with `cases/` (decks we wrote) and `faults/` (the planted faults' patches) |
-| `signoff/` | `oltherm_ci.toml` (CI sample and planted faults), `oltherm_full.toml` (every cell and the same faults), `oltherm_pex.toml` and `oltherm_pex_full.toml` (the extracted corners), the locked `oltherm.limits.toml`, `oltherm_pex.limits.toml`, `oltherm_pex_full.limits.toml` and `oltherm_slow_fast.limits.toml` (the slow and fast corners, not built yet), the generated `found_supply.toml`, `pending` |
+| `signoff/` | `oltherm_ci.toml` (CI sample and planted faults), `oltherm_full.toml` (every cell and the same faults), `oltherm_pex.toml` and `oltherm_pex_full.toml` (the extracted corners), the locked `oltherm.limits.toml`, `oltherm_ci.limits.toml`, `oltherm_pex.limits.toml`, `oltherm_pex_full.limits.toml` and `oltherm_slow_fast.limits.toml` (the slow and fast corners, not built yet), the generated `found_supply.toml`, `pending` |
 | `reports/` | `devices.md` and `cells.md`, generated by `oltherm report --publish`, `paths.md` and `kit.md` from `oltherm check paths` and `oltherm report --kit` of a full run, and `found_supply.json`, generated by a full `oltherm ztc --cells`, all committed |
 | `doc/` | the specification (locked copy), the method note, the design review |
 | `.ci/run` | the CI entry |
