@@ -8,7 +8,8 @@ whose part is built, and the row of ``signoff/pending`` for a part that is not b
 tables hold the findings made while the cells, the devices, the cell supply, the report, the
 four further cells, the cache's entry check, the paths and formats, the constraints, the
 extracted netlists, the shorter CI and the thick-oxide devices were built, the cases of the second
-review (issue 5), and the repairs of the stage files, the cache key and the names (issue 23).
+review (issue 5), the repairs of the stage files, the cache key and the names (issue 23), and those
+of the CI sample's limits, the import cycle and the side states (issue 34).
 
 First review
 ------------
@@ -1219,3 +1220,81 @@ on.
        device sweeps run at their own fixed conditions, and the mapped design and the SPEF are the
        same at every supply. Issue 27 adds the process to the conditions.
      - Not covered by a test.
+
+
+Lock, imports and side states
+-----------------------------
+
+Issue 34 put the CI sample's limits and fixed corners under the lock, broke the package's one import
+cycle, and wrote each side state of an arc as a timing group of its own. The first row is the plan's
+row 43. The others are the issue's two further faults and what we found while mending them, numbered
+L1 on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 43
+     - Where two side states' delays nearly tie and their transitions differ, the per-entry pick of
+       the slower state flipped between entries: the preset of sg13g2_dfrbp_1 read 35.5, 24.8 and
+       24.8 ps down its first transition column at 25 C and 34.1, 34.1 and 23.4 ps at -40 C, and an
+       interpolation of the 25 C table from the other temperatures missed that entry by 45 %.
+     - medium
+     - Each side state is a timing group of its own with a ``when`` on its side pin and the matching
+       ``sdf_cond``, so every table is one state's. OpenSTA takes the latest arrival and the largest
+       slew over the groups. The method note gives the rules weighed against it.
+     - ``tests/test_side_states.py``: two made-up states crossing between two slews, in both orders,
+       through ``report_dcalc``, and the four arcs of the finding against direct runs of both
+       states. ``signoff run`` on the CI sample and in ``make full`` (liberty, arcs, reference).
+   * - L1
+     - ``signoff/oltherm_ci.toml`` stated its own limits and fixed corners, held equal to the locked
+       file only by our own test, so one edit of ours could move a bound that the specification
+       fixes. Once the lock held ``signoff/oltherm_ci.limits.toml``, every CI run failed its lock
+       item.
+     - high
+     - The configuration includes the locked file and keeps only the corners' Liberty paths, the
+       cells, the rebuilt views, the goals and the faults. The copy test is gone.
+     - The lock item of ``signoff run signoff/oltherm_ci.toml``, and ``tests/test_configurations.py``
+       for the corners and cells that each run builds.
+   * - L2
+     - The imports formed a cycle of ``constraint_stage``, ``liberty``, ``stages`` and ``synth``: the
+       Liberty parser lived in the Yosys module and raised the stage module's error, the writer
+       imported that error inside a function, and the stage module and the constraint stage imported
+       each other.
+     - medium
+     - ``oltherm/liberty/`` holds the reader (with its own ``LibertyError``) and the writer,
+       ``StageFailed`` lives in ``files.py``, and the constraint file's path and reader in
+       ``constraints.py``. The package went from 41 modules, 176 imports and one cycle through four
+       modules to 43 modules, 173 imports and none.
+     - ``tests/test_imports.py``, which also finds a made-up cycle through an import inside a
+       function and one through three modules.
+   * - L3
+     - A cell table written before the side states were kept apart holds one entry an arc and no
+       ``when``. The Liberty stage would have written it as one group, and the library would have
+       lost the states without a word.
+     - medium
+     - The reader of a cell table compares its entries with the cell's arcs and side states, in
+       order, and refuses a table that differs in one line.
+     - ``tests/test_side_states.py``: an older table, the entries in another order, and entries that
+       are no list.
+   * - L4
+     - With ``set_case_analysis`` on CLK, OpenSTA 3.1 took the matching group's delay but still the
+       larger slew of both groups in a probe of a made-up library.
+     - low
+     - None. The slew errs on the safe side, and it is OpenSTA's merge of slews, which no Liberty of
+       ours can steer.
+     - A probe only, named in the method note.
+   * - L5
+     - ``signoff`` names a group with a ``when`` by its arc and state after an ``@``
+       (``RESET_B-Q@!CLK``), so two states of one arc share table and entry names in its reference
+       CSV.
+     - low
+     - The kit histograms take the state as part of the arc, give each state its own row and
+       picture, and say so in ``kit.md``.
+     - ``tests/test_kit_report.py``: two states of one arc with the same entries.
+

@@ -300,10 +300,10 @@ GATE to Q arc of sg13g2_dlhq_1. The GATE_N to Q arc of sg13g2_dllrq_1 is ``falli
 Q arcs of the open latches are ``combinational`` and ``positive_unate``. The clock gate passes CLK
 to GCLK while its latched enable is high, so its arc is ``combinational`` and ``positive_unate``,
 and GCLK falls at the CLK fall rather than at a second rising edge. Where an arc can be measured
-under several side states, each has its own bench, and for every table entry and output edge the
-slowest delay is written together with its own transition. The scan flip-flop's clock-to-Q arcs
-have two benches, through D with SCE low and through SCD with SCE high. The two paths meet after
-the scan multiplexer, and at 1.2 V, 25 C they gave the same delay within 0.01 %.
+under several side states, each has its own bench and is written as a timing group of its own
+(see Side states below). The scan flip-flop's clock-to-Q arcs have two benches, through D with SCE
+low and through SCD with SCE high. The two paths meet after the scan multiplexer, and at 1.2 V,
+25 C they gave the same delay within 0.01 %.
 
 Clear and preset arcs
 ^^^^^^^^^^^^^^^^^^^^^
@@ -347,7 +347,7 @@ edge alone (``cell_fall`` and ``fall_transition`` for a clear).
      - the latch open with D high while reset, RESET_B rises
 
 The clock is a side state of every clear and preset arc of a flip-flop, so each has a bench with
-CLK resting low and one with CLK resting high, and the slower is written. With CLK low the master
+CLK resting low and one with CLK resting high, and both are written. With CLK low the master
 latch is open, and D is held at the level that fights the asynchronous pin (high for a reset, low
 for a set). At 1.2 V, 25 C, 0.1 ns and 10 fF the reset of sg13g2_dfrbp_1 took 299.3 ps (Q) and
 275.7 ps (Q_N) with CLK low, and 288.6 ps and 265.1 ps with CLK high. With CLK high the master is
@@ -362,6 +362,92 @@ that is released while the latch is open, so the rising arc of sg13g2_dllrq_1 is
 When SET_B and RESET_B are both low, sg13g2_sdfbbp_1 holds Q high and Q_N low. Its ``ff`` group
 says so with ``clear_preset_var1 : "H"`` and ``clear_preset_var2 : "L"``, and
 ``tests/test_benches.py`` holds that against a direct run with both pins low.
+
+Side states
+^^^^^^^^^^^
+
+Each side state of an arc is written as a timing group of its own, with a ``when`` on the side pin
+and the matching ``sdf_cond``, as the kit writes the clock arcs of its scan flip-flop. Every table
+then comes from one state and is as smooth over its index as that state's response.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - arcs
+     - cells
+     - ``when`` of each state
+   * - RESET_B and SET_B to Q and Q_N
+     - dfrbp_1, dfrbpq_2, sdfbbp_1
+     - ``!CLK``, ``CLK``
+   * - CLK to Q and Q_N
+     - sdfbbp_1
+     - ``!SCE`` (through D), ``SCE`` (through SCD)
+   * - RESET_B to Q, ``clear``
+     - dllrq_1
+     - ``!GATE_N`` (open, D high), ``GATE_N`` (closed, D low)
+
+The ``when`` names the side pin alone. The inputs that it leaves free hold the level that makes the
+arc slowest, as described above (D high against a reset with the master open, low with it closed),
+so each group's table is that of the slowest state its ``when`` allows, which is the state that
+``signoff`` simulates for such a group.
+
+Until issue 34 an arc was one timing group, and each entry took the state with the larger delay
+together with that state's transition. Where two states' delays nearly tie and their transitions
+differ, the pick flipped from entry to entry and the transition table jumped with it. Direct runs
+with ``oltherm point`` at 1.2 V and 25 C gave these states:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 24 24
+
+   * - arc
+     - slew (ns)
+     - delay, first / second state (ps)
+     - transition, first / second state (ps)
+   * - sg13g2_dfrbp_1 RESET_B to Q_N, CLK low / high, 1 fF
+     - 0.0966
+     - 225.2 / 225.7
+     - 35.5 / 24.8
+   * - sg13g2_dfrbp_1 RESET_B to Q, CLK low / high, 1 fF
+     - 0.0966
+     - 272.2 / 262.8
+     - 17.5 / 14.8
+   * - sg13g2_dfrbpq_2 RESET_B to Q, CLK low / high, 1 fF
+     - 0.174
+     - 268.4 / 283.1
+     - 16.4 / 15.1
+   * - sg13g2_dllrq_1 RESET_B to Q, GATE_N low / high, 5 fF
+     - 0.3294
+     - 176.4 / 177.8
+     - 34.5 / 36.9
+
+The single table of the first arc read 35.5, 24.8 and 24.8 ps down its first column (slews 0.0186,
+0.0966 and 0.174 ns) at 25 C and 34.1, 34.1 and 23.4 ps at -40 C, so the flip moved with temperature
+as well, and interpolation between such entries matched neither state. Now the ``!CLK`` group reads
+35.5, 35.5 and 35.5 ps and the ``CLK`` group 24.8, 24.8 and 24.8 ps at 25 C (the committed ``lib/``
+sample, from ``oltherm all --sample ci --constraint-corner tt_ztc_25C`` on 2026-12-21).
+
+OpenSTA applies every group whose ``when`` no case analysis makes false. It keeps the latest arrival
+over the groups and, separately, the largest slew, so at any point of the index it takes the slower
+state's delay and the larger transition, even where these come from different states. With
+``set_case_analysis`` on CLK, OpenSTA 3.1 took the delay of the matching group alone in a probe, and
+still the larger slew of the two, which errs on the safe side. ``tests/test_side_states.py`` shows this
+through ``report_dcalc`` on two made-up states whose delays cross between two slews and whose
+transitions differ by 40 %, given in both orders, at a point off the grid in both axes. The
+``sdf_cond`` lets ``write_sdf`` give each group its own ``COND`` clause, so that ``read_sdf``
+annotates each group with its own delay. ``signoff`` names such a group by its arc and state
+(``RESET_B-Q@!CLK``), simulates each group under its own state and compares each with the kit's
+single table of the arc. On the CI sample its liberty, arcs and reference checks passed with the
+groups (334 arc items, ``signoff run signoff/oltherm_ci.toml`` on 2026-12-21).
+
+Two other rules were weighed. The larger delay and, separately, the larger transition of the states
+in each entry give a continuous table, but its delay and its transition can then come from
+different states, while ``signoff`` holds a table's slew against the slew of the state whose delay
+is slowest. At the preset entry above that is 24.8 ps against a written 35.5 ps, 43 % apart. The
+whole table of whichever state is slower in most entries is smooth too, but no state is slower
+everywhere: the CLK-low preset of sg13g2_dfrbp_1 is slower at 0.0186 ns and faster from 0.0966 ns
+on, so that rule would give a delay below the slower state's at some entries.
 
 Ramps and loads
 ^^^^^^^^^^^^^^^

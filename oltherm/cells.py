@@ -4,7 +4,8 @@ A bench is a sequence of input edges. Each edge starts after the previous one ha
 and a gap: a settle gap where an output switches, else a short gap that covers set-up and hold. The
 deck template renders the sequence as PWL sources and the measurement reads the same sequence, so the
 two cannot drift apart. Measured edges ramp at the table's slew, all others at the reference slew.
-Where one arc could be measured under several side states, each is listed and the slowest is written.
+Where one arc is measured under several side states, each state is a bench with its own `when`, and
+each is written as a timing group of its own, so that every table comes from one state.
 """
 
 from dataclasses import dataclass, field
@@ -32,6 +33,8 @@ class Bench:
     outputs: tuple
     # outputs must be settled before each edge from this index on, and at the end
     check_from: int = 0
+    # the side state as a Liberty condition on the inputs, where the arc has several
+    when: str | None = None
 
     def ramp_of(self, index):
         return "tramp" if any(index == i for i, _ in self.measured) else "tfix"
@@ -46,8 +49,15 @@ class Arc:
     related_pin: str
     timing_type: str
     timing_sense: str
-    # one bench a side state; the slowest is written
+    # one bench a side state, each with its own when
     benches: tuple
+
+    def __post_init__(self):
+        conditions = [bench.when for bench in self.benches]
+        if len(conditions) > 1 and (None in conditions or len(set(conditions)) != len(conditions)):
+            raise ValueError(f"arc {self.related_pin} to {self.pin}: side states need distinct conditions, not {conditions}")
+        if len(conditions) == 1 and conditions[0] is not None:
+            raise ValueError(f"arc {self.related_pin} to {self.pin}: a lone bench has no side state to name")
 
     def edges(self):
         """The output edges that the arc's benches measure, which every side state must share."""
@@ -133,7 +143,7 @@ def capacitance_benches(cell, levels, outputs, preludes=None, reset=None, asynch
 
 # flip-flops: reset from time zero, the data input high before the first clock and low before the second
 
-def _flop_clock_to_q(cell, output, inverted, outputs, data="D", held=None, suffix=""):
+def _flop_clock_to_q(cell, output, inverted, outputs, data="D", held=None, suffix="", when=None):
     rise, fall = ("fall", "rise") if inverted else ("rise", "fall")
     return Bench(
         name=f"{cell}.clk_to_{output.lower()}{suffix}",
@@ -151,6 +161,7 @@ def _flop_clock_to_q(cell, output, inverted, outputs, data="D", held=None, suffi
         ),
         measured=((2, rise), (5, fall)),
         outputs=outputs,
+        when=when,
     )
 
 
@@ -173,6 +184,7 @@ def _flop_reset(cell, output, clock, outputs, held=None):
         edges=tuple(edges),
         measured=((len(edges) - 1, "fall" if output == "Q" else "rise"),),
         outputs=outputs,
+        when="CLK" if clock else "!CLK",
     )
 
 
@@ -194,6 +206,7 @@ def _flop_set(cell, output, clock, outputs, held):
         edges=tuple(edges),
         measured=((len(edges) - 1, "rise" if output == "Q" else "fall"),),
         outputs=outputs,
+        when="CLK" if clock else "!CLK",
     )
 
 
@@ -238,7 +251,7 @@ DFRBPQ_2 = Cell(
 
 
 # sg13g2_sdfbbp_1: the clock-to-Q arcs are measured through D with SCE low and through SCD with SCE
-# high, and the slower is written; the asynchronous arcs hold SCE low
+# high, each written under its own when; the asynchronous arcs hold SCE low
 
 _SCAN = "sg13g2_sdfbbp_1"
 _SCAN_OUTPUTS = ("Q", "Q_N")
@@ -248,8 +261,8 @@ _THROUGH_SCD = {"SCD": 0, "SCE": 1, "SET_B": 1}
 
 def _scan_clock_to_q(output, inverted):
     return (
-        _flop_clock_to_q(_SCAN, output, inverted, _SCAN_OUTPUTS, "D", _THROUGH_D, ".d"),
-        _flop_clock_to_q(_SCAN, output, inverted, _SCAN_OUTPUTS, "SCD", _THROUGH_SCD, ".scd"),
+        _flop_clock_to_q(_SCAN, output, inverted, _SCAN_OUTPUTS, "D", _THROUGH_D, ".d", "!SCE"),
+        _flop_clock_to_q(_SCAN, output, inverted, _SCAN_OUTPUTS, "SCD", _THROUGH_SCD, ".scd", "SCE"),
     )
 
 
@@ -412,6 +425,7 @@ def _latch_n_reset(gate_n):
         edges=tuple(edges),
         measured=((len(edges) - 1, "fall"),),
         outputs=("Q",),
+        when="GATE_N" if gate_n else "!GATE_N",
     )
 
 

@@ -416,7 +416,8 @@ def kit_report(signoff_dirs, out_dir, corners, run=None, command="oltherm report
     lines += [
         "Signoff compares our Liberty with the kit's wherever the kit ships a library at the same process, voltage "
         "and temperature. The error of a table entry is 100 (ours - kit) / kit, at the index points of our tables, "
-        "where signoff interpolates the kit's. An arc is a cell, its pins and its timing type, and its cell_rise, "
+        "where signoff interpolates the kit's. An arc is a cell, its pins and its timing type, and its side state where "
+        "it has several, which signoff gives after an @ (RESET_B-Q@!CLK is the clear with CLK low). Its cell_rise, "
         "cell_fall, rise_transition and fall_transition tables, or its rise_constraint and fall_constraint tables, are "
         "taken together. Each histogram stacks the tables in their own colours, and a dashed line marks the signed "
         "median. A constraint's error is taken against the magnitude of the kit's value, as signoff takes it. The worst error is the entry of the "

@@ -24,7 +24,7 @@ from oltherm.liberty.writer import cell_lines, write_library
 from oltherm.measure import FIXED_SLEW_NS, RULES_VERSION, Point
 from oltherm.provenance import run_name
 from oltherm.runs import Pool, measure_points
-from oltherm.tables import EDGE_QUANTITIES, ArcTable, slowest, table_index
+from oltherm.tables import EDGE_QUANTITIES, ArcTable, table_index
 
 BUILD = Path("build")
 
@@ -84,6 +84,22 @@ def cell_path(build, cell, corner):
     return build / "cells" / cell / f"{corner}.json"
 
 
+def arc_entries(cell):
+    """(pin, related pin, timing type, sense, when, bench) of each timing group, a side state each, in order."""
+    return [
+        (arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, bench.when, bench.name)
+        for arc in cell.arcs
+        for bench in arc.benches
+    ]
+
+
+ARC_FIELDS = ("pin", "related_pin", "timing_type", "timing_sense", "when", "bench")
+
+
+def _arc_key(entry):
+    return tuple(entry.get(name) for name in ARC_FIELDS) if isinstance(entry, dict) else None
+
+
 CELL_TABLE_FIELDS = ("cell", "corner", "conditions", "area", "index_1", "index_2", "arcs", "capacitance", "runs")
 
 
@@ -101,6 +117,8 @@ def read_cell_table(path, name, corner, index, error=StageFailed):
     if (not isinstance(data["index_1"], list) or not isinstance(data["index_2"], list)
             or tuple(data["index_1"]) != index[0] or tuple(data["index_2"]) != index[1]):
         raise error(f"{path} was measured on another index; run oltherm cells again")
+    if not isinstance(data["arcs"], list) or [_arc_key(a) for a in data["arcs"]] != arc_entries(CELLS[name]):
+        raise error(f"{path} holds other arcs or side states than {name} has now; run oltherm cells again")
     return data
 
 
@@ -163,11 +181,14 @@ def cells_stage(cells, corners, jobs, build=BUILD, progress=True):
 
 
 def assemble(cell, corner, index, results, area):
-    """The cell's tables at one corner from the job results, with run counts for the report."""
+    """The cell's tables at one corner from the job results, with run counts for the report.
+
+    Each side state of an arc gives a table of its own, so that no table switches between states from
+    one entry to the next.
+    """
     arcs = []
     runs = {}
     for arc_number, arc in enumerate(cell.arcs):
-        sides = []
         edges = arc.edges()
         for side, bench in enumerate(arc.benches):
             values = {q: np.zeros((len(index[0]), len(index[1]))) for edge in edges for q in EDGE_QUANTITIES[edge]}
@@ -183,17 +204,17 @@ def assemble(cell, corner, index, results, area):
                         values[transition][row][column] = measured["transition"][edge]
                     _count(stats, result)
             runs[bench.name] = stats
-            sides.append(ArcTable(index[0], index[1], values).check())
-        arcs.append(
-            {
-                "pin": arc.pin,
-                "related_pin": arc.related_pin,
-                "timing_type": arc.timing_type,
-                "timing_sense": arc.timing_sense,
-                "benches": [b.name for b in arc.benches],
-                "table": slowest(sides).to_json(),
-            }
-        )
+            arcs.append(
+                {
+                    "pin": arc.pin,
+                    "related_pin": arc.related_pin,
+                    "timing_type": arc.timing_type,
+                    "timing_sense": arc.timing_sense,
+                    "when": bench.when,
+                    "bench": bench.name,
+                    "table": ArcTable(index[0], index[1], values).check().to_json(),
+                }
+            )
     capacitance = {}
     for pin, bench in cell.capacitance_benches.items():
         (result,) = results[(cell.name, corner.name, "cap", pin)]

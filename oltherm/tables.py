@@ -1,5 +1,4 @@
-"""Delay and transition tables of an arc, the choice of the slowest side state, and the cubic
-interpolation of the supply and temperature tables."""
+"""Delay and transition tables of an arc, and the cubic interpolation of the supply and temperature tables."""
 
 from dataclasses import dataclass
 
@@ -76,27 +75,6 @@ def table_index(kit_index):
     scale = loads[-1] / DRIVE_1_LARGEST_LOAD
     added = {round(load * scale, 6) for load in ADDED_LOADS}
     return tuple(slews), tuple(sorted(set(loads) | added))
-
-
-def slowest(tables):
-    """Per entry and output edge, the side state with the larger delay, and its transition."""
-    if not tables:
-        raise ValueError("no side state to choose from")
-    first = tables[0]
-    for table in tables[1:]:
-        if table.index_1 != first.index_1 or table.index_2 != first.index_2:
-            raise ValueError("side states were measured on different indices")
-        if table.edges != first.edges:
-            raise ValueError(f"side states measure different edges, {first.edges} and {table.edges}")
-    values = {}
-    for edge in first.edges:
-        delay, transition = EDGE_QUANTITIES[edge]
-        delays = np.stack([np.asarray(t.values[delay], dtype=float) for t in tables])
-        transitions = np.stack([np.asarray(t.values[transition], dtype=float) for t in tables])
-        pick = np.argmax(delays, axis=0)
-        values[delay] = np.take_along_axis(delays, pick[None], axis=0)[0]
-        values[transition] = np.take_along_axis(transitions, pick[None], axis=0)[0]
-    return ArcTable(first.index_1, first.index_2, values).check()
 
 
 class GridCubic:

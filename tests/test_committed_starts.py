@@ -17,7 +17,7 @@ SAMPLE = Path(__file__).resolve().parents[1] / "lib" / "oltherm_tt_ztc_25C.lib"
 FLIP_FLOP = "sg13g2_dfrbp_1"
 SETUP_RISE = "sg13g2_dfrbp_1.setup.d_rise"
 # the first row of the flip-flop's D setup (rise) and its CLK high pulse widths, as lib/ holds them
-SETUP_ROW = "0.127606, 0.0488272, 0.00346292, -0.0443075"
+SETUP_ROW = "0.127566, 0.0487872, 0.00350292, -0.0442675"
 
 
 @pytest.fixture(scope="module")
@@ -81,9 +81,10 @@ def test_a_missing_or_cut_short_sample_gives_no_start(tmp_path, indices):
     assert found == {} and str(path) in note
 
 
-@pytest.mark.parametrize("value", ["0.12x7606", "nan"])
+@pytest.mark.parametrize("value", ["0.12x7566", "nan"])
 def test_a_garbled_value_leaves_its_table_without_a_start(tmp_path, indices, value):
-    path = edited(tmp_path, SETUP_ROW, SETUP_ROW.replace("0.127606", value))
+    first = SETUP_ROW.split(",")[0]
+    path = edited(tmp_path, SETUP_ROW, SETUP_ROW.replace(first, value, 1))
     found, note = starts(path, indices)
 
     assert SETUP_RISE not in found

@@ -194,6 +194,20 @@ def test_an_entry_given_twice_fails(tmp_path):
         _report([folder], tmp_path / "reports")
 
 
+def test_the_side_states_of_an_arc_are_arcs_of_their_own(tmp_path):
+    """signoff names a timing group with a when by its state after an @, and both states share entry numbers."""
+    low, high = ("sg13g2_dfrbp_1", "RESET_B-Q@!CLK", "clear"), ("sg13g2_dfrbp_1", "RESET_B-Q@CLK", "clear")
+    errors = {"tt_1p20V_25C": {low: [1.0, -3.0], high: [4.0, 2.0]}, "tt_1p50V_25C": ERRORS["tt_1p50V_25C"]}
+    text, pictures = _report([_signoff(tmp_path / "signoff", errors, {**MEDIANS, "tt_1p20V_25C": 2.5})], tmp_path / "reports")
+
+    header, rows = read_tables(text)["Arcs at tt_1p20V_25C"]
+    row = {r[1]: dict(zip(header, r)) for r in rows if r[0] == low[0]}
+    assert row["RESET_B-Q@!CLK"]["worst error (%)"] == "-3.000"
+    assert row["RESET_B-Q@CLK"]["worst error (%)"] == "+4.000"
+    names = {p.name for p in pictures if "RESET_B" in p.name}
+    assert names == {"tt_1p20V_25C.sg13g2_dfrbp_1.RESET_B-Q__CLK.clear.png", "tt_1p20V_25C.sg13g2_dfrbp_1.RESET_B-Q_CLK.clear.png"}
+
+
 # report.json against the run
 
 def test_a_corner_neither_compared_nor_noted_fails(tmp_path):

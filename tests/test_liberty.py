@@ -284,9 +284,9 @@ SMALL = ((0.1, 0.5), (0.001, 0.012, 0.3))
 
 
 def made_up(cell, index):
-    """Entries for every arc of the cell, each entry unlike any other in the cell."""
+    """Entries for every side state of every arc of the cell, each entry unlike any other in the cell."""
     arcs = []
-    for number, arc in enumerate(cell.arcs):
+    for number, (arc, bench) in enumerate((arc, bench) for arc in cell.arcs for bench in arc.benches):
         names = [q for edge in arc.edges() for q in EDGE_QUANTITIES[edge]]
         values = {}
         for q in names:
@@ -298,6 +298,8 @@ def made_up(cell, index):
                 "related_pin": arc.related_pin,
                 "timing_type": arc.timing_type,
                 "timing_sense": arc.timing_sense,
+                "when": bench.when,
+                "bench": bench.name,
                 "table": ArcTable(index[0], index[1], values).check().to_json(),
             }
         )
@@ -367,34 +369,42 @@ RISE = ("cell_rise", "rise_transition")
 BOTH = QUANTITIES
 
 
+CLOCK_LEVELS = {"!CLK": "CLK == 1'b0", "CLK": "CLK == 1'b1"}
+SCAN_ENABLE = {"!SCE": "SCE == 1'b0", "SCE": "SCE == 1'b1"}
+GATE_N_LEVELS = {"!GATE_N": "GATE_N == 1'b0", "GATE_N": "GATE_N == 1'b1"}
+ALONE = {None: None}
+
+
 @pytest.mark.parametrize(
-    "cell, pin, related_pin, timing_type, timing_sense, quantities",
+    "cell, pin, related_pin, timing_type, timing_sense, quantities, states",
     [
-        ("sg13g2_dfrbp_1", "Q", "RESET_B", "clear", "positive_unate", FALL),
-        ("sg13g2_dfrbp_1", "Q_N", "RESET_B", "preset", "negative_unate", RISE),
-        ("sg13g2_dfrbpq_2", "Q", "RESET_B", "clear", "positive_unate", FALL),
-        ("sg13g2_sdfbbp_1", "Q", "SET_B", "preset", "negative_unate", RISE),
-        ("sg13g2_sdfbbp_1", "Q_N", "SET_B", "clear", "positive_unate", FALL),
-        ("sg13g2_sdfbbp_1", "Q", "CLK", "rising_edge", "non_unate", BOTH),
-        ("sg13g2_dllrq_1", "Q", "RESET_B", "clear", "positive_unate", FALL),
-        ("sg13g2_dllrq_1", "Q", "GATE_N", "falling_edge", "non_unate", BOTH),
-        ("sg13g2_lgcp_1", "GCLK", "CLK", "combinational", "positive_unate", BOTH),
+        ("sg13g2_dfrbp_1", "Q", "RESET_B", "clear", "positive_unate", FALL, CLOCK_LEVELS),
+        ("sg13g2_dfrbp_1", "Q_N", "RESET_B", "preset", "negative_unate", RISE, CLOCK_LEVELS),
+        ("sg13g2_dfrbpq_2", "Q", "RESET_B", "clear", "positive_unate", FALL, CLOCK_LEVELS),
+        ("sg13g2_sdfbbp_1", "Q", "SET_B", "preset", "negative_unate", RISE, CLOCK_LEVELS),
+        ("sg13g2_sdfbbp_1", "Q_N", "SET_B", "clear", "positive_unate", FALL, CLOCK_LEVELS),
+        ("sg13g2_sdfbbp_1", "Q", "CLK", "rising_edge", "non_unate", BOTH, SCAN_ENABLE),
+        ("sg13g2_dllrq_1", "Q", "RESET_B", "clear", "positive_unate", FALL, GATE_N_LEVELS),
+        ("sg13g2_dllrq_1", "Q", "GATE_N", "falling_edge", "non_unate", BOTH, ALONE),
+        ("sg13g2_lgcp_1", "GCLK", "CLK", "combinational", "positive_unate", BOTH, ALONE),
     ],
 )
-def test_timing_group_holds_the_quantities_of_its_arc(
-    all_cells, cell, pin, related_pin, timing_type, timing_sense, quantities
+def test_each_side_state_is_a_timing_group_with_its_own_condition_and_table(
+    all_cells, cell, pin, related_pin, timing_type, timing_sense, quantities, states
 ):
     _, text, cells = all_cells
-    (found,) = timing_groups(pins(cell_group(text, cell))[pin], related_pin, timing_type)
-    head, tables = found
-    assert head["timing_sense"] == timing_sense
-    assert sorted(kind for kind, _, _ in tables) == sorted(quantities)
+    found = timing_groups(pins(cell_group(text, cell))[pin], related_pin, timing_type)
+    assert [head.get("when") for head, _ in found] == list(states)
 
     key = (pin, related_pin, timing_type)
-    (arc,) = [a for a in cells[cell]["arcs"] if (a["pin"], a["related_pin"], a["timing_type"]) == key]
-    for kind, template, values in tables:
-        assert template == "oltherm_delay_300ff"
-        assert values == arc["table"][kind], kind
+    for head, tables in found:
+        assert head["timing_sense"] == timing_sense
+        assert head.get("sdf_cond") == states[head.get("when")]
+        assert sorted(kind for kind, _, _ in tables) == sorted(quantities)
+        (arc,) = [a for a in cells[cell]["arcs"] if (a["pin"], a["related_pin"], a["timing_type"], a["when"]) == key + (head.get("when"),)]
+        for kind, template, values in tables:
+            assert template == "oltherm_delay_300ff"
+            assert values == arc["table"][kind], kind
 
 
 # each drive's own template

@@ -35,10 +35,12 @@ def constant_tables(cell):
     arcs = []
     for arc in cell.arcs:
         values = {q: [[0.2, 0.3], [0.4, 0.5]] for edge in arc.edges() for q in EDGE_QUANTITIES[edge]}
-        arcs.append(
+        arcs += [
             {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-             "timing_sense": arc.timing_sense, "table": ArcTable(*INDEX, values).check().to_json()}
-        )
+             "timing_sense": arc.timing_sense, "when": bench.when, "bench": bench.name,
+             "table": ArcTable(*INDEX, values).check().to_json()}
+            for bench in arc.benches
+        ]
     return {
         "area": 10.0,
         "index_1": list(INDEX[0]),

@@ -54,8 +54,9 @@ def direct_sweeps(oxide, settings, temp, folder):
     return sweeps
 
 
-def direct_delays(bench, point, folder, kit, header, netlist=None):
-    """Delay in ns of each measured output edge of a delay bench at one point, from a fresh ngspice -b deck.
+def direct_edges(bench, point, folder, kit, header, netlist=None):
+    """Delay and library transition in ns of each measured output edge of a delay bench at one point,
+    from a fresh ngspice -b deck.
 
     The deck carries its own .temp line and meas lines, and half the session's time step. It includes
     netlist, the absolute path of the cell's extracted netlist, or the kit's plain one for None. The
@@ -73,27 +74,40 @@ def direct_delays(bench, point, folder, kit, header, netlist=None):
         for index, out_dir in bench.measured:
             in_dir = "rise" if bench.edges[index].level else "fall"
             before = starts[index] - SETTLE_LEAD
+            # the transition runs from the first slew threshold that the edge passes to the second
+            first, second = ("lower", "upper") if out_dir == "rise" else ("upper", "lower")
             meas += [
                 f"meas tran before_{out_dir} find v({output}) at={fmt(before)}",
                 f"meas tran delay_{out_dir} trig v({related}) val={fmt(th['input'][in_dir] * point.vdd)} td={fmt(before)} "
                 f"{in_dir}=1 targ v({output}) val={fmt(th['output'][out_dir] * point.vdd)} td={fmt(starts[index])} {out_dir}=1",
+                f"meas tran slew_{out_dir} trig v({output}) val={fmt(th[first][out_dir] * point.vdd)} td={fmt(starts[index])} "
+                f"{out_dir}=1 targ v({output}) val={fmt(th[second][out_dir] * point.vdd)} td={fmt(starts[index])} {out_dir}=1",
             ]
         deck = render(
             bench, kit, deck_params(bench, point, header, doublings), direct=True, temp=point.temp,
             step=DIRECT_STEP * time_step(point), stop=stop, meas=meas, netlist=netlist,
         )
         values = batch_run(deck, folder / f"{bench.name}_d{doublings}", kit)
-        missing = [f"{kind}_{edge}" for edge in edges for kind in ("before", "delay") if f"{kind}_{edge}" not in values]
+        missing = [f"{kind}_{edge}" for edge in edges for kind in ("before", "delay", "slew") if f"{kind}_{edge}" not in values]
         if missing:
             raise CheckFailed(f"{folder}: ngspice printed no {', '.join(missing)}")
         # a rising output leaves the low rail, a falling one the high rail
         at_rail = all(settled(values[f"before_{edge}"], point.vdd) == (0 if edge == "rise" else 1) for edge in edges)
         if at_rail:
-            delays = {edge: values[f"delay_{edge}"] / NS for edge in edges}
-            if not all(value > 0 for value in delays.values()):
-                raise CheckFailed(f"{folder}: a delay of {bench.name} is not positive: {delays}")
-            return delays
+            found = {
+                "delay": {edge: values[f"delay_{edge}"] / NS for edge in edges},
+                "transition": {edge: values[f"slew_{edge}"] / th["derate"] / NS for edge in edges},
+            }
+            for kind, measured in found.items():
+                if not all(value > 0 for value in measured.values()):
+                    raise CheckFailed(f"{folder}: a {kind} of {bench.name} is not positive: {measured}")
+            return found
     raise CheckFailed(f"{folder}: {bench.output} of {bench.name} is not at the other rail before an edge after {MAX_DOUBLINGS} doublings")
+
+
+def direct_delays(bench, point, folder, kit, header, netlist=None):
+    """Delay in ns of each measured output edge of a delay bench at one point, from direct_edges."""
+    return direct_edges(bench, point, folder, kit, header, netlist)["delay"]
 
 
 def reference_delays(cases, folder, jobs, kit, header, netlists=None):

@@ -74,6 +74,8 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 
 The found supply is shared by the whole library. A run of `oltherm ztc --cells` (or `oltherm all`) with no `--sample` or `--cell` bisects every built cell, takes the midpoint of the lowest and highest own supply, rounded to 10 mV, and rewrites `signoff/found_supply.toml` (the corners tt_ztc_25C and tt_ztc_125C, which `signoff/oltherm_ci.toml` and `signoff/oltherm_full.toml` include) and `reports/found_supply.json` (each cell's own supply). Commit both after such a run. A sample run characterises its cells at the committed supply and fails when a cell's own supply lies more than 2 mV from the committed one.
 
+An arc that is measured under several side states (the clock level of a flip-flop's clear and preset, the scan enable of the scan flip-flop's clock arcs, the gate level of the low latch's clear) is written as one timing group a state, each with its `when` and `sdf_cond`, so that every table comes from one state and OpenSTA takes the slower delay and the larger transition of the states. The method note's "Side states" section gives the reason and the rules weighed against it.
+
 `oltherm check` runs every own check, or those named (`unseen`, `device-supply`, `found-supply`, `mapping`, `paths`, `constraints`, `direction`), and fails on a miss. `unseen-devices` is the device half of `unseen` and runs only when named, as the command of the two device faults, which touch only the device stages. All but `mapping` hold their figures against fresh `ngspice -b` runs. The direction check reads `build/reports/cells.md`, so it runs after `oltherm report`.
 
 The mapped design, its SPEF and the timed paths are described under "Paths and formats" in the method note. `oltherm map` maps `synth/oltherm_paths.v` with Yosys to each written library, picking the variant that the library's cells can hold, `oltherm spef` writes the wires of `synth/wires.toml`, and `oltherm sta` runs `sta/paths.tcl` from the SPEF and then from the SDF that it wrote. `oltherm check mapping` holds each netlist to its variant, and `oltherm check paths` compares OpenSTA's path-end arrivals with one transistor-level `ngspice -b` run a corner, within 10 %. It refuses a library whose name, `nom_voltage` or `nom_temperature` is not the corner's, and OpenSTA logs made from another version of the library. `oltherm report --kit` reads `signoff`'s reference CSV files of the configuration named by `--signoff` (default `oltherm_ci`) and draws the kit histograms.
