@@ -438,8 +438,10 @@ transitions differ by 40 %, given in both orders, at a point off the grid in bot
 ``sdf_cond`` lets ``write_sdf`` give each group its own ``COND`` clause, so that ``read_sdf``
 annotates each group with its own delay. ``signoff`` names such a group by its arc and state
 (``RESET_B-Q@!CLK``), simulates each group under its own state and compares each with the kit's
-single table of the arc. On the CI sample its liberty, arcs and reference checks passed with the
-groups (334 arc items, ``signoff run signoff/oltherm_ci.toml`` on 2026-12-21).
+single table of the arc. Its liberty, arcs and reference checks passed with the groups on the CI
+sample (334 arc items, ``signoff run signoff/oltherm_ci.toml`` on 2026-12-21) and on the full
+library (1616 arc items against 1274 with one group an arc, and 366 on the extracted corners against
+270, ``make full`` at 5850290).
 
 Two other rules were weighed. The larger delay and, separately, the larger transition of the states
 in each entry give a continuous table, but its delay and its transition can then come from
@@ -448,6 +450,43 @@ is slowest. At the preset entry above that is 24.8 ps against a written 35.5 ps,
 whole table of whichever state is slower in most entries is smooth too, but no state is slower
 everywhere: the CLK-low preset of sg13g2_dfrbp_1 is slower at 0.0186 ns and faster from 0.0966 ns
 on, so that rule would give a delay below the slower state's at some entries.
+
+The kit writes one table for each of these arcs, and ``signoff`` compares each of our groups with
+it, so the faster state's group now counts against the kit as well. ``make full`` before the change
+(at b8d92ce with the lock copied, on 2026-12-21) and after it (at 5850290, on 2026-12-22), both on 8 cores, gave
+these medians of the absolute error over every delay and slew entry:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - corner
+     - one group an arc (%)
+     - a group a state (%)
+     - entries after
+   * - tt_1p20V_25C
+     - 1.784
+     - 1.987
+     - 5166
+   * - tt_1p50V_25C
+     - 1.685
+     - 1.892
+     - 5166
+   * - tt_1p20V_25C_pex
+     - 1.213
+     - 1.292
+     - 5166
+   * - tt_1p50V_25C_pex
+     - 1.240
+     - 1.328
+     - 5166
+
+The constraint medians did not move (5.16 % and 7.23 %). The largest per-arc changes are in the
+states that the kit's single table does not follow. The CLK-low clear of sg13g2_dfrbpq_2 has a
+median absolute error of 3.66 % at tt_1p20V_25C, where the CLK-high one keeps the 2.74 % that the
+arc had, and the CLK-high set of sg13g2_sdfbbp_1 reads a transition of 19.5 ps at 2.51 ns and 1 fF,
+42 % below the kit's, where the CLK-low state gives 30.4 ps. Direct runs of both states at that
+point gave 19.4 ps and 30.3 ps, so the difference is the state's, not the table's.
 
 Ramps and loads
 ^^^^^^^^^^^^^^^
@@ -1062,5 +1101,6 @@ of the specification. In the same run the median of the absolute error over ever
 entry was 1.213 % at tt_1p20V_25C_pex and 1.240 % at tt_1p50V_25C_pex, against 1.784 % and 1.685 %
 on the plain netlists, so the kit's typical tables lie nearer to our extracted libraries than to our
 plain ones. The signed medians moved from -1.53 % and -1.35 % (plain) to -0.56 % and -0.64 %
-(extracted). ``reports/kit.md`` gives each arc's median and worst error on both netlists side by
-side.
+(extracted). Since each side state is written apart (``make full`` at 5850290), the figures are
+1.292 % and 1.328 % extracted against 1.987 % and 1.892 % plain (see Side states).
+``reports/kit.md`` gives each arc's median and worst error on both netlists side by side.
