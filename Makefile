@@ -34,12 +34,16 @@ $(INSTALLED): pyproject.toml
 # checks, the report, the direction check that reads it, both of signoff's verdicts, the kit histograms
 # and the guard all run before any can fail the target.
 CI_BUILD := build/ci
+# The CI sample's convergence check takes one corner and each cell's reference arc, which costs about
+# 55 CPU s; every arc there took 165 CPU s. make full takes every arc at each cell's slowest and fastest corner.
+CONVERGENCE_CORNER := tt_1p20V_25C
 
 check: $(INSTALLED)
 	$(call TIMED,pytest) $(BIN)/pytest -q -n $(PYTEST_WORKERS) --dist loadscope --durations=10
 	$(BIN)/oltherm all --sample ci --constraint-corner tt_ztc_25C --build $(CI_BUILD) $(QUIET)
 	@status=0; \
 	$(BIN)/oltherm check unseen device-supply found-supply mapping paths constraints --build $(CI_BUILD) || status=1; \
+	$(BIN)/oltherm check convergence --corner $(CONVERGENCE_CORNER) --arcs reference --build $(CI_BUILD) || status=1; \
 	$(BIN)/oltherm report --build $(CI_BUILD) || status=1; \
 	$(BIN)/oltherm check direction --build $(CI_BUILD) || status=1; \
 	$(call TIMED,signoff) signoff run signoff/oltherm_ci.toml $(SIGNOFF_FLAGS) || status=1; \
@@ -53,7 +57,7 @@ check: $(INSTALLED)
 full: $(INSTALLED)
 	$(call TIMED,all) $(BIN)/oltherm all --constraint-corner all $(QUIET)
 	@status=0; \
-	$(BIN)/oltherm check unseen device-supply found-supply mapping paths constraints || status=1; \
+	$(BIN)/oltherm check unseen device-supply found-supply mapping paths constraints convergence || status=1; \
 	$(BIN)/oltherm report || status=1; \
 	$(BIN)/oltherm check direction || status=1; \
 	$(call TIMED,signoff) signoff run signoff/oltherm_full.toml $(SIGNOFF_FLAGS) || status=1; \

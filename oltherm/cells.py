@@ -42,6 +42,10 @@ class Bench:
     def settles_after(self, index):
         return self.edges[index].settle or self.ramp_of(index) == "tramp"
 
+    @property
+    def drive(self):
+        return output_drive(self.cell)
+
 
 @dataclass(frozen=True)
 class Arc:
@@ -509,6 +513,24 @@ LGCP_1 = Cell(
 
 
 CELLS = {cell.name: cell for cell in (DFRBP_1, DFRBPQ_2, SDFBBP_1, DLHQ_1, DLLRQ_1, LGCP_1)}
+
+# The width of each cell's output stage over that of the drive-1 cells (nMOS 0.74 um, pMOS 1.12 um)
+# in the kit's netlist. A point's estimated transition, which sets its time step, divides the load by it.
+DRIVES = {
+    "sg13g2_dfrbp_1": 1,
+    "sg13g2_dfrbpq_2": 2,
+    "sg13g2_sdfbbp_1": 1,
+    "sg13g2_dlhq_1": 1,
+    "sg13g2_dllrq_1": 1,
+    "sg13g2_lgcp_1": 1,
+}
+
+
+def output_drive(cell):
+    if cell not in DRIVES:
+        raise KeyError(f"{cell} has no output drive in the cell table")
+    return DRIVES[cell]
+
 
 # one cell of each state group: flip-flop, latch and clock gate
 SAMPLES = {

@@ -245,11 +245,16 @@ def cmd_check(args):
     from oltherm.checks import CHECKS, DEFAULT, CheckFailed
 
     names = args.names or DEFAULT
+    if (args.corner or args.arcs) and "convergence" not in names:
+        raise SystemExit("oltherm check: --corner and --arcs choose the convergence check's list, and that check is not run")
     failed = []
     for name in names:
+        options = {}
+        if name == "convergence":
+            options = {"corner_names": args.corner, "arcs": args.arcs or "all"}
         with timed(f"check {name}"):
             try:
-                CHECKS[name](args.build, args.jobs)
+                CHECKS[name](args.build, args.jobs, **options)
             except (CheckFailed, DataError, KitError) as error:
                 print(f"oltherm: {error}", file=sys.stderr)
                 failed.append(name)
@@ -465,8 +470,12 @@ def parser():
                    help="bisect the cells on the plain netlists, or on the extracted ones as well "
                         "(default: both in a run over every built cell, else plain)")
     p = common("check", cmd_check, "own checks against fresh ngspice -b runs (default: all)")
-    p.add_argument("names", nargs="*", help="unseen, device-supply, found-supply, mapping, paths, constraints, direction (after oltherm report); "
-                   "unseen-devices, the device half of unseen, runs only when named")
+    p.add_argument("names", nargs="*", help="unseen, device-supply, found-supply, mapping, paths, constraints, convergence, "
+                   "direction (after oltherm report); unseen-devices, the device half of unseen, runs only when named")
+    p.add_argument("--corner", action="append",
+                   help="a fixed corner of the convergence check in place of each cell's slowest and fastest; repeat for more")
+    p.add_argument("--arcs", choices=("all", "reference"),
+                   help="the convergence check's arcs: every arc (default) or each cell's reference arc alone")
     p = common("report", cmd_report, "devices.md, cells.md and their plots under build/reports")
     p.add_argument("--temp", type=temperature, action="append", help="C, sweep every swept cell at this temperature too; repeat for more")
     p.add_argument("--publish", action="store_true", help="copy the Markdown reports to reports/, where they are committed")

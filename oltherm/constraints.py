@@ -15,11 +15,12 @@ from pathlib import Path
 
 import numpy as np
 
-from oltherm.cells import Edge
+from oltherm.cells import Edge, output_drive
 from oltherm.decks import render
 from oltherm.files import check_conditions, read_record
 from oltherm import measure
 from oltherm.measure import (
+    BENCH_OPTIONS,
     FIXED_SLEW_NS,
     NS,
     RETRY_STEP,
@@ -48,7 +49,7 @@ WARM_WIDTH_NS = 0.02
 # The version of the rules by which a run is judged: the test cycle's timing, what judge_run takes
 # from the waves, the settle check at the end and the retry. Raise it with any change of them; it
 # enters every run's cache key and every constraint file.
-RULES_VERSION = 1
+RULES_VERSION = 2
 
 
 class ConstraintError(RuntimeError):
@@ -124,7 +125,7 @@ class Condition:
 def _prelude_schedule(bench, condition, header, shifted=False):
     """Start of each prelude edge and the time the test cycle may start, in seconds."""
     tfix = full_ramp(FIXED_SLEW_NS, header)
-    delay, transition = estimate(_reference_point(condition))
+    delay, transition = estimate(_reference_point(condition), output_drive(bench.cell))
     gap = delay + 3 * transition + 0.1 * NS
     t = 0.1e-9 + (SHIFT if shifted else 0.0)
     starts = []
@@ -164,7 +165,7 @@ def schedule(bench, condition, offset_ns, header, shifted=False):
     if bench.pulse and constrained_start < related_start + trel:
         raise PulseTooShort(f"{bench.name}: a pulse of {offset_ns:.4g} ns ends before its first edge has ramped")
 
-    delay, transition = estimate(_reference_point(condition))
+    delay, transition = estimate(_reference_point(condition), output_drive(bench.cell))
     latest = max(related_start + trel, constrained_start + tcon)
     stop = latest + 2 * delay + 6 * transition + 0.5 * NS
     return starts + [related_start, constrained_start], stop, related_cross, constrained_cross
@@ -184,9 +185,9 @@ def params(bench, condition, offset_ns, header, shifted=False):
     return values
 
 
-def time_step(condition, shifted=False):
-    _, transition = estimate(_reference_point(condition))
-    step = float(np.clip(transition / 10, 1.5e-12, MAX_STEP_PS * 1e-12))
+def time_step(bench, condition, shifted=False):
+    """The cell benches' step at the bench's reference point, within the constraint benches' own cap."""
+    step = min(measure.time_step(_reference_point(condition), output_drive(bench.cell)), MAX_STEP_PS * 1e-12)
     return step * RETRY_STEP if shifted else step
 
 
@@ -380,7 +381,7 @@ def run_rules(header):
 
 def bench_text(bench, kit, header):
     nominal = Condition(1.2, 25.0, 0.1, 0.1)
-    return render(bench, kit, params(bench, nominal, FAR_NS, header))
+    return render(bench, kit, params(bench, nominal, FAR_NS, header), options=BENCH_OPTIONS)
 
 
 class Runner:
@@ -396,7 +397,7 @@ class Runner:
         bench, condition = self.bench, self.condition
         values = params(bench, condition, offset_ns, self.header, shifted)
         _, stop, _, _ = schedule(bench, condition, offset_ns, self.header, shifted)
-        return control_script(values, condition.temp, time_step(condition, shifted), stop), stop
+        return control_script(values, condition.temp, time_step(bench, condition, shifted), stop), stop
 
     def result(self, offset_ns):
         """The run's result; a run that ngspice aborts is repeated once with shifted edges, as a table point is.

@@ -21,6 +21,7 @@ from oltherm.kit import liberty_header
 from oltherm import measure
 from oltherm.files import make_folder
 from oltherm.measure import (
+    BENCH_OPTIONS,
     Point,
     control_script,
     deck_params,
@@ -244,7 +245,7 @@ def cache_put(cache_dir, key, result):
 # jobs
 
 def bench_text(bench, kit, header, netlist=None):
-    return render(bench, kit, deck_params(bench, NOMINAL, header), netlist=netlist)
+    return render(bench, kit, deck_params(bench, NOMINAL, header), options=BENCH_OPTIONS, netlist=netlist)
 
 
 def point_rules(header):
@@ -256,7 +257,7 @@ def point_cache_key(bench, loaded, point, header, first_doublings=0):
     """Key of a point: the bench key (session, include closure), the rules and the deck of its first attempt."""
     params = deck_params(bench, point, header, first_doublings)
     _, stop = schedule(bench, point, header, first_doublings)
-    script = control_script(params, point.temp, time_step(point), stop)
+    script = control_script(params, point.temp, time_step(point, bench.drive), stop)
     return point_key(loaded["key"], point_deck(loaded["text"], script), point_rules(header))
 
 

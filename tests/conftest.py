@@ -7,7 +7,7 @@ import pytest
 from oltherm.cells import CELLS
 from oltherm.decks import render
 from oltherm.kit import kit_from_env, liberty_header
-from oltherm.measure import NS, Point, deck_params, schedule, time_step
+from oltherm.measure import BENCH_OPTIONS, NS, Point, deck_params, schedule, time_step
 from oltherm.runs import Pool
 from oltherm.spice import batch_run
 
@@ -55,9 +55,10 @@ def batch_delays(kit, header, tmp_path_factory):
                 CLK_TO_Q,
                 kit,
                 deck_params(CLK_TO_Q, point, header),
+                options=BENCH_OPTIONS,
                 direct=True,
                 temp=point.temp,
-                step=time_step(point),
+                step=time_step(point, CLK_TO_Q.drive),
                 stop=stop,
                 meas=delay_meas(point.vdd, header),
             )

@@ -9,7 +9,7 @@ from oltherm.cells import CELLS, SDFBBP_1, Bench, Edge
 from oltherm.checks.common import CheckFailed
 from oltherm.checks.direct import direct_delays
 from oltherm.decks import render
-from oltherm.measure import SETTLE_LEAD, Point, deck_params, fmt, schedule, settled, time_step
+from oltherm.measure import BENCH_OPTIONS, SETTLE_LEAD, Point, deck_params, fmt, schedule, settled, time_step
 from oltherm.runs import Pool, measure_points
 from oltherm.spice import SpiceError, batch_run
 
@@ -323,8 +323,8 @@ def test_both_asynchronous_low_gives_the_liberty_levels(last, kit, header, tmp_p
         for when, at in (("before", starts[0] - SETTLE_LEAD), ("end", stop - SETTLE_LEAD))
     ]
     deck = render(
-        bench, kit, deck_params(bench, REFERENCE, header), direct=True, temp=REFERENCE.temp,
-        step=time_step(REFERENCE), stop=stop, meas=meas,
+        bench, kit, deck_params(bench, REFERENCE, header), options=BENCH_OPTIONS, direct=True, temp=REFERENCE.temp,
+        step=time_step(REFERENCE, bench.drive), stop=stop, meas=meas,
     )
     values = batch_run(deck, tmp_path, kit)
 

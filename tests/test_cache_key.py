@@ -158,14 +158,15 @@ MEASURE_RULES = {
     "functions": ("thresholds", "full_ramp", "estimate", "schedule", "deck_params", "time_step", "control_script",
                   "crossing", "value_at", "settled", "settle_times", "unsettled", "measure_delays",
                   "measure_capacitance", "run_point"),
-    "constants": ("SETTLE_FRACTION", "MAX_DOUBLINGS", "SHIFT", "RETRY_STEP", "TOFF", "FIXED_SLEW_NS", "SETTLE_LEAD"),
-    "recorded": (1, "4ae165547a073a53"),
+    "constants": ("SETTLE_FRACTION", "MAX_DOUBLINGS", "SHIFT", "RETRY_STEP", "TOFF", "FIXED_SLEW_NS", "SETTLE_LEAD",
+                  "MIN_STEP", "MAX_STEP", "BENCH_OPTIONS"),
+    "recorded": (2, "ab9a1b9916561440"),
 }
 CONSTRAINT_RULES = {
     "functions": ("_prelude_schedule", "_reference_point", "schedule", "params", "time_step", "crossing", "judge_run",
                   "outputs_settled", "Runner"),
     "constants": ("LOAD_PF", "FAR_NS", "MAX_STEP_PS", "BENCHES"),
-    "recorded": (1, "dc89e3b593d5da67"),
+    "recorded": (2, "61bd28cd745d860d"),
 }
 
 

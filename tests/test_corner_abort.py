@@ -69,8 +69,8 @@ def case_bench(monkeypatch):
             params.update({f"e{k}": t for k, t in enumerate(starts)})
             return params
 
-        def case_step(point, *args, **kwargs):
-            return values["tstep"] * time_step(point, *args, **kwargs) / time_step(point)
+        def case_step(point, drive, *args, **kwargs):
+            return values["tstep"] * time_step(point, drive, *args, **kwargs) / time_step(point, drive)
 
         monkeypatch.setattr(measure, "schedule", case_schedule)
         monkeypatch.setattr(measure, "deck_params", case_params)
@@ -86,7 +86,7 @@ def test_corner_abort_is_retried_and_matches_the_retry_deck_run_directly(pool, c
     # the retry's deck run directly, beside run_point
     _, stop = measure.schedule(CLK_TO_Q, POINT, header, shifted=True)
     params = measure.deck_params(CLK_TO_Q, POINT, header, shifted=True)
-    script = control_script(params, POINT.temp, measure.time_step(POINT, shifted=True), stop)
+    script = control_script(params, POINT.temp, measure.time_step(POINT, CLK_TO_Q.drive, shifted=True), stop)
     with ThreadPoolExecutor(1) as executor:
         deck = point_deck(text, script + delay_meas(POINT.vdd, header))
         direct = executor.submit(batch_run, deck, tmp_path / "direct", kit)

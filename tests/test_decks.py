@@ -5,7 +5,7 @@ import pytest
 
 from oltherm.cells import CELLS, Edge
 from oltherm.decks import pwl_points, render
-from oltherm.measure import MAX_DOUBLINGS, Point, deck_params, schedule
+from oltherm.measure import BENCH_OPTIONS, MAX_DOUBLINGS, Point, deck_params, schedule
 from oltherm.stages import cell_index
 
 BENCHES = [bench for cell in CELLS.values() for bench in cell.benches()]
@@ -28,7 +28,7 @@ def test_missing_parameter_stops_rendering(kit, header):
     params = deck_params(FLOP, Point(1.2, 25.0, 0.1, 0.01), header)
     del params["cl"]
     with pytest.raises(jinja2.UndefinedError):
-        render(FLOP, kit, params)
+        render(FLOP, kit, params, options=BENCH_OPTIONS)
 
 
 def evaluate(expression, params):
@@ -73,7 +73,7 @@ def test_bench_renders_with_increasing_pwl_times(kit, header, extreme, bench, wh
     params = deck_params(bench, point, header, doublings, shifted)
 
     for direct in (False, True):
-        deck = render(bench, kit, params, direct=direct, temp=point.temp, step=1e-12, stop=stop, meas=[])
+        deck = render(bench, kit, params, options=BENCH_OPTIONS, direct=direct, temp=point.temp, step=1e-12, stop=stop, meas=[])
         assert "{{" not in deck and "{%" not in deck
         values, sources = pwl_times(deck)
 

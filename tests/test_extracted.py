@@ -10,7 +10,7 @@ from oltherm.cells import CELLS, Edge
 from oltherm.checks.direct import direct_delays
 from oltherm.decks import render
 from oltherm.extract import SIGNOFF_CONFIG, extracted_path, run_signoff_extract
-from oltherm.measure import Point, deck_params
+from oltherm.measure import BENCH_OPTIONS, Point, deck_params
 from oltherm.runs import measure_points
 from oltherm.stages import cell_index
 
@@ -31,9 +31,9 @@ def includes(deck):
 
 def test_a_bench_includes_the_extracted_netlist_in_place_of_the_plain_one(kit, header, extracted):
     params = deck_params(CLK_TO_Q, REFERENCE, header)
-    assert includes(render(CLK_TO_Q, kit, params)) == [kit.netlist.name]
+    assert includes(render(CLK_TO_Q, kit, params, options=BENCH_OPTIONS)) == [kit.netlist.name]
 
-    deck = render(CLK_TO_Q, kit, params, netlist=extracted)
+    deck = render(CLK_TO_Q, kit, params, options=BENCH_OPTIONS, netlist=extracted)
     assert includes(deck) == [extracted]
     assert kit.netlist.name not in deck
 

@@ -17,29 +17,26 @@ HISTORY = {
         "net8 and net9 of the disabled feedback stack float past the rails while GATE is high "
         "and relax by leakage, so the delay moves about 0.15 % for each doubling of the time since GATE rose",
     ),
-    "sg13g2_dfrbp_1.reset_b_to_q.clk1": pytest.mark.xfail(
-        strict=True, reason="oltherm_plan:xfail:spacing-dfrbp_1-reset: a doubling moves the clear delay by +0.14 %"
-    ),
     "sg13g2_dfrbp_1.reset_b_to_q_n.clk0": pytest.mark.xfail(
-        strict=True, reason="oltherm_plan:xfail:spacing-dfrbp_1-reset: a doubling moves the preset delay by +0.11 %"
+        strict=True, reason="oltherm_plan:xfail:spacing-dfrbp_1-reset: a doubling moves the preset delay by +0.10 %"
     ),
     "sg13g2_dfrbp_1.reset_b_to_q_n.clk1": pytest.mark.xfail(
-        strict=True, reason="oltherm_plan:xfail:spacing-dfrbp_1-reset: a doubling moves the preset delay by +0.15 %"
+        strict=True, reason="oltherm_plan:xfail:spacing-dfrbp_1-reset: a doubling moves the preset delay by +0.11 %"
     ),
     "sg13g2_dfrbpq_2.reset_b_to_q.clk0": pytest.mark.xfail(
         strict=True, reason="oltherm_plan:xfail:spacing-dfrbpq_2-reset: a doubling moves the clear delay by +0.11 %"
     ),
     "sg13g2_dfrbpq_2.reset_b_to_q.clk1": pytest.mark.xfail(
-        strict=True, reason="oltherm_plan:xfail:spacing-dfrbpq_2-reset: a doubling moves the clear delay by +0.14 %"
+        strict=True, reason="oltherm_plan:xfail:spacing-dfrbpq_2-reset: a doubling moves the clear delay by +0.11 %"
     ),
     "sg13g2_dllrq_1.d_to_q": pytest.mark.xfail(
-        strict=True, reason="oltherm_plan:xfail:spacing-dllrq_1: a doubling moves the D to Q delay by +0.12 % (rise), +0.13 % (fall)"
+        strict=True, reason="oltherm_plan:xfail:spacing-dllrq_1: a doubling moves the D to Q delay by +0.12 % (rise), +0.12 % (fall)"
     ),
     "sg13g2_dllrq_1.reset_b_rise_to_q": pytest.mark.xfail(
-        strict=True, reason="oltherm_plan:xfail:spacing-dllrq_1: a doubling moves the released-reset delay by +0.20 %"
+        strict=True, reason="oltherm_plan:xfail:spacing-dllrq_1: a doubling moves the released-reset delay by +0.21 %"
     ),
     "sg13g2_lgcp_1.clk_to_gclk": pytest.mark.xfail(
-        strict=True, reason="oltherm_plan:xfail:spacing-lgcp_1: a doubling moves the CLK to GCLK rise by +0.18 %"
+        strict=True, reason="oltherm_plan:xfail:spacing-lgcp_1: a doubling moves the CLK to GCLK rise by +0.19 %"
     ),
 }
 

@@ -228,7 +228,7 @@ def test_the_sweep_records_its_process_netlist_and_rules_on_every_row(tmp_path):
     sup.write_sweep(path, _rows())
     lines = path.read_text().splitlines()
     assert lines[0].split(",")[:3] == ["process", "netlist", "rules"]
-    assert all(line.split(",")[:3] == ["tt", "plain", "measure 1"] for line in lines[1:])
+    assert all(line.split(",")[:3] == ["tt", "plain", "measure 2"] for line in lines[1:])
 
 
 def test_the_sweep_grid_is_the_specifications():

@@ -8,6 +8,7 @@ miss, a missing input, an unparsed value or a failed run.
 
 from oltherm.checks.common import CheckFailed
 from oltherm.checks.constraints import constraints_check
+from oltherm.checks.convergence import convergence_check
 from oltherm.checks.device_supply import device_supply_check
 from oltherm.checks.direction import direction_check
 from oltherm.checks.found_supply import found_supply_check
@@ -22,6 +23,7 @@ CHECKS = {
     "mapping": mapping_check,
     "paths": paths_check,
     "constraints": constraints_check,
+    "convergence": convergence_check,
     "direction": direction_check,
     "unseen-devices": unseen_devices_check,
 }

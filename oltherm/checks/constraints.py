@@ -1,7 +1,7 @@
 """Constraint and pulse-width tables against a direct search of their own in fresh ngspice -b runs.
 
 One entry of each constraint kind, of each of the clock gate's four tables and one pulse width is
-searched again with decks that carry their own .temp line and half the session's time step. Each
+searched again with decks that carry their own .temp line and the checks' own step and error control. Each
 stay-put table's entry is also run once at its written value with a 1 ps step, where the output
 must stay put, because a step boundary moves with the time step.
 """
@@ -11,6 +11,7 @@ import sys
 
 from oltherm import constraints as con
 from oltherm.checks.common import DELAY_ERROR_PCT, DELAY_ERROR_PS, CheckFailed, parallel, run_folder, verdict
+from oltherm.checks.direct import CHECK_OPTIONS, CHECK_STEP
 from oltherm.constraints import constraint_path, read_constraint_file
 from oltherm.corners import CornerError, all_corners
 from oltherm.decks import render
@@ -21,8 +22,8 @@ from oltherm.spice import SpiceError, batch_run, read_wrdata
 # the entry of each table that is searched again, by its position in the constrained and related index
 ENTRY = (1, 2)
 PULSE_ENTRY = 1
-DIRECT_STEP = 0.5
-CHECK_STEP_S = 1e-12
+# the stay-put rerun's step
+FINE_STEP_S = 1e-12
 # the tables searched again: every kind of the flip-flop and the latch, the clock gate's four, one pulse
 CHECKED = (
     "sg13g2_dfrbp_1.setup.d_rise",
@@ -44,7 +45,7 @@ class DirectRunner:
 
     def __init__(self, bench, condition, kit, header, folder, step=None):
         self.bench, self.condition, self.kit, self.header, self.folder = bench, condition, kit, header, folder
-        self.step = step or DIRECT_STEP * con.time_step(condition)
+        self.step = step or CHECK_STEP
         self.runs = 0
 
     def result(self, offset_ns):
@@ -61,7 +62,7 @@ class DirectRunner:
         _, stop, _, _ = con.schedule(bench, condition, offset_ns, self.header, shifted)
         vectors = list(dict.fromkeys((bench.output,) + tuple(bench.outputs)))
         control = ["set wr_singlescale", "set wr_vecnames", "wrdata out.txt " + " ".join(f"v({v.lower()})" for v in vectors)]
-        deck = render(bench, self.kit, con.params(bench, condition, offset_ns, self.header, shifted), direct=True,
+        deck = render(bench, self.kit, con.params(bench, condition, offset_ns, self.header, shifted), options=CHECK_OPTIONS, direct=True,
                       temp=condition.temp, step=self.step * (con.RETRY_STEP if shifted else 1.0), stop=stop, meas=control)
         self.runs += 1
         folder = self.folder / f"run{self.runs}"
@@ -92,7 +93,7 @@ def direct_entry(bench, condition, written, kit, header, folder):
     record = {"bench": bench.name, "written_ns": written, "direct_ns": found.value, "ngspice_runs": runner.runs}
 
     if bench.rule == "stay":
-        fine = DirectRunner(bench, condition, kit, header, folder / "fine", step=CHECK_STEP_S)
+        fine = DirectRunner(bench, condition, kit, header, folder / "fine", step=FINE_STEP_S)
         excursion = fine.result(written)["excursion_v"]
         record["fine_excursion_v"] = excursion
         record["fine_stays"] = stay_margin(excursion, condition.vdd) <= 0

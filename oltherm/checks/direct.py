@@ -5,12 +5,13 @@ from oltherm import supply as sup
 from oltherm.cells import CELLS
 from oltherm.checks.common import CheckFailed, parallel
 from oltherm.decks import render
-from oltherm.measure import MAX_DOUBLINGS, NS, SETTLE_LEAD, deck_params, fmt, schedule, settled, thresholds, time_step
+from oltherm.measure import MAX_DOUBLINGS, NS, RETRY_STEP, SETTLE_LEAD, deck_params, fmt, schedule, settled, thresholds
 from oltherm.spice import SpiceError, batch_run, read_wrdata
 
-# The direct cell runs take half the session's time step, so that a fault in the step that the
-# tables use cannot reach their reference unchanged.
-DIRECT_STEP = 0.5
+# The direct runs' step and error control are the checks' own and never the bench's, so that a
+# fault in the bench's settings cannot reach the reference that is meant to catch it.
+CHECK_STEP = 2e-12
+CHECK_OPTIONS = "method=gear trtol=1 reltol=1e-4"
 
 
 def direct_currents(oxide, settings, temp, vdd, folder):
@@ -54,14 +55,15 @@ def direct_sweeps(oxide, settings, temp, folder):
     return sweeps
 
 
-def direct_edges(bench, point, folder, kit, header, netlist=None):
+def direct_edges(bench, point, folder, kit, header, netlist=None, step=CHECK_STEP, options=CHECK_OPTIONS, shifted=False):
     """Delay and library transition in ns of each measured output edge of a delay bench at one point,
     from a fresh ngspice -b deck.
 
-    The deck carries its own .temp line and meas lines, and half the session's time step. It includes
-    netlist, the absolute path of the cell's extracted netlist, or the kit's plain one for None. The
-    output must sit at the other rail before each measured edge; if it does not, the gaps are doubled,
-    at most three times.
+    The deck carries its own .temp line and meas lines, and by default the checks' own step and error
+    control. It includes netlist, the absolute path of the cell's extracted netlist, or the kit's
+    plain one for None. A run that ngspice aborts with "timestep too small" is repeated once with
+    every edge shifted and the step shortened, as a table point's is. The output must sit at the other
+    rail before each measured edge; if it does not, the gaps are doubled, at most three times.
     """
     th = thresholds(header)
     output, related = bench.output.lower(), bench.related.lower()
@@ -69,7 +71,7 @@ def direct_edges(bench, point, folder, kit, header, netlist=None):
     if not edges or len(set(edges)) != len(edges):
         raise CheckFailed(f"{bench.name}: a direct run names each measured edge by its direction, so it takes one of each, not {edges}")
     for doublings in range(MAX_DOUBLINGS + 1):
-        starts, stop = schedule(bench, point, header, doublings)
+        starts, stop = schedule(bench, point, header, doublings, shifted)
         meas = []
         for index, out_dir in bench.measured:
             in_dir = "rise" if bench.edges[index].level else "fall"
@@ -84,10 +86,15 @@ def direct_edges(bench, point, folder, kit, header, netlist=None):
                 f"{out_dir}=1 targ v({output}) val={fmt(th[second][out_dir] * point.vdd)} td={fmt(starts[index])} {out_dir}=1",
             ]
         deck = render(
-            bench, kit, deck_params(bench, point, header, doublings), direct=True, temp=point.temp,
-            step=DIRECT_STEP * time_step(point), stop=stop, meas=meas, netlist=netlist,
+            bench, kit, deck_params(bench, point, header, doublings, shifted), options=options, direct=True, temp=point.temp,
+            step=step, stop=stop, meas=meas, netlist=netlist,
         )
-        values = batch_run(deck, folder / f"{bench.name}_d{doublings}", kit)
+        try:
+            values = batch_run(deck, folder / f"{bench.name}_d{doublings}{'_shifted' if shifted else ''}", kit)
+        except SpiceError as error:
+            if shifted or not error.timestep_abort:
+                raise
+            return direct_edges(bench, point, folder, kit, header, netlist, step * RETRY_STEP, options, shifted=True)
         missing = [f"{kind}_{edge}" for edge in edges for kind in ("before", "delay", "slew") if f"{kind}_{edge}" not in values]
         if missing:
             raise CheckFailed(f"{folder}: ngspice printed no {', '.join(missing)}")

@@ -31,8 +31,11 @@ def pwl_points(bench):
     return sources
 
 
-def render(bench, kit, params, direct=False, temp=None, step=None, stop=None, meas=(), netlist=None):
+def render(bench, kit, params, *, options, direct=False, temp=None, step=None, stop=None, meas=(), netlist=None):
     """The bench deck; with direct=True it carries its own .temp and .control for ngspice -b.
+
+    options is the .option line's text, the error control: the bench's own for a table's runs, and a
+    check's own for its direct runs.
 
     netlist is the file that the deck includes for the cell: by default the kit's plain netlist,
     which ngspice finds on its source path, else the absolute path of an extracted one.
@@ -44,6 +47,7 @@ def render(bench, kit, params, direct=False, temp=None, step=None, stop=None, me
         bench=bench,
         netlist=netlist or kit.netlist.name,
         params=params,
+        options=options,
         sources=pwl_points(bench),
         ports=ports,
         open_outputs=open_outputs,

@@ -1,8 +1,7 @@
 * {{ bench.name }}
 .lib cornerMOSlv.lib mos_tt
 .include {{ netlist }}
-* gear: trapezoidal integration aborted more often at the end corners of slow ramps under small steps
-.option method=gear
+.option {{ options }}
 
 .param vdd={{ params.vdd }} tramp={{ params.tramp }} tfix={{ params.tfix }} cl={{ params.cl }}
 .param {% for name, value in params.items() if name.startswith('e') %}{{ name }}={{ value }} {% endfor %}

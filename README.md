@@ -14,8 +14,8 @@ make check
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` with `python3 -m venv`, installs the package with its test extras (`pip install -e '.[test]'`), then runs the main job `oltherm all`: the device stages, the extracted netlists, the cell supply of every built cell on both netlists (which rewrites the generated `signoff/found_supply.toml` and `reports/found_supply.json`), and every built cell at every fixed, found-supply and extracted corner, written to `build/lib/oltherm_CORNER.lib` |
-| `make check` | the test command: `pytest -q -n N` (one pytest-xdist worker a core that the run may use), then into `build/ci`, so that it neither reads nor replaces what `make` built: `oltherm all --sample ci --constraint-corner tt_ztc_25C` (at the committed found supply), `oltherm check unseen device-supply found-supply mapping paths constraints`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm_ci.toml`, `signoff run signoff/oltherm_pex.toml`, `oltherm report --kit`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
-| `make full` | the full library: `oltherm all --constraint-corner all` over every cell, the same own checks, report and direction check, then `signoff run signoff/oltherm_full.toml`, `signoff run signoff/oltherm_pex_full.toml`, `oltherm report --kit --signoff oltherm_full --signoff oltherm_pex_full` and the pending guard. The full run's Liberty stays under `build/lib/`, the CI sample's under `build/ci/lib/`, and `lib/` holds the CI sample's |
+| `make check` | the test command: `pytest -q -n N` (one pytest-xdist worker a core that the run may use), then into `build/ci`, so that it neither reads nor replaces what `make` built: `oltherm all --sample ci --constraint-corner tt_ztc_25C` (at the committed found supply), `oltherm check unseen device-supply found-supply mapping paths constraints`, `oltherm check convergence --corner tt_1p20V_25C --arcs reference`, `oltherm report`, `oltherm check direction` (which reads the report), `signoff run signoff/oltherm_ci.toml`, `signoff run signoff/oltherm_pex.toml`, `oltherm report --kit`, then prints `signoff/pending` and runs the pending guard (`oltherm pending`) |
+| `make full` | the full library: `oltherm all --constraint-corner all` over every cell, the same own checks with the whole convergence list, report and direction check, then `signoff run signoff/oltherm_full.toml`, `signoff run signoff/oltherm_pex_full.toml`, `oltherm report --kit --signoff oltherm_full --signoff oltherm_pex_full` and the pending guard. The full run's Liberty stays under `build/lib/`, the CI sample's under `build/ci/lib/`, and `lib/` holds the CI sample's |
 | `make release` | refuses while `signoff/pending` holds a row (`oltherm pending --release`), then runs `make check` and `make full` with `signoff run --release`, so that all four configurations are signed off for the release |
 
 The package needs Python 3.11 or newer. Give another interpreter with `make PYTHON=...`. pip keeps its cache in `build/pip-cache` rather than under HOME.
@@ -66,7 +66,7 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 | mapped design | `oltherm map` | `synth/CORNER.v`, with its Yosys script, log and chosen variant (`synth/CORNER.json`) | yes |
 | SPEF | `oltherm spef` | `synth/CORNER.spef` | yes |
 | OpenSTA | `oltherm sta` | `synth/CORNER.sdf`, the logs of both runs (`synth/CORNER.sta_spef.log`, `synth/CORNER.sta_sdf.log`) and the digest of the library they read (`synth/CORNER.sta.json`) | yes |
-| own checks | `oltherm check` | `checks/*.json`, and `reports/paths.md` from the path check | `unseen`, `device-supply`, `found-supply`, `mapping`, `paths`, `constraints` and `direction` |
+| own checks | `oltherm check` | `checks/*.json`, and `reports/paths.md` from the path check | `unseen`, `device-supply`, `found-supply`, `mapping`, `paths`, `constraints`, `convergence` and `direction` |
 | reports | `oltherm report` | `reports/devices.md`, `reports/cells.md` and their PNG plots; `--publish` copies the Markdown to the committed `reports/` | yes |
 | kit histograms | `oltherm report --kit` | `reports/kit.md` and `reports/kit/*.png`, from `signoff/NAME/` | yes |
 
@@ -76,7 +76,7 @@ The found supply is shared by the whole library. A run of `oltherm ztc --cells` 
 
 An arc that is measured under several side states (the clock level of a flip-flop's clear and preset, the scan enable of the scan flip-flop's clock arcs, the gate level of the low latch's clear) is written as one timing group a state, each with its `when` and `sdf_cond`, so that every table comes from one state and OpenSTA takes the slower delay and the larger transition of the states. The method note's "Side states" section gives the reason and the rules weighed against it.
 
-`oltherm check` runs every own check, or those named (`unseen`, `device-supply`, `found-supply`, `mapping`, `paths`, `constraints`, `direction`), and fails on a miss. `unseen-devices` is the device half of `unseen` and runs only when named, as the command of the two device faults, which touch only the device stages. All but `mapping` hold their figures against fresh `ngspice -b` runs. The direction check reads `build/reports/cells.md`, so it runs after `oltherm report`.
+`oltherm check` runs every own check, or those named (`unseen`, `device-supply`, `found-supply`, `mapping`, `paths`, `constraints`, `convergence`, `direction`), and fails on a miss. `convergence` runs a fixed list of each swept cell's table points at the bench's own step and error control and at a quarter of the step, and holds every delay and transition within 1 % or 1 ps. It takes each cell's slowest and fastest fixed corner by its sweep, or the corners that `--corner` names, and every arc, or with `--arcs reference` the reference arc alone, which is how the CI sample runs it. `unseen-devices` is the device half of `unseen` and runs only when named, as the command of the two device faults, which touch only the device stages. All but `mapping` hold their figures against fresh `ngspice -b` runs. The direction check reads `build/reports/cells.md`, so it runs after `oltherm report`.
 
 The mapped design, its SPEF and the timed paths are described under "Paths and formats" in the method note. `oltherm map` maps `synth/oltherm_paths.v` with Yosys to each written library, picking the variant that the library's cells can hold, `oltherm spef` writes the wires of `synth/wires.toml`, and `oltherm sta` runs `sta/paths.tcl` from the SPEF and then from the SDF that it wrote. `oltherm check mapping` holds each netlist to its variant, and `oltherm check paths` compares OpenSTA's path-end arrivals with one transistor-level `ngspice -b` run a corner, within 10 %. It refuses a library whose name, `nom_voltage` or `nom_temperature` is not the corner's, and OpenSTA logs made from another version of the library. `oltherm report --kit` reads `signoff`'s reference CSV files of the configuration named by `--signoff` (default `oltherm_ci`) and draws the kit histograms.
 
