@@ -1298,3 +1298,90 @@ L1 on.
        picture, and say so in ``kit.md``.
      - ``tests/test_kit_report.py``: two states of one arc with the same entries.
 
+
+Time step
+---------
+
+Issue 28 made the time step follow each cell's drive, tightened the benches' error control so that
+the internal edges converge, gave the own checks a step and error control of their own, and added
+``oltherm check convergence``. The first two rows are the plan's rows 38 and 42. The others are what
+we found while mending them, numbered T1 on. The probe named in the rows is the method note's (10
+delay benches at 180 points against a sixteenth of the step, at 4b0ac1b's benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 38
+     - The estimate that sets the step assumed one drive for every cell, so the step of
+       sg13g2_dfrbpq_2 was about twice too coarse where its output switches, and its fall transition
+       at 0.0966 ns, 46.8 fF, 1.2 V and -40 C came out 80.2 ps against 77.0 ps from a 1 ps run.
+     - medium
+     - The estimate divides its load terms by the cell's drive, the width of its output stage over
+       the drive-1 cells' in the kit's netlist. In the probe the worst transition error at 23 fF and
+       more fell from +3.84 % (sg13g2_dfrbpq_2) to +1.23 % with the drive alone, and to +0.50 % with
+       the error control of row 42.
+     - ``tests/test_convergence.py``: the drive table against the netlist, both flip-flops'
+       estimates within 20 % of a direct run, and that point within 1 % of a sixteenth of the step.
+       ``oltherm check convergence``.
+   * - 42
+     - At heavy loads the step neared its 50 ps cap while the internal nodes switched in tens of
+       picoseconds, and under gear's default error control the clock-to-Q fall of five cells came
+       out 2.2 % to 4.4 % long against a sixteenth of the step.
+     - high
+     - Every bench deck carries ``trtol=1 reltol=1e-4`` beside ``method=gear``. In the probe the
+       worst delay error at 23 fF and more fell from +3.78 % to +0.21 %, for about 23 % more
+       transient CPU, where a 10 ps cap on the step left +0.79 % for 35 % more.
+     - ``oltherm check convergence`` (every arc at each cell's slowest and fastest fixed corner in
+       ``make full``, the sample's reference arcs at tt_1p20V_25C in CI), and every cell's
+       clock-to-output arc at 0.0186 ns, 108 fF, 1.2 V and 25 C within 1 % of a sixteenth of the
+       step in ``tests/test_convergence.py``.
+   * - T1
+     - The checks' direct decks took half the bench's step and the template's ``.option`` line, so a
+       fault in the bench's step rule or error control reached the reference that should catch it
+       (row C5 kept only the step's bias apart).
+     - medium
+     - The template takes its options from the caller. The checks use a fixed 2 ps step and options
+       of their own (``CHECK_STEP``, ``CHECK_OPTIONS``), and the benches ``BENCH_OPTIONS``.
+     - ``tests/test_convergence.py``: a check deck keeps its step and options when the bench's
+       options, cap and step rule are made absurd.
+   * - T2
+     - With the tighter error control ngspice aborted with "timestep too small" at points where
+       gear's defaults had run (sg13g2_dfrbpq_2 CLK to Q at 1.2 V, 125 C, 2.5074 ns, 1 fF in the
+       probe), and the checks' direct runs had no retry. The constraint entry that the abort test had
+       used no longer aborted.
+     - medium
+     - A direct run is repeated once with shifted edges and a shorter step, as a table point is. The
+       constraint abort test renders its entry's bench with gear's default options in its own
+       worker, where the entry still aborts.
+     - ``tests/test_convergence.py``: one abort is retried with the shifted deck and 0.9 of the step,
+       and a second abort fails. ``tests/test_constraints.py`` for the constraint runner.
+   * - T3
+     - The whole convergence list of the CI sample at one corner, nine delay benches at six points,
+       took 165 CPU s, about 83 s on 2 cores, past the minute that the check may cost in CI. Two
+       thirds of it are the 1 fF points at the slowest slew, whose 1.5 ps step a quarter step cuts
+       to 0.375 ps over the whole run.
+     - low
+     - CI runs each sample cell's reference arc alone (about 60 CPU s), and ``make full`` every arc.
+     - The CI log's time of the check.
+   * - T4
+     - The estimate's temperature term is symmetric about 25 C, so at 1.2 V and -40 C it puts
+       transitions about 20 % high (119 ps against 96.4 ps for sg13g2_dfrbpq_2 at 0.0966 ns and
+       46.8 fF), and the step there is that much coarser.
+     - low
+     - None. The estimate sets a step and gaps, not a value, and the convergence bounds hold there.
+     - The -40 C point of sg13g2_dfrbpq_2 within 1 % of a sixteenth of the step in
+       ``tests/test_convergence.py``.
+   * - T5
+     - The checks' fixed 2 ps step is coarser than the bench's 1.5 ps floor at 1 fF, and it left
+       transitions there up to 0.33 ps (3.0 %) long in the probe, where the bench's were within
+       0.18 ps.
+     - low
+     - None. The checks run at the reference point's 10 fF or near it, where the transition is about
+       50 ps.
+     - The probe, named in the method note.

@@ -508,11 +508,17 @@ Gaps and settling
 
 The gaps come from a rough estimate of the point's own delay d and output transition t, because
 delay grows about threefold from 1.5 V at 125 C to 0.8 V at -40 C. With VDD in volts, the
-temperature T in degrees Celsius, the slew in ns and the load in pF, the estimate is::
+temperature T in degrees Celsius, the slew in ns, the load in pF and the cell's drive D, the
+estimate is::
 
    s = (1.2 / VDD)^2 * (1 + 0.002 * abs(T - 25))
-   d = s * (0.2 ns + 0.35 * slew + 3 ns * load)
-   t = s * (12 ps + 4 ns * load)
+   d = s * (0.2 ns + 0.35 * slew + 3 ns * load / D)
+   t = s * (12 ps + 4 ns * load / D)
+
+D is the width of the cell's output stage over that of the drive-1 cells (nMOS 0.74 um, pMOS
+1.12 um) in the kit's netlist: 2 for sg13g2_dfrbpq_2, whose output has two fingers, and 1 for the
+other five cells (``DRIVES`` in ``oltherm/cells.py``, which a test holds to the netlist). t is the
+transition of the slower edge, the rise.
 
 .. list-table::
    :header-rows: 1
@@ -536,10 +542,13 @@ run folder.
 Simulation
 ^^^^^^^^^^
 
-Each bench carries ``.option method=gear``, because trapezoidal integration aborted with "timestep
-too small" at the end corners of slow ramps under steps of 1.5 ps to 2 ps. The transient step is a
-tenth of the estimated output transition, clamped to 1.5 ps to 50 ps, so that linear interpolation
-between time points finds the crossings.
+Each bench carries ``.option method=gear trtol=1 reltol=1e-4``. Gear integration is used because
+trapezoidal integration aborted with "timestep too small" at the end corners of slow ramps under
+steps of 1.5 ps to 2 ps. The transient step is a tenth of the estimated output transition, clamped
+to 1.5 ps to 50 ps, so that linear interpolation between time points finds the output's crossings.
+The tighter error control resolves the edges inside the cell, which the step alone does not (see
+"Time step" below). The constraint benches take the same estimate, step and options at their 10 fF
+load, with the step capped at 5 ps, and so does the cell supply's bisection.
 
 A point is a control script on the loaded bench. It sets every parameter with ``alterparam``
 (supply, both ramp times, load and the start of every edge), calls ``reset``, sets the temperature
@@ -562,6 +571,200 @@ delay threshold, both 50 % of VDD in the kit's header. The transition is the tim
 output's 20 % and 80 % crossings, divided by the slew derate. Crossings are interpolated linearly
 between the simulator's time points. Every delay and transition must be a positive number, or the
 table is not written.
+
+Time step
+^^^^^^^^^
+
+The step has two jobs. It must resolve the output's own edge, which is what a tenth of the estimated
+transition is for, and together with the error control it must resolve the edges inside the cell,
+where clock and latch nodes switch in a few tens of picoseconds whatever the load. Up to 4b0ac1b both
+failed somewhere.
+
+The estimate assumed a drive-1 output for every cell, so for sg13g2_dfrbpq_2 it put the transition
+at 46.8 fF, 1.2 V and 25 C at 199 ps against about 102 ps, and the step was twice too coarse where
+the output switches. With the drive in the estimate, a probe of direct runs at 4b0ac1b's benches
+(1.2 V, 25 C, fastest slew, 2 ps step, ``trtol=1 reltol=1e-4``) gave a clock-to-Q rise transition
+of 439.8 ps for sg13g2_dfrbp_1 at 108 fF and 439.6 ps for sg13g2_dfrbpq_2 at 216 fF, where the
+estimate gives 444 ps for both. ``tests/test_convergence.py`` holds the estimate of both flip-flops
+within 20 % of a direct run at 0.0966 ns, 46.8 fF, 1.2 V and 25 C.
+
+Gear's default error control (``trtol=7``, ``reltol=1e-3``) was the second fault. At heavy loads the
+step grows towards its cap while the internal nodes still switch fast, and the solver let the
+clock-to-Q fall run long. We compared four settings in a probe at 4b0ac1b's benches: 10 delay benches
+(the clock-to-output arc of every cell and one data or asynchronous arc of four of them), each at
+the six points of the convergence list below (108 fF standing for the load near the cap, 216 fF for
+sg13g2_dfrbpq_2) and at 1.2 V, 25 C, 1.2 V, 125 C and 1.5 V, -40 C, 180 points in all. The
+reference was the same deck at a sixteenth of the new step, but at least 0.25 ps, with
+``trtol=1 reltol=1e-4``. The probe ran seven decks at once on eight cores, so CPU differences under
+about 10 % are noise: the second setting reruns the first one's decks for the five drive-1 cells and
+took 11 % more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 16 16 14 10
+
+   * - setting
+     - worst delay error, loads of 23 fF and more
+     - worst transition error, loads of 23 fF and more
+     - worst transition error, 1 fF
+     - worst against a quarter step, share of 1 % or 1 ps
+     - transient CPU
+   * - one drive for every cell, gear's defaults (up to 4b0ac1b)
+     - +3.78 % (sg13g2_dlhq_1 GATE to Q fall, 1.2 V, 25 C, 108 fF)
+     - +3.84 % (sg13g2_dfrbpq_2 fall, 1.5 V, -40 C, 78 fF)
+     - +1.55 %
+     - 3.55
+     - 1
+   * - the cell's drive, gear's defaults
+     - +3.78 %
+     - +1.23 %
+     - +1.55 %
+     - 3.55
+     - 1.11
+   * - the cell's drive, step capped at 10 ps
+     - +0.79 %
+     - +0.90 %
+     - +1.55 %
+     - 0.73
+     - 1.35
+   * - the cell's drive, ``trtol=1 reltol=1e-4`` (chosen)
+     - +0.21 %
+     - +0.50 %
+     - +1.60 %
+     - 0.47
+     - 1.23
+
+Three looser settings were run at the 120 points of 23 fF and more in a second probe. Against a
+quarter of the step their worst errors, as a share of the 1 % or 1 ps bound, and their time points
+beside the chosen setting's were:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - options beside ``method=gear``
+     - worst against a quarter step
+     - time points, gear's defaults = 1
+   * - none (gear's defaults)
+     - 3.55
+     - 1
+   * - ``reltol=1e-4``
+     - 1.18
+     - 1.14
+   * - ``trtol=1 reltol=3e-4``
+     - 0.83
+     - 1.27
+   * - ``trtol=2 reltol=1e-4``
+     - 0.63
+     - 1.36
+   * - ``trtol=1 reltol=1e-4`` (chosen)
+     - 0.47
+     - 1.54
+
+The chosen error control halves the worst error of the capped step, and it places the short steps
+where the cell switches rather than over the whole run. Of the looser settings ``reltol=1e-4``
+alone misses the bound, and the two others would save a tenth to a fifth of the time points at the
+heavy loads for a third to two thirds less margin, so the tightest was kept. The errors at
+1 fF are those of the 1.5 ps floor of the step, about 0.18 ps on transitions of 11 ps to 20 ps. A
+floor of 3 ps would have saved 38 % of the CPU of the 1 fF points, but it left those transitions up
+to 5.4 % (0.63 ps) long, so the floor stays.
+
+``oltherm check convergence`` is the gate. For each cell its list holds the four corners of the
+table, the fastest slew at the first grid load where the step reaches 80 % of its 50 ps cap (108 fF
+on the 300 fF index, 216 fF for sg13g2_dfrbpq_2 at 1.2 V and 25 C), and the middle slew at the
+middle load, at the slowest and the fastest fixed corner by the cell's reference-point delay in its
+sweep. Every delay bench of the cell runs at each point in two fresh ``ngspice -b`` decks, at the
+bench's own step and options and at a quarter of the step with the same options, and every delay and
+transition must agree within 1 % or 1 ps. A run that aborts on a ramp's corner is repeated once
+shifted, as a table point is. ``make full`` runs the whole list. CI runs the sample's cells at
+tt_1p20V_25C with each cell's reference arc alone (36 ``ngspice -b`` runs, about 60 CPU s), because
+all nine of their delay benches there took 165 CPU s, past the minute on 2 cores that the check may
+cost in CI.
+
+The whole list of the six cells compares 984 delays and transitions from 348 pairs of runs. The full run at
+4d9f937 picked 1.2 V and -40 C as the slowest fixed corner of sg13g2_dfrbp_1 and sg13g2_lgcp_1 and
+1.2 V and 125 C for the other four, and 1.5 V and -40 C as the fastest of every cell. The same list
+was run again at these corners with the bench's settings up to 4b0ac1b, in a scratch copy whose
+``BENCH_OPTIONS`` was ``method=gear`` and whose drive table gave sg13g2_dfrbpq_2 a drive of 1
+(``oltherm check convergence`` on 8 cores, 696 and 697 ``ngspice -b`` runs). The worst error of
+each cell, as a share of its bound and with its value, was:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - cell
+     - settings up to 4b0ac1b
+     - settings since 4d9f937
+   * - sg13g2_dfrbp_1
+     - 2.93, CLK to Q fall +2.93 % (1.2 V, -40 C, 108 fF)
+     - 0.54, RESET_B to Q_N rise transition +0.54 % (39 fF)
+   * - sg13g2_dfrbpq_2
+     - 4.24, CLK to Q fall +4.24 % (1.2 V, 125 C, 129.6 fF)
+     - 0.47, CLK to Q rise transition +0.47 % (78 fF)
+   * - sg13g2_dlhq_1
+     - 2.92, GATE to Q fall +2.92 % (1.2 V, 125 C, 108 fF)
+     - 0.41, GATE to Q rise transition +0.41 % (39 fF)
+   * - sg13g2_dllrq_1
+     - 2.60, D to Q fall +2.60 % (1.2 V, 125 C, 108 fF)
+     - 0.52, RESET_B to Q fall transition +0.61 % (39 fF)
+   * - sg13g2_lgcp_1
+     - 0.98, CLK to GCLK fall transition +1.15 % (1.5 V, -40 C, 39 fF)
+     - 0.46, CLK to GCLK rise transition +0.46 % (39 fF)
+   * - sg13g2_sdfbbp_1
+     - 3.09, CLK to Q_N fall +3.09 % (1.2 V, 125 C, 108 fF)
+     - 0.50, RESET_B to Q_N rise transition +0.50 % (39 fF)
+
+The old settings missed the bound in 108 of the 984 figures and the new ones in none. The remaining
+worst errors all sit at the middle slew and load, on transitions.
+
+The full run at 4d9f937 (``make full`` on 8 cores, ``reports/kit.md``) moved the kit medians of the
+delay and slew entries as below. Every table came out faster than under the old step where the old
+step was coarse, and the kit's tables lie above ours, so the medians grew: the signed median at
+tt_1p20V_25C went from -1.640 % to -1.983 %. The old step's long delays had hidden part of that
+shortfall.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - corner
+     - 5850290 (%)
+     - 4d9f937 (%)
+   * - tt_1p20V_25C
+     - 1.987
+     - 2.258
+   * - tt_1p50V_25C
+     - 1.892
+     - 2.022
+   * - tt_1p20V_25C_pex
+     - 1.292
+     - 1.424
+   * - tt_1p50V_25C_pex
+     - 1.328
+     - 1.450
+   * - tt_1p20V_25C, constraints
+     - 5.165
+     - 5.158
+   * - tt_1p50V_25C, constraints
+     - 7.231
+     - 7.206
+
+Each of the 116 delay arcs at the four corners has its own median absolute error. The median of
+their moves was +0.12 points, and they ranged from -0.58 to +1.41 points. The largest are those of sg13g2_dfrbpq_2, whose
+step the drive halved: its CLK-low clear went from 2.50 % to 3.91 % at tt_1p20V_25C_pex and from
+3.66 % to 4.46 % at tt_1p20V_25C. The GATE to Q arc of sg13g2_dlhq_1, whose fall delay the old step
+had lengthened most, came nearer the kit, from 2.64 % to 2.06 % at tt_1p20V_25C_pex. The 24
+constraint arcs moved by -0.19 to +0.09 points.
+
+The own checks' direct runs take a step and error control of their own, a fixed 2 ps with
+``method=gear trtol=1 reltol=1e-4`` (``CHECK_STEP`` and ``CHECK_OPTIONS`` in
+``oltherm/checks/direct.py``), so that a fault in the bench's settings cannot reach their reference.
+Up to 4b0ac1b they took half the bench's step. In the probe above the checks' settings came within
+0.04 % (delays) and 0.03 % (transitions) of the reference at loads of 23 fF and more, where the
+bench's settings are within 0.21 % and 0.50 %. At 1 fF their 2 ps step is coarser than the bench's
+1.5 ps and left transitions up to 0.33 ps (3.0 %) long. The checks' runs sit at 10 fF or near it,
+where the transition is about 50 ps, so the 2 ps step stays.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
@@ -718,8 +921,8 @@ The tables use the kit's 4 by 4 constraint index and its 4-point pulse-width ind
 loaded by 10 fF. ``oltherm all`` writes them at the two found-supply corners and ``make full`` at
 every corner. CI builds them for the sample at tt_ztc_25C alone, because a table costs about 160
 transients from cold starts and about 43 from the committed sample. ``oltherm check constraints``
-searches one entry of each kind again in fresh ``ngspice -b`` runs with half the session's time step
-and holds it within 5 % or 2 ps, and reruns one entry of each stay table at a 1 ps step, where the
+searches one entry of each kind again in fresh ``ngspice -b`` runs with the checks' own 2 ps step and
+error control and holds it within 5 % or 2 ps, and reruns one entry of each stay table at a 1 ps step, where the
 output must stay put at the written value.
 
 In the sample run at c25256d (``oltherm all --sample ci
@@ -760,7 +963,7 @@ The table is interpolated with a cubic in both axes on the delay itself, through
 never extrapolated. ``oltherm check unseen`` holds the rising, falling and mean delay against fresh
 ``ngspice -b`` runs at 0.875, 1.025, 1.275 and 1.475 V (the midpoints of sweep intervals) and at
 -30, 40, 90 and 115 C, where the bound is 5 % or 2 ps, whichever is larger. The direct deck renders
-the same bench template with its own ``.temp`` line, half the session's time step and ``meas``
+the same bench template with its own ``.temp`` line, the checks' own step and error control and ``meas``
 lines that search each edge from its start time. The Liberty slew and load tables are a different matter: a timing tool reads them
 bilinearly between entries, so they are judged by ``signoff``'s runs between entries, not by a
 cubic.
@@ -859,10 +1062,10 @@ published in ``reports/cells.md``) gave these figures.
 
 Every cell is reversed below its own supply and normal above it, as the paper describes. The own
 supplies span 1.1363 V (sg13g2_sdfbbp_1) to 1.1910 V (sg13g2_lgcp_1), so the shared supply is
-1.16 V, and at 1.16 V every cell stays within 0.63 % of no change. The direct runs take half the
+1.16 V, and at 1.16 V every cell stays within 0.63 % of no change. Up to 4b0ac1b the direct runs took half the
 session's time step. With the same step they agreed with the table within 0.035 % in the sample run
-of two cells at aa4a668, so most of the unseen error is the step's, which lengthens the fall delay
-by up to about 0.3 %. The same step moves a change by up to 0.1 percentage points, which is why the
+of two cells at aa4a668, so most of the unseen error was the step's, which lengthened the fall delay
+by up to about 0.3 %. The same step moved a change by up to 0.1 percentage points, which is why the
 direct change at each own supply is not exactly the bisection's.
 
 Direction and report
@@ -889,7 +1092,7 @@ because its rising edge gets faster with temperature while its falling edge gets
 ``oltherm check direction`` reads the report's tables back. For every change and average delay of
 the three paper tables, for the rows 0.90, 1.20 and 1.50 V of the change against VDD, and for the
 slowest temperature at 0.90 V and 1.50 V, it runs the cell at the stated supply in fresh
-``ngspice -b`` decks with their own ``.temp`` lines and half the session's time step. It fails when
+``ngspice -b`` decks with their own ``.temp`` lines and the checks' own step and error control. It fails when
 a stated change lies more than 0.2 percentage points from the direct one, or when the labels differ
 where the direct change lies more than 0.2 points from zero. Nearer zero the time step alone can
 flip the sign, so there only the value is compared. An average delay must agree within 5 % or 2 ps,
@@ -1102,5 +1305,6 @@ entry was 1.213 % at tt_1p20V_25C_pex and 1.240 % at tt_1p50V_25C_pex, against 1
 on the plain netlists, so the kit's typical tables lie nearer to our extracted libraries than to our
 plain ones. The signed medians moved from -1.53 % and -1.35 % (plain) to -0.56 % and -0.64 %
 (extracted). Since each side state is written apart (``make full`` at 5850290), the figures are
-1.292 % and 1.328 % extracted against 1.987 % and 1.892 % plain (see Side states).
+1.292 % and 1.328 % extracted against 1.987 % and 1.892 % plain (see Side states), and with the time
+step of "Time step" (``make full`` at 4d9f937) 1.424 % and 1.450 % against 2.258 % and 2.022 %.
 ``reports/kit.md`` gives each arc's median and worst error on both netlists side by side.

@@ -170,6 +170,9 @@ def _aborted_hold_run(cache):
     from oltherm.kit import liberty_header
     from oltherm.runs import worker_session
 
+    # The entry aborts under gear's default error control, which the benches carried up to 4b0ac1b,
+    # and runs through under their own options, so this worker renders the bench with the old ones.
+    con.BENCH_OPTIONS = "method=gear"
     session = worker_session()
     bench = con.CONSTRAINT_BENCHES["sg13g2_dfrbp_1.hold.d_rise"]
     runner = con.Runner(session, bench, con.Condition(1.5, 25.0, 1.263, 2.5074), liberty_header(session.kit.liberty), cache)
@@ -178,7 +181,7 @@ def _aborted_hold_run(cache):
 
 @pytest.mark.spice
 def test_a_timestep_abort_is_run_again_with_shifted_edges(tmp_path):
-    # this entry of the full run at tt_1p50V_25C ended in "Timestep too small" at the first attempt
+    # this entry of the full run at tt_1p50V_25C at 4b0ac1b ended in "Timestep too small" at the first attempt
     with Pool(1, tmp_path / "runs") as pool:
         result, runs = pool.submit(_aborted_hold_run, str(tmp_path / "cache")).result()
     assert runs == 2

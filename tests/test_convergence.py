@@ -9,6 +9,7 @@ from oltherm import measure
 from oltherm.cells import CELLS, DRIVES, output_drive
 from oltherm.checks import convergence as conv
 from oltherm.checks import direct
+from oltherm.checks.common import worst
 from oltherm.checks.common import CheckFailed
 from oltherm.checks.direct import direct_edges
 from oltherm.corners import Corner
@@ -239,3 +240,15 @@ def test_the_list_takes_every_arc_or_the_reference_arc_alone():
     assert conv.listed_benches(cell, "reference") == list(cell.reference_arc().benches)
     with pytest.raises(CheckFailed, match="nokit"):
         conv.listed_benches(cell, "nokit")
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.8), (0.8, 0.3)])
+def test_the_worst_record_is_the_largest_share_of_its_bound_in_either_order(first, second):
+    fine = values(0.2, 0.05)
+    bench = values(0.2, 0.05)
+    bench["delay"]["rise"] = 0.2 + first * 2e-3
+    bench["transition"]["fall"] = 0.05 + second * 1e-3
+    records = conv.compare("case", EDGES, bench, fine)
+    top = worst(records, "share")
+    assert top["share"] == pytest.approx(max(first, second))
+    assert top["quantity"] == ("delay rise" if first > second else "transition fall")

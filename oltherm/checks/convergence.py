@@ -109,6 +109,7 @@ def compare(where, edges, bench_values, fine_values):
         for edge in edges:
             value, reference = bench_values[quantity][edge], fine_values[quantity][edge]
             error_ps = 1e3 * (value - reference)
+            bound_ps = max(LIMIT_PCT / 100 * 1e3 * reference, LIMIT_PS)
             records.append({
                 "where": where,
                 "quantity": f"{quantity} {edge}",
@@ -116,7 +117,9 @@ def compare(where, edges, bench_values, fine_values):
                 "fine_ns": reference,
                 "error_ps": error_ps,
                 "error_pct": 100 * (value - reference) / reference,
-                "within": abs(error_ps) <= max(LIMIT_PCT / 100 * 1e3 * reference, LIMIT_PS),
+                # the error as a share of its bound, 1 at the limit
+                "share": abs(error_ps) / bound_ps,
+                "within": abs(error_ps) <= bound_ps,
             })
     return records
 
@@ -190,8 +193,9 @@ def convergence_check(build, jobs, corner_names=None, arcs="all"):
         "corners": {name: [c.name for c in chosen[name]] for name in cells},
         "arcs": arcs,
         "cells": {
-            name: {"compared": len(records[name]), "worst_pct": worst(records[name], "error_pct"),
-                   "worst_ps": worst(records[name], "error_ps"), "misses": sum(not r["within"] for r in records[name])}
+            name: {"compared": len(records[name]), "worst": worst(records[name], "share"),
+                   "worst_pct": worst(records[name], "error_pct"), "worst_ps": worst(records[name], "error_ps"),
+                   "misses": sum(not r["within"] for r in records[name])}
             for name in cells
         },
         # each deck of direct_edges has a folder of its own, one a doubling
