@@ -35,7 +35,7 @@ $(INSTALLED): pyproject.toml
 # and the guard all run before any can fail the target.
 CI_BUILD := build/ci
 # The CI sample's convergence check takes one corner and each cell's reference arc, which costs about
-# 55 CPU s; every arc there took 165 CPU s. make full takes every arc at each cell's slowest and fastest corner.
+# 50 CPU s; every arc there took 165 CPU s. make full takes every arc at each cell's slowest and fastest corner.
 CONVERGENCE_CORNER := tt_1p20V_25C
 
 check: $(INSTALLED)

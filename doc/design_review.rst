@@ -1335,8 +1335,10 @@ delay benches at 180 points against a sixteenth of the step, at 4b0ac1b's benche
        out 2.2 % to 4.4 % long against a sixteenth of the step.
      - high
      - Every bench deck carries ``trtol=1 reltol=1e-4`` beside ``method=gear``. In the probe the
-       worst delay error at 23 fF and more fell from +3.78 % to +0.21 %, for about 23 % more
-       transient CPU, where a 10 ps cap on the step left +0.79 % for 35 % more.
+       worst delay error at 23 fF and more fell from +3.78 % to +0.21 %, where a 10 ps cap on the
+       step left +0.79 % for more CPU. The cell stage's CPU grew 40 % in CI and 33 % in
+       ``make full``. In the whole list of ``make full`` the worst error of each cell fell from 2.6
+       to 4.2 times its bound (0.98 for the clock gate) to 0.41 to 0.54 times.
      - ``oltherm check convergence`` (every arc at each cell's slowest and fastest fixed corner in
        ``make full``, the sample's reference arcs at tt_1p20V_25C in CI), and every cell's
        clock-to-output arc at 0.0186 ns, 108 fF, 1.2 V and 25 C within 1 % of a sixteenth of the
@@ -1367,7 +1369,8 @@ delay benches at 180 points against a sixteenth of the step, at 4b0ac1b's benche
        thirds of it are the 1 fF points at the slowest slew, whose 1.5 ps step a quarter step cuts
        to 0.375 ps over the whole run.
      - low
-     - CI runs each sample cell's reference arc alone (about 60 CPU s), and ``make full`` every arc.
+     - CI runs each sample cell's reference arc alone (26 s and 48 CPU s in the CI run at
+       0ef1027), and ``make full`` every arc.
      - The CI log's time of the check.
    * - T4
      - The estimate's temperature term is symmetric about 25 C, so at 1.2 V and -40 C it puts
@@ -1385,3 +1388,12 @@ delay benches at 180 points against a sixteenth of the step, at 4b0ac1b's benche
      - None. The checks run at the reference point's 10 fF or near it, where the transition is about
        50 ps.
      - The probe, named in the method note.
+   * - T6
+     - Under the new error control a doubling of the gaps moved the clear delay of sg13g2_dfrbp_1
+       with CLK high by +0.097 %, just inside the 0.1 % of finding 7, so its strict xfail passed
+       and failed the suite. The other spacing misses moved by up to 0.04 points and stay past
+       0.1 %.
+     - low
+     - That bench's xfail is gone, and the pending row of the flip-flop's reset gives the new
+       figures of all three benches. The history effect of row B2 is the same.
+     - ``tests/test_spacing.py``.

@@ -577,8 +577,8 @@ Time step
 
 The step has two jobs. It must resolve the output's own edge, which is what a tenth of the estimated
 transition is for, and together with the error control it must resolve the edges inside the cell,
-where clock and latch nodes switch in a few tens of picoseconds whatever the load. Up to 4b0ac1b both
-failed somewhere.
+where clock and latch nodes switch in a few tens of picoseconds whatever the load. Up to 4b0ac1b
+both failed somewhere.
 
 The estimate assumed a drive-1 output for every cell, so for sg13g2_dfrbpq_2 it put the transition
 at 46.8 fF, 1.2 V and 25 C at 199 ps against about 102 ps, and the step was twice too coarse where
@@ -590,14 +590,14 @@ within 20 % of a direct run at 0.0966 ns, 46.8 fF, 1.2 V and 25 C.
 
 Gear's default error control (``trtol=7``, ``reltol=1e-3``) was the second fault. At heavy loads the
 step grows towards its cap while the internal nodes still switch fast, and the solver let the
-clock-to-Q fall run long. We compared four settings in a probe at 4b0ac1b's benches: 10 delay benches
-(the clock-to-output arc of every cell and one data or asynchronous arc of four of them), each at
-the six points of the convergence list below (108 fF standing for the load near the cap, 216 fF for
-sg13g2_dfrbpq_2) and at 1.2 V, 25 C, 1.2 V, 125 C and 1.5 V, -40 C, 180 points in all. The
-reference was the same deck at a sixteenth of the new step, but at least 0.25 ps, with
-``trtol=1 reltol=1e-4``. The probe ran seven decks at once on eight cores, so CPU differences under
-about 10 % are noise: the second setting reruns the first one's decks for the five drive-1 cells and
-took 11 % more.
+clock-to-Q fall run long. We compared four settings in a probe at 4b0ac1b's benches: 10 delay
+benches (the clock-to-output arc of every cell and one data or asynchronous arc of four of them),
+each at the six points of the convergence list below (108 fF standing for the load near the cap, 216
+fF for sg13g2_dfrbpq_2) and at 1.2 V, 25 C, 1.2 V, 125 C and 1.5 V, -40 C, 180 points in all. The
+reference was the same deck at a sixteenth of the new step, but at least 0.25 ps, with ``trtol=1
+reltol=1e-4``. The probe ran seven decks at once on eight cores, so CPU differences under about 10 %
+are noise: the second setting reruns the first one's decks for the five drive-1 cells and took 11 %
+more.
 
 .. list-table::
    :header-rows: 1
@@ -677,17 +677,17 @@ sweep. Every delay bench of the cell runs at each point in two fresh ``ngspice -
 bench's own step and options and at a quarter of the step with the same options, and every delay and
 transition must agree within 1 % or 1 ps. A run that aborts on a ramp's corner is repeated once
 shifted, as a table point is. ``make full`` runs the whole list. CI runs the sample's cells at
-tt_1p20V_25C with each cell's reference arc alone (36 ``ngspice -b`` runs, about 60 CPU s), because
-all nine of their delay benches there took 165 CPU s, past the minute on 2 cores that the check may
-cost in CI.
+tt_1p20V_25C with each cell's reference arc alone (36 ``ngspice -b`` runs, 26 s and 48 CPU s in the
+CI run at 0ef1027), because all nine of their delay benches there took 165 CPU s, past the minute on
+2 cores that the check may cost in CI.
 
-The whole list of the six cells compares 984 delays and transitions from 348 pairs of runs. The full run at
-4d9f937 picked 1.2 V and -40 C as the slowest fixed corner of sg13g2_dfrbp_1 and sg13g2_lgcp_1 and
-1.2 V and 125 C for the other four, and 1.5 V and -40 C as the fastest of every cell. The same list
-was run again at these corners with the bench's settings up to 4b0ac1b, in a scratch copy whose
-``BENCH_OPTIONS`` was ``method=gear`` and whose drive table gave sg13g2_dfrbpq_2 a drive of 1
-(``oltherm check convergence`` on 8 cores, 696 and 697 ``ngspice -b`` runs). The worst error of
-each cell, as a share of its bound and with its value, was:
+The whole list of the six cells compares 984 delays and transitions from 348 pairs of runs. The full
+run at 4d9f937 picked 1.2 V and -40 C as the slowest fixed corner of sg13g2_dfrbp_1 and
+sg13g2_lgcp_1 and 1.2 V and 125 C for the other four, and 1.5 V and -40 C as the fastest of every
+cell. The same list was run again at these corners with the bench's settings up to 4b0ac1b, in a
+scratch copy whose ``BENCH_OPTIONS`` was ``method=gear`` and whose drive table gave sg13g2_dfrbpq_2
+a drive of 1 (``oltherm check convergence`` on 8 cores, 696 and 697 ``ngspice -b`` runs). The worst
+error of each cell, as a share of its bound and with its value, was:
 
 .. list-table::
    :header-rows: 1
@@ -751,11 +751,42 @@ shortfall.
      - 7.206
 
 Each of the 116 delay arcs at the four corners has its own median absolute error. The median of
-their moves was +0.12 points, and they ranged from -0.58 to +1.41 points. The largest are those of sg13g2_dfrbpq_2, whose
-step the drive halved: its CLK-low clear went from 2.50 % to 3.91 % at tt_1p20V_25C_pex and from
-3.66 % to 4.46 % at tt_1p20V_25C. The GATE to Q arc of sg13g2_dlhq_1, whose fall delay the old step
-had lengthened most, came nearer the kit, from 2.64 % to 2.06 % at tt_1p20V_25C_pex. The 24
-constraint arcs moved by -0.19 to +0.09 points.
+their moves was +0.12 points, and they ranged from -0.58 to +1.41 points. The largest are those of
+sg13g2_dfrbpq_2, whose step the drive halved: its CLK-low clear went from 2.50 % to 3.91 % at
+tt_1p20V_25C_pex and from 3.66 % to 4.46 % at tt_1p20V_25C. The GATE to Q arc of sg13g2_dlhq_1,
+whose fall delay the old step had lengthened most, came nearer the kit, from 2.64 % to 2.06 % at
+tt_1p20V_25C_pex. The 24 constraint arcs moved by -0.19 to +0.09 points.
+
+The new settings cost more CPU, and the growth comes from the loads of 23 fF and more, where the
+tighter error control doubles the time points, and from the halved step of sg13g2_dfrbpq_2. The 1 fF
+points at the slowest slew, which cost the most, are held by the step's floor and did not grow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - run
+     - cell stage before
+     - cell stage after
+     - change of CPU
+   * - CI sample, ``taskset -c 0,1 bash .ci/run`` (4b0ac1b, 0ef1027)
+     - 3448 transients, 0.34 CPU s each, 1208 CPU s, 606 s
+     - 3450 transients, 0.48 CPU s each, 1697 CPU s, 849 s
+     - +40 %
+   * - full run, ``make full`` on 8 cores (5850290, 4d9f937)
+     - 18477 transients, 0.41 CPU s each, 7682 CPU s, 1036 s
+     - 18481 transients, 0.55 CPU s each, 10242 CPU s, 1337 s
+     - +33 %
+
+The constraint stage grew less. The full run's took 17984 transients (9.1 a point) and 10527 CPU s
+against 17693 and 8439 CPU s (+25 %), and CI's 676 transients (2.7 a point) and 432 CPU s against
+670 and 350 CPU s (+23 %). ``make full`` took 3761 s of wall time and 25730 CPU s at 4d9f937.
+
+We looked for the cost elsewhere in CI first. pytest already runs on both cores through
+pytest-xdist, and the new convergence check's CI list was cut to the reference arcs (48 CPU s
+against 165). Every other stage of CI is a table or a check that the specification asks for, so the
+growth stands. The whole CI run took 1664 s at 0ef1027 against 1267 s at 4b0ac1b, inside the 45
+minutes on 2 cores that we hold it to, at 0.48 CPU s a cell-stage transient.
 
 The own checks' direct runs take a step and error control of their own, a fixed 2 ps with
 ``method=gear trtol=1 reltol=1e-4`` (``CHECK_STEP`` and ``CHECK_OPTIONS`` in
@@ -921,9 +952,9 @@ The tables use the kit's 4 by 4 constraint index and its 4-point pulse-width ind
 loaded by 10 fF. ``oltherm all`` writes them at the two found-supply corners and ``make full`` at
 every corner. CI builds them for the sample at tt_ztc_25C alone, because a table costs about 160
 transients from cold starts and about 43 from the committed sample. ``oltherm check constraints``
-searches one entry of each kind again in fresh ``ngspice -b`` runs with the checks' own 2 ps step and
-error control and holds it within 5 % or 2 ps, and reruns one entry of each stay table at a 1 ps step, where the
-output must stay put at the written value.
+searches one entry of each kind again in fresh ``ngspice -b`` runs with the checks' own 2 ps step
+and error control and holds it within 5 % or 2 ps, and reruns one entry of each stay table at a 1 ps
+step, where the output must stay put at the written value.
 
 In the sample run at c25256d (``oltherm all --sample ci
 --constraint-corner tt_ztc_25C``), the 248 entries of the three cells took 2450 transients, 9.9 a
@@ -1067,6 +1098,12 @@ session's time step. With the same step they agreed with the table within 0.035 
 of two cells at aa4a668, so most of the unseen error was the step's, which lengthened the fall delay
 by up to about 0.3 %. The same step moved a change by up to 0.1 percentage points, which is why the
 direct change at each own supply is not exactly the bisection's.
+
+The full run at 4d9f937, under the step and error control of "Time step", moved the own supplies up
+by 0 to 2.7 mV, that is by up to two of the bisection's 1.37 mV steps. They now span 1.1363 V
+(sg13g2_sdfbbp_1, unchanged) to 1.1924 V (sg13g2_lgcp_1), and the shared supply stayed 1.16 V
+(``reports/found_supply.json``). The table above and ``reports/cells.md`` are still those of
+6be9dfc.
 
 Direction and report
 ~~~~~~~~~~~~~~~~~~~~

@@ -20,7 +20,7 @@ make check
 
 The package needs Python 3.11 or newer. Give another interpreter with `make PYTHON=...`. pip keeps its cache in `build/pip-cache` rather than under HOME.
 
-The Makefile sets `PDK=ihp-sg13g2` and takes `PDK_ROOT` from the environment (default `/opt/pdk`). The kit code refuses any other kit, so set `PDK=ihp-sg13g2` yourself when you run `oltherm` outside make. `make check` logs the wall and CPU time of pytest, of each oltherm stage and of `signoff`, and must finish within 60 minutes on 2 cores. We hold it under 45 minutes on 2 cores of an idle machine (`taskset -c 0,1 bash .ci/run`), because a slower or loaded machine costs about 40 % more. At 3821795 `taskset -c 0,1 bash .ci/run` took 2622 s on a clean clone on an idle machine: pytest 208 s, the cell tables 1338 s, the constraint tables 310 s, the own checks and the report 200 s, and `signoff` 337 s with its extracted run. `oltherm all` names its cells and corners on its first line. It fails when any step fails, when an own check fails, when `signoff` ends in FAIL (exit 1) or ERROR (exit 2), or when the guard finds an accuracy check on the pending list. CI runs `bash .ci/run`, which installs the Debian packages it uses (python3, python3-venv, make, time) where they are missing, refuses a `/usr/bin/python3` older than 3.11, checks that ngspice, libngspice, Yosys, OpenSTA and `signoff` are there, runs `make check` with Debian's `/usr/bin/python3` and prints the total wall time.
+The Makefile sets `PDK=ihp-sg13g2` and takes `PDK_ROOT` from the environment (default `/opt/pdk`). The kit code refuses any other kit, so set `PDK=ihp-sg13g2` yourself when you run `oltherm` outside make. `make check` logs the wall and CPU time of pytest, of each oltherm stage and of `signoff`, and must finish within 60 minutes on 2 cores. We hold it under 45 minutes on 2 cores of an idle machine (`taskset -c 0,1 bash .ci/run`), because a slower or loaded machine costs about 40 % more. At 0ef1027 `taskset -c 0,1 bash .ci/run` took 1664 s on a clean clone on an idle machine: pytest 136 s, the cell tables 849 s (3450 transients at 0.48 CPU s each), the constraint tables 218 s, the own checks and the report 167 s, and `signoff` 186 s with its extracted run. `oltherm all` names its cells and corners on its first line. It fails when any step fails, when an own check fails, when `signoff` ends in FAIL (exit 1) or ERROR (exit 2), or when the guard finds an accuracy check on the pending list. CI runs `bash .ci/run`, which installs the Debian packages it uses (python3, python3-venv, make, time) where they are missing, refuses a `/usr/bin/python3` older than 3.11, checks that ngspice, libngspice, Yosys, OpenSTA and `signoff` are there, runs `make check` with Debian's `/usr/bin/python3` and prints the total wall time.
 
 ## Sign-off
 
