@@ -84,16 +84,21 @@ def cell_path(build, cell, corner):
     return build / "cells" / cell / f"{corner}.json"
 
 
+ARC_FIELDS = ("pin", "related_pin", "timing_type", "timing_sense", "when", "bench")
+
+
+def _arc_names(arc, bench):
+    return (arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, bench.when, bench.name)
+
+
 def arc_entries(cell):
     """(pin, related pin, timing type, sense, when, bench) of each timing group, a side state each, in order."""
-    return [
-        (arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, bench.when, bench.name)
-        for arc in cell.arcs
-        for bench in arc.benches
-    ]
+    return [_arc_names(arc, bench) for arc in cell.arcs for bench in arc.benches]
 
 
-ARC_FIELDS = ("pin", "related_pin", "timing_type", "timing_sense", "when", "bench")
+def arc_entry(arc, bench, table):
+    """The cell table's entry of one timing group: its names, its side state and its checked table."""
+    return {**dict(zip(ARC_FIELDS, _arc_names(arc, bench))), "table": table.check().to_json()}
 
 
 def _arc_key(entry):
@@ -204,17 +209,7 @@ def assemble(cell, corner, index, results, area):
                         values[transition][row][column] = measured["transition"][edge]
                     _count(stats, result)
             runs[bench.name] = stats
-            arcs.append(
-                {
-                    "pin": arc.pin,
-                    "related_pin": arc.related_pin,
-                    "timing_type": arc.timing_type,
-                    "timing_sense": arc.timing_sense,
-                    "when": bench.when,
-                    "bench": bench.name,
-                    "table": ArcTable(index[0], index[1], values).check().to_json(),
-                }
-            )
+            arcs.append(arc_entry(arc, bench, ArcTable(index[0], index[1], values)))
     capacitance = {}
     for pin, bench in cell.capacitance_benches.items():
         (result,) = results[(cell.name, corner.name, "cap", pin)]

@@ -13,7 +13,7 @@ from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS, KitError, cell_delay_index
 from oltherm.liberty.reader import read_library
 from oltherm.liberty.writer import write_library
 from oltherm.files import StageFailed
-from oltherm.stages import cell_index, liberty_stage, table_conditions
+from oltherm.stages import arc_entry, cell_index, liberty_stage, table_conditions
 from oltherm.tables import EDGE_QUANTITIES, QUANTITIES, ArcTable
 
 NUMBERS = {
@@ -292,17 +292,7 @@ def made_up(cell, index):
         for q in names:
             base = 10 * number + QUANTITIES.index(q) + 1
             values[q] = [[round(base + 0.1 * i + 0.01 * j, 3) for j in range(len(index[1]))] for i in range(len(index[0]))]
-        arcs.append(
-            {
-                "pin": arc.pin,
-                "related_pin": arc.related_pin,
-                "timing_type": arc.timing_type,
-                "timing_sense": arc.timing_sense,
-                "when": bench.when,
-                "bench": bench.name,
-                "table": ArcTable(index[0], index[1], values).check().to_json(),
-            }
-        )
+        arcs.append(arc_entry(arc, bench, ArcTable(index[0], index[1], values)))
     return {
         "area": 20.0,
         "capacitance": {pin: {"rise": 0.002, "fall": 0.0022} for pin in cell.inputs},

@@ -34,11 +34,13 @@ def deviation_pct(value, reference):
 
 
 
-def delay_error(table_ns, direct_ns):
-    """Error of a table delay against a direct one: percent, picoseconds, and whether it is in bound."""
+def delay_error(table_ns, direct_ns, limit_pct=DELAY_ERROR_PCT, limit_ps=DELAY_ERROR_PS):
+    """Error of a value against a reference: percent, picoseconds, its share of the larger of the two
+    bounds, and whether it is in bound."""
     error_ps = 1e3 * (table_ns - direct_ns)
-    bound_ps = max(DELAY_ERROR_PCT / 100 * 1e3 * direct_ns, DELAY_ERROR_PS)
-    return {"error_pct": deviation_pct(table_ns, direct_ns), "error_ps": error_ps, "within": abs(error_ps) <= bound_ps}
+    bound_ps = max(limit_pct / 100 * 1e3 * direct_ns, limit_ps)
+    return {"error_pct": deviation_pct(table_ns, direct_ns), "error_ps": error_ps, "share": abs(error_ps) / bound_ps,
+            "within": abs(error_ps) <= bound_ps}
 
 
 

@@ -14,12 +14,12 @@ import math
 from oltherm import measure
 from oltherm import supply as sup
 from oltherm.cells import CELLS, output_drive
-from oltherm.checks.common import CheckFailed, parallel, run_folder, verdict, worst
+from oltherm.checks.common import CheckFailed, delay_error, parallel, run_folder, verdict, worst
 from oltherm.checks.direct import direct_edges
 from oltherm.corners import fixed_corners
 from oltherm.files import DataError, grid_index
 from oltherm.kit import kit_from_env, liberty_header
-from oltherm.measure import Point
+from oltherm.measure import Point, positive_values
 from oltherm.spice import SpiceError
 from oltherm.stages import cell_index, swept_cells
 
@@ -85,14 +85,7 @@ def extreme_corners(sweep, corners):
 def _values_fault(values, edges):
     if not isinstance(values, dict) or set(values) != set(QUANTITIES):
         return f"holds {sorted(values) if isinstance(values, dict) else type(values).__name__}, not delay and transition"
-    for quantity in QUANTITIES:
-        table = values[quantity]
-        if not isinstance(table, dict) or set(table) != set(edges):
-            return f"{quantity} holds {sorted(table) if isinstance(table, dict) else type(table).__name__}, not {list(edges)}"
-        for edge, value in table.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-                return f"{quantity} {edge} is {value!r}"
-    return None
+    return next((fault for q in QUANTITIES if (fault := positive_values(values[q], set(edges), q))), None)
 
 
 def compare(where, edges, bench_values, fine_values):
@@ -104,24 +97,13 @@ def compare(where, edges, bench_values, fine_values):
         fault = _values_fault(values, edges)
         if fault:
             raise CheckFailed(f"{where}: the {name} {fault}")
-    records = []
-    for quantity in QUANTITIES:
-        for edge in edges:
-            value, reference = bench_values[quantity][edge], fine_values[quantity][edge]
-            error_ps = 1e3 * (value - reference)
-            bound_ps = max(LIMIT_PCT / 100 * 1e3 * reference, LIMIT_PS)
-            records.append({
-                "where": where,
-                "quantity": f"{quantity} {edge}",
-                "bench_ns": value,
-                "fine_ns": reference,
-                "error_ps": error_ps,
-                "error_pct": 100 * (value - reference) / reference,
-                # the error as a share of its bound, 1 at the limit
-                "share": abs(error_ps) / bound_ps,
-                "within": abs(error_ps) <= bound_ps,
-            })
-    return records
+    return [
+        {"where": where, "quantity": f"{quantity} {edge}", "bench_ns": bench_values[quantity][edge],
+         "fine_ns": fine_values[quantity][edge],
+         **delay_error(bench_values[quantity][edge], fine_values[quantity][edge], LIMIT_PCT, LIMIT_PS)}
+        for quantity in QUANTITIES
+        for edge in edges
+    ]
 
 
 def failures_of(records):
