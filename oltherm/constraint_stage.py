@@ -112,8 +112,19 @@ def cell_benches(name):
     return [bench for bench in BENCHES if bench.cell == name]
 
 
+def slower(first, second):
+    """Entry by entry the larger of two tables by [constrained][related], the safer of two orders."""
+    if len(first) != len(second) or any(len(a) != len(b) for a, b in zip(first, second)):
+        raise ValueError("two orders of one table are of different shapes")
+    return [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
+
+
 def liberty_entries(benches, results, index, pulse_index):
-    """The cell's constraint and pulse-width entries in the Liberty writer's shape."""
+    """The cell's constraint and pulse-width entries in the Liberty writer's shape.
+
+    Where several benches fill one table (the orders of the scan flip-flop's SCE), each entry takes the
+    slower of them, the larger value, since every kind counts towards the safe side.
+    """
     constraints, pulses = {}, {}
     for bench in benches:
         values = results[bench.name]["values"]
@@ -129,7 +140,7 @@ def liberty_entries(benches, results, index, pulse_index):
                 "index_1": list(index[0]),
                 "index_2": list(index[1]),
             })
-            entry[bench.side] = values
+            entry[bench.side] = slower(entry[bench.side], values) if bench.side in entry else values
     return list(constraints.values()), list(pulses.values())
 
 

@@ -4,8 +4,9 @@ A constraint bench puts the cell into a known state with a prelude of edges, the
 edge at a fixed time and the constrained edge at an offset from it, measured between their delay
 thresholds. The offset is positive on the safe side for every kind: before the related edge for
 setup and recovery, after it for hold and removal, and the pulse's width for a pulse-width bench.
-Each run yields what the table's rule needs, the output's delay for "switch" and its largest
-excursion from its rail for "stay"; oltherm.search finds the offset where the rule's margin is zero.
+Each run yields what the table's rule needs: for "switch" the output's delay and, once it has come
+within 10 % of the new rail, its largest excursion from that rail until the cycle ends; for "stay" its
+largest excursion from its rail. oltherm.search finds the offset where the rule's margin is zero.
 """
 
 import hashlib
@@ -48,8 +49,11 @@ MAX_STEP_PS = 5.0
 WARM_WIDTH_NS = 0.02
 # The version of the rules by which a run is judged: the test cycle's timing, what judge_run takes
 # from the waves, the settle check at the end and the retry. Raise it with any change of them; it
-# enters every run's cache key and every constraint file.
-RULES_VERSION = 2
+# enters every run's cache key and every constraint file. Version 3 adds the switch rule's second
+# half, that the output stays within 10 % of the new rail until the cycle ends (design review row 32).
+RULES_VERSION = 3
+# the share of the swing within which a switched output must stay at its new rail
+HOLD_SHARE = 0.10
 
 
 class ConstraintError(RuntimeError):
@@ -86,6 +90,21 @@ class ConstraintBench:
     outputs: tuple = ()
     pulse: bool = False
     check_from: int = 0
+    # a switched output must stay at its new rail until the run ends ("end"), or until the constrained
+    # edge where the output follows that edge back (the clock gate's CLK high pulse)
+    stays_until: str = "end"
+    # the levels of the other inputs where a table takes the slower of several orders, else None
+    order: str | None = None
+
+    @property
+    def kind(self):
+        """setup, hold, recovery, removal, non_seq_setup, non_seq_hold or mpw."""
+        return "mpw" if self.pulse else self.timing_type.rsplit("_", 1)[0]
+
+    @property
+    def table(self):
+        """The Liberty table that the bench fills: cell, pin, related pin, timing type and side."""
+        return (self.cell, self.pin, self.related, self.timing_type, self.side)
 
     @property
     def edges(self):
@@ -211,7 +230,12 @@ def crossing(time, wave, level, direction, after):
 
 
 def judge_run(bench, waves, condition, offset_ns, header, shifted=False):
-    """What one run gives its rule: the output's delay in ns (None when it never switches) or its excursion in V."""
+    """What one run gives its rule.
+
+    switch: the output's delay in ns (None when it never switches), and its largest excursion in V from
+    the new rail from the time it first comes within HOLD_SHARE of it until the cycle ends (None when it
+    never comes that close). stay: the output's largest excursion in V from its rail.
+    """
     th = thresholds(header)
     starts, stop, related_cross, constrained_cross = schedule(bench, condition, offset_ns, header, shifted)
     time, out = waves["time"], waves[bench.output]
@@ -228,13 +252,36 @@ def judge_run(bench, waves, condition, offset_ns, header, shifted=False):
         origin = related_cross if bench.timed_from == "related" else constrained_cross
         level = th["output"][bench.expect] * condition.vdd
         reached = crossing(time, out, level, bench.expect, cycle)
-        return {"delay_ns": None if reached is None else (reached - origin) / NS}
+        if reached is None:
+            return {"delay_ns": None, "away_v": None}
+        return {"delay_ns": (reached - origin) / NS, "away_v": away_from_rail(bench, time, out, condition.vdd, reached,
+                                                                            constrained_cross)}
 
     if rail != bench.expect:
         raise ConstraintError(f"{bench.name}: {bench.output} is not at the rail it must hold")
     inside = time >= min(related_cross, constrained_cross)
     excursion = float(np.max(np.abs(out[inside] - bench.expect * condition.vdd)))
     return {"excursion_v": excursion}
+
+
+def away_from_rail(bench, time, out, vdd, reached, constrained_cross):
+    """The output's largest excursion in V from its new rail, from the time it first comes within
+    HOLD_SHARE of the swing of that rail after its delay crossing until the cycle ends; None when it
+    never comes that close before the end.
+
+    The cycle ends with the run, or at the constrained edge's delay threshold where the output
+    follows that edge back, as GCLK follows the end of a CLK high pulse.
+    """
+    rail = vdd if bench.expect == "rise" else 0.0
+    near = crossing(time, out, (1 - HOLD_SHARE) * vdd if bench.expect == "rise" else HOLD_SHARE * vdd,
+                    bench.expect, reached)
+    if near is None:
+        return None
+    end = time[-1] if bench.stays_until == "end" else constrained_cross
+    if end <= near:
+        return 0.0
+    inside = (time > near) & (time <= end)
+    return float(np.max(np.abs(out[inside] - rail), initial=0.0))
 
 
 def outputs_settled(bench, waves, condition, stop):
@@ -246,28 +293,31 @@ def margin(bench, result, reference_ns, vdd):
     from oltherm.search import stay_margin, switch_margin
 
     if bench.rule == "switch":
-        delay = result["delay_ns"]
-        return switch_margin(math.inf if delay is None else delay, reference_ns)
+        delay, away = result["delay_ns"], result["away_v"]
+        if delay is None or away is None or away > HOLD_SHARE * vdd:
+            return math.inf
+        return switch_margin(delay, reference_ns)
     return stay_margin(result["excursion_v"], vdd)
 
 
 # the benches of each cell
 
 FLOP = "sg13g2_dfrbp_1"
+FLOP_2 = "sg13g2_dfrbpq_2"
+SCAN = "sg13g2_sdfbbp_1"
 LATCH = "sg13g2_dlhq_1"
+LOW_LATCH = "sg13g2_dllrq_1"
 GATE = "sg13g2_lgcp_1"
 FLOP_START = {"CLK": 0, "D": 0, "RESET_B": 0}
 FLOP_OUTPUTS = ("Q", "Q_N")
 RELEASE = Edge("RESET_B", 1)
-# Q stored high by one clock edge, and the clock low again
-FLOP_HIGH = (RELEASE, Edge("D", 1), Edge("CLK", 1, settle=True), Edge("CLK", 0))
 
 
 def _constraint(cell, pin, related, timing_type, side, output, rule, expect, initial, prelude, related_edge, outputs,
-                timed_from="related"):
-    kind = timing_type.split("_")[0]
+                timed_from="related", order=None):
+    kind = timing_type.rsplit("_", 1)[0]
     return ConstraintBench(
-        name=f"{cell}.{kind}.{pin.lower()}_{side}",
+        name=f"{cell}.{kind}.{pin.lower()}_{side}" + (f".{order}" if order else ""),
         cell=cell,
         pin=pin,
         related=related,
@@ -280,13 +330,14 @@ def _constraint(cell, pin, related, timing_type, side, output, rule, expect, ini
         prelude=tuple(prelude),
         related_edge=related_edge,
         constrained_edge=(pin, 1 if side == "rise" else 0),
-        before=kind in ("setup", "recovery"),
+        before=kind in ("setup", "recovery", "non_seq_setup"),
         timed_from=timed_from,
         outputs=outputs,
+        order=order,
     )
 
 
-def _pulse(cell, pin, side, output, expect, initial, prelude, outputs, timed_from):
+def _pulse(cell, pin, side, output, expect, initial, prelude, outputs, timed_from, stays_until="end"):
     """A pulse on pin, high for side "rise" (the Liberty rise_constraint) and low for "fall"."""
     start = 1 if side == "rise" else 0
     return ConstraintBench(
@@ -307,70 +358,198 @@ def _pulse(cell, pin, side, output, expect, initial, prelude, outputs, timed_fro
         timed_from=timed_from,
         outputs=outputs,
         pulse=True,
+        stays_until=stays_until,
+    )
+
+
+def _flop_benches(cell, outputs, data="D", held=None, release=True):
+    """Setup and hold of a data pin to CLK, recovery and removal of RESET_B, and the pulse widths of a flip-flop.
+
+    held gives the other inputs' levels (the scan flip-flop's SCE, SCD and SET_B). With release False the
+    recovery, removal and pulse-width benches are left out, for a second data pin of the same cell.
+    """
+    start = {**FLOP_START, data: 0, **(held or {})}
+    # Q stored high by one clock edge, and the clock low again
+    high = (RELEASE, Edge(data, 1), Edge("CLK", 1, settle=True), Edge("CLK", 0))
+    benches = [
+        # the flip-flop captures the data pin: Q switches to the new value
+        _constraint(cell, data, "CLK", "setup_rising", "rise", "Q", "switch", "rise", start, (RELEASE,), ("CLK", 1), outputs),
+        _constraint(cell, data, "CLK", "setup_rising", "fall", "Q", "switch", "fall", start, high, ("CLK", 1), outputs),
+        # a late change of the data pin: Q must still take the old value
+        _constraint(cell, data, "CLK", "hold_rising", "rise", "Q", "switch", "fall", start, high + (Edge(data, 0),),
+                    ("CLK", 1), outputs),
+        _constraint(cell, data, "CLK", "hold_rising", "fall", "Q", "switch", "rise", start, (RELEASE, Edge(data, 1)),
+                    ("CLK", 1), outputs),
+    ]
+    if not release:
+        return tuple(benches)
+    benches += [
+        # the reset released before the clock: Q takes D; released after it: Q stays low
+        _constraint(cell, "RESET_B", "CLK", "recovery_rising", "rise", "Q", "switch", "rise", start, (Edge(data, 1),),
+                    ("CLK", 1), outputs),
+        _constraint(cell, "RESET_B", "CLK", "removal_rising", "rise", "Q", "stay", 0, start, (Edge(data, 1),),
+                    ("CLK", 1), outputs),
+        # pulses: the flip-flop must still capture D or clear Q
+        _pulse(cell, "CLK", "rise", "Q", "rise", start, (RELEASE, Edge(data, 1)), outputs, "related"),
+        _pulse(cell, "CLK", "fall", "Q", "rise", start, (RELEASE, Edge("CLK", 1, settle=True), Edge(data, 1)), outputs,
+               "constrained"),
+        _pulse(cell, "RESET_B", "fall", "Q", "fall", start, high + (Edge("CLK", 1, settle=True),), outputs, "related"),
+    ]
+    return tuple(benches)
+
+
+# sg13g2_sdfbbp_1: D with SCE low, SCD with SCE high, SET_B held high except in its own benches
+SCAN_THROUGH_D = {"SCD": 0, "SCE": 0, "SET_B": 1}
+SCAN_THROUGH_SCD = {"D": 0, "SCE": 1, "SET_B": 1}
+# both asynchronous pins low from time zero: Q is high (clear_preset_var1)
+SCAN_BOTH_LOW = {"CLK": 0, "D": 0, "RESET_B": 0, "SCD": 0, "SCE": 0, "SET_B": 0}
+
+
+def _scan_select_benches():
+    """SCE's setup and hold to CLK, with D and SCD at opposite levels in both orders.
+
+    SCE rising hands the next state from D to SCD, and falling hands it back. Each edge's bench wants
+    Q to switch to the level that the edge must (setup) or must not yet (hold) select, from the other
+    level stored before. The two orders are benches of one table, which takes the slower of them.
+    """
+    benches = []
+    for d, scd in ((1, 0), (0, 1)):
+        order = f"d{d}_scd{scd}"
+        for side in ("rise", "fall"):
+            before = 0 if side == "rise" else 1
+            for timing_type in ("setup_rising", "hold_rising"):
+                # setup: Q takes the level that SCE selects after its edge; hold: the one before it
+                selected_after = scd if side == "rise" else d
+                selected_before = d if side == "rise" else scd
+                target = selected_after if timing_type == "setup_rising" else selected_before
+                start = {"CLK": 0, "D": d, "RESET_B": 0, "SCD": scd, "SCE": before, "SET_B": 1}
+                # the reset leaves Q low; Q high is stored through the pin that selects a 1
+                if target == 1:
+                    prelude = (RELEASE,)
+                elif (d if before == 0 else scd) == 1:
+                    prelude = (RELEASE, Edge("CLK", 1, settle=True), Edge("CLK", 0))
+                else:
+                    flip = Edge("SCE", 1 - before)
+                    prelude = (RELEASE, flip, Edge("CLK", 1, settle=True), Edge("CLK", 0), Edge("SCE", before))
+                benches.append(_constraint(SCAN, "SCE", "CLK", timing_type, side, "Q", "switch", "rise" if target else "fall",
+                                           start, prelude, ("CLK", 1), FLOP_OUTPUTS, order=order))
+    return tuple(benches)
+
+
+def _scan_benches():
+    set_start = {**SCAN_BOTH_LOW, "RESET_B": 1}
+    return (
+        _flop_benches(SCAN, FLOP_OUTPUTS, "D", SCAN_THROUGH_D)
+        + _flop_benches(SCAN, FLOP_OUTPUTS, "SCD", SCAN_THROUGH_SCD, release=False)
+        + _scan_select_benches()
+        + (
+            # the preset released before the clock: Q takes the low D; released after it: Q stays high
+            _constraint(SCAN, "SET_B", "CLK", "recovery_rising", "rise", "Q", "switch", "fall", set_start, (), ("CLK", 1),
+                        FLOP_OUTPUTS),
+            _constraint(SCAN, "SET_B", "CLK", "removal_rising", "rise", "Q", "stay", 1, set_start, (), ("CLK", 1),
+                        FLOP_OUTPUTS),
+            # both low, Q high: SET_B rising first lets the clear win, and Q must fall and stay low after
+            # RESET_B rises, timed from SET_B; RESET_B rising first lets the preset win, and Q must stay high
+            _constraint(SCAN, "SET_B", "RESET_B", "non_seq_setup_rising", "rise", "Q", "switch", "fall", SCAN_BOTH_LOW, (),
+                        ("RESET_B", 1), FLOP_OUTPUTS, timed_from="constrained"),
+            _constraint(SCAN, "SET_B", "RESET_B", "non_seq_hold_rising", "rise", "Q", "stay", 1, SCAN_BOTH_LOW, (),
+                        ("RESET_B", 1), FLOP_OUTPUTS),
+            # a SET_B low pulse with the clock high after a stored 0: Q must be preset
+            _pulse(SCAN, "SET_B", "fall", "Q", "rise", {**SCAN_BOTH_LOW, "SET_B": 1},
+                   (RELEASE, Edge("CLK", 1, settle=True)), FLOP_OUTPUTS, "related"),
+        )
+    )
+
+
+# sg13g2_dllrq_1 is open while GATE_N is low and closes on its rising edge; its reset clears it from time zero
+LOW_LATCH_START = {"D": 0, "GATE_N": 1, "RESET_B": 0}
+LOW_LATCH_OPEN = (RELEASE, Edge("GATE_N", 0, settle=True))
+
+
+def _low_latch_benches():
+    cell, start, outputs = LOW_LATCH, LOW_LATCH_START, ("Q",)
+    high = LOW_LATCH_OPEN + (Edge("D", 1, settle=True),)
+    return (
+        # D before GATE_N rises: Q follows D, timed from D
+        _constraint(cell, "D", "GATE_N", "setup_rising", "rise", "Q", "switch", "rise", start, LOW_LATCH_OPEN, ("GATE_N", 1),
+                    outputs, timed_from="constrained"),
+        _constraint(cell, "D", "GATE_N", "setup_rising", "fall", "Q", "switch", "fall", start, high, ("GATE_N", 1), outputs,
+                    timed_from="constrained"),
+        # D after GATE_N rises: Q holds
+        _constraint(cell, "D", "GATE_N", "hold_rising", "rise", "Q", "stay", 0, start, LOW_LATCH_OPEN, ("GATE_N", 1), outputs),
+        _constraint(cell, "D", "GATE_N", "hold_rising", "fall", "Q", "stay", 1, start, high, ("GATE_N", 1), outputs),
+        # the reset released while the latch is open with D high: Q rises from RESET_B, since nothing
+        # moves at GATE_N (design review row 35); released after the latch closes: Q stays low
+        _constraint(cell, "RESET_B", "GATE_N", "recovery_rising", "rise", "Q", "switch", "rise", start,
+                    (Edge("D", 1), Edge("GATE_N", 0, settle=True)), ("GATE_N", 1), outputs, timed_from="constrained"),
+        _constraint(cell, "RESET_B", "GATE_N", "removal_rising", "rise", "Q", "stay", 0, start,
+                    (Edge("D", 1), Edge("GATE_N", 0, settle=True)), ("GATE_N", 1), outputs),
+        # pulses: the latch must pass D after storing 0, and the reset must clear a stored 1
+        _pulse(cell, "GATE_N", "fall", "Q", "rise", start,
+               LOW_LATCH_OPEN + (Edge("GATE_N", 1), Edge("D", 1)), outputs, "related"),
+        _pulse(cell, "RESET_B", "fall", "Q", "fall", start, high + (Edge("GATE_N", 1), Edge("D", 0)), outputs, "related"),
     )
 
 
 BENCHES = (
-    # the flip-flop captures D: Q switches to the new value
-    _constraint(FLOP, "D", "CLK", "setup_rising", "rise", "Q", "switch", "rise", FLOP_START, (RELEASE,),
-                ("CLK", 1), FLOP_OUTPUTS),
-    _constraint(FLOP, "D", "CLK", "setup_rising", "fall", "Q", "switch", "fall", FLOP_START, FLOP_HIGH,
-                ("CLK", 1), FLOP_OUTPUTS),
-    # a late change of D: Q must still take the old value
-    _constraint(FLOP, "D", "CLK", "hold_rising", "rise", "Q", "switch", "fall", FLOP_START,
-                FLOP_HIGH + (Edge("D", 0),), ("CLK", 1), FLOP_OUTPUTS),
-    _constraint(FLOP, "D", "CLK", "hold_rising", "fall", "Q", "switch", "rise", FLOP_START,
-                (RELEASE, Edge("D", 1)), ("CLK", 1), FLOP_OUTPUTS),
-    # the reset released before the clock: Q takes D; released after it: Q stays low
-    _constraint(FLOP, "RESET_B", "CLK", "recovery_rising", "rise", "Q", "switch", "rise", FLOP_START,
-                (Edge("D", 1),), ("CLK", 1), FLOP_OUTPUTS),
-    _constraint(FLOP, "RESET_B", "CLK", "removal_rising", "rise", "Q", "stay", 0, FLOP_START,
-                (Edge("D", 1),), ("CLK", 1), FLOP_OUTPUTS),
-    # the latch closes on GATE falling: before it Q follows D, after it Q holds
-    _constraint(LATCH, "D", "GATE", "setup_falling", "rise", "Q", "switch", "rise", {"D": 0, "GATE": 0},
-                (Edge("GATE", 1, settle=True),), ("GATE", 0), ("Q",), timed_from="constrained"),
-    _constraint(LATCH, "D", "GATE", "setup_falling", "fall", "Q", "switch", "fall", {"D": 0, "GATE": 0},
-                (Edge("GATE", 1, settle=True), Edge("D", 1, settle=True)), ("GATE", 0), ("Q",), timed_from="constrained"),
-    _constraint(LATCH, "D", "GATE", "hold_falling", "rise", "Q", "stay", 0, {"D": 0, "GATE": 0},
-                (Edge("GATE", 1, settle=True),), ("GATE", 0), ("Q",)),
-    _constraint(LATCH, "D", "GATE", "hold_falling", "fall", "Q", "stay", 1, {"D": 0, "GATE": 0},
-                (Edge("GATE", 1, settle=True), Edge("D", 1, settle=True)), ("GATE", 0), ("Q",)),
-    # the clock gate: GATE rising lets GCLK pulse, GATE falling stops it; each edge takes what GCLK must do
-    _constraint(GATE, "GATE", "CLK", "setup_rising", "rise", "GCLK", "switch", "rise", {"CLK": 0, "GATE": 0},
-                (), ("CLK", 1), ("GCLK",)),
-    _constraint(GATE, "GATE", "CLK", "setup_rising", "fall", "GCLK", "stay", 0, {"CLK": 0, "GATE": 0},
-                (Edge("GATE", 1),), ("CLK", 1), ("GCLK",)),
-    _constraint(GATE, "GATE", "CLK", "hold_rising", "rise", "GCLK", "stay", 0, {"CLK": 0, "GATE": 0},
-                (), ("CLK", 1), ("GCLK",)),
-    _constraint(GATE, "GATE", "CLK", "hold_rising", "fall", "GCLK", "switch", "rise", {"CLK": 0, "GATE": 0},
-                (Edge("GATE", 1),), ("CLK", 1), ("GCLK",)),
-    # pulses: the cell must still capture, clear, pass D or pulse GCLK
-    _pulse(FLOP, "CLK", "rise", "Q", "rise", FLOP_START, (RELEASE, Edge("D", 1)), FLOP_OUTPUTS, "related"),
-    _pulse(FLOP, "CLK", "fall", "Q", "rise", {**FLOP_START, "CLK": 0},
-           (RELEASE, Edge("CLK", 1, settle=True), Edge("D", 1)), FLOP_OUTPUTS, "constrained"),
-    _pulse(FLOP, "RESET_B", "fall", "Q", "fall", FLOP_START, FLOP_HIGH + (Edge("CLK", 1, settle=True),),
-           FLOP_OUTPUTS, "related"),
-    _pulse(LATCH, "GATE", "rise", "Q", "rise", {"D": 0, "GATE": 0},
-           (Edge("GATE", 1, settle=True), Edge("GATE", 0), Edge("D", 1)), ("Q",), "related"),
-    _pulse(GATE, "CLK", "rise", "GCLK", "rise", {"CLK": 0, "GATE": 0}, (Edge("GATE", 1),), ("GCLK",), "related"),
-    _pulse(GATE, "CLK", "fall", "GCLK", "rise", {"CLK": 0, "GATE": 0},
-           (Edge("CLK", 1, settle=True), Edge("GATE", 1)), ("GCLK",), "constrained"),
+    _flop_benches(FLOP, FLOP_OUTPUTS)
+    + _flop_benches(FLOP_2, ("Q",))
+    + _scan_benches()
+    + (
+        # the latch closes on GATE falling: before it Q follows D, after it Q holds
+        _constraint(LATCH, "D", "GATE", "setup_falling", "rise", "Q", "switch", "rise", {"D": 0, "GATE": 0},
+                    (Edge("GATE", 1, settle=True),), ("GATE", 0), ("Q",), timed_from="constrained"),
+        _constraint(LATCH, "D", "GATE", "setup_falling", "fall", "Q", "switch", "fall", {"D": 0, "GATE": 0},
+                    (Edge("GATE", 1, settle=True), Edge("D", 1, settle=True)), ("GATE", 0), ("Q",), timed_from="constrained"),
+        _constraint(LATCH, "D", "GATE", "hold_falling", "rise", "Q", "stay", 0, {"D": 0, "GATE": 0},
+                    (Edge("GATE", 1, settle=True),), ("GATE", 0), ("Q",)),
+        _constraint(LATCH, "D", "GATE", "hold_falling", "fall", "Q", "stay", 1, {"D": 0, "GATE": 0},
+                    (Edge("GATE", 1, settle=True), Edge("D", 1, settle=True)), ("GATE", 0), ("Q",)),
+        _pulse(LATCH, "GATE", "rise", "Q", "rise", {"D": 0, "GATE": 0},
+               (Edge("GATE", 1, settle=True), Edge("GATE", 0), Edge("D", 1)), ("Q",), "related"),
+    )
+    + _low_latch_benches()
+    + (
+        # the clock gate: GATE rising lets GCLK pulse, GATE falling stops it; each edge takes what GCLK must do
+        _constraint(GATE, "GATE", "CLK", "setup_rising", "rise", "GCLK", "switch", "rise", {"CLK": 0, "GATE": 0},
+                    (), ("CLK", 1), ("GCLK",)),
+        _constraint(GATE, "GATE", "CLK", "setup_rising", "fall", "GCLK", "stay", 0, {"CLK": 0, "GATE": 0},
+                    (Edge("GATE", 1),), ("CLK", 1), ("GCLK",)),
+        _constraint(GATE, "GATE", "CLK", "hold_rising", "rise", "GCLK", "stay", 0, {"CLK": 0, "GATE": 0},
+                    (), ("CLK", 1), ("GCLK",)),
+        _constraint(GATE, "GATE", "CLK", "hold_rising", "fall", "GCLK", "switch", "rise", {"CLK": 0, "GATE": 0},
+                    (Edge("GATE", 1),), ("CLK", 1), ("GCLK",)),
+        # GCLK must pulse; it follows the end of a CLK high pulse back down
+        _pulse(GATE, "CLK", "rise", "GCLK", "rise", {"CLK": 0, "GATE": 0}, (Edge("GATE", 1),), ("GCLK",), "related",
+               stays_until="constrained"),
+        _pulse(GATE, "CLK", "fall", "GCLK", "rise", {"CLK": 0, "GATE": 0},
+               (Edge("CLK", 1, settle=True), Edge("GATE", 1)), ("GCLK",), "constrained"),
+    )
 )
 CONSTRAINT_BENCHES = {bench.name: bench for bench in BENCHES}
+
+
+def table_benches(bench):
+    """Every bench of the table that bench fills: itself, or each order of a table that takes the slower."""
+    return [other for other in BENCHES if other.table == bench.table]
 
 
 # runs through a worker's session, each cached by its deck
 
 def entry_fault(entry, bench):
     """What is wrong with a cache entry of one constraint run, or None."""
-    key = "delay_ns" if bench.rule == "switch" else "excursion_v"
-    if not isinstance(entry, dict) or set(entry) != {key}:
-        return f"fields {sorted(entry) if isinstance(entry, dict) else type(entry).__name__}, expected [{key!r}]"
-    value = entry[key]
-    if value is None and key == "delay_ns":
-        return None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-        return f"{key} is {value!r}"
+    keys = ("delay_ns", "away_v") if bench.rule == "switch" else ("excursion_v",)
+    if not isinstance(entry, dict) or set(entry) != set(keys):
+        return f"fields {sorted(entry) if isinstance(entry, dict) else type(entry).__name__}, expected {sorted(keys)}"
+    if bench.rule == "switch":
+        if entry["delay_ns"] is None:
+            return None if entry["away_v"] is None else f"away_v is {entry['away_v']!r} with no delay"
+        if entry["away_v"] is None:
+            keys = ("delay_ns",)
+    for key in keys:
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            return f"{key} is {value!r}"
     return None
 
 
@@ -454,9 +633,17 @@ def reference_delay(runner):
     if runner.bench.rule != "switch":
         return None
     far = far_offset(runner.condition, runner.header)
-    delay = runner.result(far)["delay_ns"]
+    result = runner.result(far)
+    return checked_reference(runner.bench, result, far, runner.condition.vdd, ConstraintError)
+
+
+def checked_reference(bench, result, far, vdd, error):
+    """The reference run's delay in ns, refused unless the output switched and stayed at its new rail."""
+    delay, away = result["delay_ns"], result["away_v"]
     if delay is None or not delay > 0:
-        raise ConstraintError(f"{runner.bench.name}: no switch with the constrained edge {far:g} ns away")
+        raise error(f"{bench.name}: no switch with the constrained edge {far:g} ns away")
+    if away is None or away > HOLD_SHARE * vdd:
+        raise error(f"{bench.name}: with the constrained edge {far:g} ns away the output switched and left its new rail")
     return delay
 
 

@@ -6,7 +6,8 @@ from oltherm.files import write_text
 from oltherm.kit import HEADER_NUMBERS, HEADER_UNITS
 from oltherm.tables import ArcTable
 
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "setup_falling", "hold_falling")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "setup_falling", "hold_falling",
+                    "non_seq_setup_rising", "non_seq_hold_rising")
 # each side of an entry and its group
 CONSTRAINT_SIDES = (("rise", "rise_constraint"), ("fall", "fall_constraint"))
 # A high pulse begins with a rising edge, so Liberty writes it as the rise_constraint of a min_pulse_width.
