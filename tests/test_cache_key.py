@@ -164,9 +164,9 @@ MEASURE_RULES = {
 }
 CONSTRAINT_RULES = {
     "functions": ("_prelude_schedule", "_reference_point", "schedule", "params", "time_step", "crossing", "judge_run",
-                  "outputs_settled", "Runner"),
-    "constants": ("LOAD_PF", "FAR_NS", "MAX_STEP_PS", "BENCHES"),
-    "recorded": (2, "61bd28cd745d860d"),
+                  "away_from_rail", "outputs_settled", "Runner"),
+    "constants": ("LOAD_PF", "FAR_NS", "MAX_STEP_PS", "BENCHES", "HOLD_SHARE"),
+    "recorded": (3, "282d960092cf70b9"),
 }
 
 

@@ -1,9 +1,10 @@
 """Constraint and pulse-width tables against a direct search of their own in fresh ngspice -b runs.
 
-One entry of each constraint kind, of each of the clock gate's four tables and one pulse width is
-searched again with decks that carry their own .temp line and the checks' own step and error control. Each
-stay-put table's entry is also run once at its written value with a 1 ps step, where the output
-must stay put, because a step boundary moves with the time step.
+One entry of each constraint kind of every cell, of each of the clock gate's four tables and of a
+pulse width is searched again with decks that carry their own .temp line and the checks' own step and
+error control. A table that takes the slower of several orders is searched in each of them. Each
+stay-put table's entry is also run once at its written value with a 1 ps step, where the output must
+stay put, because a step boundary moves with the time step.
 """
 
 import math
@@ -24,19 +25,44 @@ ENTRY = (1, 2)
 PULSE_ENTRY = 1
 # the stay-put rerun's step
 FINE_STEP_S = 1e-12
-# the tables searched again: every kind of the flip-flop and the latch, the clock gate's four, one pulse
+# The tables searched again, each by one of its benches: every kind of each cell, every stay table of
+# the cells added after the first three, the clock gate's four tables, the non-sequential arcs and
+# two of SCE's four tables in both orders, and a pulse width of each cell but the clock gate.
 CHECKED = (
     "sg13g2_dfrbp_1.setup.d_rise",
     "sg13g2_dfrbp_1.hold.d_fall",
     "sg13g2_dfrbp_1.recovery.reset_b_rise",
     "sg13g2_dfrbp_1.removal.reset_b_rise",
+    "sg13g2_dfrbp_1.mpw.clk_high",
+    "sg13g2_dfrbpq_2.setup.d_rise",
+    "sg13g2_dfrbpq_2.hold.d_fall",
+    "sg13g2_dfrbpq_2.recovery.reset_b_rise",
+    "sg13g2_dfrbpq_2.removal.reset_b_rise",
+    "sg13g2_dfrbpq_2.mpw.reset_b_low",
+    "sg13g2_sdfbbp_1.setup.d_rise",
+    "sg13g2_sdfbbp_1.setup.scd_rise",
+    "sg13g2_sdfbbp_1.hold.scd_fall",
+    "sg13g2_sdfbbp_1.setup.sce_rise.d1_scd0",
+    "sg13g2_sdfbbp_1.hold.sce_fall.d1_scd0",
+    "sg13g2_sdfbbp_1.recovery.reset_b_rise",
+    "sg13g2_sdfbbp_1.removal.reset_b_rise",
+    "sg13g2_sdfbbp_1.recovery.set_b_rise",
+    "sg13g2_sdfbbp_1.removal.set_b_rise",
+    "sg13g2_sdfbbp_1.non_seq_setup.set_b_rise",
+    "sg13g2_sdfbbp_1.non_seq_hold.set_b_rise",
+    "sg13g2_sdfbbp_1.mpw.set_b_low",
     "sg13g2_dlhq_1.setup.d_rise",
     "sg13g2_dlhq_1.hold.d_fall",
+    "sg13g2_dllrq_1.setup.d_rise",
+    "sg13g2_dllrq_1.hold.d_rise",
+    "sg13g2_dllrq_1.hold.d_fall",
+    "sg13g2_dllrq_1.recovery.reset_b_rise",
+    "sg13g2_dllrq_1.removal.reset_b_rise",
+    "sg13g2_dllrq_1.mpw.gate_n_low",
     "sg13g2_lgcp_1.setup.gate_rise",
     "sg13g2_lgcp_1.setup.gate_fall",
     "sg13g2_lgcp_1.hold.gate_rise",
     "sg13g2_lgcp_1.hold.gate_fall",
-    "sg13g2_dfrbp_1.mpw.clk_high",
 )
 
 
@@ -81,16 +107,29 @@ class DirectRunner:
         return con.margin(self.bench, result, reference_ns, self.condition.vdd)
 
 
-def direct_entry(bench, condition, written, kit, header, folder):
-    """The entry searched again from a window around the written value, and a 1 ps run of a stay-put table."""
+def direct_search(bench, condition, written, kit, header, folder):
+    """One bench's boundary searched from a window around the written value; (value in ns, runs)."""
     runner = DirectRunner(bench, condition, kit, header, folder)
     reference = None
     if bench.rule == "switch":
-        reference = runner.result(con.far_offset(condition, header))["delay_ns"]
-        if reference is None or not reference > 0:
-            raise CheckFailed(f"{bench.name}: no switch in the direct reference run")
+        far = con.far_offset(condition, header)
+        reference = con.checked_reference(bench, runner.result(far), far, condition.vdd, CheckFailed)
     found = find_boundary(lambda x: runner.margin(x, reference), bench.rule, written, con.WARM_WIDTH_NS)
-    record = {"bench": bench.name, "written_ns": written, "direct_ns": found.value, "ngspice_runs": runner.runs}
+    return found.value, runner.runs
+
+
+def direct_entry(bench, condition, written, kit, header, folder):
+    """The entry searched again in each bench of its table, the slower taken, and a 1 ps run of a stay-put table."""
+    benches = con.table_benches(bench)
+    record = {"bench": bench.name, "written_ns": written, "ngspice_runs": 0}
+    orders = {}
+    for each in benches:
+        value, runs = direct_search(each, condition, written, kit, header, folder / (each.order or "run"))
+        orders[each.order or each.name] = value
+        record["ngspice_runs"] += runs
+    record["direct_ns"] = max(orders.values())
+    if len(benches) > 1:
+        record["orders_ns"] = orders
 
     if bench.rule == "stay":
         fine = DirectRunner(bench, condition, kit, header, folder / "fine", step=FINE_STEP_S)
@@ -158,12 +197,13 @@ def constraints_check(build, jobs):
     present = sorted({path.name.split(".")[0] for path in files})
 
     folder = run_folder(build / "checks" / "runs", "constraints")
-    calls = []
+    calls, absent = [], set()
     for name in present:
         corner = corners[name]
         for bench_name in CHECKED:
             bench = con.CONSTRAINT_BENCHES[bench_name]
             if not constraint_path(build, bench.cell, name).is_file():
+                absent.add(bench.cell)
                 continue
             if bench.pulse:
                 condition = con.condition_of(bench, corner.vdd, corner.temp, pulse_index[PULSE_ENTRY], None)
@@ -171,6 +211,9 @@ def constraints_check(build, jobs):
                 condition = con.condition_of(bench, corner.vdd, corner.temp, index[0][ENTRY[0]], index[1][ENTRY[1]])
             written = written_value(build, bench, corner)
             calls.append((direct_entry, bench, condition, written, kit, header, folder / name / bench.name))
+    if absent:
+        print(f"check constraints: {', '.join(sorted(absent))} have no constraint tables in {build} at one or more "
+              f"of {', '.join(present)}, so their entries there are not searched", file=sys.stderr)
     try:
         records = parallel(jobs, calls)
     except (SpiceError, SearchError, con.ConstraintError) as error:
@@ -181,10 +224,11 @@ def constraints_check(build, jobs):
         failures += judge_entry(record)
         print(
             f"check constraints: {record['bench']} written {record['written_ns'] * 1e3:+.2f} ps, "
-            f"direct {record['direct_ns'] * 1e3:+.2f} ps" + (f", 1 ps step excursion {record['fine_excursion_v']:.3g} V"
-                                                             if "fine_excursion_v" in record else ""),
+            f"direct {record['direct_ns'] * 1e3:+.2f} ps"
+            + "".join(f", {order} {value * 1e3:+.2f} ps" for order, value in record.get("orders_ns", {}).items())
+            + (f", 1 ps step excursion {record['fine_excursion_v']:.3g} V" if "fine_excursion_v" in record else ""),
             file=sys.stderr,
         )
     result = {"limits": {"error_pct": DELAY_ERROR_PCT, "error_ps": DELAY_ERROR_PS}, "entries": records,
-              "ngspice_runs": sum(r["ngspice_runs"] for r in records)}
+              "ngspice_runs": sum(r["ngspice_runs"] for r in records), "cells_without_tables": sorted(absent)}
     return verdict(build, "constraints", result, failures)
