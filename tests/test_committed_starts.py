@@ -17,7 +17,7 @@ SAMPLE = Path(__file__).resolve().parents[1] / "lib" / "oltherm_tt_ztc_25C.lib"
 FLIP_FLOP = "sg13g2_dfrbp_1"
 SETUP_RISE = "sg13g2_dfrbp_1.setup.d_rise"
 # the first row of the flip-flop's D setup (rise) and its CLK high pulse widths, as lib/ holds them
-SETUP_ROW = "0.127476, 0.0488272, 0.00346292, -0.0443075"
+SETUP_ROW = "0.127516, 0.0487872, 0.00342292, -0.0443475"
 
 
 @pytest.fixture(scope="module")

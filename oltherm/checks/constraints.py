@@ -27,7 +27,7 @@ PULSE_ENTRY = 1
 FINE_STEP_S = 1e-12
 # The tables searched again, each by one of its benches: every kind of each cell, every stay table of
 # the cells added after the first three, the clock gate's four tables, the non-sequential arcs and
-# two of SCE's four tables in both orders, and a pulse width of each cell but the clock gate.
+# two of SCE's four tables in both orders, and a pulse width of each cell.
 CHECKED = (
     "sg13g2_dfrbp_1.setup.d_rise",
     "sg13g2_dfrbp_1.hold.d_fall",
@@ -63,6 +63,7 @@ CHECKED = (
     "sg13g2_lgcp_1.setup.gate_fall",
     "sg13g2_lgcp_1.hold.gate_rise",
     "sg13g2_lgcp_1.hold.gate_fall",
+    "sg13g2_lgcp_1.mpw.clk_high",
 )
 
 
