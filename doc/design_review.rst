@@ -8,8 +8,9 @@ whose part is built, and the row of ``signoff/pending`` for a part that is not b
 tables hold the findings made while the cells, the devices, the cell supply, the report, the
 four further cells, the cache's entry check, the paths and formats, the constraints, the
 extracted netlists, the shorter CI and the thick-oxide devices were built, the cases of the second
-review (issue 5), the repairs of the stage files, the cache key and the names (issue 23), and those
-of the CI sample's limits, the import cycle and the side states (issue 34).
+review (issue 5), the repairs of the stage files, the cache key and the names (issue 23), those
+of the CI sample's limits, the import cycle and the side states (issue 34), the time step (issue 28)
+and the constraints of the other three cells (issue 22).
 
 First review
 ------------
@@ -253,7 +254,8 @@ Second review (issue 5)
      - status
    * - 1
      - There is no method for setup and hold, so the libraries carry no capture timing.
-     - Not built. ``oltherm_plan:unbuilt:constraint-arcs``
+     - Built for every cell (issues 16 and 22). ``oltherm check constraints`` and ``signoff run``
+       of ``make full``.
    * - 2
      - Input capacitance was taken from the supply current.
      - Held: at 1.2 V, 25 C the supply's charge over the CLK edges of sg13g2_dfrbp_1 gave 17.5 fF
@@ -873,7 +875,8 @@ plan's, rows X1 on were found while building.
      - high
      - The switch rule also requires the output to stay within 10 % of the new rail until the
        cycle ends.
-     - Not built: ``oltherm_plan:unbuilt:constraint-arcs``.
+     - ``tests/test_constraint_rules.py``, the method note's direct runs on each side of the
+       non-sequential setup, and ``oltherm check constraints``, which searches one entry again.
    * - 33
      - The thick-oxide thresholds bend 7.6 mV (nMOS) and 9.7 mV (pMOS) from the chord, so their
        residuals of 3.3 and 4.2 mV fail a 3 mV gate.
@@ -893,7 +896,8 @@ plan's, rows X1 on were found while building.
      - The latch recovery of sg13g2_dllrq_1 has no clock-to-Q delay to push out.
      - medium
      - The latch recovery is timed from RESET_B to Q under the switch rule.
-     - Not built: ``oltherm_plan:unbuilt:constraint-arcs``.
+     - The method note's direct runs on each side of the written recovery, and
+       ``oltherm check constraints``.
    * - 36
      - The plan said nine halvings serve every bracket, but the thick-oxide bracket of 2.8 V needs
        eleven.
@@ -1397,3 +1401,80 @@ delay benches at 180 points against a sixteenth of the step, at 4b0ac1b's benche
      - That bench's xfail is gone, and the pending row of the flip-flop's reset gives the new
        figures of all three benches. The history effect of row B2 is the same.
      - ``tests/test_spacing.py``.
+
+The other three cells' constraints
+----------------------------------
+
+Issue 22 added the constraint benches of sg13g2_dfrbpq_2, sg13g2_dllrq_1 and sg13g2_sdfbbp_1, the
+non-sequential arcs of SET_B to RESET_B, SCE's tables in two orders with the slower written, and
+the switch rule's second half for every bench. The plan's rows 32 and 35 are in the second review's
+table above. The rows below are what we found while building it, numbered A1 on. The direct runs
+named in them are the method note's, at a21bbad, 1.2 V, 25 C and 0.0186 ns on both pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - A1
+     - The clock gate's GCLK follows the end of a CLK high pulse back down, so a band that lasts
+       until the run ends fails every width of that table.
+     - high
+     - A bench names where its band ends (``stays_until``). For the CLK high pulse of
+       sg13g2_lgcp_1 it ends at CLK's falling delay threshold, so GCLK must reach 90 % of VDD and
+       hold it until CLK falls.
+     - ``tests/test_constraint_rules.py`` judges the same waves under both ends.
+   * - A2
+     - Under the second half the clock gate's CLK high width at 0.0186 ns, 1.2 V and 25 C moved
+       from 78.7 ps, where GCLK is a runt pulse that peaks at 0.60 V, to 114.7 ps, where it reaches
+       1.08 V. For the RESET_B low width of sg13g2_dllrq_1 the delay alone would give 68.7 ps, where
+       Q stops near 0.40 V and returns high, and the whole rule gives 73.3 ps.
+     - medium
+     - The moved entries are the rule working. The method note lists every entry of the first
+       three cells that moved in ``make full``.
+     - ``oltherm check constraints`` searches the clock gate's CLK high width again.
+   * - A3
+     - The band's figure (``away_v``) of a passing run reads 0.10 V to 0.12 V at 1.2 V, because the
+       band starts where the output crosses 90 % of its swing and the first sample after it lies
+       just inside. It tells a pass from a fail, but a later bump smaller than 10 % does not show
+       in it.
+     - low
+     - None. The rule is a pass or a fail, and the direct-run tables of the method note give the
+       level that a failing output returns to.
+     - ``tests/test_constraint_rules.py`` holds bumps of 9.9 % and 10.1 % of the swing.
+   * - A4
+     - Design review row 32 found the non-sequential setup near 82 ps by the delay alone. Our runs
+       give 91.2 ps by the delay alone at 1 ps, 2 ps and 5 ps steps, and 106.95 ps with the second
+       half, near the row's 105 ps.
+     - low
+     - None. The written value comes from the whole rule, and the row's figure came from a probe
+       whose settings we do not have.
+     - The method note's direct runs.
+   * - A5
+     - The low latch's setup sweep in the test cannot tell D rising from D falling, because their
+       roots at the test's conditions lie 1.6 ps apart (89.6 ps and 91.2 ps).
+     - low
+     - None. The test catches a swapped edge of GATE_N or a swapped sign, which move the root by
+       far more.
+     - ``tests/test_constraints.py``
+   * - A6
+     - The committed sample holds a table's slower order alone, so a search of SCE's faster order
+       from a committed value holds no boundary and falls back to its own solved entries.
+     - low
+     - None. sg13g2_sdfbbp_1 is not in the CI sample, and a stale start costs transients and never
+       sets a value.
+     - The stage's transients a point.
+   * - A7
+     - The own check searched each pulse width at the index's second slew (0.516 ns), where every
+       width of every cell is the pin's full ramp (860.6 ps), so it held the ramp and nothing of the
+       cell, and it could not see the clock gate's moved CLK high width.
+     - medium
+     - The check searches the first entry (0.0186 ns), where the cell sets the width. In the CI
+       sample at tt_ztc_25C that gave 126.75 ps against 126.93 ps written for sg13g2_dfrbp_1 and
+       122.70 ps against 123.09 ps for the clock gate.
+     - ``tests/test_constraints.py`` holds the checked slew's ramp below 50 ps and the next one's
+       above it.

@@ -387,6 +387,15 @@ def test_the_check_searches_each_order_and_holds_the_slower_against_the_written_
     assert judge_entry({**record, "written_ns": 0.136}) != []
 
 
+
+def test_the_checked_pulse_width_lies_where_the_cell_and_not_the_ramp_sets_it(kit, header):
+    from oltherm.checks.constraints import PULSE_ENTRY
+    from oltherm.kit import constraint_index
+
+    # every width at or above the index's second slew is that pin's full ramp, which checks nothing of the cell
+    _, pulse_index = constraint_index(kit.liberty)
+    assert con.full_ramp(pulse_index[PULSE_ENTRY], header) / con.NS < 0.05 < con.full_ramp(pulse_index[1], header) / con.NS
+
 # a setup and a hold entry against a direct sweep of the offset
 
 def _sweep(bench, offsets, kit, header, folder):

@@ -22,7 +22,8 @@ from oltherm.spice import SpiceError, batch_run, read_wrdata
 
 # the entry of each table that is searched again, by its position in the constrained and related index
 ENTRY = (1, 2)
-PULSE_ENTRY = 1
+# Above the index's first slew every pulse width is the pin's full ramp, so the first entry is searched.
+PULSE_ENTRY = 0
 # the stay-put rerun's step
 FINE_STEP_S = 1e-12
 # The tables searched again, each by one of its benches: every kind of each cell, every stay table of
