@@ -1478,3 +1478,14 @@ named in them are the method note's, at a21bbad, 1.2 V, 25 C and 0.0186 ns on bo
        122.70 ps against 123.09 ps for the clock gate.
      - ``tests/test_constraints.py`` holds the checked slew's ramp below 50 ps and the next one's
        above it.
+   * - A8
+     - In ``make full`` at d0d9564 the check's far run of sg13g2_dfrbpq_2's D setup at
+       tt_1p20V_25C (0.516 ns D, 1.263 ns CLK) aborted with "timestep too small" at the end of
+       CLK's 2.1 ns ramp, and its shifted retry at the stop time, each with a step of 2.5e-24 s. The
+       deck aborts there under gear's defaults, trapezoidal integration and every error control
+       tried, and runs through at a 1.9 ps step, so the abort follows the time grid.
+     - medium
+     - A direct constraint run that aborts is tried a third time with the first attempt's edges at
+       0.81 of the step, and fails after that. The entry then runs through.
+     - ``tests/test_constraints.py`` counts the three attempts, their steps and shifts, and the
+       failure after the third.

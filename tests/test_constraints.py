@@ -396,6 +396,36 @@ def test_the_checked_pulse_width_lies_where_the_cell_and_not_the_ramp_sets_it(ki
     _, pulse_index = constraint_index(kit.liberty)
     assert con.full_ramp(pulse_index[PULSE_ENTRY], header) / con.NS < 0.05 < con.full_ramp(pulse_index[1], header) / con.NS
 
+
+@pytest.mark.parametrize("aborts", [0, 1, 2, 3])
+def test_a_direct_constraint_run_that_aborts_is_tried_shifted_then_at_a_third_step(monkeypatch, kit, header, tmp_path, aborts):
+    import re
+
+    import oltherm.checks.constraints as check
+    from oltherm.spice import SpiceError
+
+    calls = []
+
+    def fake(deck, folder, kit=None):
+        calls.append((float(re.search(r"^tran (\S+) ", deck, re.M).group(1)), float(re.search(r"e0=(\S+)", deck).group(1))))
+        if len(calls) <= aborts:
+            raise SpiceError("ngspice -b: doAnalyses: TRAN:  Timestep too small", output=["Timestep too small"])
+        raise RuntimeError("ran")
+
+    monkeypatch.setattr(check, "batch_run", fake)
+    runner = DirectRunner(SETUP, CONDITION, kit, header, tmp_path)
+    with pytest.raises(SpiceError if aborts == 3 else RuntimeError):
+        runner.result(0.2)
+    assert len(calls) == min(aborts + 1, 3)
+    steps = [step for step, _ in calls]
+    assert steps == pytest.approx([2e-12, 2e-12 * con.RETRY_STEP, 2e-12 * con.RETRY_STEP ** 2][:len(calls)])
+    # the second attempt shifts the edges and the third takes them where the first did
+    starts = [start for _, start in calls]
+    if len(starts) > 1:
+        assert starts[1] > starts[0]
+    if len(starts) > 2:
+        assert starts[2] == starts[0]
+
 # a setup and a hold entry against a direct sweep of the offset
 
 def _sweep(bench, offsets, kit, header, folder):

@@ -26,6 +26,10 @@ ENTRY = (1, 2)
 PULSE_ENTRY = 0
 # the stay-put rerun's step
 FINE_STEP_S = 1e-12
+# Attempts of a direct run that ngspice aborts with "timestep too small": (edges shifted, share of
+# the step). The abort comes from a time point that falls within about 1e-24 s of a ramp's corner or
+# of the stop, so it follows the grid and not the error control, and a third step breaks the grid.
+ATTEMPTS = ((False, 1.0), (True, con.RETRY_STEP), (False, con.RETRY_STEP ** 2))
 # The tables searched again, each by one of its benches: every kind of each cell, every stay table of
 # the cells added after the first three, the clock gate's four tables, the non-sequential arcs and
 # two of SCE's four tables in both orders, and a pulse width of each cell.
@@ -77,21 +81,21 @@ class DirectRunner:
         self.runs = 0
 
     def result(self, offset_ns):
-        """The run's result; a run that ngspice aborts is repeated once with shifted edges."""
-        try:
-            return self._run(offset_ns, False)
-        except SpiceError as error:
-            if not error.timestep_abort:
-                raise
-            return self._run(offset_ns, True)
+        """The run's result; a run that ngspice aborts is repeated as ATTEMPTS gives, and fails after the last."""
+        for attempt, (shifted, share) in enumerate(ATTEMPTS):
+            try:
+                return self._run(offset_ns, shifted, share)
+            except SpiceError as error:
+                if not error.timestep_abort or attempt == len(ATTEMPTS) - 1:
+                    raise
 
-    def _run(self, offset_ns, shifted):
+    def _run(self, offset_ns, shifted, share=1.0):
         bench, condition = self.bench, self.condition
         _, stop, _, _ = con.schedule(bench, condition, offset_ns, self.header, shifted)
         vectors = list(dict.fromkeys((bench.output,) + tuple(bench.outputs)))
         control = ["set wr_singlescale", "set wr_vecnames", "wrdata out.txt " + " ".join(f"v({v.lower()})" for v in vectors)]
         deck = render(bench, self.kit, con.params(bench, condition, offset_ns, self.header, shifted), options=CHECK_OPTIONS, direct=True,
-                      temp=condition.temp, step=self.step * (con.RETRY_STEP if shifted else 1.0), stop=stop, meas=control)
+                      temp=condition.temp, step=self.step * share, stop=stop, meas=control)
         self.runs += 1
         folder = self.folder / f"run{self.runs}"
         batch_run(deck, folder, self.kit)
