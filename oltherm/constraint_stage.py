@@ -122,15 +122,18 @@ def slower(first, second):
 def liberty_entries(benches, results, index, pulse_index):
     """The cell's constraint and pulse-width entries in the Liberty writer's shape.
 
-    Where several benches fill one table (the orders of the scan flip-flop's SCE), each entry takes the
-    slower of them, the larger value, since every kind counts towards the safe side.
+    Where several benches fill one table (the orders of the scan flip-flop's SCE, a clear or preset pulse
+    with the clock at either level), each entry takes the slower of them, the larger value, since every
+    kind counts towards the safe side.
     """
     constraints, pulses = {}, {}
     for bench in benches:
         values = results[bench.name]["values"]
         if bench.pulse:
             entry = pulses.setdefault(bench.pin, {"pin": bench.pin, "index_1": list(pulse_index)})
-            entry["high" if bench.side == "rise" else "low"] = [row[0] for row in values]
+            side = "high" if bench.side == "rise" else "low"
+            column = [row[0] for row in values]
+            entry[side] = [row[0] for row in slower([[v] for v in entry[side]], [[v] for v in column])] if side in entry else column
         else:
             key = (bench.pin, bench.related, bench.timing_type)
             entry = constraints.setdefault(key, {

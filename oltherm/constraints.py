@@ -93,7 +93,7 @@ class ConstraintBench:
     # a switched output must stay at its new rail until the run ends ("end"), or until the constrained
     # edge where the output follows that edge back (the clock gate's CLK high pulse)
     stays_until: str = "end"
-    # the levels of the other inputs where a table takes the slower of several orders, else None
+    # the levels of the other inputs where a table takes the slower of several benches, else None
     order: str | None = None
 
     @property
@@ -337,11 +337,11 @@ def _constraint(cell, pin, related, timing_type, side, output, rule, expect, ini
     )
 
 
-def _pulse(cell, pin, side, output, expect, initial, prelude, outputs, timed_from, stays_until="end"):
+def _pulse(cell, pin, side, output, expect, initial, prelude, outputs, timed_from, stays_until="end", order=None):
     """A pulse on pin, high for side "rise" (the Liberty rise_constraint) and low for "fall"."""
     start = 1 if side == "rise" else 0
     return ConstraintBench(
-        name=f"{cell}.mpw.{pin.lower()}_{'high' if side == 'rise' else 'low'}",
+        name=f"{cell}.mpw.{pin.lower()}_{'high' if side == 'rise' else 'low'}" + (f".{order}" if order else ""),
         cell=cell,
         pin=pin,
         related=pin,
@@ -359,6 +359,7 @@ def _pulse(cell, pin, side, output, expect, initial, prelude, outputs, timed_fro
         outputs=outputs,
         pulse=True,
         stays_until=stays_until,
+        order=order,
     )
 
 
@@ -389,11 +390,14 @@ def _flop_benches(cell, outputs, data="D", held=None, release=True):
                     ("CLK", 1), outputs),
         _constraint(cell, "RESET_B", "CLK", "removal_rising", "rise", "Q", "stay", 0, start, (Edge(data, 1),),
                     ("CLK", 1), outputs),
-        # pulses: the flip-flop must still capture D or clear Q
+        # pulses: the flip-flop must still capture D or clear Q; the clear with the clock at either level,
+        # since signoff found the scan flip-flop's clear slower with CLK low and D high
         _pulse(cell, "CLK", "rise", "Q", "rise", start, (RELEASE, Edge(data, 1)), outputs, "related"),
         _pulse(cell, "CLK", "fall", "Q", "rise", start, (RELEASE, Edge("CLK", 1, settle=True), Edge(data, 1)), outputs,
                "constrained"),
-        _pulse(cell, "RESET_B", "fall", "Q", "fall", start, high + (Edge("CLK", 1, settle=True),), outputs, "related"),
+        _pulse(cell, "RESET_B", "fall", "Q", "fall", start, high + (Edge("CLK", 1, settle=True),), outputs, "related",
+               order="clk1"),
+        _pulse(cell, "RESET_B", "fall", "Q", "fall", start, high, outputs, "related", order="clk0"),
     ]
     return tuple(benches)
 
@@ -454,9 +458,11 @@ def _scan_benches():
                         ("RESET_B", 1), FLOP_OUTPUTS, timed_from="constrained"),
             _constraint(SCAN, "SET_B", "RESET_B", "non_seq_hold_rising", "rise", "Q", "stay", 1, SCAN_BOTH_LOW, (),
                         ("RESET_B", 1), FLOP_OUTPUTS),
-            # a SET_B low pulse with the clock high after a stored 0: Q must be preset
+            # a SET_B low pulse after a stored 0, with the clock at either level: Q must be preset
             _pulse(SCAN, "SET_B", "fall", "Q", "rise", {**SCAN_BOTH_LOW, "SET_B": 1},
-                   (RELEASE, Edge("CLK", 1, settle=True)), FLOP_OUTPUTS, "related"),
+                   (RELEASE, Edge("CLK", 1, settle=True)), FLOP_OUTPUTS, "related", order="clk1"),
+            _pulse(SCAN, "SET_B", "fall", "Q", "rise", {**SCAN_BOTH_LOW, "SET_B": 1}, (RELEASE,), FLOP_OUTPUTS, "related",
+                   order="clk0"),
         )
     )
 

@@ -166,7 +166,7 @@ CONSTRAINT_RULES = {
     "functions": ("_prelude_schedule", "_reference_point", "schedule", "params", "time_step", "crossing", "judge_run",
                   "away_from_rail", "outputs_settled", "Runner"),
     "constants": ("LOAD_PF", "FAR_NS", "MAX_STEP_PS", "BENCHES", "HOLD_SHARE"),
-    "recorded": (3, "282d960092cf70b9"),
+    "recorded": (3, "bd3cad3257ac5b96"),
 }
 
 

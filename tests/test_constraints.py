@@ -75,7 +75,8 @@ RULES = {
         ("RESET_B", "removal_rising", "rise", None): ("stay", 0),
         ("CLK", "min_pulse_width", "rise", None): ("switch", "rise"),
         ("CLK", "min_pulse_width", "fall", None): ("switch", "rise"),
-        ("RESET_B", "min_pulse_width", "fall", None): ("switch", "fall"),
+        ("RESET_B", "min_pulse_width", "fall", "clk1"): ("switch", "fall"),
+        ("RESET_B", "min_pulse_width", "fall", "clk0"): ("switch", "fall"),
     },
     "sg13g2_dllrq_1": {
         ("D", "setup_rising", "rise", None): ("switch", "rise"),
@@ -113,8 +114,10 @@ RULES = {
         ("SET_B", "non_seq_hold_rising", "rise", None): ("stay", 1),
         ("CLK", "min_pulse_width", "rise", None): ("switch", "rise"),
         ("CLK", "min_pulse_width", "fall", None): ("switch", "rise"),
-        ("RESET_B", "min_pulse_width", "fall", None): ("switch", "fall"),
-        ("SET_B", "min_pulse_width", "fall", None): ("switch", "rise"),
+        ("RESET_B", "min_pulse_width", "fall", "clk1"): ("switch", "fall"),
+        ("RESET_B", "min_pulse_width", "fall", "clk0"): ("switch", "fall"),
+        ("SET_B", "min_pulse_width", "fall", "clk1"): ("switch", "rise"),
+        ("SET_B", "min_pulse_width", "fall", "clk0"): ("switch", "rise"),
     },
 }
 
@@ -239,6 +242,18 @@ def test_an_sce_table_writes_the_slower_of_its_two_orders_entry_by_entry(name, s
                      "index_1": list(INDEX[0]), "index_2": list(INDEX[1]), side: written}
     assert pulses == []
 
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["clk1_first", "clk0_first"])
+def test_a_clear_pulse_width_writes_the_slower_clock_level_entry_by_entry(reverse):
+    benches = con.table_benches(con.CONSTRAINT_BENCHES["sg13g2_sdfbbp_1.mpw.reset_b_low.clk1"])
+    assert sorted(b.order for b in benches) == ["clk0", "clk1"]
+    columns = {"clk1": [0.128, 0.861, 2.105, 4.179], "clk0": [0.137, 0.860, 2.106, 4.178]}
+    results = {b.name: {"values": [[v] for v in columns[b.order]]} for b in benches}
+    if reverse:
+        benches = benches[::-1]
+    _, pulses = liberty_entries(benches, results, INDEX, INDEX[0])
+    assert pulses == [{"pin": "RESET_B", "index_1": list(INDEX[0]), "low": [0.137, 0.861, 2.106, 4.179]}]
 
 @pytest.mark.parametrize("first, second", [
     ([[0.1, 0.2], [0.3, 0.4]], [[0.1, 0.2]]),
