@@ -858,7 +858,7 @@ Issue 20 added ``oltherm extract``, the extracted corners tt_1p20V_25C_pex and t
 the cell supply on the extracted netlists and the sign-off configurations of both corners. The
 review of that plan also read the thick-oxide devices and the other three cells' constraints, which
 are not built yet, so their rows name their line of ``signoff/pending``. Rows 32 to 37 are the
-plan's, rows X1 on were found while building.
+plan's, rows X1 to X4 were found while building and X5 afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -947,6 +947,12 @@ plan's, rows X1 on were found while building.
        the worst path end there is +1.24 % (``reports/paths.md``, ``make full`` at ff9817f).
      - ``tests/test_paths.py`` renders the deck at an extracted corner and requires each extracted
        file and no plain netlist, and fails a missing extracted file.
+   * - X5
+     - Documents held the 1 % at 1.16 V on every netlist and slew, but the clock gate's
+       extracted netlist and slow slews miss it.
+     - medium
+     - Both documents name the plain netlists and reference point.
+     - Issue 41's direct runs.
 
 CI time
 -------

@@ -1016,6 +1016,8 @@ point (1.13 + 1.14) / 2 is 1.1349999999999998, which would round down. A run wit
 reads both and fails when one of its cells lands more than 2 mV from the committed supply. A run
 is a full one by its command line, not by its cells, so that a sample that happens to hold every
 cell still compares rather than rewrites.
+Away from the reference point the delay still changes with temperature at the found supply, most
+at the slowest input slews, so a design is timed at both found-supply corners.
 
 ``oltherm check found-supply`` runs each cell at 25 C and 125 C in fresh ``ngspice -b`` decks, at
 its own found supply and at the shared supply. A change above 1 % at the own supply fails the check
@@ -1093,7 +1095,7 @@ published in ``reports/cells.md``) gave these figures.
 
 Every cell is reversed below its own supply and normal above it, as the paper describes. The own
 supplies span 1.1363 V (sg13g2_sdfbbp_1) to 1.1910 V (sg13g2_lgcp_1), so the shared supply is
-1.16 V, and at 1.16 V every cell stays within 0.63 % of no change. Up to 4b0ac1b the direct runs took half the
+1.16 V, and at 1.16 V every cell's plain netlist stays within 0.63 % of no change. Up to 4b0ac1b the direct runs took half the
 session's time step. With the same step they agreed with the table within 0.035 % in the sample run
 of two cells at aa4a668, so most of the unseen error was the step's, which lengthened the fall delay
 by up to about 0.3 %. The same step moved a change by up to 0.1 percentage points, which is why the
@@ -1332,7 +1334,9 @@ plain netlists. The full run at ff9817f gave:
 
 The layout moves five cells' supplies by about 10 mV at most, and the clock gate's by 38 mV, so on
 its layout the clock gate sits further from the shared 1.16 V than any cell does on its plain
-netlist. ``reports/cells.md`` gives both supplies with the bisection's change at each. The direct
+netlist. At 1.16 V the clock gate's extracted netlist fails the 1 %, with delay falling as
+temperature rises, while the shared supply and its corners stay on the plain netlists.
+``reports/cells.md`` gives both supplies with the bisection's change at each. The direct
 runs of ``oltherm check found-supply`` on the extracted netlists gave changes of -0.03 % to -0.08 %
 there.
 
