@@ -1016,6 +1016,7 @@ point (1.13 + 1.14) / 2 is 1.1349999999999998, which would round down. A run wit
 reads both and fails when one of its cells lands more than 2 mV from the committed supply. A run
 is a full one by its command line, not by its cells, so that a sample that happens to hold every
 cell still compares rather than rewrites.
+
 Away from the reference point the delay still changes with temperature at the found supply, most
 at the slowest input slews, so a design is timed at both found-supply corners.
 
@@ -1095,11 +1096,11 @@ published in ``reports/cells.md``) gave these figures.
 
 Every cell is reversed below its own supply and normal above it, as the paper describes. The own
 supplies span 1.1363 V (sg13g2_sdfbbp_1) to 1.1910 V (sg13g2_lgcp_1), so the shared supply is
-1.16 V, and at 1.16 V every cell's plain netlist stays within 0.63 % of no change. Up to 4b0ac1b the direct runs took half the
-session's time step. With the same step they agreed with the table within 0.035 % in the sample run
-of two cells at aa4a668, so most of the unseen error was the step's, which lengthened the fall delay
-by up to about 0.3 %. The same step moved a change by up to 0.1 percentage points, which is why the
-direct change at each own supply is not exactly the bisection's.
+1.16 V, and at 1.16 V every cell's plain netlist stays within 0.63 % of no change. Up to 4b0ac1b the
+direct runs took half the session's time step. With the same step they agreed with the table within
+0.035 % in the sample run of two cells at aa4a668, so most of the unseen error was the step's, which
+lengthened the fall delay by up to about 0.3 %. The same step moved a change by up to 0.1 percentage
+points, which is why the direct change at each own supply is not exactly the bisection's.
 
 The full run at 4d9f937, under the step and error control of "Time step", moved the own supplies up
 by 0 to 2.7 mV, that is by up to two of the bisection's 1.37 mV steps. They now span 1.1363 V

@@ -72,7 +72,7 @@ The kit has no release number in a file of its own. The typical Liberty that we 
 
 `oltherm all` runs the built stages in order (devices, fits, ztc --devices, sweep, extract, ztc --cells, cells, constraints, liberty, map, spef, sta). The stages take `--build` (default `build`) and `--jobs`, the cell stages also `--sample ci`, `--cell`, `--corner` and `--quiet`, the Liberty stage also `--constraint-corner` (the corners whose constraint tables it writes; no other constraint file is read). `oltherm all` and `oltherm liberty` take constraint corners among the run's own corners: by default the found-supply corners among them, so that a run with `--corner tt_1p20V_25C` measures and writes no constraint table, and `all` names every plain one of them. Each stage logs `stage NAME: wall X s, cpu Y s` to stderr. `oltherm devices` also takes `--vgs-step` and `--reltol`, for the spread study of the method note. The device stages, their checks and the device report loop over the oxides of `oltherm/devices.toml`, an entry each (model file and section, device names, W, L, fingers, Id grid, unseen supplies, linear sweep range, bisection bracket and the threshold residual bound with its reason), so that another device needs an entry and no code. An entry missing a field is refused in one line. `oltherm ztc` takes `--devices`, `--cells` or both, and `--netlists plain` or `--netlists both` (the cells on their extracted netlists as well; the default in a run over every built cell). Without `--cell` or `--sample`, `oltherm ztc --cells` bisects every built cell, that is every cell with a sweep table in the build.
 
-The found supply is shared by the whole library. A run of `oltherm ztc --cells` (or `oltherm all`) with no `--sample` or `--cell` bisects every built cell, takes the midpoint of the lowest and highest own supply, rounded to 10 mV, and rewrites `signoff/found_supply.toml` (the corners tt_ztc_25C and tt_ztc_125C, which `signoff/oltherm_ci.toml` and `signoff/oltherm_full.toml` include) and `reports/found_supply.json` (each cell's own supply). The 1 % at the shared supply is held on the plain netlists, and sg13g2_lgcp_1 fails it there on its extracted netlist. Commit both after such a run. A sample run characterises its cells at the committed supply and fails when a cell's own supply lies more than 2 mV from the committed one.
+The found supply is shared by the whole library. A run of `oltherm ztc --cells` (or `oltherm all`) with no `--sample` or `--cell` bisects every built cell, takes the midpoint of the lowest and highest own supply, rounded to 10 mV, and rewrites `signoff/found_supply.toml` (the corners tt_ztc_25C and tt_ztc_125C, which `signoff/oltherm_ci.toml` and `signoff/oltherm_full.toml` include) and `reports/found_supply.json` (each cell's own supply). Commit both after such a run. A sample run characterises its cells at the committed supply and fails when a cell's own supply lies more than 2 mV from the committed one. The 1 % at the shared supply is held on the plain netlists, and sg13g2_lgcp_1 fails it there on its extracted netlist.
 
 An arc that is measured under several side states (the clock level of a flip-flop's clear and preset, the scan enable of the scan flip-flop's clock arcs, the gate level of the low latch's clear) is written as one timing group a state, each with its `when` and `sdf_cond`, so that every table comes from one state and OpenSTA takes the slower delay and the larger transition of the states. The method note's "Side states" section gives the reason and the rules weighed against it.
 
